@@ -1,0 +1,44 @@
+CESRO fine-tune gain: codes 3 and 4 of each band, tune -50 mV and +50 mV
+.param code=3 rng=0 vt=-0.05
+.include $ROOT/spice/cesro_core.spice
+.include $ROOT/spice/cesro_osc.spice
+.include $ROOT/benches/osc_loads.spice
+.include $ROOT/benches/harness.spice
+
+xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
+
+.tran 20p 150n 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save xdut.p0
+set dv = 0.05
+foreach band low high
+  if $band eq high
+    alterparam rng = 1
+  else
+    alterparam rng = 0
+  end
+  foreach c 3 4
+    alterparam code = $c
+    foreach side m p
+      if $side eq p
+        alterparam vt = $dv
+      else
+        alterparam vt = -$dv
+      end
+      reset
+      run
+      let p0 = v(xdut.p0)
+      let dvtune = p0*0 + $dv
+      set file = kvco_{$band}_{$c}_{$side}.dat
+      wrdata $file p0 dvtune
+      destroy all
+    end
+  end
+end
+.endc
+.end

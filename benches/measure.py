@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+# CESRO bench measurements
+
+import math
+import os
+import sys
+
+import numpy as np
+
+SETTLE_TOLERANCE = 0.002
+PHASE_TARGET_MHZ = 433.0
+POWER_TARGET_MHZ = 450.0
+PHASE_FREQ_TOLERANCE = 0.01
+TUNE_RAIL = 0.4
+TUNE_RAIL_MARGIN = 0.010
+OUTPUTS = 8
+WINDOW_CYCLES = 4
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed line: {line.strip()}") from None
+    if len(header) < 2 or header[0] not in ("time", "frequency", "v-sweep", "i-sweep"):
+        raise MeasureError(f"{path}: no scale in header {header}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def column(table, name, path="data"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times where value crosses level, by linear interpolation between samples."""
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settled_period(edges, cycles=WINDOW_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """Mean period of the last window, or None when it and the window before disagree."""
+    if len(edges) < 2 * cycles + 1:
+        return None, None
+    last = (edges[-1] - edges[-1 - cycles]) / cycles
+    before = (edges[-1 - cycles] - edges[-1 - 2 * cycles]) / cycles
+    mismatch = abs(last - before) / last
+    if mismatch > tolerance:
+        return None, mismatch
+    return last, mismatch
+
+
+def mid_level(value, time, start):
+    window = value[time >= start]
+    return 0.5 * (window.max() + window.min())
+
+
+def frequency(time, value, level=None, cycles=WINDOW_CYCLES):
+    """Settled frequency in Hz of a waveform, or None with the window mismatch."""
+    if level is None:
+        level = mid_level(value, time, time[-1] - 0.25 * (time[-1] - time[0]))
+    edges = crossings(time, value, level, "rise")
+    period, mismatch = settled_period(edges, cycles)
+    if period is None:
+        return None, mismatch
+    return 1.0 / period, mismatch
+
+
+def swing(time, value, period, cycles=WINDOW_CYCLES, tolerance=0.01):
+    """Peak-to-peak swing over the last window, or None when the window before differs by more than 1%."""
+    end = time[-1]
+    last = (time > end - cycles * period)
+    before = (time > end - 2 * cycles * period) & ~last
+    if not before.any() or time[0] > end - 2 * cycles * period:
+        return None
+    span_last = value[last].max() - value[last].min()
+    span_before = value[before].max() - value[before].min()
+    if span_last <= 0 or abs(span_last - span_before) / span_last > tolerance:
+        return None
+    return span_last
+
+
+def lag_degrees(leader, follower, period):
+    """Mean lag of follower's edges after leader's, in degrees in [0, 360)."""
+    lags = []
+    for edge in leader:
+        later = follower[follower > edge]
+        if len(later):
+            lags.append((later[0] - edge) % period)
+    if not lags:
+        return None
+    return float(np.mean(lags)) * 360.0 / period
+
+
+def spacing_errors(edges, period):
+    """Error of each adjacent output spacing against 45 degrees: err k is out k+1 after out k."""
+    count = len(edges)
+    step = 360.0 / count
+    errors = []
+    for k in range(count):
+        lag = lag_degrees(edges[k], edges[(k + 1) % count], period)
+        if lag is None:
+            return None
+        errors.append(lag - step)
+    return errors
+
+
+def outputs_ok(table, vdd, start, period, path="data"):
+    """Count outputs that swing rail to rail and lag the previous output by 22.5 to 67.5 degrees."""
+    time = column(table, "time", path)
+    late = time >= start
+    edges = []
+    swings = []
+    for k in range(OUTPUTS):
+        value = column(table, f"out{k}", path)
+        window = value[late]
+        swings.append(window.min() < 0.1 * vdd and window.max() > 0.9 * vdd)
+        edges.append(crossings(time[late], window, 0.5 * vdd, "rise"))
+    count = 0
+    for k in range(OUTPUTS):
+        if not swings[k]:
+            continue
+        lag = lag_degrees(edges[k - 1], edges[k], period) if period else None
+        if lag is not None and 22.5 <= lag <= 67.5:
+            count += 1
+    return count
+
+
+def start_time(time, diff, t_enable):
+    """Time from enable to the first peak of |diff| that reaches 90% of its final amplitude."""
+    final = np.abs(diff[time >= time[-1] - 0.2 * (time[-1] - t_enable)]).max()
+    if final <= 0:
+        return None
+    after = time >= t_enable
+    reached = np.nonzero(after & (np.abs(diff) >= 0.9 * final))[0]
+    if not len(reached):
+        return None
+    return time[reached[0]] - t_enable
+
+
+def step_after(time, value, t_event, span):
+    """Largest excursion of value from its level at t_event over the following span."""
+    level = float(np.interp(t_event, time, value))
+    window = (time >= t_event) & (time <= t_event + span)
+    if not window.any():
+        return None
+    return float(np.abs(value[window] - level).max())
+
+
+def loop_margins(freq, gain):
+    """Unity-gain frequency and phase margin of a complex loop gain T = -(return)/(injected)."""
+    magnitude = np.abs(gain)
+    below = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if not len(below):
+        return None, None
+    i = below[0]
+    m0, m1 = math.log10(magnitude[i]), math.log10(magnitude[i + 1])
+    f0, f1 = math.log10(freq[i]), math.log10(freq[i + 1])
+    ugf = 10 ** (f0 + (0 - m0) * (f1 - f0) / (m1 - m0))
+    phase = np.unwrap(np.angle(gain))
+    # Refer the phase to the low-frequency value, which a stable negative-feedback loop has near zero
+    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    at_ugf = float(np.interp(math.log10(ugf), np.log10(freq), phase))
+    return ugf, 180.0 + math.degrees(at_ugf)
+
+
+def emit(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def note(text):
+    print(f"note: {text}")
+
+
+# Bench readers, one per bench
+
+def cell_frequency(table, path, node="p0"):
+    time = column(table, "time", path)
+    f, mismatch = frequency(time, column(table, node, path))
+    if f is None:
+        note(f"{path}: no settled frequency (window mismatch {mismatch})")
+    return f
+
+
+def bench_function(folder):
+    path = os.path.join(folder, "function.dat")
+    table = load(path)
+    time = column(table, "time", path)
+    vdd = float(np.median(column(table, "vdd", path)))
+    f, mismatch = frequency(time, column(table, "out0", path), 0.5 * vdd)
+    if f is None:
+        note(f"no settled frequency at out0 (window mismatch {mismatch}), so no outputs count")
+        return
+    emit("f_mhz", f / 1e6)
+    start = time[-1] - 2 * WINDOW_CYCLES / f
+    emit("outputs_ok", outputs_ok(table, vdd, start, 1.0 / f, path), "{:d}")
+
+    # phase of each output after out0
+    late = time >= start
+    first = crossings(time[late], column(table, "out0", path)[late], 0.5 * vdd, "rise")
+    for k in range(1, OUTPUTS):
+        edges = crossings(time[late], column(table, f"out{k}", path)[late], 0.5 * vdd, "rise")
+        lag = lag_degrees(first, edges, 1.0 / f)
+        if lag is not None:
+            emit(f"phase{k}_deg", lag)
+
+
+def bench_band(folder):
+    for name in ("f_min", "f_max"):
+        path = os.path.join(folder, f"{name}.dat")
+        f = cell_frequency(load(path), path)
+        if f is not None:
+            emit(f"{name}_mhz", f / 1e6)
+
+
+def bench_kvco(folder):
+    for band in ("low", "high"):
+        for code in (3, 4):
+            figures = []
+            for side in ("m", "p"):
+                path = os.path.join(folder, f"kvco_{band}_{code}_{side}.dat")
+                figures.append(cell_frequency(load(path), path))
+            tune_path = os.path.join(folder, f"kvco_{band}_{code}_p.dat")
+            step = float(np.median(column(load(tune_path), "dvtune", tune_path)))
+            if None in figures:
+                continue
+            emit(f"kvco_{band}_mhz_v", (figures[1] - figures[0]) / 1e6 / (2 * step))
+
+
+def bench_swing(folder):
+    lowest = highest = None
+    for band in ("low", "high"):
+        for code in range(8):
+            path = os.path.join(folder, f"swing_{band}_{code}.dat")
+            table = load(path)
+            time = column(table, "time", path)
+            f = cell_frequency(table, path)
+            if f is None:
+                return
+            for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
+                value = swing(time, column(table, node, path), 1.0 / f)
+                if value is None:
+                    note(f"{path}: swing of {node} not settled")
+                    return
+                lowest = value if lowest is None else min(lowest, value)
+                highest = value if highest is None else max(highest, value)
+    emit("min_mv", 1e3 * lowest)
+    emit("max_mv", 1e3 * highest)
+
+
+def bench_phase(folder, name="phase", target=PHASE_TARGET_MHZ):
+    path = os.path.join(folder, f"{name}.dat")
+    table = load(path)
+    time = column(table, "time", path)
+    vdd = float(np.median(column(table, "vdd", path)))
+    code = int(round(float(np.median(column(table, "code", path)))))
+    vtune = float(np.median(column(table, "vtune", path)))
+    f, mismatch = frequency(time, column(table, "out0", path), 0.5 * vdd)
+    emit("code", code, "{:d}")
+    emit("vtune", vtune)
+    if f is None:
+        note(f"no settled frequency (window mismatch {mismatch})")
+        return None
+    emit("f_mhz", f / 1e6)
+    if abs(f / 1e6 - target) > PHASE_FREQ_TOLERANCE * target:
+        note(f"{f / 1e6:.2f} MHz is more than 1% from {target} MHz, so no figure follows")
+        return None
+    if abs(vtune) > TUNE_RAIL - TUNE_RAIL_MARGIN:
+        note(f"vtune {vtune:.3f} V is within 10 mV of a rail, so no figure follows")
+        return None
+    return table, time, vdd, f
+
+
+def bench_phase_errors(folder):
+    found = bench_phase(folder)
+    if found is None:
+        return
+    table, time, vdd, f = found
+    late = time >= time[-1] - 2 * WINDOW_CYCLES / f
+    edges = [crossings(time[late], column(table, f"out{k}")[late], 0.5 * vdd, "rise") for k in range(OUTPUTS)]
+    errors = spacing_errors(edges, 1.0 / f)
+    if errors is None:
+        note("an output has no edge in the window")
+        return
+    for k, error in enumerate(errors):
+        emit(f"err{k}_deg", error)
+    emit("err_max_deg", max(abs(error) for error in errors))
+
+
+def bench_power(folder):
+    found = bench_phase(folder, "power", POWER_TARGET_MHZ)
+    if found is None:
+        return
+    table, time, vdd, f = found
+    current = column(table, "isupply")
+    edges = crossings(time, column(table, "out0"), 0.5 * vdd, "rise")
+    start, end = edges[-1 - WINDOW_CYCLES], edges[-1]
+    window = (time >= start) & (time <= end)
+    average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    emit("p_mw", 1e3 * vdd * average)
+
+
+def bench_start(folder):
+    for setting in ("low0", "high7"):
+        path = os.path.join(folder, f"start_{setting}.dat")
+        table = load(path)
+        time = column(table, "time", path)
+        enable = crossings(time, column(table, "en", path), 0.5 * float(np.median(column(table, "vdd", path))))
+        delayed = crossings(time, column(table, "en_d", path), 0.5 * float(np.median(column(table, "vdd", path))))
+        if not len(enable) or not len(delayed):
+            note(f"{path}: en or en_d never rises")
+            continue
+        t = start_time(time, column(table, "p0", path) - column(table, "n0", path), enable[0])
+        if t is None:
+            note(f"{path}: the ring never reaches 90% of its final swing")
+        else:
+            emit("t_start_ns", 1e9 * t)
+        step = step_after(time, column(table, "vbn", path), delayed[0], 20e-9)
+        if step is not None:
+            emit("vbn_step_mv", 1e3 * step)
+
+
+def bench_replica(folder):
+    for setting in ("lowest", "highest"):
+        path = os.path.join(folder, f"replica_{setting}.dat")
+        table = load(path)
+        freq = column(table, "frequency", path)
+        gain = column(table, "loop_re", path) + 1j * column(table, "loop_im", path)
+        ugf, margin = loop_margins(freq, gain)
+        if ugf is None:
+            note(f"{path}: the loop gain never falls through unity")
+            continue
+        emit("ugf_mhz", ugf / 1e6)
+        emit("pm_deg", margin)
+
+
+BENCHES = {
+    "function": bench_function,
+    "band": bench_band,
+    "kvco": bench_kvco,
+    "swing": bench_swing,
+    "phase": bench_phase_errors,
+    "power": bench_power,
+    "start": bench_start,
+    "replica": bench_replica,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,64 @@
+* CESRO frequency search: a probe picks the high-band code, then tune is set
+* The deck sets target (Hz) first; the last run is left loaded with code and vt in force.
+* Currents are counted in tail units: code k gives 6 + k, the tune leg ratio (0.5 + vt/0.8).
+
+.control
+set num_threads=1
+set ratio = 1.28
+* probe at code 4, tune 0
+alterparam rng = 1
+alterparam code = 4
+alterparam vt = 0
+reset
+tran 20p 110n 0 20p
+let vhalf = 0.5 * mean(v(vdd))
+meas tran ta when v(out0)=$&vhalf rise=1 from=80n
+meas tran tb when v(out0)=$&vhalf rise=7 from=80n
+let fprobe = 6 / (tb - ta)
+let need = (10 + 0.5 * $ratio) * $target / fprobe
+
+* pick the code that leaves tune nearest its centre
+let code = floor(need - 6 - 0.5 * $ratio + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 7
+  let code = 7
+end
+let vt = 0.8 * (need - 6 - code) / $ratio - 0.4
+if vt > 0.38
+  let vt = 0.38
+end
+if vt < -0.38
+  let vt = -0.38
+end
+set code_value = "$&code"
+set vt_value = "$&vt"
+destroy all
+
+* second run at that code, then correct tune by the local slope
+alterparam code = $code_value
+alterparam vt = $vt_value
+reset
+tran 20p 110n 0 20p
+let vhalf = 0.5 * mean(v(vdd))
+meas tran ta when v(out0)=$&vhalf rise=1 from=80n
+meas tran tb when v(out0)=$&vhalf rise=7 from=80n
+let fsecond = 6 / (tb - ta)
+let units = 6 + $code_value + $ratio * (0.5 + $vt_value / 0.8)
+let slope = fsecond * $ratio / 0.8 / units
+let vt = $vt_value + ($target - fsecond) / slope
+if vt > 0.4
+  let vt = 0.4
+end
+if vt < -0.4
+  let vt = -0.4
+end
+set vt_value = "$&vt"
+destroy all
+
+* final run
+alterparam vt = $vt_value
+reset
+tran 20p 150n 0 20p
+.endc

@@ -1,0 +1,283 @@
+# Bench measurement tests
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+VDD = 1.2
+F0 = 433e6
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def square(time, freq, delay_deg=0.0, edge=30e-12):
+    """CMOS-like square wave of vdd swing, lagging by delay_deg, with finite edges."""
+    phase = (time * freq - delay_deg / 360.0) % 1.0
+    ramp = edge * freq
+    rising = np.clip(phase / ramp, 0, 1)
+    falling = np.clip((phase - 0.5) / ramp, 0, 1)
+    return VDD * (rising - falling)
+
+
+def eight_outputs(time, freq, lags):
+    """out k lags out0 by the sum of the first k lags."""
+    outputs = {}
+    total = 0.0
+    for k in range(8):
+        outputs[f"out{k}"] = square(time, freq, total)
+        total += lags[k]
+    return outputs
+
+
+# Crossings and frequency
+
+def test_crossings_rise_and_fall_of_a_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    value = 0.6 + 0.5 * np.sin(2 * math.pi * 1e9 * time)
+    rises = measure.crossings(time, value, 0.6, "rise")
+    falls = measure.crossings(time, value, 0.6, "fall")
+    assert rises[0] == pytest.approx(1e-9, abs=1e-13)
+    assert falls[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def test_frequency_of_a_settled_wave():
+    print("frequency of a 433 MHz square wave")
+    time = np.linspace(0, 60e-9, 60001)
+    f, mismatch = measure.frequency(time, square(time, F0), 0.6)
+    assert f == pytest.approx(F0, rel=1e-4)
+    assert mismatch < 1e-4
+
+
+def test_frequency_refused_while_it_drifts():
+    print("a 1% chirp over the record gives no figure")
+    time = np.linspace(0, 60e-9, 60001)
+    phase = F0 * time * (1 + 0.1 * time / 60e-9)
+    value = 0.6 + 0.5 * np.sin(2 * math.pi * phase)
+    f, mismatch = measure.frequency(time, value, 0.6)
+    assert f is None
+    assert mismatch > measure.SETTLE_TOLERANCE
+
+
+def test_frequency_refused_with_too_few_cycles():
+    time = np.linspace(0, 10e-9, 10001)
+    f, _ = measure.frequency(time, square(time, F0), 0.6)
+    assert f is None
+
+
+# Swing
+
+def test_swing_of_a_settled_wave():
+    time = np.linspace(0, 60e-9, 60001)
+    value = 1.2 - 0.2375 + 0.2375 * np.sin(2 * math.pi * F0 * time)
+    assert measure.swing(time, value, 1 / F0) == pytest.approx(0.475, rel=1e-3)
+
+
+def test_swing_refused_while_it_grows():
+    print("a swing still growing by 5% between windows gives no figure")
+    time = np.linspace(0, 60e-9, 60001)
+    amplitude = 0.2375 * (1 + 0.15 * time / 60e-9)
+    value = 0.96 + amplitude * np.sin(2 * math.pi * F0 * time)
+    assert measure.swing(time, value, 1 / F0) is None
+
+
+# Phase spacing
+
+def test_spacing_errors_follow_the_lags_and_their_sign():
+    print("spacing errors of eight outputs with known lags")
+    time = np.linspace(0, 40e-9, 160001)
+    lags = [45.0, 46.0, 45.0, 43.5, 45.0, 45.0, 46.5, 44.0]
+    table = eight_outputs(time, F0, lags)
+    edges = [measure.crossings(time, table[f"out{k}"], 0.6, "rise") for k in range(8)]
+    errors = measure.spacing_errors(edges, 1 / F0)
+    assert errors == pytest.approx([lag - 45.0 for lag in lags], abs=0.02)
+
+
+def test_spacing_errors_of_reversed_order_are_not_small():
+    time = np.linspace(0, 40e-9, 160001)
+    table = eight_outputs(time, F0, [-45.0] * 8)
+    edges = [measure.crossings(time, table[f"out{k}"], 0.6, "rise") for k in range(8)]
+    errors = measure.spacing_errors(edges, 1 / F0)
+    assert min(abs(error) for error in errors) > 200
+
+
+@pytest.mark.parametrize("first,second", [(1.0, -2.0), (-2.0, 1.0)])
+def test_phase_bench_picks_the_worst_in_both_orders(tmp_path, first, second, capsys):
+    print("err_max is the largest magnitude whichever output carries it")
+    time = np.linspace(0, 60e-9, 240001)
+    lags = [45.0 + first, 45.0 + second - first, 45.0 - second] + [45.0] * 5
+    table = {"time": time, "vdd": np.full_like(time, VDD), "code": np.full_like(time, 4.0),
+             "vtune": np.full_like(time, 0.1)}
+    table.update(eight_outputs(time, F0, lags))
+    write_table(tmp_path / "phase.dat", table)
+    measure.bench_phase_errors(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["err_max_deg"]) == pytest.approx(max(abs(first), abs(second - first), abs(second)), abs=0.03)
+    assert float(figures["err0_deg"]) == pytest.approx(first, abs=0.03)
+    assert float(figures["f_mhz"]) == pytest.approx(433.0, rel=1e-4)
+
+
+def test_phase_bench_gives_no_spacing_off_frequency(tmp_path, capsys):
+    print("a ring 2% off 433 MHz gives f_mhz but no spacing figure")
+    time = np.linspace(0, 60e-9, 120001)
+    table = {"time": time, "vdd": np.full_like(time, VDD), "code": np.full_like(time, 3.0),
+             "vtune": np.full_like(time, 0.0)}
+    table.update(eight_outputs(time, 1.02 * F0, [45.0] * 8))
+    write_table(tmp_path / "phase.dat", table)
+    measure.bench_phase_errors(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "f_mhz = " in out
+    assert "err_max_deg" not in out and "err0_deg" not in out
+
+
+def test_phase_bench_gives_no_spacing_near_a_tune_rail(tmp_path, capsys):
+    time = np.linspace(0, 60e-9, 120001)
+    table = {"time": time, "vdd": np.full_like(time, VDD), "code": np.full_like(time, 7.0),
+             "vtune": np.full_like(time, 0.395)}
+    table.update(eight_outputs(time, F0, [45.0] * 8))
+    write_table(tmp_path / "phase.dat", table)
+    measure.bench_phase_errors(str(tmp_path))
+    assert "err_max_deg" not in capsys.readouterr().out
+
+
+# Function
+
+def test_outputs_ok_counts_good_outputs_only():
+    print("eight good outputs, then one short of rail and one out of order")
+    time = np.linspace(0, 40e-9, 160001)
+    table = {"time": time}
+    table.update(eight_outputs(time, F0, [45.0] * 8))
+    assert measure.outputs_ok(table, VDD, 20e-9, 1 / F0) == 8
+    table["out3"] = 0.3 + 0.5 * table["out3"]
+    assert measure.outputs_ok(table, VDD, 20e-9, 1 / F0) == 7
+    table.update(eight_outputs(time, F0, [45.0] * 8))
+    table["out5"], table["out6"] = table["out6"].copy(), table["out5"].copy()
+    assert measure.outputs_ok(table, VDD, 20e-9, 1 / F0) < 8
+
+
+def test_outputs_ok_of_a_reversed_ring_is_zero():
+    time = np.linspace(0, 40e-9, 160001)
+    table = {"time": time}
+    table.update(eight_outputs(time, F0, [-45.0] * 8))
+    assert measure.outputs_ok(table, VDD, 20e-9, 1 / F0) == 0
+
+
+# Start-up and steps
+
+def test_start_time_of_a_known_envelope():
+    print("envelope 1 - exp(-t/20 ns) reaches 90% at 46.05 ns")
+    time = np.linspace(0, 200e-9, 400001)
+    after = np.clip(time - 10e-9, 0, None)
+    envelope = 0.45 * (1 - np.exp(-after / 20e-9))
+    diff = envelope * np.sin(2 * math.pi * F0 * time)
+    t = measure.start_time(time, diff, 10e-9)
+    assert t == pytest.approx(20e-9 * math.log(10), abs=1.5e-9)
+
+
+def test_step_after_sees_a_dip():
+    time = np.linspace(0, 100e-9, 10001)
+    value = 0.45 - 0.002 * ((time > 30e-9) & (time < 35e-9))
+    assert measure.step_after(time, value, 30e-9, 20e-9) == pytest.approx(0.002)
+    assert measure.step_after(time, value, 50e-9, 20e-9) == pytest.approx(0.0)
+
+
+# Loop margins
+
+def test_loop_margins_of_a_two_pole_loop():
+    print("two-pole loop: gain 1000, poles 100 kHz and 100 MHz")
+    freq = np.logspace(3, 10, 2001)
+    s = 2j * math.pi * freq
+    gain = 1000 / ((1 + s / (2 * math.pi * 1e5)) * (1 + s / (2 * math.pi * 1e8)))
+    ugf, margin = measure.loop_margins(freq, gain)
+    expected_ugf = 78.6e6
+    expected = 180 - math.degrees(math.atan(expected_ugf / 1e5) + math.atan(expected_ugf / 1e8))
+    assert ugf == pytest.approx(expected_ugf, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_loop_margins_of_an_inverted_loop_are_not_healthy():
+    print("the same loop with its sign swapped shows a margin near -180 degrees off")
+    freq = np.logspace(3, 10, 2001)
+    s = 2j * math.pi * freq
+    gain = -1000 / ((1 + s / (2 * math.pi * 1e5)) * (1 + s / (2 * math.pi * 1e8)))
+    _, margin = measure.loop_margins(freq, gain)
+    assert margin < 0 or margin > 180
+
+
+# Inputs that must fail
+
+def test_missing_file_fails():
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.load(os.path.join(CASES, "no_such_file.dat"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.load(os.path.join(CASES, "garbled.dat"))
+
+
+def test_short_row_fails():
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.load(os.path.join(CASES, "short_row.dat"))
+
+
+def test_command_fails_on_missing_input(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "measure.py"), "function"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_command_prints_function_figures(tmp_path):
+    print("whole command on a synthetic function record")
+    time = np.linspace(0, 60e-9, 120001)
+    table = {"time": time, "vdd": np.full_like(time, VDD)}
+    table.update(eight_outputs(time, F0, [45.0] * 8))
+    write_table(tmp_path / "function.dat", table)
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "measure.py"), "function"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "outputs_ok = 8" in result.stdout
+    assert "f_mhz = 433" in result.stdout
+    assert "phase1_deg = 45" in result.stdout
+    assert "phase7_deg = 315" in result.stdout
+
+
+def test_power_of_a_known_current(tmp_path, capsys):
+    print("2.5 mA from 1.2 V is 3 mW at 450 MHz")
+    time = np.linspace(0, 60e-9, 120001)
+    table = {"time": time, "vdd": np.full_like(time, VDD), "code": np.full_like(time, 4.0),
+             "vtune": np.full_like(time, 0.0),
+             "isupply": 2.5e-3 + 1e-3 * np.sin(2 * math.pi * 2 * 450e6 * time)}
+    table.update(eight_outputs(time, 450e6, [45.0] * 8))
+    write_table(tmp_path / "power.dat", table)
+    measure.bench_power(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["p_mw"]) == pytest.approx(3.0, rel=2e-3)
+
+
+def test_power_refused_off_frequency(tmp_path, capsys):
+    print("a ring at 433 MHz gives no power figure for the 450 MHz row")
+    time = np.linspace(0, 60e-9, 120001)
+    table = {"time": time, "vdd": np.full_like(time, VDD), "code": np.full_like(time, 4.0),
+             "vtune": np.full_like(time, 0.0), "isupply": np.full_like(time, 2.5e-3)}
+    table.update(eight_outputs(time, F0, [45.0] * 8))
+    write_table(tmp_path / "power.dat", table)
+    measure.bench_power(str(tmp_path))
+    assert "p_mw" not in capsys.readouterr().out

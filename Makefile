@@ -1,7 +1,7 @@
 # CESRO build, simulation and tests
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -11,11 +11,15 @@ CONFIG := signoff/cesro.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists sim run unit forced-code test signoff clean
+.PHONY: all schematics netlists sim run unit forced-code test signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# Type out the leaf schematics from their draw scripts
+schematics:
+	for script in cells/draw_*.py; do python3 $$script || exit 1; done
 
 # Netlist one leaf cell; xschem needs its user folder even with an empty HOME
 build/cells/%.spice: cells/%.sch cells/%.sym

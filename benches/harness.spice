@@ -16,14 +16,14 @@ ciref vdd iref 0.5p
 ven en_src 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
 ren en_src en {rsrc}
 
-* range and code, settled before enable
-vrange range_src 0 pwl(0 0 1n 0 {1n+tedge} {rng*vdd})
+* range and code, static from the start: vbn needs about 300 ns to follow a range change
+vrange range_src 0 {rng*vdd}
 rrange range_src range {rsrc}
-vcode0 code0_src 0 pwl(0 0 1n 0 {1n+tedge} {b0*vdd})
+vcode0 code0_src 0 {b0*vdd}
 rcode0 code0_src code0 {rsrc}
-vcode1 code1_src 0 pwl(0 0 1n 0 {1n+tedge} {b1*vdd})
+vcode1 code1_src 0 {b1*vdd}
 rcode1 code1_src code1 {rsrc}
-vcode2 code2_src 0 pwl(0 0 1n 0 {1n+tedge} {b2*vdd})
+vcode2 code2_src 0 {b2*vdd}
 rcode2 code2_src code2 {rsrc}
 
 * fine tune about 0.6 V

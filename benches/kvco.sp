@@ -16,25 +16,18 @@ set wr_vecnames
 option numdgt=7
 save xdut.p0
 set dv = 0.05
-foreach band low high
-  if $band eq high
-    alterparam rng = 1
-  else
-    alterparam rng = 0
-  end
+foreach rng 0 1
+  alterparam rng = $rng
   foreach c 3 4
     alterparam code = $c
-    foreach side m p
-      if $side eq p
-        alterparam vt = $dv
-      else
-        alterparam vt = -$dv
-      end
+    foreach side 0 1
+      let vtune = (2 * $side - 1) * $dv
+      alterparam vt = $&vtune
       reset
       run
       let p0 = v(xdut.p0)
       let dvtune = p0*0 + $dv
-      set file = kvco_{$band}_{$c}_{$side}.dat
+      set file = kvco_{$rng}_{$c}_{$side}.dat
       wrdata $file p0 dvtune
       destroy all
     end

@@ -244,22 +244,22 @@ def bench_band(folder):
 
 
 def bench_kvco(folder):
-    for band in ("low", "high"):
+    for band, name in enumerate(("low", "high")):
         for code in (3, 4):
             figures = []
-            for side in ("m", "p"):
+            for side in (0, 1):
                 path = os.path.join(folder, f"kvco_{band}_{code}_{side}.dat")
                 figures.append(cell_frequency(load(path), path))
-            tune_path = os.path.join(folder, f"kvco_{band}_{code}_p.dat")
+            tune_path = os.path.join(folder, f"kvco_{band}_{code}_1.dat")
             step = float(np.median(column(load(tune_path), "dvtune", tune_path)))
             if None in figures:
                 continue
-            emit(f"kvco_{band}_mhz_v", (figures[1] - figures[0]) / 1e6 / (2 * step))
+            emit(f"kvco_{name}_mhz_v", (figures[1] - figures[0]) / 1e6 / (2 * step))
 
 
 def bench_swing(folder):
     lowest = highest = None
-    for band in ("low", "high"):
+    for band in (0, 1):
         for code in range(8):
             path = os.path.join(folder, f"swing_{band}_{code}.dat")
             table = load(path)
@@ -350,8 +350,32 @@ def bench_start(folder):
             emit("vbn_step_mv", 1e3 * step)
 
 
+def read_limits(path):
+    """vbp and the amplifier output with its load gate forced to either side, from the replica bench."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    fields = open(path).read().split()
+    if len(fields) != 4 or fields[0] != "vbp":
+        raise MeasureError(f"{path}: unparsed line: {' '.join(fields)}")
+    try:
+        vbp, first, second = (float(field) for field in fields[1:])
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed line: {' '.join(fields)}") from None
+    if not all(math.isfinite(value) for value in (vbp, first, second)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return vbp, min(first, second), max(first, second)
+
+
+def vbp_margin(vbp, lowest, highest):
+    """Distance of vbp from the nearer amplifier limit; negative when vbp lies outside them."""
+    return min(vbp - lowest, highest - vbp)
+
+
 def bench_replica(folder):
-    for setting in ("lowest", "highest"):
+    for setting in (0, 1):
+        vbp, lowest, highest = read_limits(os.path.join(folder, f"replica_{setting}_limits.txt"))
+        emit("vbp_v", vbp)
+        emit("vbp_margin_mv", 1e3 * vbp_margin(vbp, lowest, highest))
         path = os.path.join(folder, f"replica_{setting}.dat")
         table = load(path)
         freq = column(table, "frequency", path)
@@ -364,6 +388,36 @@ def bench_replica(folder):
         emit("pm_deg", margin)
 
 
+def read_bias_dc(path, settings=16):
+    """Lines 'range R code C vbn V vbn_raw V', one a setting, from the bias hold bench."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    for line in open(path):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 8 or fields[0::2] != ["range", "code", "vbn", "vbn_raw"]:
+            raise MeasureError(f"{path}: unparsed line: {line.strip()}")
+        try:
+            values = [float(field) for field in fields[1::2]]
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed line: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: values that are not finite")
+        rows.append(values)
+    if len(rows) != settings:
+        raise MeasureError(f"{path}: {len(rows)} settings, expected {settings}")
+    return rows
+
+
+def bench_bias_dc(folder):
+    rows = read_bias_dc(os.path.join(folder, "bias_dc.txt"))
+    worst = max(rows, key=lambda row: abs(row[2] - row[3]))
+    note(f"worst at range {worst[0]:.0f} code {worst[1]:.0f}: vbn {worst[2]:.5f} V, vbn_raw {worst[3]:.5f} V")
+    emit("vbn_error_mv", 1e3 * abs(worst[2] - worst[3]))
+
+
 BENCHES = {
     "function": bench_function,
     "band": bench_band,
@@ -373,6 +427,7 @@ BENCHES = {
     "power": bench_power,
     "start": bench_start,
     "replica": bench_replica,
+    "bias_dc": bench_bias_dc,
 }
 
 

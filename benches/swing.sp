@@ -15,12 +15,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save xdut.p0 xdut.p1 xdut.p2 xdut.p3 xdut.n0 xdut.n1 xdut.n2 xdut.n3
-foreach band low high
-  if $band eq high
-    alterparam rng = 1
-  else
-    alterparam rng = 0
-  end
+foreach rng 0 1
+  alterparam rng = $rng
   foreach c 0 1 2 3 4 5 6 7
     alterparam code = $c
     reset
@@ -33,7 +29,7 @@ foreach band low high
     let n1 = v(xdut.n1)
     let n2 = v(xdut.n2)
     let n3 = v(xdut.n3)
-    set file = swing_{$band}_{$c}.dat
+    set file = swing_{$rng}_{$c}.dat
     wrdata $file p0 p1 p2 p3 n0 n1 n2 n3
     destroy all
   end

@@ -281,3 +281,109 @@ def test_power_refused_off_frequency(tmp_path, capsys):
     write_table(tmp_path / "power.dat", table)
     measure.bench_power(str(tmp_path))
     assert "p_mw" not in capsys.readouterr().out
+
+
+# Replica limits
+
+@pytest.mark.parametrize("first,second", [(0.15, 1.05), (1.05, 0.15)])
+def test_vbp_margin_takes_the_nearer_limit_in_both_orders(tmp_path, first, second):
+    print("vbp 0.30 V between limits 0.15 and 1.05 V is 150 mV inside")
+    path = tmp_path / "limits.txt"
+    path.write_text(f"vbp 0.30 {first} {second}\n")
+    vbp, lowest, highest = measure.read_limits(str(path))
+    assert measure.vbp_margin(vbp, lowest, highest) == pytest.approx(0.15)
+    path.write_text(f"vbp 1.00 {first} {second}\n")
+    vbp, lowest, highest = measure.read_limits(str(path))
+    assert measure.vbp_margin(vbp, lowest, highest) == pytest.approx(0.05)
+
+
+def test_vbp_outside_its_limits_has_a_negative_margin():
+    assert measure.vbp_margin(0.10, 0.15, 1.05) == pytest.approx(-0.05)
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.txt"
+    path.write_text("vbp 0.3 nan-ish 1.0\n")
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.read_limits(str(path))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_limits(str(tmp_path / "none.txt"))
+
+
+# Bias hold
+
+def bias_lines(errors):
+    lines = []
+    for index, error in enumerate(errors):
+        lines.append(f"range {index // 8} code {index % 8} vbn {0.45 + error:.6f} vbn_raw 0.450000")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("position", [0, 15])
+def test_bias_hold_takes_the_worst_setting_either_sign(tmp_path, capsys, position):
+    print("one setting 2 mV low among settings 0.1 mV off")
+    errors = [0.0001] * 16
+    errors[position] = -0.002
+    errors[15 - position] = 0.0003
+    (tmp_path / "bias_dc.txt").write_text(bias_lines(errors))
+    measure.bench_bias_dc(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "vbn_error_mv = 2\n" in out
+
+
+def test_bias_hold_refuses_missing_settings(tmp_path):
+    (tmp_path / "bias_dc.txt").write_text(bias_lines([0.0] * 15))
+    with pytest.raises(measure.MeasureError, match="15 settings"):
+        measure.bench_bias_dc(str(tmp_path))
+
+
+def test_bias_hold_refuses_a_garbled_line(tmp_path):
+    text = bias_lines([0.0] * 16).replace("vbn_raw 0.450000", "vbn_raw oops", 1)
+    (tmp_path / "bias_dc.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.bench_bias_dc(str(tmp_path))
+
+
+# Fine-tune gain and swing readers
+
+def ring_node(time, freq, swing):
+    return 1.2 - swing / 2 + swing / 2 * np.sin(2 * math.pi * freq * time)
+
+
+def test_kvco_from_two_tune_points(tmp_path, capsys):
+    print("6.5 MHz over 100 mV is 65 MHz/V; a swapped pair would give -65")
+    time = np.linspace(0, 150e-9, 30001)
+    for band in (0, 1):
+        for code in (3, 4):
+            for side, freq in ((0, 400e6), (1, 406.5e6)):
+                write_table(tmp_path / f"kvco_{band}_{code}_{side}.dat",
+                            {"time": time, "p0": ring_node(time, freq, 0.45),
+                             "dvtune": np.full_like(time, 0.05)})
+    measure.bench_kvco(str(tmp_path))
+    values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("kvco_")]
+    assert len(values) == 4
+    assert values == pytest.approx([65.0] * 4, rel=2e-3)
+
+
+@pytest.mark.parametrize("small,large", [((0, 2), (1, 7)), ((1, 7), (0, 2))])
+def test_swing_takes_least_and_greatest_over_settings(tmp_path, capsys, small, large):
+    print("swings of 0.32 and 0.61 V on two settings among 0.45 V")
+    time = np.linspace(0, 140e-9, 28001)
+    for band in (0, 1):
+        for code in range(8):
+            swing = {small: 0.32, large: 0.61}.get((band, code), 0.45)
+            table = {"time": time}
+            for k in range(4):
+                table[f"p{k}"] = ring_node(time - k * 0.25e-9, 433e6, swing)
+                table[f"n{k}"] = ring_node(time - k * 0.25e-9 - 1.155e-9, 433e6, swing)
+            write_table(tmp_path / f"swing_{band}_{code}.dat", table)
+    measure.bench_swing(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["min_mv"]) == pytest.approx(320, rel=2e-3)
+    assert float(figures["max_mv"]) == pytest.approx(610, rel=2e-3)
+
+
+def test_swing_refuses_a_missing_setting(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_swing(str(tmp_path))

@@ -1,0 +1,65 @@
+CESRO replica loop: loop gain at the lowest and highest settings, and vbp against the amplifier's limits
+.param code=0 rng=0 vt=-0.4
+.include $ROOT/spice/cesro_core.spice
+
+.include $ROOT/benches/harness_dc.spice
+
+* oscillator blocks as in cesro_osc, the replica's load gate on its own net
+xctrl en code0 code1 code2 g1 g2 g4 g1b g2b g4b hold en_d bus_low bus_raw bus_vbn bypass vdd 0 cesro_ctrl
+xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbd vbtail vdd 0 cesro_bias
+xtune vtune_p vtune_n vbtail en vbt vdd 0 cesro_tune
+xreplica vref vbp vbpr bus vbt g1 g2 g4 g1b g2b g4b vbtail vdd 0 cesro_replica
+xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt g1 g2 g4 g1b g2b g4b hold vdd 0 cesro_core
+cw_vbp vbp 0 30f
+
+* break the loop: dc through the inductor, ac injected at the load gate
+lbreak vbp vbpr 1g
+cbreak vbpr inject 1
+vinject inject 0 dc 0 ac 1
+
+* amplifier limits: a second replica whose load gate is forced
+xlimit vref vbplimit vbpforce bus vbt g1 g2 g4 g1b g2b g4b vbtail vdd 0 cesro_replica
+vforce vbpforce 0 0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+* setting 0 is the lowest (low band, code 0, tune -0.4 V), setting 1 the highest
+foreach setting 0 1
+  if $setting > 0
+    alterparam code = 7
+    alterparam rng = 1
+    alterparam vt = 0.4
+  end
+  reset
+
+  * operating point, then the amplifier driven to each side
+  op
+  let above = v(vbp) + 0.1
+  let below = v(vbp) - 0.1
+  let vbpnow = v(vbp)
+  set vbpop = "$&vbpnow"
+  set above = "$&above"
+  set below = "$&below"
+  alter vforce dc = $above
+  op
+  let limit = v(vbplimit)
+  set side1 = "$&limit"
+  alter vforce dc = $below
+  op
+  let limit = v(vbplimit)
+  set side2 = "$&limit"
+  echo "vbp $vbpop $side1 $side2" > replica_{$setting}_limits.txt
+
+  * loop gain
+  ac dec 40 1k 10g
+  let loop = -v(vbp) / v(vbpr)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata replica_{$setting}.dat loop_re loop_im
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,218 @@
+v {xschem version=3.4.8RC file_version=1.3}
+T {Typed out by cells/draw_bias.py; edit that script, not this file.} 0 -620 0 0 0.3 0.3 {}
+T {Bias generator} 0 -560 0 0 0.5 0.5 {}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Reference mirror} -60 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=iref_gate}
+T {4 kohm, about 0.2 V across the cascodes} 110 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=iref_gate}
+C {lab_pin.sym} -20 -130 0 0 {name=l4 lab=iref}
+C {lab_pin.sym} 20 -100 0 1 {name=l5 lab=iref_mid}
+C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=vss}
+T {wide cascode, low Vgs} 110 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M2 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 10 0 1 {name=l7 lab=iref_mid}
+C {lab_pin.sym} -20 40 0 0 {name=l8 lab=iref_gate}
+C {lab_pin.sym} 20 70 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 20 40 0 1 {name=l10 lab=vss}
+T {iref diode, twelve 1u fingers} 110 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 210 0 0 {name=M3 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 180 0 1 {name=l11 lab=pgate}
+C {lab_pin.sym} -20 210 0 0 {name=l12 lab=iref}
+C {lab_pin.sym} 20 240 0 1 {name=l13 lab=pgate_mid}
+C {lab_pin.sym} 20 210 0 1 {name=l14 lab=vss}
+T {same as the input cascode} 110 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M4 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 350 0 1 {name=l15 lab=pgate_mid}
+C {lab_pin.sym} -20 380 0 0 {name=l16 lab=iref_gate}
+C {lab_pin.sym} 20 410 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 20 380 0 1 {name=l18 lab=vss}
+T {1:1 copy of iref} 110 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 520 0 1 {name=l19 lab=vref}
+C {lab_pin.sym} -20 550 0 0 {name=l20 lab=iref}
+C {lab_pin.sym} 20 580 0 1 {name=l21 lab=vref_mid}
+C {lab_pin.sym} 20 550 0 1 {name=l22 lab=vss}
+T {cascode, one twelfth} 110 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l23 lab=vref_mid}
+C {lab_pin.sym} -20 720 0 0 {name=l24 lab=iref_gate}
+C {lab_pin.sym} 20 750 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 20 720 0 1 {name=l26 lab=vss}
+T {one finger, Isw about 4.2 uA} 110 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 890 0 0 {name=M7 l=2u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 860 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} -20 890 0 0 {name=l28 lab=pgate}
+C {lab_pin.sym} 20 920 0 1 {name=l29 lab=pgate}
+C {lab_pin.sym} 20 890 0 1 {name=l30 lab=vdd}
+T {25 fingers at 2 uA, long for output resistance} 110 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=M8 l=2u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} -20 1060 0 0 {name=l32 lab=pgate}
+C {lab_pin.sym} 20 1090 0 1 {name=l33 lab=vbn_raw}
+C {lab_pin.sym} 20 1060 0 1 {name=l34 lab=vdd}
+T {36 fingers, 72 uA} 110 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1230 0 0 {name=M9 l=2u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1200 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} -20 1230 0 0 {name=l36 lab=pgate}
+C {lab_pin.sym} 20 1260 0 1 {name=l37 lab=vbd}
+C {lab_pin.sym} 20 1230 0 1 {name=l38 lab=vdd}
+T {10 fingers, 20 uA} 110 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M10 l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l40 lab=pgate}
+C {lab_pin.sym} 20 1430 0 1 {name=l41 lab=vbtail}
+C {lab_pin.sym} 20 1400 0 1 {name=l42 lab=vdd}
+T {5 fingers, 10 uA} 110 1380 0 0 0.15 0.15 {}
+T {Unit diode and range} 460 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 0 {name=M11 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -330 0 1 {name=l43 lab=vbn_raw}
+C {lab_pin.sym} 500 -300 0 0 {name=l44 lab=vbn_raw}
+C {lab_pin.sym} 540 -270 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 540 -300 0 1 {name=l46 lab=vss}
+T {unit device} 630 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -130 0 0 {name=M12 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -160 0 1 {name=l47 lab=vbn_raw}
+C {lab_pin.sym} 500 -130 0 0 {name=l48 lab=vbn_raw}
+C {lab_pin.sym} 540 -100 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 540 -130 0 1 {name=l50 lab=vss}
+T {unit device} 630 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M13 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 10 0 1 {name=l51 lab=vbn_raw}
+C {lab_pin.sym} 500 40 0 0 {name=l52 lab=third}
+C {lab_pin.sym} 540 70 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 540 40 0 1 {name=l54 lab=vss}
+T {unit device, low band only} 630 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 180 0 1 {name=l55 lab=vbn_raw}
+C {lab_pin.sym} 500 210 0 0 {name=l56 lab=range_b}
+C {lab_pin.sym} 540 240 0 1 {name=l57 lab=third}
+C {lab_pin.sym} 540 210 0 1 {name=l58 lab=vss}
+T {carries no DC current} 630 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 350 0 1 {name=l59 lab=third}
+C {lab_pin.sym} 500 380 0 0 {name=l60 lab=range}
+C {lab_pin.sym} 540 410 0 1 {name=l61 lab=vbn_raw}
+C {lab_pin.sym} 540 380 0 1 {name=l62 lab=vdd}
+T {carries no DC current} 630 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 520 0 1 {name=l63 lab=third}
+C {lab_pin.sym} 500 550 0 0 {name=l64 lab=range}
+C {lab_pin.sym} 540 580 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 540 550 0 1 {name=l66 lab=vss}
+T {minimum pull-down} 630 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 690 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 500 720 0 0 {name=l68 lab=range}
+C {lab_pin.sym} 540 750 0 1 {name=l69 lab=range_b}
+C {lab_pin.sym} 540 720 0 1 {name=l70 lab=vdd}
+T {minimum logic} 630 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 890 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 860 0 1 {name=l71 lab=range_b}
+C {lab_pin.sym} 500 890 0 0 {name=l72 lab=range}
+C {lab_pin.sym} 540 920 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 540 890 0 1 {name=l74 lab=vss}
+T {half the PMOS width} 630 870 0 0 0.15 0.15 {}
+T {Filter} 980 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=R2 w=0.5u l=113u model=rppd body=vss spiceprefix=X b=18 m=1}
+C {lab_pin.sym} 1040 -330 0 1 {name=l75 lab=vbn_raw}
+C {lab_pin.sym} 1040 -270 0 1 {name=l76 lab=vbn}
+T {1.1 Mohm, with 23 pF gives R C^2 above 4e-16} 1150 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -130 0 0 {name=C1 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -160 0 1 {name=l77 lab=vbn}
+C {lab_pin.sym} 1040 -100 0 1 {name=l78 lab=vss}
+T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=C2 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 10 0 1 {name=l79 lab=vbn}
+C {lab_pin.sym} 1040 70 0 1 {name=l80 lab=vss}
+T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 210 0 0 {name=C3 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 180 0 1 {name=l81 lab=vbn}
+C {lab_pin.sym} 1040 240 0 1 {name=l82 lab=vss}
+T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=C4 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 350 0 1 {name=l83 lab=vbn}
+C {lab_pin.sym} 1040 410 0 1 {name=l84 lab=vss}
+T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M19 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 520 0 1 {name=l85 lab=vbn_raw}
+C {lab_pin.sym} 1020 550 0 0 {name=l86 lab=bypass}
+C {lab_pin.sym} 1060 580 0 1 {name=l87 lab=vbn}
+C {lab_pin.sym} 1060 550 0 1 {name=l88 lab=vss}
+T {small to limit charge injection} 1150 530 0 0 0.15 0.15 {}
+T {Bus switches} 1500 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=M20 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -330 0 1 {name=l89 lab=vbn_raw}
+C {lab_pin.sym} 1540 -300 0 0 {name=l90 lab=bus_raw}
+C {lab_pin.sym} 1580 -270 0 1 {name=l91 lab=bus}
+C {lab_pin.sym} 1580 -300 0 1 {name=l92 lab=vss}
+T {precharges 65 unit gates in 20 ns at ss_cold} 1670 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -130 0 0 {name=M21 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -160 0 1 {name=l93 lab=vbn}
+C {lab_pin.sym} 1540 -130 0 0 {name=l94 lab=bus_vbn}
+C {lab_pin.sym} 1580 -100 0 1 {name=l95 lab=bus}
+C {lab_pin.sym} 1580 -130 0 1 {name=l96 lab=vss}
+T {small, its gate current flows into vbn} 1670 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 10 0 1 {name=l97 lab=bus}
+C {lab_pin.sym} 1540 40 0 0 {name=l98 lab=bus_low}
+C {lab_pin.sym} 1580 70 0 1 {name=l99 lab=low_mid}
+C {lab_pin.sym} 1580 40 0 1 {name=l100 lab=vss}
+T {short L for high Vt} 1670 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 210 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 180 0 1 {name=l101 lab=low_mid}
+C {lab_pin.sym} 1540 210 0 0 {name=l102 lab=bus_low}
+C {lab_pin.sym} 1580 240 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1580 210 0 1 {name=l104 lab=vss}
+T {short L for high Vt} 1670 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 380 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 350 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 1540 380 0 0 {name=l106 lab=bus_low}
+C {lab_pin.sym} 1580 410 0 1 {name=l107 lab=low_mid}
+C {lab_pin.sym} 1580 380 0 1 {name=l108 lab=vdd}
+T {lifts low_mid, so the bus side sees negative Vgs} 1670 360 0 0 0.15 0.15 {}
+T {Fixed mirrors} 2020 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -300 0 0 {name=M25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -330 0 1 {name=l109 lab=vbd}
+C {lab_pin.sym} 2060 -300 0 0 {name=l110 lab=vbd}
+C {lab_pin.sym} 2100 -270 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 2100 -300 0 1 {name=l112 lab=vss}
+T {converter tail device, 20 uA} 2190 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -130 0 0 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -160 0 1 {name=l113 lab=vbtail}
+C {lab_pin.sym} 2060 -130 0 0 {name=l114 lab=vbtail}
+C {lab_pin.sym} 2100 -100 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2100 -130 0 1 {name=l116 lab=vss}
+T {tune tail device, 10 uA} 2190 -150 0 0 0.15 0.15 {}
+T {Swing reference} 2540 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=R3 w=1u l=130.3u model=rppd body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 2600 -330 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 2600 -270 0 1 {name=l118 lab=vref}
+T {136 kohm, 0.57 V at 4.2 uA, as wide as the load resistors} 2710 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -130 0 0 {name=M27 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -160 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 2580 -130 0 0 {name=l120 lab=vref}
+C {lab_pin.sym} 2620 -100 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2620 -130 0 1 {name=l122 lab=vdd}
+T {17 pF to vdd, inverted at 0.57 V} 2710 -150 0 0 0.15 0.15 {}
+C {ipin.sym} -500 -300 0 0 {name=p1 lab=iref}
+C {ipin.sym} -500 -280 0 0 {name=p2 lab=range}
+C {ipin.sym} -500 -260 0 0 {name=p3 lab=bus_low}
+C {ipin.sym} -500 -240 0 0 {name=p4 lab=bus_raw}
+C {ipin.sym} -500 -220 0 0 {name=p5 lab=bus_vbn}
+C {ipin.sym} -500 -200 0 0 {name=p6 lab=bypass}
+C {opin.sym} -500 -180 0 0 {name=p7 lab=vbn}
+C {opin.sym} -500 -160 0 0 {name=p8 lab=vbn_raw}
+C {opin.sym} -500 -140 0 0 {name=p9 lab=bus}
+C {opin.sym} -500 -120 0 0 {name=p10 lab=vref}
+C {opin.sym} -500 -100 0 0 {name=p11 lab=vbd}
+C {opin.sym} -500 -80 0 0 {name=p12 lab=vbtail}
+C {iopin.sym} -500 -60 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -500 -40 0 0 {name=p14 lab=vss}

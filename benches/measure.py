@@ -110,10 +110,10 @@ def swing(time, value, period, cycles=WINDOW_CYCLES, tolerance=0.01):
     return span_last
 
 
-def lag_degrees(leader, follower, period):
-    """Mean lag of follower's edges after leader's, in degrees in [0, 360)."""
+def lag_degrees(earlier, follower, period):
+    """Mean lag of follower's edges after those of earlier, in degrees in [0, 360)."""
     lags = []
-    for edge in leader:
+    for edge in earlier:
         later = follower[follower > edge]
         if len(later):
             lags.append((later[0] - edge) % period)
@@ -418,6 +418,23 @@ def bench_bias_dc(folder):
     emit("vbn_error_mv", 1e3 * abs(worst[2] - worst[3]))
 
 
+def bench_range_change(folder, run=100e-9):
+    """vbn when en rises after each range change, against vbn_raw settled late in the run that follows."""
+    path = os.path.join(folder, "range_change.dat")
+    table = load(path)
+    time = column(table, "time", path)
+    vdd = float(np.median(column(table, "vdd", path)))
+    rises = crossings(time, column(table, "en", path), 0.5 * vdd, "rise")
+    if len(rises) != 3:
+        raise MeasureError(f"{path}: {len(rises)} rising edges of en, expected 3")
+    errors = []
+    for rise in rises[1:]:
+        held = float(np.interp(rise, time, column(table, "vbn", path)))
+        settled = float(np.interp(rise + run - 2e-9, time, column(table, "vbn_raw", path)))
+        errors.append(abs(held - settled))
+    emit("vbn_error_mv", 1e3 * max(errors))
+
+
 BENCHES = {
     "function": bench_function,
     "band": bench_band,
@@ -428,6 +445,7 @@ BENCHES = {
     "start": bench_start,
     "replica": bench_replica,
     "bias_dc": bench_bias_dc,
+    "range_change": bench_range_change,
 }
 
 

@@ -36,28 +36,51 @@ set code_value = "$&code"
 set vt_value = "$&vt"
 destroy all
 
-* second run at that code, then correct tune by the local slope
-alterparam code = $code_value
-alterparam vt = $vt_value
-reset
-tran 20p 110n 0 20p
-let vhalf = 0.5 * mean(v(vdd))
-meas tran ta when v(out0)=$&vhalf rise=1 from=80n
-meas tran tb when v(out0)=$&vhalf rise=7 from=80n
-let fsecond = 6 / (tb - ta)
-let units = 6 + $code_value + $ratio * (0.5 + $vt_value / 0.8)
-let slope = fsecond * $ratio / 0.8 / units
-let vt = $vt_value + ($target - fsecond) / slope
-if vt > 0.4
-  let vt = 0.4
+* tune runs, at most three: correct tune by the local slope, and step the code when tune would leave its range
+set done = 0
+repeat 3
+  if $done < 1
+    alterparam code = $code_value
+    alterparam vt = $vt_value
+    reset
+    tran 20p 110n 0 20p
+    let vhalf = 0.5 * mean(v(vdd))
+    meas tran ta when v(out0)=$&vhalf rise=1 from=80n
+    meas tran tb when v(out0)=$&vhalf rise=7 from=80n
+    let fnow = 6 / (tb - ta)
+    let units = 6 + $code_value + $ratio * (0.5 + $vt_value / 0.8)
+    let slope = fnow * $ratio / 0.8 / units
+    let vt = $vt_value + ($target - fnow) / slope
+    let code = $code_value
+    if abs($target - fnow) < 0.002 * $target
+      set done = 1
+    end
+    if vt > 0.38
+      if code < 7
+        let code = code + 1
+        let vt = vt - 0.8 / $ratio
+      end
+    end
+    if vt < -0.38
+      if code > 0
+        let code = code - 1
+        let vt = vt + 0.8 / $ratio
+      end
+    end
+    if vt > 0.4
+      let vt = 0.4
+    end
+    if vt < -0.4
+      let vt = -0.4
+    end
+    set code_value = "$&code"
+    set vt_value = "$&vt"
+    destroy all
+  end
 end
-if vt < -0.4
-  let vt = -0.4
-end
-set vt_value = "$&vt"
-destroy all
 
 * final run
+alterparam code = $code_value
 alterparam vt = $vt_value
 reset
 tran 20p 150n 0 20p

@@ -141,12 +141,12 @@ C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=C4 model=cap_cmim w=62u l=62u m=1 
 C {lab_pin.sym} 1040 350 0 1 {name=l83 lab=vbn}
 C {lab_pin.sym} 1040 410 0 1 {name=l84 lab=vss}
 T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M19 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M19 l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 520 0 1 {name=l85 lab=vbn_raw}
 C {lab_pin.sym} 1020 550 0 0 {name=l86 lab=bypass}
 C {lab_pin.sym} 1060 580 0 1 {name=l87 lab=vbn}
 C {lab_pin.sym} 1060 550 0 1 {name=l88 lab=vss}
-T {small to limit charge injection} 1150 530 0 0 0.15 0.15 {}
+T {0.8 kohm, vbn follows a range change within 300 ns} 1150 530 0 0 0.15 0.15 {}
 T {Bus switches} 1500 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=M20 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -330 0 1 {name=l89 lab=vbn_raw}

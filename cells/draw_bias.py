@@ -68,7 +68,7 @@ def bias():
     cell.rppd("vbn_raw", "vbn", "0.5u", "113u", 18, "1.1 Mohm, with 23 pF gives R C^2 above 4e-16")
     for _ in range(4):
         cell.cmim("vbn", "vss", "62u", "62u", "MIM, 5.8 pF each, no gate leakage into vbn")
-    cell.nmos("vbn_raw", "bypass", "vbn", "1u", "0.5u", 1, "small to limit charge injection")
+    cell.nmos("vbn_raw", "bypass", "vbn", "6u", "0.5u", 3, "0.8 kohm, vbn follows a range change within 300 ns")
 
     cell.group("Bus switches")
     cell.nmos("vbn_raw", "bus_raw", "bus", "3u", "0.3u", 1, "precharges 65 unit gates in 20 ns at ss_cold")

@@ -14,7 +14,7 @@ echo "forced code: apply the deliberate test bug"
 (cd "$work" && patch -s -p1 < tests/cases/phase_code_one_step_wrong.patch)
 
 echo "forced code: run the phase bench at tt"
-out=$(cd "$work" && signoff sim signoff/cesro.toml phase --corner tt 2>&1) || true
+out=$(cd "$work" && signoff sim signoff/cesro.toml phase --corner tt --samples 0 2>&1) || true
 echo "$out" | grep '^phase tt' || true
 
 # Expect a frequency and no spacing figure

@@ -387,3 +387,32 @@ def test_swing_takes_least_and_greatest_over_settings(tmp_path, capsys, small, l
 def test_swing_refuses_a_missing_setting(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.bench_swing(str(tmp_path))
+
+
+# Range change
+
+def range_record(first, second):
+    """en rises at 10, 410 and 810 ns; vbn holds an error after each range change."""
+    time = np.linspace(0, 910e-9, 9101)
+    en = VDD * (((time > 10e-9) & (time < 110e-9)) | ((time > 410e-9) & (time < 510e-9)) | (time > 810e-9))
+    raw = np.where(time < 110e-9, 0.41, np.where(time < 610e-9, 0.45, 0.41))
+    vbn = raw.copy()
+    vbn[(time >= 400e-9) & (time < 510e-9)] += first
+    vbn[time >= 800e-9] += second
+    return {"time": time, "vbn": vbn, "vbn_raw": raw, "en": en, "vdd": np.full_like(time, VDD)}
+
+
+@pytest.mark.parametrize("first,second", [(-0.002, 0.0003), (0.0003, -0.002)])
+def test_range_change_takes_the_worse_transition(tmp_path, capsys, first, second):
+    print("vbn 2 mV off after one of the two range changes")
+    write_table(tmp_path / "range_change.dat", range_record(first, second))
+    measure.bench_range_change(str(tmp_path))
+    assert "vbn_error_mv = 2\n" in capsys.readouterr().out
+
+
+def test_range_change_needs_three_enables(tmp_path):
+    record = range_record(0.0, 0.0)
+    record["en"] = np.where(record["time"] > 10e-9, VDD, 0.0)
+    write_table(tmp_path / "range_change.dat", record)
+    with pytest.raises(measure.MeasureError, match="1 rising edges"):
+        measure.bench_range_change(str(tmp_path))

@@ -1,0 +1,80 @@
+# CESRO
+
+CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair steers up to about 46 uA more into every tail for fine tuning. Four differential-to-CMOS converters with two-inverter buffers give the eight outputs.
+
+```
+ iref, range ──► cesro_bias ── bus (vbn, vbn_raw or vss) ─────┐
+                    │  └──── vref, vbd, vbtail                │
+                    ▼                                         ▼
+ en, code[2:0] ─► cesro_ctrl ── leg gates, en_d, hold ──► cesro_core: 4 x cesro_delay ─ p0..p3, n0..n3 ─► 4 x cesro_d2c ─► 8 x cesro_outbuf ─► out0..out7
+                                                     ▲ vbp            ▲ vbt
+                    cesro_replica (half cell + OTA) ─┘                │
+ vtune_p, vtune_n ─► cesro_tune ──────────────────────────────────────┘
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). Each was made by `make sim BENCH=NAME CORNER=tt` on the commit that added this table, and the last column gives that run's wall time on 8 cores with other runs beside it. Corner figures come from `signoff run signoff/cesro.toml` and are listed in `signoff/pending` where a row is missed.
+
+| Row | Limit | Figure at tt | Status at tt | Bench, wall time |
+|---|---|---|---|---|
+| function_typical, function | 8 outputs | 8 outputs, 417.3 MHz | met | function, 1.2 min |
+| low_band_bottom | at most 200 MHz | 151.9 MHz | met | band_low, 2.5 min |
+| low_band_top | at least 300 MHz | 397.1 MHz | met | band_low |
+| high_band_bottom | at most 300 MHz | 225.5 MHz | met | band_high, 2.4 min |
+| high_band_top | at least 450 MHz | 548.9 MHz | met | band_high |
+| kvco_low | 40 to 100 MHz/V | 74.6 MHz/V (codes 3 and 4) | met | kvco, 7.1 min |
+| kvco_high | 40 to 100 MHz/V | 70.0 to 72.3 MHz/V | met | kvco |
+| swing_min, swing_max | 300 to 700 mV | SWING | SWINGSTATUS | swing, SWINGTIME |
+| phase_systematic | at most 1 degree | PHASE | PHASESTATUS | phase, PHASETIME |
+| phase_sigma_0 to 7 | at most 1.5 degrees sigma | SIGMA | SIGMASTATUS | phase, 20 samples |
+| replica_pm | at least 55 degrees | 68.4 to 70.4 degrees, unity gain 37.6 to 61.0 MHz | met | replica, 0.3 min |
+| start_time | at most 100 ns | 7.8 to 11.4 ns; vbn moves 0.04 to 0.08 mV at the transfer | met | start, 1.0 min |
+| power | at most 6 mW | 4.72 mW at 450 MHz (code 5, vtune -0.098 V) | met | power, 7.9 min |
+| vbn_hold (own row) | at most 0.5 mV | 0.2 mV | met at tt, missed at ff_hot | bias_dc, 0.5 min |
+| code_overlap | at least 0 MHz | none | model not built | model |
+| phase_noise | at most -98 dBc/Hz | none | model not built | model |
+| model_agreement | at most 5% | none | model not built | model |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | single supply |
+| iref | input | 50 uA into the pin | reference current |
+| en | input | CMOS | 1 runs the ring; the bias stays up while iref flows |
+| range | input | CMOS | 0 low band, 1 high band |
+| code0, code1, code2 | input | CMOS | tail-current code, binary |
+| vtune_p, vtune_n | input | 0.6 V +/- 0.2 V each | fine tune, vtune = vtune_p - vtune_n in -0.4 to +0.4 V |
+| out0 to out7 | output | CMOS, 50 fF each | out k lags out0 by 45 k degrees |
+
+Set range and code while en is low, and keep en low for at least 300 ns after a range change, so that the filtered bias follows. A code change while the ring runs is allowed, but its frequency then settles through the bias filter, whose time constant is about 25 us.
+
+## Use
+
+You need ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+Run the whole VCO at typical, printing its frequency and the phase of each output after out0:
+
+```
+make run
+```
+
+Run the tests (the measurement code's unit tests, the forced-code case of the phase bench, then `signoff run signoff/cesro.toml`):
+
+```
+make test
+```
+
+Run one bench at one corner with `make sim BENCH=swing CORNER=ss_cold`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf schematics and symbols, typed out by the `draw_*.py` scripts beside them (`make schematics`) |
+| `spice/` | hand-written levels: cesro_core, cesro_osc, cesro_vco |
+| `benches/` | ngspice benches, their sources and `measure.py`, which turns each bench's waveforms into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` |
+| `doc/` | the design review table and the design failure notes |

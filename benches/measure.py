@@ -419,7 +419,7 @@ def bench_bias_dc(folder):
 
 
 def bench_range_change(folder, run=100e-9):
-    """vbn when en rises after each range change, against vbn_raw settled late in the run that follows."""
+    """vbn when en rises after each range change, against vbn_raw settled late in the enabled run that follows."""
     path = os.path.join(folder, "range_change.dat")
     table = load(path)
     time = column(table, "time", path)

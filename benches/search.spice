@@ -10,10 +10,10 @@ alterparam rng = 1
 alterparam code = 4
 alterparam vt = 0
 reset
-tran 20p 110n 0 20p
+tran 20p 130n 0 20p
 let vhalf = 0.5 * mean(v(vdd))
-meas tran ta when v(out0)=$&vhalf rise=1 from=80n
-meas tran tb when v(out0)=$&vhalf rise=7 from=80n
+meas tran ta when v(out0)=$&vhalf rise=1 from=100n
+meas tran tb when v(out0)=$&vhalf rise=7 from=100n
 let fprobe = 6 / (tb - ta)
 let need = (10 + 0.5 * $ratio) * $target / fprobe
 
@@ -43,10 +43,10 @@ repeat 3
     alterparam code = $code_value
     alterparam vt = $vt_value
     reset
-    tran 20p 110n 0 20p
+    tran 20p 130n 0 20p
     let vhalf = 0.5 * mean(v(vdd))
-    meas tran ta when v(out0)=$&vhalf rise=1 from=80n
-    meas tran tb when v(out0)=$&vhalf rise=7 from=80n
+    meas tran ta when v(out0)=$&vhalf rise=1 from=100n
+    meas tran tb when v(out0)=$&vhalf rise=7 from=100n
     let fnow = 6 / (tb - ta)
     let units = 6 + $code_value + $ratio * (0.5 + $vt_value / 0.8)
     let slope = fnow * $ratio / 0.8 / units

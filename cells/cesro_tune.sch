@@ -7,22 +7,22 @@ V {}
 S {}
 E {}
 T {Split-tail pair} -60 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=load_p}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vtune_p}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=source_p}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {wide for low Vgs, tails keep 0.12 V at ss_cold} 110 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, so the resistor sets the slope at every corner} 110 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M2 l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 1 {name=l5 lab=load_n}
 C {lab_pin.sym} -20 -130 0 0 {name=l6 lab=vtune_n}
 C {lab_pin.sym} 20 -100 0 1 {name=l7 lab=source_n}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vss}
 T {matches the other input} 110 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R1 w=1u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R1 w=1u l=44u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 10 0 1 {name=l9 lab=source_p}
 C {lab_pin.sym} 0 70 0 1 {name=l10 lab=source_n}
-T {7.6 kohm, full steering just inside 0.4 V} 110 20 0 0 0.15 0.15 {}
+T {11.4 kohm, Kvco 68 MHz/V at typical, 43 to 96 over corners} 110 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 210 0 0 {name=M3 l=1u w=4.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 1 {name=l11 lab=source_p}
 C {lab_pin.sym} -20 210 0 0 {name=l12 lab=vbtail}

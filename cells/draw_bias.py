@@ -93,9 +93,9 @@ def tune():
     cell = Cell("cesro_tune", "Fine tune", ports)
 
     cell.group("Split-tail pair")
-    cell.nmos("load_p", "vtune_p", "source_p", "10u", "1u", 2, "wide for low Vgs, tails keep 0.12 V at ss_cold")
-    cell.nmos("load_n", "vtune_n", "source_n", "10u", "1u", 2, "matches the other input")
-    cell.rppd("source_p", "source_n", "1u", "29u", 0, "7.6 kohm, full steering just inside 0.4 V")
+    cell.nmos("load_p", "vtune_p", "source_p", "30u", "1u", 6, "wide, so the resistor sets the slope at every corner")
+    cell.nmos("load_n", "vtune_n", "source_n", "30u", "1u", 6, "matches the other input")
+    cell.rppd("source_p", "source_n", "1u", "44u", 0, "11.4 kohm, Kvco 68 MHz/V at typical, 43 to 96 over corners")
     cell.nmos("source_p", "vbtail", "vss", "4.9u", "1u", 2, "2.45 vbtail devices, 23 uA at the lower Vds")
     cell.nmos("source_n", "vbtail", "vss", "4.9u", "1u", 2, "matches the other tail")
 

@@ -99,9 +99,9 @@ Second review
    * - C4
      - A short en-low time leaves vbn short of its new value after a range change, and the frequency is off for tens of microseconds.
      - medium
-     - A minimum en-low time, with range stable throughout, that settles vbn within 0.5 mV at every corner.
-     - A bench that changes range in both directions with exactly that low time.
-     - later
+     - A minimum en-low time of 500 ns, with range stable throughout, and a filter bypass switch of 0.8 kohm, so that vbn settles within 0.5 mV at every corner. 300 ns left 1.2 mV at ss_hot.
+     - ``range_change`` changes range in both directions with exactly that low time and prints ``vbn_error_mv``; the row ``range_settle`` holds it to 0.5 mV at every corner.
+     - now
    * - C5
      - A stepped swing run gave each code 50 ns, so the swing was read before it settled.
      - medium

@@ -48,7 +48,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | vtune_p, vtune_n | input | 0.6 V +/- 0.2 V each | fine tune, vtune = vtune_p - vtune_n in -0.4 to +0.4 V |
 | out0 to out7 | output | CMOS, 50 fF each | out k lags out0 by 45 k degrees |
 
-Set range and code while en is low, and keep en low for at least 300 ns after a range change, so that the filtered bias follows. A code change while the ring runs is allowed, but its frequency then settles through the bias filter, whose time constant is about 25 us.
+Set range and code while en is low, and keep en low for at least 500 ns after a range change, so that the filtered bias follows. A code change while the ring runs is allowed, but its frequency then settles through the bias filter, whose time constant is about 25 us.
 
 ## Use
 

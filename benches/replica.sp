@@ -6,7 +6,7 @@ CESRO replica loop: loop gain at the lowest and highest settings, and vbp agains
 
 * oscillator blocks as in cesro_osc, the replica's load gate on its own net
 xctrl en code0 code1 code2 g1 g2 g4 g1b g2b g4b hold en_d bus_low bus_raw bus_vbn bypass vdd 0 cesro_ctrl
-xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbd vbtail vdd 0 cesro_bias
+xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbtail vdd 0 cesro_bias
 xtune vtune_p vtune_n vbtail en vbt vdd 0 cesro_tune
 xreplica vref vbp vbpr bus vbt g1 g2 g4 g1b g2b g4b vbtail vdd 0 cesro_replica
 xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt g1 g2 g4 g1b g2b g4b hold vdd 0 cesro_core

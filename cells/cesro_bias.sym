@@ -23,8 +23,7 @@ B 5 97.5 -52.5 102.5 -47.5 {name=vbn dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=vbn_raw dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=bus dir=out}
 B 5 97.5 7.5 102.5 12.5 {name=vref dir=out}
-B 5 97.5 27.5 102.5 32.5 {name=vbd dir=out}
-B 5 97.5 47.5 102.5 52.5 {name=vbtail dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=vbtail dir=out}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 L 4 -100 -50 -80 -50 {}
@@ -48,9 +47,7 @@ T {bus} 75 -16 0 1 0.15 0.15 {}
 L 4 80 10 100 10 {}
 T {vref} 75 4 0 1 0.15 0.15 {}
 L 4 80 30 100 30 {}
-T {vbd} 75 24 0 1 0.15 0.15 {}
-L 4 80 50 100 50 {}
-T {vbtail} 75 44 0 1 0.15 0.15 {}
+T {vbtail} 75 24 0 1 0.15 0.15 {}
 L 4 0 -100 0 -80 {}
 T {vdd} 5 -78 0 0 0.15 0.15 {}
 L 4 0 80 0 100 {}

@@ -17,8 +17,8 @@ B 5 -102.5 -32.5 -97.5 -27.5 {name=inp dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=inn dir=in}
 B 5 97.5 -32.5 102.5 -27.5 {name=outp dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=outn dir=out}
-B 5 -102.5 7.5 -97.5 12.5 {name=vbd dir=in}
-B 5 -102.5 27.5 -97.5 32.5 {name=en dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=en dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=en_d dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 L 4 -100 -30 -80 -30 {}
@@ -30,9 +30,9 @@ T {outp} 75 -36 0 1 0.15 0.15 {}
 L 4 80 -10 100 -10 {}
 T {outn} 75 -16 0 1 0.15 0.15 {}
 L 4 -100 10 -80 10 {}
-T {vbd} -75 4 0 0 0.15 0.15 {}
+T {en} -75 4 0 0 0.15 0.15 {}
 L 4 -100 30 -80 30 {}
-T {en} -75 24 0 0 0.15 0.15 {}
+T {en_d} -75 24 0 0 0.15 0.15 {}
 L 4 0 -80 0 -60 {}
 T {vdd} 5 -58 0 0 0.15 0.15 {}
 L 4 0 60 0 80 {}

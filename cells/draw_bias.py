@@ -39,7 +39,7 @@ def nor(cell, inputs, y, reason, wn="1u", wp="2u"):
 def bias():
     ports = [("iref", "in"), ("range", "in")] + [(control, "in") for control in CONTROLS]
     ports += [("vbn", "out"), ("vbn_raw", "out"), ("bus", "out"), ("vref", "out"),
-              ("vbd", "out"), ("vbtail", "out"), ("vdd", "inout"), ("vss", "inout")]
+              ("vbtail", "out"), ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_bias", "Bias generator", ports)
 
     cell.group("Reference mirror")
@@ -52,7 +52,6 @@ def bias():
     cell.nmos("vref_mid", "iref_gate", "vss", "1u", "1u", 1, "one finger, Isw about 4.2 uA")
     cell.pmos("pgate", "pgate", "vdd", "50u", "2u", 25, "25 fingers at 2 uA, long for output resistance")
     cell.pmos("vbn_raw", "pgate", "vdd", "72u", "2u", 36, "36 fingers, 72 uA")
-    cell.pmos("vbd", "pgate", "vdd", "20u", "2u", 10, "10 fingers, 20 uA")
     cell.pmos("vbtail", "pgate", "vdd", "10u", "2u", 5, "5 fingers, 10 uA")
 
     cell.group("Unit diode and range")
@@ -77,8 +76,7 @@ def bias():
     cell.nmos("low_mid", "bus_low", "vss", "1u", "0.13u", 1, "short L for high Vt")
     cell.pmos("low_mid", "bus_low", "vdd", "0.3u", "0.13u", 1, "lifts low_mid, so the bus side sees negative Vgs")
 
-    cell.group("Fixed mirrors")
-    cell.nmos("vbd", "vbd", "vss", "2u", "0.5u", 1, "converter tail device, 20 uA")
+    cell.group("Fixed mirror")
     cell.nmos("vbtail", "vbtail", "vss", "2u", "1u", 1, "tune tail device, 10 uA")
 
     cell.group("Swing reference")

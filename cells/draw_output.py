@@ -5,25 +5,44 @@ from schematic import Cell, main
 
 
 def converter():
-    ports = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("vbd", "in"), ("en", "in"),
+    ports = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("en", "in"), ("en_d", "in"),
              ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_d2c", "Differential to CMOS converter", ports)
 
-    # Draw one half for each output
-    for side, mirror_in, amplifier_in, out, label in (("p", "inn", "inp", "outp", "Half to outp"),
-                                                      ("n", "inp", "inn", "outn", "Half to outn")):
-        diode, amplifier, tail, foot = f"dio_{side}", f"amp_{side}", f"tail_{side}", f"foot_{side}"
+    # Derive the controls: enb, off = NAND(en, en_d), settle = en and not en_d
+    cell.group("Controls")
+    cell.pmos("enb", "en", "vdd", "0.5u", "0.13u", 1, "minimum logic")
+    cell.nmos("enb", "en", "vss", "0.3u", "0.13u", 1, "minimum logic")
+    cell.pmos("off", "en", "vdd", "0.5u", "0.13u", 1, "minimum logic")
+    cell.pmos("off", "en_d", "vdd", "0.5u", "0.13u", 1, "parallel pull-up")
+    cell.nmos("off", "en", "off_mid", "0.6u", "0.13u", 1, "stacked pull-down")
+    cell.nmos("off_mid", "en_d", "vss", "0.6u", "0.13u", 1, "stacked pull-down")
+    cell.pmos("settle_mid", "enb", "vdd", "1u", "0.13u", 1, "stacked pull-up")
+    cell.pmos("settle", "en_d", "settle_mid", "1u", "0.13u", 1, "stacked pull-up")
+    cell.nmos("settle", "enb", "vss", "0.3u", "0.13u", 1, "parallel pull-down")
+    cell.nmos("settle", "en_d", "vss", "0.3u", "0.13u", 1, "parallel pull-down")
+    cell.pmos("settle_b", "settle", "vdd", "0.5u", "0.13u", 1, "minimum logic")
+    cell.nmos("settle_b", "settle", "vss", "0.3u", "0.13u", 1, "minimum logic")
+
+    # Draw one chain for each output; outp rises as inn falls through its mean
+    for side, ring, out, label in (("p", "inn", "outp", "Chain to outp"), ("n", "inp", "outn", "Chain to outn")):
+        gate, amp, tap, mid, top = f"g_{side}", f"x_{side}", f"r_{side}", f"y_{side}", f"m_{side}"
         cell.group(label)
-        cell.pmos(diode, diode, "vdd", "1u", "0.15u", 1, "small mirror keeps the diode node fast")
-        cell.pmos(amplifier, diode, "vdd", "1u", "0.15u", 1, "small mirror keeps the diode node fast")
-        cell.pmos(amplifier, "en", "vdd", "0.3u", "0.13u", 1, "holds amp high while en is low")
-        cell.nmos(diode, mirror_in, tail, "0.8u", "0.3u", 1, "long pair for headroom, about 7.5 fF on the ring node")
-        cell.nmos(amplifier, amplifier_in, tail, "0.8u", "0.3u", 1,
-                  "long pair for headroom, about 7.5 fF on the ring node")
-        cell.nmos(tail, "vbd", foot, "6u", "0.5u", 3, "three vbd copies, 60 uA")
-        cell.nmos(foot, "en", "vss", "6u", "0.13u", 3, "wide foot switch, few mV drop")
-        cell.pmos(out, amplifier, "vdd", "1.5u", "0.13u", 1, "raised trip point for duty cycle")
-        cell.nmos(out, amplifier, "vss", "0.6u", "0.13u", 1, "raised trip point for duty cycle")
+        cell.cmim(ring, gate, "8u", "8u", "96 fF, passes about half the ring swing to the gate")
+        cell.rhigh(gate, tap, "0.5u", "60u", 0, "163 kohm self-bias, settles in about 40 ns after en_d")
+        cell.nmos(tap, "en", amp, "0.3u", "0.13u", 1, "opens the self-bias path while en is low")
+        cell.pmos(tap, "enb", amp, "0.3u", "0.13u", 1, "opens the self-bias path while en is low")
+        cell.pmos(amp, gate, "vdd", "12u", "0.4u", 1, "self-biased at its trip point, which cancels its offset")
+        cell.nmos(amp, gate, "vss", "3u", "0.4u", 1, "self-biased at its trip point, which cancels its offset")
+        cell.nmos(gate, "enb", "vss", "0.5u", "0.13u", 1, "holds the gate low while en is low")
+        cell.nmos(gate, "settle", amp, "1u", "0.13u", 1, "shorts gate to output until en_d, a fast start")
+        cell.pmos(gate, "settle_b", amp, "1u", "0.13u", 1, "shorts gate to output until en_d, a fast start")
+        cell.pmos(mid, amp, "vdd", "3u", "0.3u", 1, "long, its offset is divided by the first gain")
+        cell.nmos(mid, amp, "vss", "1.5u", "0.3u", 1, "long, its offset is divided by the first gain")
+        cell.pmos(top, "off", "vdd", "3u", "0.13u", 1, "stacked pull-up of the output NOR")
+        cell.pmos(out, mid, top, "3u", "0.13u", 1, "stacked pull-up of the output NOR")
+        cell.nmos(out, mid, "vss", "0.8u", "0.13u", 1, "output NOR, drives the buffer")
+        cell.nmos(out, "off", "vss", "0.5u", "0.13u", 1, "holds the output low while disabled")
     return cell
 
 

@@ -12,16 +12,19 @@ SYMBOLS = {
     "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
     "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "rppd": "sg13g2_pr/rppd.sym",
+    "rhigh": "sg13g2_pr/rhigh.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
 }
 PINS = {
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "rppd": {"P": (0, -30), "M": (0, 30)},
+    "rhigh": {"P": (0, -30), "M": (0, 30)},
     "cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
-PREFIXES = {"nmos": "M", "pmos": "M", "rppd": "R", "cmim": "C"}
+PREFIXES = {"nmos": "M", "pmos": "M", "rppd": "R", "rhigh": "R", "cmim": "C"}
+RESISTORS = ("rppd", "rhigh")
 
 
 class Device:
@@ -34,8 +37,8 @@ class Device:
 
     def attributes(self):
         size = self.size
-        if self.kind == "rppd":
-            return (f"name={self.name} w={size['w']} l={size['l']} model=rppd body={size['body']} "
+        if self.kind in RESISTORS:
+            return (f"name={self.name} w={size['w']} l={size['l']} model={self.kind} body={size['body']} "
                     f"spiceprefix=X b={size['b']} m=1")
         if self.kind == "cmim":
             return f"name={self.name} model=cap_cmim w={size['w']} l={size['l']} m=1 spiceprefix=X"
@@ -76,6 +79,10 @@ class Cell:
         size = {"w": w, "l": l, "b": b, "body": body or self.vss}
         self._add("rppd", name, {"P": plus, "M": minus}, size, reason)
 
+    def rhigh(self, plus, minus, w, l, b, reason, body=None, name=None):
+        size = {"w": w, "l": l, "b": b, "body": body or self.vss}
+        self._add("rhigh", name, {"P": plus, "M": minus}, size, reason)
+
     def cmim(self, top, bottom, w, l, reason, name=None):
         self._add("cmim", name, {"c0": top, "c1": bottom}, {"w": w, "l": l}, reason)
 
@@ -107,7 +114,7 @@ def banner(script):
 
 def check(cell):
     nets = {net for device in cell.devices() for net in device.nets.values()}
-    bodies = {device.size["body"] for device in cell.devices() if device.kind == "rppd"}
+    bodies = {device.size["body"] for device in cell.devices() if device.kind in RESISTORS}
     ports = {port for port, _ in cell.ports}
 
     # Catch resistor bodies on nets that exist only as text

@@ -7,7 +7,7 @@
 xctrl en code0 code1 code2 g1 g2 g4 g1b g2b g4b hold en_d bus_low bus_raw bus_vbn bypass vdd vss cesro_ctrl
 
 * bias and fine tune
-xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbd vbtail vdd vss cesro_bias
+xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbtail vdd vss cesro_bias
 xtune vtune_p vtune_n vbtail en vbt vdd vss cesro_tune
 
 * replica bias, its load gate tied to the amplifier output
@@ -17,10 +17,10 @@ xreplica vref vbp vbp bus vbt g1 g2 g4 g1b g2b g4b vbtail vdd vss cesro_replica
 xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt g1 g2 g4 g1b g2b g4b hold vdd vss cesro_core
 
 * converters: out k from p k, out k+4 from n k
-xd2c0 p0 n0 c0 c4 vbd en vdd vss cesro_d2c
-xd2c1 p1 n1 c1 c5 vbd en vdd vss cesro_d2c
-xd2c2 p2 n2 c2 c6 vbd en vdd vss cesro_d2c
-xd2c3 p3 n3 c3 c7 vbd en vdd vss cesro_d2c
+xd2c0 p0 n0 c0 c4 en en_d vdd vss cesro_d2c
+xd2c1 p1 n1 c1 c5 en en_d vdd vss cesro_d2c
+xd2c2 p2 n2 c2 c6 en en_d vdd vss cesro_d2c
+xd2c3 p3 n3 c3 c7 en en_d vdd vss cesro_d2c
 
 * estimated wire loads, ring nodes: one cell pitch and a converter tap
 cw_p0 p0 vss 15f
@@ -36,7 +36,6 @@ cw_n3 n3 vss 15f
 cw_vbp vbp vss 30f
 cw_bus bus vss 30f
 cw_vbt vbt vss 30f
-cw_vbd vbd vss 20f
 cw_vbtail vbtail vss 10f
 cw_vref vref vss 10f
 

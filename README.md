@@ -1,10 +1,10 @@
 # CESRO
 
-CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair steers up to about 46 uA more into every tail for fine tuning. Four differential-to-CMOS converters with two-inverter buffers give the eight outputs.
+CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair steers up to about 46 uA more into every tail for fine tuning. Four differential-to-CMOS converters with two-inverter buffers give the eight outputs. Each converter output has its own chain: a MIM capacitor from the ring node into an inverter that a resistor biases at its own trip point, so the inverter's offset does not move the edge.
 
 ```
  iref, range ──► cesro_bias ── bus (vbn, vbn_raw or vss) ─────┐
-                    │  └──── vref, vbd, vbtail                │
+                    │  └──── vref, vbtail                     │
                     ▼                                         ▼
  en, code[2:0] ─► cesro_ctrl ── leg gates, en_d, hold ──► cesro_core: 4 x cesro_delay ─ p0..p3, n0..n3 ─► 4 x cesro_d2c ─► 8 x cesro_outbuf ─► out0..out7
                                                      ▲ vbp            ▲ vbt
@@ -48,7 +48,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | vtune_p, vtune_n | input | 0.6 V +/- 0.2 V each | fine tune, vtune = vtune_p - vtune_n in -0.4 to +0.4 V |
 | out0 to out7 | output | CMOS, 50 fF each | out k lags out0 by 45 k degrees |
 
-Set range and code while en is low, and keep en low for at least 500 ns after a range change, so that the filtered bias follows. A code change while the ring runs is allowed, but its frequency then settles through the bias filter, whose time constant is about 25 us.
+The outputs stay low while en is low and for about 20 ns after it rises (until en_d); the phases then settle within about 40 ns. Set range and code while en is low, and keep en low for at least 500 ns after a range change, so that the filtered bias follows. A code change while the ring runs is allowed, but its frequency then settles through the bias filter, whose time constant is about 25 us.
 
 ## Use
 

@@ -14,24 +14,25 @@ CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on I
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). Each was made by `make sim BENCH=NAME CORNER=tt` on the commit that added this table, and the last column gives that run's wall time on 8 cores with other runs beside it. Corner figures come from `signoff run signoff/cesro.toml` and are listed in `signoff/pending` where a row is missed.
+Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its corner runs of band_low, band_high, function, kvco, swing and phase; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on that commit. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`.
 
-| Row | Limit | Figure at tt | Status at tt | Bench, wall time |
+| Row | Limit | Figure at tt | Status at tt | Run, bench, wall time |
 |---|---|---|---|---|
-| function_typical, function | 8 outputs | 8 outputs, 417.3 MHz | met | function, 1.2 min |
-| low_band_bottom | at most 200 MHz | 151.9 MHz | met | band_low, 2.5 min |
-| low_band_top | at least 300 MHz | 397.1 MHz | met | band_low |
-| high_band_bottom | at most 300 MHz | 225.5 MHz | met | band_high, 2.4 min |
-| high_band_top | at least 450 MHz | 548.9 MHz | met | band_high |
-| kvco_low | 40 to 100 MHz/V | 74.6 MHz/V (codes 3 and 4) | met | kvco, 7.1 min |
-| kvco_high | 40 to 100 MHz/V | 70.0 to 72.3 MHz/V | met | kvco |
-| swing_min, swing_max | 300 to 700 mV | SWING | SWINGSTATUS | swing, SWINGTIME |
-| phase_systematic | at most 1 degree | PHASE | PHASESTATUS | phase, PHASETIME |
-| phase_sigma_0 to 7 | at most 1.5 degrees sigma | SIGMA | SIGMASTATUS | phase, 20 samples |
-| replica_pm | at least 55 degrees | 68.4 to 70.4 degrees, unity gain 37.6 to 61.0 MHz | met | replica, 0.3 min |
-| start_time | at most 100 ns | 7.8 to 11.4 ns; vbn moves 0.04 to 0.08 mV at the transfer | met | start, 1.0 min |
-| power | at most 6 mW | 4.72 mW at 450 MHz (code 5, vtune -0.098 V) | met | power, 7.9 min |
-| vbn_hold (own row) | at most 0.5 mV | 0.2 mV | met at tt, missed at ff_hot | bias_dc, 0.5 min |
+| function_typical, function | 8 outputs | 8 outputs, 437.1 MHz | met | full, function, 3.7 min |
+| low_band_bottom | at most 200 MHz | 158.9 MHz | met | full, band_low, 3.6 min |
+| low_band_top | at least 300 MHz | 414.1 MHz | met | full, band_low |
+| high_band_bottom | at most 300 MHz | 236.3 MHz | met | full, band_high, 4.1 min |
+| high_band_top | at least 450 MHz | 576.0 MHz | met | full, band_high |
+| kvco_low | 40 to 100 MHz/V | 68.95 to 69.11 MHz/V | met | full, kvco, 16.1 min |
+| kvco_high | 40 to 100 MHz/V | 64.80 to 66.84 MHz/V | met | full, kvco |
+| swing_min, swing_max | 300 to 700 mV | 370.5 to 452.2 mV | met | full, swing, 30.1 min |
+| phase_systematic | at most 1 degree | 0.0021 degrees (code 4, vtune -0.063 V, 433.0 MHz) | met | full, phase, 11.1 min |
+| phase_sigma_0 to 7 | at most 1.5 degrees sigma | about 1.7 degrees: the RMS of the eight spacing errors of mismatch sample 1 (the full run was stopped there); the converter alone gives 2.7 ps per output path | missed, listed | full, phase, 1 of 20 samples |
+| replica_pm | at least 55 degrees | 68.35 to 70.19 degrees, unity gain 38.5 to 61.1 MHz, vbp 345 mV or more inside the amplifier's range | met | sim, replica, 0.3 min |
+| start_time | at most 100 ns | 8.6 to 11.0 ns; vbn moves 0.04 to 0.07 mV at the transfer | met | sim, start, 4.5 min |
+| power | at most 6 mW | 4.89 mW at 450 MHz (code 4, vtune 0.204 V) | met | sim, power, 13.0 min |
+| vbn_hold (own row) | at most 0.5 mV | 0.109 mV | met at tt, missed at ff_hot | sim, bias_dc, 0.9 min |
+| range_settle (own row) | at most 0.5 mV | 0.0004 mV | met | sim, range_change, 5.1 min |
 | code_overlap | at least 0 MHz | none | model not built | model |
 | phase_noise | at most -98 dBc/Hz | none | model not built | model |
 | model_agreement | at most 5% | none | model not built | model |

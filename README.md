@@ -14,7 +14,7 @@ CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on I
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its corner runs of band_low, band_high, function, kvco, swing and phase; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on that commit. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its tt runs of band_low, band_high, function, kvco, swing and phase, while its swing and phase corner runs and mismatch samples were still going; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on the same circuit a few commits later. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Status at tt | Run, bench, wall time |
 |---|---|---|---|---|

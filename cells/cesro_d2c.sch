@@ -34,11 +34,11 @@ T {parallel pull-up} 110 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l17 lab=off}
 C {lab_pin.sym} -20 380 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 20 410 0 1 {name=l19 lab=off_mid}
+C {lab_pin.sym} 20 410 0 1 {name=l19 lab=off_nand0}
 C {lab_pin.sym} 20 380 0 1 {name=l20 lab=vss}
 T {stacked pull-down} 110 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l21 lab=off_mid}
+C {lab_pin.sym} 20 520 0 1 {name=l21 lab=off_nand0}
 C {lab_pin.sym} -20 550 0 0 {name=l22 lab=en_d}
 C {lab_pin.sym} 20 580 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 550 0 1 {name=l24 lab=vss}
@@ -46,11 +46,11 @@ T {stacked pull-down} 110 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 720 0 0 {name=l26 lab=enb}
-C {lab_pin.sym} 20 750 0 1 {name=l27 lab=settle_mid}
+C {lab_pin.sym} 20 750 0 1 {name=l27 lab=settle_nor0}
 C {lab_pin.sym} 20 720 0 1 {name=l28 lab=vdd}
 T {stacked pull-up} 110 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 890 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 860 0 1 {name=l29 lab=settle_mid}
+C {lab_pin.sym} 20 860 0 1 {name=l29 lab=settle_nor0}
 C {lab_pin.sym} -20 890 0 0 {name=l30 lab=en_d}
 C {lab_pin.sym} 20 920 0 1 {name=l31 lab=settle}
 C {lab_pin.sym} 20 890 0 1 {name=l32 lab=vdd}

@@ -1,41 +1,10 @@
 #!/usr/bin/env python3
 # Bias, tune and control cells
 
+from gates import inverter, nand, nor
 from schematic import Cell, main
 
 CONTROLS = ["bus_low", "bus_raw", "bus_vbn", "bypass"]
-LOGIC_LENGTH = "0.13u"
-
-
-def inverter(cell, a, y, reason, wn="0.5u", wp="1u", l=LOGIC_LENGTH, nmos_reason="half the PMOS width"):
-    cell.pmos(y, a, "vdd", wp, l, 1, reason)
-    cell.nmos(y, a, "vss", wn, l, 1, nmos_reason)
-
-
-def nand(cell, inputs, y, reason, wn="1u", wp="1u"):
-    for index, a in enumerate(inputs):
-        cell.pmos(y, a, "vdd", wp, LOGIC_LENGTH, 1, reason if index == 0 else "parallel pull-up")
-
-    # Stack the pull-down from y to vss
-    node = y
-    for index, a in enumerate(inputs):
-        low = "vss" if index == len(inputs) - 1 else f"{y}_nand{index}"
-        cell.nmos(node, a, low, wn, LOGIC_LENGTH, 1, "stacked, twice the minimum")
-        node = low
-
-
-def nor(cell, inputs, y, reason, wn="1u", wp="2u"):
-    # Stack the pull-up from vdd to y
-    node = "vdd"
-    for index, a in enumerate(inputs):
-        low = y if index == len(inputs) - 1 else f"{y}_nor{index}"
-        cell.pmos(low, a, node, wp, LOGIC_LENGTH, 1, reason if index == 0 else "stacked, wide")
-        node = low
-
-    for a in inputs:
-        cell.nmos(y, a, "vss", wn, LOGIC_LENGTH, 1, "parallel pull-down")
-
-
 def bias():
     ports = [("iref", "in"), ("range", "in")] + [(control, "in") for control in CONTROLS]
     ports += [("vbn", "out"), ("vbn_raw", "out"), ("bus", "out"), ("vref", "out"),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Converter and output buffer cells
 
+from gates import inverter, nand, nor
 from schematic import Cell, main
 
 
@@ -11,18 +12,10 @@ def converter():
 
     # Derive the controls: enb, off = NAND(en, en_d), settle = en and not en_d
     cell.group("Controls")
-    cell.pmos("enb", "en", "vdd", "0.5u", "0.13u", 1, "minimum logic")
-    cell.nmos("enb", "en", "vss", "0.3u", "0.13u", 1, "minimum logic")
-    cell.pmos("off", "en", "vdd", "0.5u", "0.13u", 1, "minimum logic")
-    cell.pmos("off", "en_d", "vdd", "0.5u", "0.13u", 1, "parallel pull-up")
-    cell.nmos("off", "en", "off_mid", "0.6u", "0.13u", 1, "stacked pull-down")
-    cell.nmos("off_mid", "en_d", "vss", "0.6u", "0.13u", 1, "stacked pull-down")
-    cell.pmos("settle_mid", "enb", "vdd", "1u", "0.13u", 1, "stacked pull-up")
-    cell.pmos("settle", "en_d", "settle_mid", "1u", "0.13u", 1, "stacked pull-up")
-    cell.nmos("settle", "enb", "vss", "0.3u", "0.13u", 1, "parallel pull-down")
-    cell.nmos("settle", "en_d", "vss", "0.3u", "0.13u", 1, "parallel pull-down")
-    cell.pmos("settle_b", "settle", "vdd", "0.5u", "0.13u", 1, "minimum logic")
-    cell.nmos("settle_b", "settle", "vss", "0.3u", "0.13u", 1, "minimum logic")
+    inverter(cell, "en", "enb", "minimum logic", wn="0.3u", wp="0.5u", nmos_reason="minimum logic")
+    nand(cell, ["en", "en_d"], "off", "minimum logic", wn="0.6u", wp="0.5u", nmos_reason="stacked pull-down")
+    nor(cell, ["enb", "en_d"], "settle", "stacked pull-up", wn="0.3u", wp="1u", pmos_reason="stacked pull-up")
+    inverter(cell, "settle", "settle_b", "minimum logic", wn="0.3u", wp="0.5u", nmos_reason="minimum logic")
 
     # Draw one chain for each output; outp rises as inn falls through its mean
     for side, ring, out, label in (("p", "inn", "outp", "Chain to outp"), ("n", "inp", "outn", "Chain to outn")):

@@ -15,6 +15,9 @@ TUNE_RAIL = 0.4
 TUNE_RAIL_MARGIN = 0.010
 OUTPUTS = 8
 WINDOW_CYCLES = 4
+SWING_CYCLES = 3
+SWING_MIN = 0.3
+TUNE_STEP_MIN = 0.01
 
 
 class MeasureError(Exception):
@@ -156,15 +159,20 @@ def outputs_ok(table, vdd, start, period, path="data"):
     return count
 
 
-def start_time(time, diff, t_enable):
-    """Time from enable to the first peak of |diff| that reaches 90% of its final amplitude."""
-    final = np.abs(diff[time >= time[-1] - 0.2 * (time[-1] - t_enable)]).max()
-    if final <= 0:
+def start_time(time, diff, t_enable, least=SWING_MIN):
+    """Time from enable to the first peak of |diff| that reaches 90% of its final amplitude.
+
+    A ring that has not started gives None: its final amplitude is below the least single-ended swing,
+    or the last windows show no settled period."""
+    late = time >= time[-1] - 0.2 * (time[-1] - t_enable)
+    final = np.abs(diff[late]).max()
+    if final < least:
+        return None
+    period, _ = settled_period(crossings(time[time >= t_enable], diff[time >= t_enable], 0.0, "rise"))
+    if period is None:
         return None
     after = time >= t_enable
     reached = np.nonzero(after & (np.abs(diff) >= 0.9 * final))[0]
-    if not len(reached):
-        return None
     return time[reached[0]] - t_enable
 
 
@@ -243,39 +251,84 @@ def bench_band(folder):
             emit(f"{name}_mhz", f / 1e6)
 
 
+def step_time(time, value, least=TUNE_STEP_MIN, path="data"):
+    """Time at which value crosses halfway between its first and last levels."""
+    first, last = value[0], value[-1]
+    if abs(last - first) < least:
+        raise MeasureError(f"{path}: no step of at least {least} in the tune")
+    edge = "rise" if last > first else "fall"
+    times = crossings(time, value, 0.5 * (first + last), edge)
+    if len(times) != 1:
+        raise MeasureError(f"{path}: {len(times)} tune steps, expected 1")
+    return float(times[0])
+
+
 def bench_kvco(folder):
+    """Frequency before and after one tune step in each run, at codes 3 and 4 of each band."""
     for band, name in enumerate(("low", "high")):
         for code in (3, 4):
-            figures = []
-            for side in (0, 1):
-                path = os.path.join(folder, f"kvco_{band}_{code}_{side}.dat")
-                figures.append(cell_frequency(load(path), path))
-            tune_path = os.path.join(folder, f"kvco_{band}_{code}_1.dat")
-            step = float(np.median(column(load(tune_path), "dvtune", tune_path)))
-            if None in figures:
+            path = os.path.join(folder, f"kvco_{band}_{code}.dat")
+            table = load(path)
+            time = column(table, "time", path)
+            vtune = column(table, "vtune", path)
+            ring = column(table, "p0", path)
+            step = step_time(time, vtune, path=path)
+            before, after = time < step, time > step
+            f_before = cell_frequency({"time": time[before], "p0": ring[before]}, path)
+            f_after = cell_frequency({"time": time[after], "p0": ring[after]}, path)
+            if f_before is None or f_after is None:
                 continue
-            emit(f"kvco_{name}_mhz_v", (figures[1] - figures[0]) / 1e6 / (2 * step))
+            held = (time > step - 6e-9) & (time < step - 1e-9)
+            dv = float(np.median(vtune[time > time[-1] - 5e-9]) - np.median(vtune[held]))
+            emit(f"kvco_{name}_mhz_v", (f_after - f_before) / 1e6 / dv)
+
+
+def code_segments(table, vdd, path="data"):
+    """Spans of constant code, decoded from the code pins, as (code, start, end) in time order."""
+    time = column(table, "time", path)
+    code = np.zeros(len(time), dtype=int)
+    for bit in range(3):
+        code += (column(table, f"code{bit}", path) > 0.5 * vdd).astype(int) << bit
+    change = np.nonzero(np.diff(code))[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(time)]))
+    return [(int(code[a]), time[a], time[b - 1]) for a, b in zip(starts, ends) if b - a > 1]
+
+
+def segment_swings(table, start, end, path="data"):
+    """Swing of each ring node over the last windows of one span, or None where it has not settled."""
+    time = column(table, "time", path)
+    inside = (time >= start) & (time <= end)
+    edges = crossings(time[inside], column(table, "p0", path)[inside],
+                      mid_level(column(table, "p0", path)[inside], time[inside], start + 0.5 * (end - start)))
+    period, _ = settled_period(edges, SWING_CYCLES, 0.01)
+    if period is None:
+        return None
+    swings = {}
+    for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
+        swings[node] = swing(time[inside], column(table, node, path)[inside], period, SWING_CYCLES)
+    return swings
 
 
 def bench_swing(folder):
-    lowest = highest = None
+    """Least and greatest cell swing over every code of both bands, the code stepped while the ring runs."""
+    every = []
     for band in (0, 1):
-        for code in range(8):
-            path = os.path.join(folder, f"swing_{band}_{code}.dat")
-            table = load(path)
-            time = column(table, "time", path)
-            f = cell_frequency(table, path)
-            if f is None:
+        path = os.path.join(folder, f"swing_{band}.dat")
+        table = load(path)
+        vdd = float(np.median(column(table, "vdd", path)))
+        segments = code_segments(table, vdd, path)
+        codes = [segment[0] for segment in segments]
+        if codes != list(range(8)):
+            raise MeasureError(f"{path}: codes {codes}, expected 0 to 7 in order")
+        for code, start, end in segments:
+            swings = segment_swings(table, start, end, path)
+            if swings is None or None in swings.values():
+                note(f"{path}: swing of code {code} not settled")
                 return
-            for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
-                value = swing(time, column(table, node, path), 1.0 / f)
-                if value is None:
-                    note(f"{path}: swing of {node} not settled")
-                    return
-                lowest = value if lowest is None else min(lowest, value)
-                highest = value if highest is None else max(highest, value)
-    emit("min_mv", 1e3 * lowest)
-    emit("max_mv", 1e3 * highest)
+            every.extend(swings.values())
+    emit("min_mv", 1e3 * min(every))
+    emit("max_mv", 1e3 * max(every))
 
 
 def bench_phase(folder, name="phase", target=PHASE_TARGET_MHZ):

@@ -50,3 +50,23 @@ test: unit forced-code signoff
 
 clean:
 	rm -rf build
+
+# Long runs and crossings outside CI, each recorded under doc/records with its commit
+SWEEPS := sweeps/sweeps.toml
+CROSSING_CORNERS := ff_hot_lowv ff_hot_wcs ff_cold_wcs ss_hot_bcs ss_cold_bcs
+CROSSING_BENCHES := function band_low band_high replica bias_dc start swing
+record = mkdir -p doc/records build/sweeps && \
+	{ echo "\# signoff sim $(SWEEPS) $(1) --corner $(2), commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out build/sweeps/$(1)-$(2) 2>&1; } \
+	| tee doc/records/$(1)-$(2).txt
+
+.PHONY: sweep settle crossings
+
+sweep: netlists
+	$(call record,sweep,$(CORNER))
+
+settle: netlists
+	$(call record,settle,$(CORNER))
+
+crossings: netlists
+	$(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(call record,$(bench),$(corner));))

@@ -488,6 +488,64 @@ def bench_range_change(folder, run=100e-9):
     emit("vbn_error_mv", 1e3 * max(errors))
 
 
+def tune_segments(time, vtune, resolution=0.01):
+    """Spans of constant tune, as (tune, start, end) in time order; the edges between them are dropped."""
+    level = np.round(vtune / resolution).astype(int)
+    change = np.nonzero(np.diff(level))[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(time)]))
+    spans = [(level[a] * resolution, time[a], time[b - 1]) for a, b in zip(starts, ends)]
+    return [span for span in spans if span[2] - span[1] > 1e-9]
+
+
+def bench_sweep(folder, tunes=(-0.4, -0.2, 0.0, 0.2, 0.4)):
+    """Frequency at every code and tune step of both bands, and the least overlap of adjacent codes."""
+    grid = {}
+    for band, name in enumerate(("low", "high")):
+        for code in range(8):
+            path = os.path.join(folder, f"sweep_{band}_{code}.dat")
+            table = load(path)
+            time = column(table, "time", path)
+            ring = column(table, "p0", path)
+            spans = tune_segments(time, column(table, "vtune", path))
+            levels = [round(span[0], 2) for span in spans]
+            if levels != list(tunes):
+                raise MeasureError(f"{path}: tune levels {levels}, expected {list(tunes)}")
+            for index, (tune, start, end) in enumerate(spans):
+                inside = (time >= start) & (time <= end)
+                f = cell_frequency({"time": time[inside], "p0": ring[inside]}, path)
+                if f is not None:
+                    grid[band, code, index] = f
+                    emit(f"f_{name}_{code}_{index}_mhz", f / 1e6)
+    overlaps = []
+    for band, name in enumerate(("low", "high")):
+        for code in range(7):
+            top, bottom = (band, code, len(tunes) - 1), (band, code + 1, 0)
+            if top in grid and bottom in grid:
+                overlaps.append((grid[top] - grid[bottom]) / 1e6)
+                emit(f"overlap_{name}_{code}_mhz", overlaps[-1])
+    if len(overlaps) == 14:
+        emit("overlap_min_mhz", min(overlaps))
+    else:
+        note(f"{14 - len(overlaps)} code pairs have no settled frequency, so no least overlap")
+
+
+def bench_settle(folder, early=(60e-9, 100e-9)):
+    """Frequency over an early window against the frequency at the end of a long run."""
+    path = os.path.join(folder, "settle.dat")
+    table = load(path)
+    time = column(table, "time", path)
+    ring = column(table, "p0", path)
+    early_window = (time >= early[0]) & (time <= early[1])
+    f_early = cell_frequency({"time": time[early_window], "p0": ring[early_window]}, path)
+    f_late = cell_frequency(table, path)
+    if f_early is None or f_late is None:
+        return
+    emit("f_early_mhz", f_early / 1e6)
+    emit("f_late_mhz", f_late / 1e6)
+    emit("settle_error_pct", 100 * (f_early - f_late) / f_late)
+
+
 BENCHES = {
     "function": bench_function,
     "band": bench_band,
@@ -499,6 +557,8 @@ BENCHES = {
     "replica": bench_replica,
     "bias_dc": bench_bias_dc,
     "range_change": bench_range_change,
+    "sweep": bench_sweep,
+    "settle": bench_settle,
 }
 
 

@@ -492,3 +492,67 @@ def test_range_change_needs_three_enables(tmp_path):
     write_table(tmp_path / "range_change.dat", record)
     with pytest.raises(measure.MeasureError, match="1 rising edges"):
         measure.bench_range_change(str(tmp_path))
+
+
+# Code sweep and long settling run
+
+def sweep_record(time, frequencies, starts):
+    """Ring node whose frequency steps with the tune at the given start times, and the tune itself."""
+    index = np.searchsorted(starts, time, side="right") - 1
+    phase = np.cumsum(np.asarray(frequencies)[index]) * (time[1] - time[0])
+    vtune = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])[index]
+    return {"time": time, "p0": 0.975 + 0.225 * np.sin(2 * math.pi * phase), "vtune": vtune}
+
+
+SWEEP_STARTS = [0.0] + [95e-9 + k * 50e-9 for k in range(4)]
+SWEEP_TIME = np.linspace(0, 295e-9, 59001)
+
+
+def test_tune_segments_of_a_staircase():
+    print("five tune levels, each held from its start")
+    record = sweep_record(SWEEP_TIME, [300e6] * 5, SWEEP_STARTS)
+    spans = measure.tune_segments(SWEEP_TIME, record["vtune"])
+    assert [round(span[0], 2) for span in spans] == [-0.4, -0.2, 0.0, 0.2, 0.4]
+    assert spans[1][1] == pytest.approx(95e-9, abs=1e-11)
+
+
+@pytest.mark.parametrize("gap_at", [(0, 2), (1, 5)])
+def test_sweep_finds_the_least_overlap(tmp_path, capsys, gap_at):
+    print("codes overlap by 80 MHz but one pair leaves a 10 MHz gap")
+    for band in (0, 1):
+        for code in range(8):
+            base = 200e6 + 60e6 * band + 20e6 * code
+            if (band, code) > gap_at:
+                base += 90e6
+            frequencies = [base + 25e6 * index for index in range(5)]
+            write_table(tmp_path / f"sweep_{band}_{code}.dat", sweep_record(SWEEP_TIME, frequencies, SWEEP_STARTS))
+    measure.bench_sweep(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["overlap_min_mhz"]) == pytest.approx(-10.0, abs=0.3)
+    assert float(figures["f_low_0_0_mhz"]) == pytest.approx(200.0, rel=1e-3)
+    assert float(figures["f_high_7_4_mhz"]) == pytest.approx(200 + 60 + 140 + 90 + 100, rel=1e-3)
+
+
+def test_sweep_refuses_a_missing_tune_step(tmp_path):
+    for band in (0, 1):
+        for code in range(8):
+            record = sweep_record(SWEEP_TIME, [300e6] * 5, SWEEP_STARTS[:4] + [1.0])
+            write_table(tmp_path / f"sweep_{band}_{code}.dat", record)
+    with pytest.raises(measure.MeasureError, match="tune levels"):
+        measure.bench_sweep(str(tmp_path))
+
+
+def test_settle_error_of_a_slow_drift(tmp_path, capsys):
+    print("a ring that is 0.5% fast early and settles later reads +0.5%")
+    time = np.linspace(0, 600e-9, 240001)
+    freq = 433e6 * (1 + 0.005 * (time < 150e-9))
+    phase = np.cumsum(freq) * (time[1] - time[0])
+    write_table(tmp_path / "settle.dat", {"time": time, "p0": 0.975 + 0.225 * np.sin(2 * math.pi * phase)})
+    measure.bench_settle(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["settle_error_pct"]) == pytest.approx(0.5, abs=0.02)
+
+
+def test_settle_refuses_a_missing_record(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_settle(str(tmp_path))

@@ -8,12 +8,15 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cesro.toml
+CORE_CONFIG := signoff/cesro_core.toml
+LAYOUT := build/layout/cesro_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all schematics netlists sim run unit forced-code test signoff clean
+.PHONY: all schematics netlists layout rules node-caps picture sim run unit forced-code test signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +32,26 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 		|| { cat build/cells/$*.log; exit 1; }
 	@test -s $@ || { echo "no netlist for $*"; cat build/cells/$*.log; exit 1; }
 
+# Draw the ring core with the kit's PCells
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cesro_core.py cells/draw_core.py cells/schematic.py spice/cesro_core.spice
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/cesro_core.py -rd gds=$@
+
+# Measure LU.b and the wide-metal spacing rules on the core
+rules: $(LAYOUT)
+	python3 layout/rules.py $(LAYOUT)
+
+# Extract the core and compare the wiring of its ring nodes
+node-caps: $(LAYOUT) netlists
+	signoff extract $(CORE_CONFIG) cesro_core
+	python3 layout/node_caps.py build/extracted/cesro_core.spice
+
+# Redraw the picture of the core in doc/
+picture: $(LAYOUT)
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/cesro_core.png
+
 # Run one bench at one corner
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -40,13 +63,14 @@ run: netlists
 unit:
 	python3 -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 forced-code: netlists
 	tests/forced_code.sh
 
-test: unit forced-code signoff
+test: unit rules node-caps forced-code signoff
 
 clean:
 	rm -rf build

@@ -22,15 +22,7 @@ xd2c1 p1 n1 c1 c5 en en_d vdd vss cesro_d2c
 xd2c2 p2 n2 c2 c6 en en_d vdd vss cesro_d2c
 xd2c3 p3 n3 c3 c7 en en_d vdd vss cesro_d2c
 
-* estimated wire loads, ring nodes: one cell pitch and a converter tap
-cw_p0 p0 vss 15f
-cw_p1 p1 vss 15f
-cw_p2 p2 vss 15f
-cw_p3 p3 vss 15f
-cw_n0 n0 vss 15f
-cw_n1 n1 vss 15f
-cw_n2 n2 vss 15f
-cw_n3 n3 vss 15f
+* ring node wiring comes from the extracted core
 
 * estimated wire loads, bias lines across the core and replica
 cw_vbp vbp vss 30f

@@ -1,0 +1,698 @@
+# Ring core layout
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(os.environ.get("CESRO_ROOT", os.getcwd())).resolve()
+sys.path.insert(0, str(ROOT / "cells"))
+from draw_core import delay  # noqa: E402
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+}
+
+# Wiring sizes, in um
+GRID = 0.005
+TRACK = 0.3
+PITCH = 0.6
+VIA = 0.19
+PAD = 0.21
+PAD_LENGTH = 0.29
+CONT = 0.16
+GATE_PAD = 0.26
+BAR = 0.3
+BAR_RISE = 0.25
+ISLAND_GAP = 0.6
+EDGE = 1.0
+INSET = 0.3
+TAP_PITCH = {"nmos": 0.6, "pmos": 0.8}
+TAP_HEIGHT = {"nmos": 0.6, "pmos": 1.0}
+TAP_INSET = {"nmos": 0.5, "pmos": 1.0}
+RESISTOR_PITCH = 2.0
+BUNDLE_GAP = 1.0
+BUNDLE_PITCH = 0.9
+JUMPER_DROP = 1.0
+RING_MARGIN = 1.5
+RING_WIDTH = 0.6
+
+
+class Row:
+    """Devices side by side; each name is one unit of that device, "dummy" an end dummy.
+
+    lower and upper, when given, order the tracks below and above the row; a net named there that
+    no terminal needs becomes a shield track.
+    """
+
+    def __init__(self, name, kind, units, fingers=2, lower=None, upper=None, gap_below=0.0):
+        self.name = name
+        self.kind = kind
+        self.units = units
+        self.fingers = fingers
+        self.lower = lower
+        self.upper = upper
+        self.gap_below = gap_below
+
+
+class Resistors:
+    """One resistor along the row wired down to its own tracks, one above it wired up."""
+
+    def __init__(self, name, lower, upper, gap_below=0.0):
+        self.name = name
+        self.kind = "rppd"
+        self.lower = lower
+        self.upper = upper
+        self.gap_below = gap_below
+
+
+class Bundle:
+    """Band that the ring node tracks cross, drawn by the core across every cell."""
+
+    def __init__(self, name, gap_below=0.0):
+        self.name = name
+        self.kind = "bundle"
+        self.gap_below = gap_below
+
+
+# Delay cell floor plan, bottom row first
+ROWS = [
+    Row("switches", "nmos", ["MP1", "MS1", "MQ1", "MZ1", "MP2", "MS2", "MQ2", "MZ2",
+                             "MP4", "MS4", "MQ4", "MZ4"], fingers=1),
+    Row("tail", "nmos", ["dummy", "MF0", "ML40", "ML20", "MF1", "ML41", "MF2", "ML10", "MT",
+                         "MF3", "ML42", "MF4", "ML21", "ML43", "MF5", "dummy"]),
+    Row("pair", "nmos", ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"],
+        lower=["tail", "outn", "outp"], upper=["vss", "inp", "inn", "tail"]),
+    Bundle("ring"),
+    Row("capacitors", "nmos", ["M7", "M9", "M10", "M10", "M9", "M8"],
+        lower=["vss", "outp", "outn"], upper=["hold_p", "outp", "outn", "hold_n"]),
+    Resistors("resistors", lower="R2", upper="R1", gap_below=0.4),
+    Row("loads", "pmos", ["dummy", "M3", "M4", "dummy"], lower=["vdd", "outp", "outn"],
+        upper=["vdd", "vbp"], gap_below=1.0),
+    Row("diodes", "pmos", ["M5", "M6"], fingers=1, lower=["vdd", "outp", "outn"],
+        upper=["vdd", "outp", "outn", "vdd"]),
+]
+
+# Spines across the cell, left to right; the ring ports sit between two ground spines, and nets not
+# named here follow
+SPINES = ["hold_p", "hold_n", "bus", "tail", "vdd", "vss", "", "inp", "", "outp", "", "outn", "", "inn", "",
+          "vss"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(text):
+    return float(str(text).rstrip("u"))
+
+
+def box(x0, y0, x1, y1):
+    return pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+class Drawing:
+    def __init__(self, layout):
+        self.layout = layout
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.variants = {}
+
+    def rect(self, cell, layer, shape):
+        cell.shapes(self.index[layer]).insert(shape)
+
+    def via(self, cell, layer, x, y):
+        half = VIA / 2
+        self.rect(cell, layer, box(x - half, y - half, x + half, y + half))
+
+    def pin(self, cell, layer, text, shape):
+        self.rect(cell, layer, shape)
+        self.rect(cell, f"{layer}.pin", shape)
+        centre = shape.center()
+        cell.shapes(self.index[f"{layer}.pin"]).insert(pya.DText(text, pya.DTrans(pya.DVector(centre.x, centre.y))))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            variant = self.layout.create_cell(name, "SG13_dev", params)
+            if variant is None:
+                raise SystemExit(f"no PCell {name} in SG13_dev: set KLAYOUT_PATH to the kit's klayout folder")
+            self.variants[key] = variant
+        return self.variants[key]
+
+    def boxes(self, cell, layer):
+        region = pya.Region(cell.begin_shapes_rec(self.index[layer]))
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+
+
+class Geometry:
+    """Columns, fingers and diffusion of one PCell variant, in its own frame."""
+
+    def __init__(self, drawing, variant):
+        strips = drawing.boxes(variant, "Metal1")
+        self.columns = sorted({round(s.center().x, 4): s.bottom for s in strips}.items())
+        self.fingers = sorted((f.left, f.right, f.top) for f in drawing.boxes(variant, "GatPoly"))
+        activ = drawing.boxes(variant, "Activ")
+        self.left = min(a.left for a in activ)
+        self.right = max(a.right for a in activ)
+        self.top = max(a.top for a in activ)
+
+
+class Unit:
+    """One PCell of a row, with the net on each contact column from left to right once placed."""
+
+    def __init__(self, device, kind, width, length, fingers, gate, nets):
+        self.device = device
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        self.gate = gate
+        self.nets = nets
+        self.flip = False
+        self.x = 0.0
+
+    def columns(self):
+        nets = self.nets[::-1] if self.flip else self.nets
+        xs = [self.x - c for c, _ in reversed(self.geometry.columns)] if self.flip \
+            else [self.x + c for c, _ in self.geometry.columns]
+        bottoms = [b for _, b in (reversed(self.geometry.columns) if self.flip else self.geometry.columns)]
+        return list(zip(xs, nets, bottoms))
+
+    def span(self):
+        g = self.geometry
+        return (self.x - g.right, self.x - g.left) if self.flip else (self.x + g.left, self.x + g.right)
+
+    def fingers_x(self):
+        g = self.geometry
+        if self.flip:
+            return sorted((self.x - right, self.x - left, top) for left, right, top in g.fingers)
+        return [(self.x + left, self.x + right, top) for left, right, top in g.fingers]
+
+
+def unit_fingers(device, fingers):
+    total = int(device.size["ng"])
+    return fingers if total % fingers == 0 else 1
+
+
+def plan_units(row, devices, tie):
+    units = []
+    for name in row.units:
+        if name == "dummy":
+            units.append(None)
+            continue
+        device = devices.get(name)
+        if device is None:
+            raise SystemExit(f"row {row.name}: the delay cell has no device {name}")
+        if device.kind != row.kind:
+            raise SystemExit(f"row {row.name}: {name} is {device.kind}, the row is {row.kind}")
+        fingers = unit_fingers(device, row.fingers)
+        nets = [device.nets["S"] if k % 2 == 0 else device.nets["D"] for k in range(fingers + 1)]
+        width = um(device.size["w"]) / int(device.size["ng"])
+        units.append(Unit(name, row.kind, width, um(device.size["l"]), fingers, device.nets["G"], nets))
+
+    # Size each dummy like its neighbour and tie all of it to the column it shares
+    for index, unit in enumerate(units):
+        if unit is not None:
+            continue
+        after = next((u for u in units[index + 1:] if u is not None), None)
+        if after is not None:
+            net, like = after.nets[0], after
+        else:
+            like = next(u for u in reversed(units[:index]) if u is not None)
+            net = like.nets[-1]
+        units[index] = Unit(None, row.kind, like.width, like.length, 1, net, [net, net])
+    return units
+
+
+def check_placement(rows, devices):
+    placed = {}
+    for row in rows:
+        if isinstance(row, Resistors):
+            for name in (row.lower, row.upper):
+                placed[name] = placed.get(name, 0) + 1
+            continue
+        for name in getattr(row, "units", []):
+            if name not in devices and name != "dummy":
+                raise SystemExit(f"row {row.name}: the delay cell has no device {name}")
+            if name != "dummy":
+                placed[name] = placed.get(name, 0) + unit_fingers(devices[name], row.fingers)
+    for name, device in devices.items():
+        want = int(device.size["ng"]) if device.kind in ("nmos", "pmos") else 1
+        if placed.get(name, 0) != want:
+            raise SystemExit(f"device {name}: the floor plan places {placed.get(name, 0)} of its {want} fingers")
+
+
+class Track:
+    def __init__(self, net, y, group):
+        self.net = net
+        self.y = y
+        self.group = group
+        self.points = []
+
+
+class PlacedRow:
+    def __init__(self, row):
+        self.row = row
+        self.units = []
+        self.lower = []
+        self.upper = []
+        self.tap = None
+        self.bottom = 0.0
+        self.top = 0.0
+        self.left = 0.0
+        self.right = 0.0
+
+
+def place_row(drawing, row, devices, tie):
+    placed = PlacedRow(row)
+    previous = None
+    units = plan_units(row, devices, tie)
+    if len(units) > 1:
+        first, second = units[0], units[1]
+        ends = (second.nets[0], second.nets[-1])
+        if first.nets[0] in ends and first.nets[-1] not in ends:
+            first.flip = True
+    for unit in units:
+        params = {"w": f"{unit.width * unit.fingers:.4g}u", "l": f"{unit.length:.4g}u", "ng": unit.fingers}
+        unit.variant = drawing.pcell(unit.kind, params)
+        unit.geometry = Geometry(drawing, unit.variant)
+        g = unit.geometry
+        if previous is None:
+            unit.x = g.right if unit.flip else -g.left
+        else:
+            # Flip a unit when that lets it share its first column with the one before
+            end_x, end_net, _ = previous.columns()[-1]
+            if unit.nets[0] != end_net and unit.nets[-1] == end_net:
+                unit.flip = True
+            same = (previous.width, previous.length) == (unit.width, unit.length)
+            first_net = unit.nets[-1] if unit.flip else unit.nets[0]
+            if same and first_net == end_net:
+                unit.x = end_x + g.columns[-1][0] if unit.flip else end_x - g.columns[0][0]
+            else:
+                edge = previous.span()[1] + ISLAND_GAP
+                unit.x = edge + g.right if unit.flip else edge - g.left
+        unit.x = snap(unit.x)
+        placed.units.append(unit)
+        previous = unit
+    placed.left = min(u.span()[0] for u in placed.units)
+    placed.right = max(u.span()[1] for u in placed.units)
+
+    # Lower band: one track per column net, the tap's net last
+    nets = []
+    for unit in placed.units:
+        for _, net, _ in unit.columns():
+            if net not in nets and net != tie:
+                nets.append(net)
+    nets = band_order(row, "lower", row.lower, nets)
+    y = 0.0
+    for net in nets:
+        y -= PITCH
+        placed.lower.append(Track(net, y, f"{row.name} lower"))
+    y -= TAP_PITCH[row.kind] if nets else PITCH + TAP_HEIGHT[row.kind] / 2
+    placed.lower.append(Track(tie, y, f"{row.name} lower"))
+    placed.tap = y
+    placed.bottom = y - TAP_HEIGHT[row.kind] / 2 - 0.3
+
+    # Upper band: one track per gate net
+    placed.bar = max(max(u.geometry.top + BAR_RISE, max(f[2] for f in u.geometry.fingers)) for u in placed.units)
+    gates = []
+    for unit in placed.units:
+        if unit.gate not in gates:
+            gates.append(unit.gate)
+    y = placed.bar + BAR + 0.45
+    for net in band_order(row, "upper", row.upper, gates):
+        placed.upper.append(Track(net, y, f"{row.name} upper"))
+        y += PITCH
+    placed.top = placed.upper[-1].y + 0.4
+    return placed
+
+
+def band_order(row, band, order, needed):
+    if order is None:
+        return needed
+    missing = [net for net in needed if net not in order]
+    if missing:
+        raise SystemExit(f"row {row.name}: the {band} tracks {order} leave out {missing}")
+    return list(order)
+
+
+def draw_row(drawing, cell, placed, dx, dy, width):
+    row = placed.row
+    tie_track = placed.lower[-1]
+    lower = {t.net: t for t in reversed(placed.lower[:-1])}
+    lower[tie_track.net] = tie_track
+    upper = {}
+    for t in placed.upper:
+        upper.setdefault(t.net, t)
+    for unit in placed.units:
+        trans = pya.DTrans(pya.DTrans.M90 if unit.flip else pya.DTrans.R0, pya.DVector(unit.x + dx, dy))
+        cell.insert(pya.DCellInstArray(unit.variant.cell_index(), trans))
+
+    # Wire each column down to its net's track
+    done = set()
+    for unit in placed.units:
+        for x, net, bottom in unit.columns():
+            x = snap(x + dx)
+            if x in done:
+                continue
+            done.add(x)
+            track = lower[net]
+            y = track.y + dy
+            drawing.rect(cell, "Metal1", box(x - 0.08, y, x + 0.08, bottom + dy + 0.05))
+            if net != tie_track.net:
+                drawing.rect(cell, "Metal1", box(x - PAD / 2, y - PAD_LENGTH / 2, x + PAD / 2, y + PAD_LENGTH / 2))
+                drawing.via(cell, "Via1", x, y)
+                track.points.append(x)
+
+    # Join each unit's fingers with a poly bar and wire it up to its gate track
+    bar = placed.bar + dy
+    for unit in placed.units:
+        fingers = unit.fingers_x()
+        left, right = fingers[0][0] + dx, fingers[-1][1] + dx
+        centre = snap((left + right) / 2)
+        left, right = min(left, centre - BAR / 2), max(right, centre + BAR / 2)
+        drawing.rect(cell, "GatPoly", box(left, bar, right, bar + BAR))
+        for x0, x1, top in fingers:
+            if top + dy < bar:
+                drawing.rect(cell, "GatPoly", box(x0 + dx, top + dy, x1 + dx, bar + 0.01))
+        drawing.rect(cell, "Cont", box(centre - CONT / 2, bar + 0.07, centre + CONT / 2, bar + 0.07 + CONT))
+        drawing.rect(cell, "Metal1", box(centre - GATE_PAD / 2, bar + 0.02, centre + GATE_PAD / 2, bar + 0.28))
+        track = upper[unit.gate]
+        y = track.y + dy
+        drawing.rect(cell, "Metal1", box(centre - PAD / 2, bar + 0.02, centre + PAD / 2, y + PAD_LENGTH / 2))
+        drawing.via(cell, "Via1", centre, y)
+        track.points.append(centre)
+
+    # Tie the row to the substrate or to its well
+    tap_name = "ptap1" if row.kind == "nmos" else "ntap1"
+    height = TAP_HEIGHT[row.kind]
+    start = TAP_INSET[row.kind]
+    length = snap(width - 2 * start)
+    tap = drawing.pcell(tap_name, {"w": f"{length:.4g}u", "l": f"{height:.4g}u"})
+    y = placed.tap + dy
+    cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(start, y - height / 2))))
+    x = start + 0.4
+    while x < start + length - 0.4:
+        drawing.via(cell, "Via1", snap(x), y)
+        x += 0.8
+
+    # Wells and implant of a PMOS row
+    if row.kind == "pmos":
+        drawing.rect(cell, "NWell", box(0, placed.bottom + dy, width, placed.top + dy))
+        top = max(u.geometry.top for u in placed.units)
+        drawing.rect(cell, "pSD", box(placed.left + dx - 0.18, dy - 0.3, placed.right + dx + 0.18, dy + top + 0.3))
+    return placed.lower + placed.upper
+
+
+def place_resistors(drawing, row, devices):
+    placed = PlacedRow(row)
+    placed.resistors = []
+    for level, name in enumerate((row.lower, row.upper)):
+        device = devices.get(name)
+        if device is None or device.kind != "rppd":
+            raise SystemExit(f"row {row.name}: no resistor {name} in the delay cell")
+        variant = drawing.pcell("rppd", {"w": device.size["w"], "l": device.size["l"], "b": int(device.size["b"])})
+        # Lay the body along the row, with its plus end to the right
+        frame = variant.dbbox().transformed(pya.DTrans(pya.DTrans.R90))
+        pins = sorted(b.transformed(pya.DTrans(pya.DTrans.R90)) for b in drawing.boxes(variant, "Metal1"))
+        pins = sorted(pins, key=lambda b: b.center().x)
+        placed.resistors.append((device, variant, frame, pins, level * RESISTOR_PITCH))
+    frame = placed.resistors[0][2]
+    placed.left, placed.right = frame.left, frame.right
+
+    # Lower resistor wires down, upper one up
+    lower_device, upper_device = placed.resistors[0][0], placed.resistors[1][0]
+    for k, net in enumerate([lower_device.nets["M"], lower_device.nets["P"]]):
+        placed.lower.append(Track(net, -PITCH * (k + 1), f"{row.name} lower"))
+    top = RESISTOR_PITCH + frame.height()
+    for k, net in enumerate([upper_device.nets["M"], upper_device.nets["P"]]):
+        placed.upper.append(Track(net, top + PITCH * (k + 1), f"{row.name} upper"))
+    placed.bottom = placed.lower[-1].y - 0.4
+    placed.top = placed.upper[-1].y + 0.4
+    return placed
+
+
+def draw_resistors(drawing, cell, placed, dx, dy):
+    frame_bottom = placed.resistors[0][2].bottom
+    for level, (device, variant, frame, pins, rise) in enumerate(placed.resistors):
+        y0 = dy + rise - frame_bottom
+        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(dx, y0))))
+        tracks = placed.lower if level == 0 else placed.upper
+        for pin, net in zip(pins, [device.nets["M"], device.nets["P"]]):
+            track = next(t for t in tracks if t.net == net)
+            x = snap(pin.center().x + dx)
+            y = track.y + dy
+            end = pin.bottom + y0 if level == 0 else pin.top + y0
+            drawing.rect(cell, "Metal1", box(pin.left + dx, y - PAD_LENGTH / 2 if level == 0 else y + PAD_LENGTH / 2,
+                                             pin.right + dx, end))
+            drawing.via(cell, "Via1", x, y)
+            track.points.append(x)
+    return placed.lower + placed.upper
+
+
+def read_core(path, ports):
+    """Instance connections of the ring core, by delay cell port."""
+    text = Path(path).read_text()
+    header = re.search(r"^\.subckt\s+cesro_core\s+(.*)$", text, re.MULTILINE)
+    if header is None:
+        raise SystemExit(f"{path}: no .subckt cesro_core")
+    core_ports = header.group(1).split()
+    instances = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "cesro_delay":
+            nets = fields[1:-1]
+            if len(nets) != len(ports):
+                raise SystemExit(f"{path}: {fields[0]} has {len(nets)} nets, cesro_delay has {len(ports)} ports")
+            instances.append(dict(zip(ports, nets)))
+    if len(instances) != 4:
+        raise SystemExit(f"{path}: {len(instances)} delay cells, the ring has 4")
+    return core_ports, instances
+
+
+def classify(core_ports, instances):
+    """Split the cell's ports into shared lines, ring nodes and per-cell ties."""
+    shared, ring, tied = [], [], []
+    for port in instances[0]:
+        nets = [inst[port] for inst in instances]
+        if all(re.fullmatch(r"[pn]\d", net) for net in nets):
+            ring.append(port)
+        elif len(set(nets)) == 1 and nets[0] == port:
+            shared.append(port)
+        else:
+            tied.append(port)
+    return shared, ring, tied
+
+
+def place_bundle(row, nodes):
+    placed = PlacedRow(row)
+    placed.top = 2 * BUNDLE_GAP + TRACK + 2 * nodes * BUNDLE_PITCH
+    return placed
+
+
+def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
+    layout = drawing.layout
+    cell = layout.create_cell("cesro_delay")
+    vss, vdd = schematic.vss, schematic.vdd
+    check_placement(ROWS, devices)
+
+    placed = []
+    for row in ROWS:
+        if isinstance(row, Resistors):
+            placed.append(place_resistors(drawing, row, devices))
+        elif isinstance(row, Bundle):
+            placed.append(place_bundle(row, nodes))
+        else:
+            placed.append(place_row(drawing, row, devices, vss if row.kind == "nmos" else vdd))
+
+    # Spines: nets on several tracks, and ports that leave the cell
+    counts = {}
+    for p in placed:
+        for t in p.lower + p.upper:
+            counts[t.net] = counts.get(t.net, 0) + 1
+    up = set(ring) | {vss}
+    down = set(tied) | {vss}
+    spines = [net for net in SPINES if not net or counts.get(net, 0) > 1 or net in up | down]
+    spines += sorted(net for net in counts if net not in spines and (counts[net] > 1 or net in up | down))
+    missing = [net for net in up | down if net not in counts]
+    if missing:
+        raise SystemExit(f"ports {missing} reach no track of the delay cell")
+    spines = [net for k, net in enumerate(spines) if net or (0 < k and spines[k - 1])]
+    while spines and not spines[-1]:
+        spines.pop()
+    spine_span = PITCH * (len(spines) - 1)
+    width = snap(math.ceil(10 * (max(max(p.right - p.left for p in placed), spine_span) + 2 * EDGE)) / 10)
+
+    # Stack the rows
+    tracks = []
+    y = 0.0
+    for p in placed:
+        dy = snap(y + p.row.gap_below - p.bottom)
+        dx = snap((width - (p.right - p.left)) / 2 - p.left)
+        if isinstance(p.row, Bundle):
+            bundle = (dy + BUNDLE_GAP + TRACK / 2, dy + p.top - BUNDLE_GAP - TRACK / 2)
+            row_tracks = []
+        elif isinstance(p.row, Resistors):
+            row_tracks = draw_resistors(drawing, cell, p, dx, dy)
+        else:
+            row_tracks = draw_row(drawing, cell, p, dx, dy, width)
+        for t in row_tracks:
+            t.y = snap(t.y + dy)
+        tracks += row_tracks
+        y = dy + p.top
+    height = snap(y)
+
+    # Place the spines and join their tracks
+    xs = [(net, snap(width / 2 + (k - (len(spines) - 1) / 2) * PITCH)) for k, net in enumerate(spines) if net]
+    for net, x in xs:
+        ys = [t.y for t in tracks if t.net == net]
+        for t in tracks:
+            if t.net == net:
+                t.points.append(x)
+                drawing.via(cell, "Via2", x, t.y)
+        if net in up:
+            ys += [bundle[0] - BUNDLE_GAP / 2, bundle[1] + BUNDLE_GAP / 2]
+        low = 0.0 if net in down else min(ys) - TRACK / 2
+        high = max(ys) + TRACK / 2
+        drawing.rect(cell, "Metal3", box(x - TRACK / 2, low, x + TRACK / 2, high))
+
+    # Draw the tracks: shared lines run to both edges so that abutting cells join them, and the others
+    # of a band share one length, so that every ring port sees the same neighbours
+    spans = {}
+    for t in tracks:
+        if t.net not in shared:
+            low, high = spans.get(t.group, (width, 0.0))
+            spans[t.group] = (min(low, min(t.points)), max(high, max(t.points)))
+    for t in tracks:
+        if t.net in shared:
+            x0, x1 = 0.0, width
+        else:
+            x0, x1 = spans[t.group][0] - PITCH / 2, spans[t.group][1] + PITCH / 2
+        drawing.rect(cell, "Metal2", box(x0, t.y - TRACK / 2, x1, t.y + TRACK / 2))
+    return cell, width, height, xs, tracks, bundle
+
+
+def spine_x(spines, net):
+    return [x for name, x in spines if name == net]
+
+
+def build_core(drawing, cell, width, height, xs, tracks, bundle, core_ports, instances, shared, ring, tied, vss):
+    layout = drawing.layout
+    top = layout.create_cell("cesro_core")
+    count = len(instances)
+    for k in range(count):
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(k * width, 0))))
+    right = count * width
+
+    # Ring bundle: every node on its own track between two shields, over the whole row
+    nodes = [port for port in core_ports if re.fullmatch(r"[pn]\d", port)]
+    base = bundle[0]
+    rows = [vss]
+    for node in nodes:
+        rows += [node, vss]
+    tracks_of = {}
+    for j, net in enumerate(rows):
+        y = snap(base + j * BUNDLE_PITCH)
+        drawing.rect(top, "Metal4", box(0, y - TRACK / 2, right, y + TRACK / 2))
+        tracks_of.setdefault(net, []).append(y)
+    # Drop each cell's ring ports and ground onto their tracks
+    for k, inst in enumerate(instances):
+        for port in ring + [vss]:
+            for x in spine_x(xs, port):
+                for y in tracks_of[inst[port]]:
+                    drawing.via(top, "Via3", snap(k * width + x), y)
+
+    # Tie each cell's own control ports below the row
+    jumper = -JUMPER_DROP
+    for k, inst in enumerate(instances):
+        ground = snap(k * width + spine_x(xs, vss)[0])
+        ends = [ground]
+        for port in tied:
+            x = snap(k * width + spine_x(xs, port)[0])
+            net = inst[port]
+            if net == vss:
+                drawing.rect(top, "Metal3", box(x - TRACK / 2, jumper - TRACK / 2 - 0.1, x + TRACK / 2, 0.5))
+                drawing.via(top, "Via3", x, jumper)
+                ends.append(x)
+            else:
+                low = jumper - JUMPER_DROP
+                drawing.rect(top, "Metal3", box(x - TRACK / 2, low, x + TRACK / 2, 0.5))
+                drawing.pin(top, "Metal3", net, box(x - TRACK / 2, low, x + TRACK / 2, low + 0.6))
+        if len(ends) > 1:
+            drawing.rect(top, "Metal3", box(ground - TRACK / 2, jumper - TRACK / 2 - 0.1, ground + TRACK / 2, 0.5))
+            drawing.via(top, "Via3", ground, jumper)
+            drawing.rect(top, "Metal4", box(min(ends) - TRACK / 2, jumper - TRACK / 2, max(ends) + TRACK / 2,
+                                            jumper + TRACK / 2))
+
+    # Guard ring around the core, tied to ground through every ground track
+    bottom = jumper - JUMPER_DROP - RING_MARGIN
+    left, ring_right, ring_top = -RING_MARGIN, right + RING_MARGIN, height + RING_MARGIN
+    sides = [
+        (left - RING_WIDTH, bottom - RING_WIDTH, ring_right + RING_WIDTH, bottom),
+        (left - RING_WIDTH, ring_top, ring_right + RING_WIDTH, ring_top + RING_WIDTH),
+        (left - RING_WIDTH, bottom, left, ring_top),
+        (ring_right, bottom, ring_right + RING_WIDTH, ring_top),
+    ]
+    for x0, y0, x1, y1 in sides:
+        tap = drawing.pcell("ptap1", {"w": f"{snap(x1 - x0):.4g}u", "l": f"{snap(y1 - y0):.4g}u"})
+        top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(snap(x0), snap(y0)))))
+        drawing.rect(top, "Metal1", box(x0 + 0.06, bottom - RING_WIDTH + 0.06, x1 - 0.06, ring_top + RING_WIDTH - 0.06)
+                     if x1 - x0 < 2 * RING_WIDTH else box(x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06))
+    for t in tracks:
+        if t.net != vss:
+            continue
+        drawing.rect(top, "Metal2", box(left - RING_WIDTH + 0.1, t.y - TRACK / 2, 0.3, t.y + TRACK / 2))
+        drawing.rect(top, "Metal2", box(right - 0.3, t.y - TRACK / 2, ring_right + RING_WIDTH - 0.1, t.y + TRACK / 2))
+        drawing.via(top, "Via1", snap(left - RING_WIDTH / 2), t.y)
+        drawing.via(top, "Via1", snap(ring_right + RING_WIDTH / 2), t.y)
+
+    # Label every port in the top cell
+    for port in nodes:
+        if port in tracks_of:
+            y = tracks_of[port][0]
+            drawing.pin(top, "Metal4", port, box(0, y - TRACK / 2, 0.6, y + TRACK / 2))
+    for port in shared:
+        net = instances[0][port]
+        y = min(t.y for t in tracks if t.net == port)
+        drawing.pin(top, "Metal2", net, box(0, y - TRACK / 2, 0.6, y + TRACK / 2))
+    return top
+
+
+def main():
+    gds = Path(globals().get("gds", "build/layout/cesro_core.gds"))
+    core_path = ROOT / "spice" / "cesro_core.spice"
+    schematic = delay()
+    devices = {device.name: device for device in schematic.devices()}
+    ports = [port for port, _ in schematic.ports]
+    core_ports, instances = read_core(core_path, ports)
+    shared, ring, tied = classify(core_ports, instances)
+    print(f"delay cell: {len(devices)} devices, shared lines {shared}, ring ports {ring}, per-cell ports {tied}")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    drawing = Drawing(layout)
+    nodes = [port for port in core_ports if re.fullmatch(r"[pn]\d", port)]
+    cell, width, height, xs, tracks, bundle = build_cell(drawing, devices, schematic, shared, ring, tied,
+                                                         len(nodes))
+    print(f"delay cell: {width:.2f} um by {height:.2f} um, {len(tracks)} tracks, spines {[n for n, _ in xs]}")
+    top = build_core(drawing, cell, width, height, xs, tracks, bundle, core_ports, instances, shared, ring, tied,
+                     schematic.vss)
+    frame = top.dbbox()
+    print(f"cesro_core: {frame.width():.2f} um by {frame.height():.2f} um")
+
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    top_layout = layout
+    top_layout.write(str(gds), options)
+    print(f"wrote {gds}")
+
+
+main()

@@ -88,21 +88,21 @@ ROWS = [
     Row("tail", "nmos", ["dummy", "MF0", "ML40", "ML20", "MF1", "ML41", "MF2", "ML10", "MT",
                          "MF3", "ML42", "MF4", "ML21", "ML43", "MF5", "dummy"]),
     Row("pair", "nmos", ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"],
-        lower=["tail", "outn", "outp"], upper=["vss", "inp", "inn", "tail"]),
+        lower=["tail", "outn", "vss", "outp"], upper=["vss", "inp", "inn", "tail"]),
     Bundle("ring"),
     Row("capacitors", "nmos", ["M7", "M9", "M10", "M10", "M9", "M8"],
-        lower=["vss", "outp", "outn"], upper=["hold_p", "outp", "outn", "hold_n"]),
+        lower=["vss", "outp", "vss", "outn"], upper=["hold_p", "outn", "vss", "outp", "hold_n"]),
     Resistors("resistors", lower="R2", upper="R1", gap_below=0.4),
-    Row("loads", "pmos", ["dummy", "M3", "M4", "dummy"], lower=["vdd", "outp", "outn"],
+    Row("loads", "pmos", ["dummy", "M3", "M4", "dummy"], lower=["vdd", "outn", "vdd", "outp"],
         upper=["vdd", "vbp"], gap_below=1.0),
-    Row("diodes", "pmos", ["M5", "M6"], fingers=1, lower=["vdd", "outp", "outn"],
-        upper=["vdd", "outp", "outn", "vdd"]),
+    Row("diodes", "pmos", ["M5", "M6"], fingers=1, lower=["vdd", "outp", "vdd", "outn"],
+        upper=["vdd", "outp", "vdd", "outn", "vdd"]),
 ]
 
-# Spines across the cell, left to right; the ring ports sit between two ground spines, and nets not
-# named here follow
-SPINES = ["hold_p", "hold_n", "bus", "tail", "vdd", "vss", "", "inp", "", "outp", "", "outn", "", "inn", "",
-          "vss"]
+# Spines across the cell, left to right; each pair of ring ports sits between ground spines, and nets
+# not named here follow
+SPINES = ["hold_p", "hold_n", "bus", "tail", "vdd", "vss", "", "inp", "", "outp", "", "vss", "", "outn", "", "inn",
+          "", "vss"]
 
 
 def snap(value):
@@ -269,7 +269,31 @@ class PlacedRow:
         self.right = 0.0
 
 
-def place_row(drawing, row, devices, tie):
+def internal_nets(units, devices, ports):
+    """Nets whose every terminal in the cell lies on one shared column of this row."""
+    terminals = {}
+    for device in devices.values():
+        for pin, net in device.nets.items():
+            if pin != "B":
+                terminals.setdefault(net, set()).add((device.name, pin))
+    columns = {}
+    for unit in units:
+        if unit.device is None:
+            continue
+        for k, (x, net, _) in enumerate(unit.columns()):
+            index = len(unit.nets) - 1 - k if unit.flip else k
+            pin = "S" if index % 2 == 0 else "D"
+            columns.setdefault(net, {}).setdefault(round(x, 3), set()).add((unit.device, pin))
+    internal = set()
+    for net, places in columns.items():
+        if net in ports or len(places) != 1:
+            continue
+        if next(iter(places.values())) == terminals.get(net):
+            internal.add(net)
+    return internal
+
+
+def place_row(drawing, row, devices, tie, ports):
     placed = PlacedRow(row)
     previous = None
     units = plan_units(row, devices, tie)
@@ -290,7 +314,7 @@ def place_row(drawing, row, devices, tie):
             end_x, end_net, _ = previous.columns()[-1]
             if unit.nets[0] != end_net and unit.nets[-1] == end_net:
                 unit.flip = True
-            same = (previous.width, previous.length) == (unit.width, unit.length)
+            same = previous.width == unit.width
             first_net = unit.nets[-1] if unit.flip else unit.nets[0]
             if same and first_net == end_net:
                 unit.x = end_x + g.columns[-1][0] if unit.flip else end_x - g.columns[0][0]
@@ -303,11 +327,13 @@ def place_row(drawing, row, devices, tie):
     placed.left = min(u.span()[0] for u in placed.units)
     placed.right = max(u.span()[1] for u in placed.units)
 
-    # Lower band: one track per column net, the tap's net last
+    # Lower band: one track per column net, the tap's net last; a net that only joins two abutted
+    # devices stays in its shared column
+    placed.internal = internal_nets(placed.units, devices, ports)
     nets = []
     for unit in placed.units:
         for _, net, _ in unit.columns():
-            if net not in nets and net != tie:
+            if net not in nets and net != tie and net not in placed.internal:
                 nets.append(net)
     nets = band_order(row, "lower", row.lower, nets)
     y = 0.0
@@ -359,7 +385,7 @@ def draw_row(drawing, cell, placed, dx, dy, width):
     for unit in placed.units:
         for x, net, bottom in unit.columns():
             x = snap(x + dx)
-            if x in done:
+            if x in done or net in placed.internal:
                 continue
             done.add(x)
             track = lower[net]
@@ -500,6 +526,7 @@ def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
     layout = drawing.layout
     cell = layout.create_cell("cesro_delay")
     vss, vdd = schematic.vss, schematic.vdd
+    ports = {port for port, _ in schematic.ports}
     check_placement(ROWS, devices)
 
     placed = []
@@ -509,7 +536,7 @@ def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
         elif isinstance(row, Bundle):
             placed.append(place_bundle(row, nodes))
         else:
-            placed.append(place_row(drawing, row, devices, vss if row.kind == "nmos" else vdd))
+            placed.append(place_row(drawing, row, devices, vss if row.kind == "nmos" else vdd, ports))
 
     # Spines: nets on several tracks, and ports that leave the cell
     counts = {}

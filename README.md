@@ -53,7 +53,7 @@ The outputs stay low while en is low and for about 20 ns after it rises (until e
 
 ## Use
 
-You need ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need ngspice, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, pytest and the klayout module, and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the whole VCO at typical, printing its frequency and the phase of each output after out0:
 
@@ -61,7 +61,7 @@ Run the whole VCO at typical, printing its frequency and the phase of each outpu
 make run
 ```
 
-Run the tests (the measurement code's unit tests, the forced-code case of the phase bench, then `signoff run signoff/cesro.toml`):
+Run the tests (the unit tests, the layout rules and ring node wiring of the core, the forced-code case of the phase bench, then `signoff run` on `signoff/cesro_core.toml` and `signoff/cesro.toml`):
 
 ```
 make test
@@ -69,13 +69,16 @@ make test
 
 Run one bench at one corner with `make sim BENCH=swing CORNER=ss_cold`.
 
+The ring core is drawn with `make layout` into `build/layout/cesro_core.gds`, and every bench of the VCO simulates its extracted netlist, so a missing layout fails the run. `doc/layout.md` describes the layout and its checks.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf schematics and symbols, typed out by the `draw_*.py` scripts beside them (`make schematics`) |
 | `spice/` | hand-written levels: cesro_core, cesro_osc, cesro_vco |
+| `layout/` | the ring core's layout script, its picture, and the scripts that measure the layout rules and the ring node wiring |
 | `benches/` | ngspice benches, their sources and `measure.py`, which turns each bench's waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the VCO and of the drawn core, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the layout guide, the design review table and the design failure notes |

@@ -14,7 +14,7 @@ CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on I
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its tt runs of band_low, band_high, function, kvco, swing and phase, while its swing and phase corner runs and mismatch samples were still going; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on the same circuit a few commits later. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its tt runs of band_low, band_high, function, kvco, swing and phase, while its swing and phase corner runs and mismatch samples were still going; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on the same circuit a few commits later. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`. The rows above core_spacing predate the drawn core. With the extracted core the whole VCO runs at 374.8 MHz at high band code 4 and tune 0 (`signoff sim signoff/cesro.toml function --corner tt`) instead of 437.1 MHz, because the drawn wiring adds about 75 fF to each ring node, so the band rows must be run again once the node capacitor is trimmed.
 
 | Row | Limit | Figure at tt | Status at tt | Run, bench, wall time |
 |---|---|---|---|---|
@@ -33,6 +33,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | power | at most 6 mW | 4.89 mW at 450 MHz (code 4, vtune 0.204 V) | met | sim, power, 13.0 min |
 | vbn_hold (own row) | at most 0.5 mV | 0.109 mV | met at tt, missed at ff_hot | sim, bias_dc, 0.9 min |
 | range_settle (own row) | at most 0.5 mV | 0.0004 mV | met | sim, range_change, 5.1 min |
+| core_spacing (own row, `signoff/cesro_core.toml`) | at most 1 degree | 0.114 degrees on the extracted core alone at 433.3 MHz; 0.090 to 0.141 degrees over the five corners | met | `signoff run signoff/cesro_core.toml`, core, 5.0 min |
 | code_overlap | at least 0 MHz | none | model not built | model |
 | phase_noise | at most -98 dBc/Hz | none | model not built | model |
 | model_agreement | at most 5% | none | model not built | model |

@@ -14,7 +14,7 @@ CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on I
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its tt runs of band_low, band_high, function, kvco, swing and phase, while its swing and phase corner runs and mismatch samples were still going; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on the same circuit a few commits later. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists of the leaf cells, hand-written SPICE above them, estimated wire loads) in ngspice at the typical corner (tt, 1.2 V, 25 C). The run column names the run that made the figure: "full" is `signoff run signoff/cesro.toml` on the commit that replaced the converter, stopped after its tt runs of band_low, band_high, function, kvco, swing and phase, while its swing and phase corner runs and mismatch samples were still going; "sim" is `signoff sim signoff/cesro.toml BENCH --corner tt` on the same circuit a few commits later. The wall time is that bench's tt run, on 8 cores shared with the other benches of the run. Corner figures come from `signoff run`, and a row missed at any corner stands in `signoff/pending`. The rows above core_spacing predate the drawn core. With the extracted core the whole VCO runs at 374.8 MHz at high band code 4 and tune 0 (`signoff sim signoff/cesro.toml function --corner tt`) instead of 437.1 MHz, because the drawn wiring adds about 75 fF to each ring node, so the band rows must be run again once the node capacitor is trimmed.
 
 | Row | Limit | Figure at tt | Status at tt | Run, bench, wall time |
 |---|---|---|---|---|
@@ -33,6 +33,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | power | at most 6 mW | 4.89 mW at 450 MHz (code 4, vtune 0.204 V) | met | sim, power, 13.0 min |
 | vbn_hold (own row) | at most 0.5 mV | 0.109 mV | met at tt, missed at ff_hot | sim, bias_dc, 0.9 min |
 | range_settle (own row) | at most 0.5 mV | 0.0004 mV | met | sim, range_change, 5.1 min |
+| core_spacing (own row, `signoff/cesro_core.toml`) | at most 1 degree | 0.114 degrees on the extracted core alone at 433.3 MHz; 0.090 to 0.141 degrees over the five corners | met | `signoff run signoff/cesro_core.toml`, core, 5.0 min |
 | code_overlap | at least 0 MHz | none | model not built | model |
 | phase_noise | at most -98 dBc/Hz | none | model not built | model |
 | model_agreement | at most 5% | none | model not built | model |
@@ -53,7 +54,7 @@ The outputs stay low while en is low and for about 20 ns after it rises (until e
 
 ## Use
 
-You need ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need ngspice, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, pytest and the klayout module, and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the whole VCO at typical, printing its frequency and the phase of each output after out0:
 
@@ -61,7 +62,7 @@ Run the whole VCO at typical, printing its frequency and the phase of each outpu
 make run
 ```
 
-Run the tests (the measurement code's unit tests, the forced-code case of the phase bench, then `signoff run signoff/cesro.toml`):
+Run the tests (the unit tests, the layout rules and ring node wiring of the core, the forced-code case of the phase bench, then `signoff run` on `signoff/cesro_core.toml` and `signoff/cesro.toml`):
 
 ```
 make test
@@ -69,13 +70,16 @@ make test
 
 Run one bench at one corner with `make sim BENCH=swing CORNER=ss_cold`.
 
+The ring core is drawn with `make layout` into `build/layout/cesro_core.gds`, and every bench of the VCO simulates its extracted netlist, so a missing layout fails the run. `doc/layout.md` describes the layout and its checks.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf schematics and symbols, typed out by the `draw_*.py` scripts beside them (`make schematics`) |
 | `spice/` | hand-written levels: cesro_core, cesro_osc, cesro_vco |
+| `layout/` | the ring core's layout script, its picture, and the scripts that measure the layout rules and the ring node wiring |
 | `benches/` | ngspice benches, their sources and `measure.py`, which turns each bench's waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the VCO and of the drawn core, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the layout guide, the design review table and the design failure notes |

@@ -19,6 +19,15 @@ LAYERS = {
     "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
 
+
+class FloorPlanError(Exception):
+    """A floor plan that the delay cell does not fit.
+
+    KLayout ends with status 0 and prints nothing for SystemExit with a message, so the script raises
+    this instead, which KLayout reports and ends with status 1.
+    """
+
+
 # Wiring sizes, in um
 GRID = 0.005
 TRACK = 0.3
@@ -37,8 +46,11 @@ TAP_PITCH = {"nmos": 0.6, "pmos": 0.8}
 TAP_HEIGHT = {"nmos": 0.6, "pmos": 1.0}
 TAP_INSET = {"nmos": 0.5, "pmos": 1.0}
 RESISTOR_PITCH = 2.0
-BUNDLE_GAP = 1.0
-BUNDLE_PITCH = 0.9
+RING_PITCH = 1.2
+CHANNEL_GAP = 1.0
+CHANNEL_PITCH = 2.0
+SHIFT_GAP = 2.4
+RISER_GAP = 1.2
 JUMPER_DROP = 1.0
 RING_MARGIN = 1.5
 RING_WIDTH = 0.6
@@ -48,7 +60,9 @@ class Row:
     """Devices side by side; each name is one unit of that device, "dummy" an end dummy.
 
     lower and upper, when given, order the tracks below and above the row; a net named there that
-    no terminal needs becomes a shield track.
+    no terminal needs becomes a shield track, a net named twice splits its columns or units between
+    its tracks, and an empty name leaves one pitch free. A dummy or a diode ties its gate to its own
+    column and needs no gate track.
     """
 
     def __init__(self, name, kind, units, fingers=2, lower=None, upper=None, gap_below=0.0):
@@ -72,37 +86,33 @@ class Resistors:
         self.gap_below = gap_below
 
 
-class Bundle:
-    """Band that the ring node tracks cross, drawn by the core across every cell."""
-
-    def __init__(self, name, gap_below=0.0):
-        self.name = name
-        self.kind = "bundle"
-        self.gap_below = gap_below
-
-
-# Delay cell floor plan, bottom row first
+# Delay cell floor plan, bottom row first; the ring ports leave the cell at its top edge, so the pair,
+# the only row that the inputs reach, comes last
 ROWS = [
     Row("switches", "nmos", ["MP1", "MS1", "MQ1", "MZ1", "MP2", "MS2", "MQ2", "MZ2",
                              "MP4", "MS4", "MQ4", "MZ4"], fingers=1),
     Row("tail", "nmos", ["dummy", "MF0", "ML40", "ML20", "MF1", "ML41", "MF2", "ML10", "MT",
                          "MF3", "ML42", "MF4", "ML21", "ML43", "MF5", "dummy"]),
-    Row("pair", "nmos", ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"],
-        lower=["tail", "outn", "vss", "outp"], upper=["vss", "inp", "inn", "tail"]),
-    Bundle("ring"),
-    Row("capacitors", "nmos", ["M7", "M9", "M10", "M10", "M9", "M8"],
-        lower=["vss", "outp", "vss", "outn"], upper=["hold_p", "outn", "vss", "outp", "hold_n"]),
+    Row("loads", "pmos", ["dummy", "M3", "M5", "M6", "M4", "dummy"], lower=["outp", "outn"], gap_below=1.0),
     Resistors("resistors", lower="R2", upper="R1", gap_below=0.4),
-    Row("loads", "pmos", ["dummy", "M3", "M4", "dummy"], lower=["vdd", "outn", "vdd", "outp"],
-        upper=["vdd", "vbp"], gap_below=1.0),
-    Row("diodes", "pmos", ["M5", "M6"], fingers=1, lower=["vdd", "outp", "vdd", "outn"],
-        upper=["vdd", "outp", "vdd", "outn", "vdd"]),
+    Row("capacitors", "nmos", ["M9", "M7", "M8", "M10"], fingers=4, lower=["outp", "outn"],
+        upper=["outp", "outn", "hold_p", "hold_n"], gap_below=0.4),
+    Row("pair", "nmos", ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"],
+        lower=["outn", "outp", "", "tail"], upper=["inn", "inp", "inp", "inn"]),
 ]
 
 # Spines across the cell, left to right; each pair of ring ports sits between ground spines, and nets
 # not named here follow
-SPINES = ["hold_p", "hold_n", "bus", "tail", "vdd", "vss", "", "inp", "", "outp", "", "vss", "", "outn", "", "inn",
-          "", "vss"]
+SPINES = ["hold_p", "hold_n", "bus", "tail", "vdd", "vss", "", "inp", "", "", "outp", "", "vss", "", "outn", "", "",
+          "inn", "", "vss"]
+
+# Column and row of each delay cell of the ring, in netlist order, so that every ring node joins a cell
+# below the channel to one above it
+PLACES = [(0, "bottom"), (0, "top"), (1, "bottom"), (1, "top")]
+
+# Ring node tracks in the channel from the bottom, in pairs. The drops of one cell run side by side, so a
+# node gains coupling along the shorter of each two neighbouring drops; this order evens that out best.
+CHANNEL = ["p0", "n0", "p2", "n2", "p1", "n1", "n3", "p3"]
 
 
 def snap(value):
@@ -141,7 +151,7 @@ class Drawing:
         if key not in self.variants:
             variant = self.layout.create_cell(name, "SG13_dev", params)
             if variant is None:
-                raise SystemExit(f"no PCell {name} in SG13_dev: set KLAYOUT_PATH to the kit's klayout folder")
+                raise FloorPlanError(f"no PCell {name} in SG13_dev: set KLAYOUT_PATH to the kit's klayout folder")
             self.variants[key] = variant
         return self.variants[key]
 
@@ -208,9 +218,9 @@ def plan_units(row, devices, tie):
             continue
         device = devices.get(name)
         if device is None:
-            raise SystemExit(f"row {row.name}: the delay cell has no device {name}")
+            raise FloorPlanError(f"row {row.name}: the delay cell has no device {name}")
         if device.kind != row.kind:
-            raise SystemExit(f"row {row.name}: {name} is {device.kind}, the row is {row.kind}")
+            raise FloorPlanError(f"row {row.name}: {name} is {device.kind}, the row is {row.kind}")
         fingers = unit_fingers(device, row.fingers)
         nets = [device.nets["S"] if k % 2 == 0 else device.nets["D"] for k in range(fingers + 1)]
         width = um(device.size["w"]) / int(device.size["ng"])
@@ -239,13 +249,13 @@ def check_placement(rows, devices):
             continue
         for name in getattr(row, "units", []):
             if name not in devices and name != "dummy":
-                raise SystemExit(f"row {row.name}: the delay cell has no device {name}")
+                raise FloorPlanError(f"row {row.name}: the delay cell has no device {name}")
             if name != "dummy":
                 placed[name] = placed.get(name, 0) + unit_fingers(devices[name], row.fingers)
     for name, device in devices.items():
         want = int(device.size["ng"]) if device.kind in ("nmos", "pmos") else 1
         if placed.get(name, 0) != want:
-            raise SystemExit(f"device {name}: the floor plan places {placed.get(name, 0)} of its {want} fingers")
+            raise FloorPlanError(f"device {name}: the floor plan places {placed.get(name, 0)} of its {want} fingers")
 
 
 class Track:
@@ -293,7 +303,19 @@ def internal_nets(units, devices, ports):
     return internal
 
 
-def place_row(drawing, row, devices, tie, ports):
+def local_gate(unit):
+    """A unit whose gate shares the net of one of its columns, wired there instead of to a gate track."""
+    return unit.gate in unit.nets
+
+
+def step(net, previous, ring, pitch=PITCH):
+    """Track pitch before net: wider next to a ring port, whose wiring is every stage's load."""
+    if net != previous and (net in ring or previous in ring):
+        return RING_PITCH
+    return pitch
+
+
+def place_row(drawing, row, devices, tie, ports, ring):
     placed = PlacedRow(row)
     previous = None
     units = plan_units(row, devices, tie)
@@ -326,6 +348,7 @@ def place_row(drawing, row, devices, tie, ports):
         previous = unit
     placed.left = min(u.span()[0] for u in placed.units)
     placed.right = max(u.span()[1] for u in placed.units)
+    placed.middle = (placed.left + placed.right) / 2
 
     # Lower band: one track per column net, the tap's net last; a net that only joins two abutted
     # devices stays in its shared column
@@ -337,10 +360,15 @@ def place_row(drawing, row, devices, tie, ports):
                 nets.append(net)
     nets = band_order(row, "lower", row.lower, nets)
     y = 0.0
+    previous = None
     for net in nets:
-        y -= PITCH
+        if not net:
+            y -= PITCH
+            continue
+        y -= PITCH if previous is None else step(net, previous, ring)
         placed.lower.append(Track(net, y, f"{row.name} lower"))
-    y -= TAP_PITCH[row.kind] if nets else PITCH + TAP_HEIGHT[row.kind] / 2
+        previous = net
+    y -= step(tie, previous, ring, TAP_PITCH[row.kind]) if nets else PITCH + TAP_HEIGHT[row.kind] / 2
     placed.lower.append(Track(tie, y, f"{row.name} lower"))
     placed.tap = y
     placed.bottom = y - TAP_HEIGHT[row.kind] / 2 - 0.3
@@ -349,12 +377,18 @@ def place_row(drawing, row, devices, tie, ports):
     placed.bar = max(max(u.geometry.top + BAR_RISE, max(f[2] for f in u.geometry.fingers)) for u in placed.units)
     gates = []
     for unit in placed.units:
-        if unit.gate not in gates:
+        if not local_gate(unit) and unit.gate not in gates:
             gates.append(unit.gate)
     y = placed.bar + BAR + 0.45
+    previous = None
     for net in band_order(row, "upper", row.upper, gates):
+        if not net:
+            y += PITCH
+            continue
+        if previous is not None:
+            y += step(net, previous, ring)
         placed.upper.append(Track(net, y, f"{row.name} upper"))
-        y += PITCH
+        previous = net
     placed.top = placed.upper[-1].y + 0.4
     return placed
 
@@ -364,18 +398,37 @@ def band_order(row, band, order, needed):
         return needed
     missing = [net for net in needed if net not in order]
     if missing:
-        raise SystemExit(f"row {row.name}: the {band} tracks {order} leave out {missing}")
+        raise FloorPlanError(f"row {row.name}: the {band} tracks {order} leave out {missing}")
     return list(order)
 
 
 def draw_row(drawing, cell, placed, dx, dy, width):
     row = placed.row
     tie_track = placed.lower[-1]
-    lower = {t.net: t for t in reversed(placed.lower[:-1])}
-    lower[tie_track.net] = tie_track
+
+    # A net named on several tracks of a band splits its columns or units, in order, between them, so
+    # that two nets that share a band can have the same mean distance to their tracks
+    columns = {}
+    for unit in placed.units:
+        for x, net, _ in unit.columns():
+            if net not in placed.internal and snap(x) not in columns.setdefault(net, []):
+                columns[net].append(snap(x))
+    lower = {}
+    for net, places in columns.items():
+        own = [t for t in placed.lower[:-1] if t.net == net]
+        if net == tie_track.net or not own:
+            own = [tie_track]
+        for k, x in enumerate(sorted(places)):
+            lower[(net, x)] = own[k * len(own) // len(places)]
+    gate_units = {}
+    for unit in placed.units:
+        if not local_gate(unit):
+            gate_units.setdefault(unit.gate, []).append(unit)
     upper = {}
-    for t in placed.upper:
-        upper.setdefault(t.net, t)
+    for net, units in gate_units.items():
+        own = [t for t in placed.upper if t.net == net]
+        for k, unit in enumerate(units):
+            upper[id(unit)] = own[k * len(own) // len(units)]
     for unit in placed.units:
         trans = pya.DTrans(pya.DTrans.M90 if unit.flip else pya.DTrans.R0, pya.DVector(unit.x + dx, dy))
         cell.insert(pya.DCellInstArray(unit.variant.cell_index(), trans))
@@ -384,11 +437,12 @@ def draw_row(drawing, cell, placed, dx, dy, width):
     done = set()
     for unit in placed.units:
         for x, net, bottom in unit.columns():
+            key = (net, snap(x))
             x = snap(x + dx)
             if x in done or net in placed.internal:
                 continue
             done.add(x)
-            track = lower[net]
+            track = lower[key]
             y = track.y + dy
             drawing.rect(cell, "Metal1", box(x - 0.08, y, x + 0.08, bottom + dy + 0.05))
             if net != tie_track.net:
@@ -409,7 +463,15 @@ def draw_row(drawing, cell, placed, dx, dy, width):
                 drawing.rect(cell, "GatPoly", box(x0 + dx, top + dy, x1 + dx, bar + 0.01))
         drawing.rect(cell, "Cont", box(centre - CONT / 2, bar + 0.07, centre + CONT / 2, bar + 0.07 + CONT))
         drawing.rect(cell, "Metal1", box(centre - GATE_PAD / 2, bar + 0.02, centre + GATE_PAD / 2, bar + 0.28))
-        track = upper[unit.gate]
+
+        # Tie the gate of a dummy or a diode to its column of the same net, the outer one of a dummy
+        if local_gate(unit):
+            columns = [c[0] for c in unit.columns() if c[1] == unit.gate]
+            x = snap(max(columns, key=lambda c: abs(c - placed.middle)) + dx)
+            drawing.rect(cell, "Metal1", box(min(x, centre) - 0.08, bar + 0.02, max(x, centre) + 0.08, bar + 0.28))
+            drawing.rect(cell, "Metal1", box(x - 0.08, unit.geometry.top - 0.1 + dy, x + 0.08, bar + 0.28))
+            continue
+        track = upper[id(unit)]
         y = track.y + dy
         drawing.rect(cell, "Metal1", box(centre - PAD / 2, bar + 0.02, centre + PAD / 2, y + PAD_LENGTH / 2))
         drawing.via(cell, "Via1", centre, y)
@@ -436,13 +498,13 @@ def draw_row(drawing, cell, placed, dx, dy, width):
     return placed.lower + placed.upper
 
 
-def place_resistors(drawing, row, devices):
+def place_resistors(drawing, row, devices, ring):
     placed = PlacedRow(row)
     placed.resistors = []
     for level, name in enumerate((row.lower, row.upper)):
         device = devices.get(name)
         if device is None or device.kind != "rppd":
-            raise SystemExit(f"row {row.name}: no resistor {name} in the delay cell")
+            raise FloorPlanError(f"row {row.name}: no resistor {name} in the delay cell")
         variant = drawing.pcell("rppd", {"w": device.size["w"], "l": device.size["l"], "b": int(device.size["b"])})
         # Lay the body along the row, with its plus end to the right
         frame = variant.dbbox().transformed(pya.DTrans(pya.DTrans.R90))
@@ -454,11 +516,18 @@ def place_resistors(drawing, row, devices):
 
     # Lower resistor wires down, upper one up
     lower_device, upper_device = placed.resistors[0][0], placed.resistors[1][0]
-    for k, net in enumerate([lower_device.nets["M"], lower_device.nets["P"]]):
-        placed.lower.append(Track(net, -PITCH * (k + 1), f"{row.name} lower"))
-    top = RESISTOR_PITCH + frame.height()
-    for k, net in enumerate([upper_device.nets["M"], upper_device.nets["P"]]):
-        placed.upper.append(Track(net, top + PITCH * (k + 1), f"{row.name} upper"))
+    y, previous = -PITCH, None
+    for net in [lower_device.nets["M"], lower_device.nets["P"]]:
+        if previous is not None:
+            y -= step(net, previous, ring)
+        placed.lower.append(Track(net, y, f"{row.name} lower"))
+        previous = net
+    y, previous = RESISTOR_PITCH + frame.height() + PITCH, None
+    for net in [upper_device.nets["M"], upper_device.nets["P"]]:
+        if previous is not None:
+            y += step(net, previous, ring)
+        placed.upper.append(Track(net, y, f"{row.name} upper"))
+        previous = net
     placed.bottom = placed.lower[-1].y - 0.4
     placed.top = placed.upper[-1].y + 0.4
     return placed
@@ -487,7 +556,7 @@ def read_core(path, ports):
     text = Path(path).read_text()
     header = re.search(r"^\.subckt\s+cesro_core\s+(.*)$", text, re.MULTILINE)
     if header is None:
-        raise SystemExit(f"{path}: no .subckt cesro_core")
+        raise FloorPlanError(f"{path}: no .subckt cesro_core")
     core_ports = header.group(1).split()
     instances = []
     for line in text.splitlines():
@@ -495,10 +564,10 @@ def read_core(path, ports):
         if fields and fields[0].lower().startswith("x") and fields[-1] == "cesro_delay":
             nets = fields[1:-1]
             if len(nets) != len(ports):
-                raise SystemExit(f"{path}: {fields[0]} has {len(nets)} nets, cesro_delay has {len(ports)} ports")
+                raise FloorPlanError(f"{path}: {fields[0]} has {len(nets)} nets, cesro_delay has {len(ports)} ports")
             instances.append(dict(zip(ports, nets)))
     if len(instances) != 4:
-        raise SystemExit(f"{path}: {len(instances)} delay cells, the ring has 4")
+        raise FloorPlanError(f"{path}: {len(instances)} delay cells, the ring has 4")
     return core_ports, instances
 
 
@@ -516,13 +585,54 @@ def classify(core_ports, instances):
     return shared, ring, tied
 
 
-def place_bundle(row, nodes):
-    placed = PlacedRow(row)
-    placed.top = 2 * BUNDLE_GAP + TRACK + 2 * nodes * BUNDLE_PITCH
-    return placed
+def partner(net):
+    """The other half of a ring port pair (inp and inn, outp and outn)."""
+    return net[:-1] + {"p": "n", "n": "p"}[net[-1]]
 
 
-def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
+def track_spans(placed, tracks, shared, ring, width):
+    """Span of every track, in cell x.
+
+    Shared lines run to both edges so that abutting cells join them. A ring port track covers its own
+    points, lengthened to match its partner's in the same row, and the other tracks of a band cover
+    the whole band, so a ring port track has the same neighbours along all of its length.
+    """
+    bands = {}
+    for t in tracks:
+        if t.net not in shared:
+            low, high = bands.get(t.group, (width, 0.0))
+            bands[t.group] = (min(low, min(t.points)), max(high, max(t.points)))
+    spans = {}
+    for t in tracks:
+        if t.net in shared:
+            spans[id(t)] = (0.0, width)
+        elif t.net in ring:
+            spans[id(t)] = (min(t.points) - PITCH / 2, max(t.points) + PITCH / 2)
+        else:
+            low, high = bands[t.group]
+            spans[id(t)] = (low - PITCH / 2, high + PITCH / 2)
+
+    # Pair each row's ring port tracks with their partners', in band order, and pad the shorter
+    for p in placed:
+        own = [t for t in p.lower + p.upper if t.net in ring]
+        for net in sorted({t.net for t in own}):
+            if net[-1] != "p":
+                continue
+            first = [t for t in own if t.net == net]
+            second = [t for t in own if t.net == partner(net)]
+            if len(first) != len(second):
+                raise FloorPlanError(f"row {p.row.name}: {len(first)} tracks of {net} against {len(second)} of "
+                                 f"{partner(net)}, so the ring nodes would differ")
+            for one, other in zip(first, second):
+                length = max(spans[id(t)][1] - spans[id(t)][0] for t in (one, other))
+                for t in (one, other):
+                    low, high = spans[id(t)]
+                    extra = (length - (high - low)) / 2
+                    spans[id(t)] = (snap(low - extra), snap(high + extra))
+    return spans
+
+
+def build_cell(drawing, devices, schematic, shared, ring, tied):
     layout = drawing.layout
     cell = layout.create_cell("cesro_delay")
     vss, vdd = schematic.vss, schematic.vdd
@@ -532,25 +642,37 @@ def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
     placed = []
     for row in ROWS:
         if isinstance(row, Resistors):
-            placed.append(place_resistors(drawing, row, devices))
-        elif isinstance(row, Bundle):
-            placed.append(place_bundle(row, nodes))
+            placed.append(place_resistors(drawing, row, devices, set(ring)))
         else:
-            placed.append(place_row(drawing, row, devices, vss if row.kind == "nmos" else vdd, ports))
+            placed.append(place_row(drawing, row, devices, vss if row.kind == "nmos" else vdd, ports, set(ring)))
 
     # Spines: nets on several tracks, and ports that leave the cell
     counts = {}
     for p in placed:
         for t in p.lower + p.upper:
             counts[t.net] = counts.get(t.net, 0) + 1
-    up = set(ring) | {vss}
+    up = set(ring)
     down = set(tied) | {vss}
-    spines = [net for net in SPINES if not net or counts.get(net, 0) > 1 or net in up | down]
-    spines += sorted(net for net in counts if net not in spines and (counts[net] > 1 or net in up | down))
+    def wanted(net):
+        return counts.get(net, 0) > 1 or net in up | down
+
+    # Drop the nets that need no spine, each with the empty slot after it
+    spines = []
+    skip = False
+    for net in SPINES:
+        if net and not wanted(net):
+            skip = True
+        elif net or not skip:
+            spines.append(net)
+            skip = False
+        else:
+            skip = False
+    spines += sorted(net for net in counts if net not in spines and wanted(net))
     missing = [net for net in up | down if net not in counts]
     if missing:
-        raise SystemExit(f"ports {missing} reach no track of the delay cell")
-    spines = [net for k, net in enumerate(spines) if net or (0 < k and spines[k - 1])]
+        raise FloorPlanError(f"ports {missing} reach no track of the delay cell")
+    while spines and not spines[0]:
+        spines.pop(0)
     while spines and not spines[-1]:
         spines.pop()
     spine_span = PITCH * (len(spines) - 1)
@@ -562,10 +684,7 @@ def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
     for p in placed:
         dy = snap(y + p.row.gap_below - p.bottom)
         dx = snap((width - (p.right - p.left)) / 2 - p.left)
-        if isinstance(p.row, Bundle):
-            bundle = (dy + BUNDLE_GAP + TRACK / 2, dy + p.top - BUNDLE_GAP - TRACK / 2)
-            row_tracks = []
-        elif isinstance(p.row, Resistors):
+        if isinstance(p.row, Resistors):
             row_tracks = draw_resistors(drawing, cell, p, dx, dy)
         else:
             row_tracks = draw_row(drawing, cell, p, dx, dy, width)
@@ -575,7 +694,7 @@ def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
         y = dy + p.top
     height = snap(y)
 
-    # Place the spines and join their tracks
+    # Place the spines and join their tracks; ring ports run on to the top edge
     xs = [(net, snap(width / 2 + (k - (len(spines) - 1) / 2) * PITCH)) for k, net in enumerate(spines) if net]
     for net, x in xs:
         ys = [t.y for t in tracks if t.net == net]
@@ -583,111 +702,171 @@ def build_cell(drawing, devices, schematic, shared, ring, tied, nodes):
             if t.net == net:
                 t.points.append(x)
                 drawing.via(cell, "Via2", x, t.y)
-        if net in up:
-            ys += [bundle[0] - BUNDLE_GAP / 2, bundle[1] + BUNDLE_GAP / 2]
         low = 0.0 if net in down else min(ys) - TRACK / 2
-        high = max(ys) + TRACK / 2
+        high = height if net in up else max(ys) + TRACK / 2
         drawing.rect(cell, "Metal3", box(x - TRACK / 2, low, x + TRACK / 2, high))
 
-    # Draw the tracks: shared lines run to both edges so that abutting cells join them, and the others
-    # of a band share one length, so that every ring port sees the same neighbours
-    spans = {}
+    # Draw the tracks
+    spans = track_spans(placed, tracks, shared, set(ring), width)
     for t in tracks:
-        if t.net not in shared:
-            low, high = spans.get(t.group, (width, 0.0))
-            spans[t.group] = (min(low, min(t.points)), max(high, max(t.points)))
-    for t in tracks:
-        if t.net in shared:
-            x0, x1 = 0.0, width
-        else:
-            x0, x1 = spans[t.group][0] - PITCH / 2, spans[t.group][1] + PITCH / 2
+        x0, x1 = spans[id(t)]
         drawing.rect(cell, "Metal2", box(x0, t.y - TRACK / 2, x1, t.y + TRACK / 2))
-    return cell, width, height, xs, tracks, bundle
+    return cell, width, height, xs, tracks
 
 
 def spine_x(spines, net):
     return [x for name, x in spines if name == net]
 
 
-def build_core(drawing, cell, width, height, xs, tracks, bundle, core_ports, instances, shared, ring, tied, vss):
+def channel_lines(nodes, vss):
+    """Channel tracks from the bottom: the node pairs of CHANNEL, with a shield beside every pair."""
+    if sorted(CHANNEL) != sorted(nodes):
+        raise FloorPlanError(f"the channel order {CHANNEL} does not hold the ring nodes {nodes}")
+    lines = [vss]
+    for k in range(0, len(CHANNEL), 2):
+        lines += CHANNEL[k:k + 2] + [vss]
+    return lines
+
+
+def stack(drawing, cell, x, y):
+    """Vias from Metal1 up to Metal4 at one point."""
+    for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", None)):
+        drawing.via(cell, via, x, y)
+        if metal:
+            drawing.rect(cell, metal, box(x - TRACK / 2, y - 0.25, x + TRACK / 2, y + 0.25))
+
+
+def build_core(drawing, cell, width, height, xs, tracks, core_ports, instances, shared, ring, tied, vss):
     layout = drawing.layout
     top = layout.create_cell("cesro_core")
-    count = len(instances)
-    for k in range(count):
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(k * width, 0))))
-    right = count * width
-
-    # Ring bundle: every node on its own track between two shields, over the whole row
     nodes = [port for port in core_ports if re.fullmatch(r"[pn]\d", port)]
-    base = bundle[0]
-    rows = [vss]
-    for node in nodes:
-        rows += [node, vss]
-    tracks_of = {}
-    for j, net in enumerate(rows):
-        y = snap(base + j * BUNDLE_PITCH)
-        drawing.rect(top, "Metal4", box(0, y - TRACK / 2, right, y + TRACK / 2))
-        tracks_of.setdefault(net, []).append(y)
-    # Drop each cell's ring ports and ground onto their tracks
-    for k, inst in enumerate(instances):
-        for port in ring + [vss]:
-            for x in spine_x(xs, port):
-                for y in tracks_of[inst[port]]:
-                    drawing.via(top, "Via3", snap(k * width + x), y)
+    lines = channel_lines(nodes, vss)
+    channel = snap(2 * CHANNEL_GAP + (len(lines) - 1) * CHANNEL_PITCH)
+    ceiling = snap(2 * height + channel)
 
-    # Tie each cell's own control ports below the row
-    jumper = -JUMPER_DROP
-    for k, inst in enumerate(instances):
-        ground = snap(k * width + spine_x(xs, vss)[0])
+    # Shift the upper row so that its drops into the channel pass beside those of the lower row
+    ring_x = [x for net, x in xs if net in ring]
+    shift = snap(max(ring_x) - min(ring_x) + SHIFT_GAP)
+    if width - (max(ring_x) - min(ring_x)) - SHIFT_GAP < shift:
+        raise FloorPlanError(f"the delay cell is {width} um wide, too narrow to interleave its ring ports")
+
+    # Place the cells, the upper row mirrored about the channel
+    transforms = []
+    for column, row in PLACES:
+        if row == "bottom":
+            trans = pya.DTrans(pya.DTrans.R0, pya.DVector(column * width, 0))
+        else:
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(column * width + shift, ceiling))
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        transforms.append(trans)
+    right = 2 * width + shift
+
+    # Outline: shared line risers at the left, jumpers above and below, then the guard ring
+    risers = [net for net in shared if net != vss]
+    riser_x = {net: snap(-RISER_GAP - k * PITCH) for k, net in enumerate(risers)}
+    left = min(riser_x.values(), default=0.0) - TRACK / 2 - RING_MARGIN
+    ring_right = right + RING_MARGIN
+    bottom = -2 * JUMPER_DROP - RING_MARGIN
+    ring_top = ceiling + 2 * JUMPER_DROP + RING_MARGIN
+    inner = (snap(left - RING_WIDTH / 2), snap(ring_right + RING_WIDTH / 2))
+
+    # Channel: each ring node on one track between two shields, all of one length; every node
+    # drops from one cell below and one above, so its drops add up to the channel height
+    line_y = {}
+    for j, net in enumerate(lines):
+        line_y.setdefault(net, []).append(snap(height + CHANNEL_GAP + j * CHANNEL_PITCH))
+    drops = []
+    for inst, trans, (_, row) in zip(instances, transforms, PLACES):
+        for port in ring:
+            x = snap((trans * pya.DPoint(spine_x(xs, port)[0], 0)).x)
+            drops.append((x, inst[port], row == "bottom"))
+    x0 = min(x for x, _, _ in drops) - PITCH / 2
+    x1 = max(x for x, _, _ in drops) + PITCH / 2
+    for node in nodes:
+        y = line_y[node][0]
+        drawing.rect(top, "Metal4", box(x0, y - TRACK / 2, x1, y + TRACK / 2))
+    for x, node, below in drops:
+        y = line_y[node][0]
+        low, high = (height, y + TRACK / 2) if below else (y - TRACK / 2, height + channel)
+        drawing.rect(top, "Metal3", box(x - TRACK / 2, low, x + TRACK / 2, high))
+        drawing.via(top, "Via3", x, y)
+
+    # Run the shields out to the guard ring on both sides
+    for y in line_y[vss]:
+        drawing.rect(top, "Metal4", box(inner[0] - TRACK / 2, y - TRACK / 2, inner[1] + TRACK / 2, y + TRACK / 2))
+        for x in inner:
+            stack(drawing, top, x, y)
+
+    # Join each shared line of the two rows at the left
+    for net, x in riser_x.items():
+        y = min(t.y for t in tracks if t.net == net)
+        ends = []
+        for trans in (transforms[0], transforms[1]):
+            start = trans * pya.DPoint(0, y)
+            ends.append(start.y)
+            drawing.rect(top, "Metal2", box(x - PITCH / 2, start.y - TRACK / 2, start.x + 0.3, start.y + TRACK / 2))
+            drawing.via(top, "Via2", x, start.y)
+        drawing.rect(top, "Metal3", box(x - TRACK / 2, min(ends) - TRACK / 2, x + TRACK / 2, max(ends) + TRACK / 2))
+
+    # Tie each cell's own control ports beyond its outer edge
+    for inst, trans in zip(instances, transforms):
+        def put(layer, x_a, y_a, x_b, y_b):
+            drawing.rect(top, layer, box(x_a, y_a, x_b, y_b).transformed(trans))
+
+        ground = spine_x(xs, vss)[0]
         ends = [ground]
+        jumper = -JUMPER_DROP
         for port in tied:
-            x = snap(k * width + spine_x(xs, port)[0])
+            x = spine_x(xs, port)[0]
             net = inst[port]
             if net == vss:
-                drawing.rect(top, "Metal3", box(x - TRACK / 2, jumper - TRACK / 2 - 0.1, x + TRACK / 2, 0.5))
-                drawing.via(top, "Via3", x, jumper)
+                put("Metal3", x - TRACK / 2, jumper - TRACK / 2 - 0.1, x + TRACK / 2, 0.5)
+                centre = trans * pya.DPoint(x, jumper)
+                drawing.via(top, "Via3", centre.x, centre.y)
                 ends.append(x)
             else:
                 low = jumper - JUMPER_DROP
-                drawing.rect(top, "Metal3", box(x - TRACK / 2, low, x + TRACK / 2, 0.5))
-                drawing.pin(top, "Metal3", net, box(x - TRACK / 2, low, x + TRACK / 2, low + 0.6))
+                put("Metal3", x - TRACK / 2, low, x + TRACK / 2, 0.5)
+                drawing.pin(top, "Metal3", net, box(x - TRACK / 2, low, x + TRACK / 2, low + 0.6).transformed(trans))
         if len(ends) > 1:
-            drawing.rect(top, "Metal3", box(ground - TRACK / 2, jumper - TRACK / 2 - 0.1, ground + TRACK / 2, 0.5))
-            drawing.via(top, "Via3", ground, jumper)
-            drawing.rect(top, "Metal4", box(min(ends) - TRACK / 2, jumper - TRACK / 2, max(ends) + TRACK / 2,
-                                            jumper + TRACK / 2))
+            put("Metal3", ground - TRACK / 2, jumper - TRACK / 2 - 0.1, ground + TRACK / 2, 0.5)
+            centre = trans * pya.DPoint(ground, jumper)
+            drawing.via(top, "Via3", centre.x, centre.y)
+            put("Metal4", min(ends) - TRACK / 2, jumper - TRACK / 2, max(ends) + TRACK / 2, jumper + TRACK / 2)
 
     # Guard ring around the core, tied to ground through every ground track
-    bottom = jumper - JUMPER_DROP - RING_MARGIN
-    left, ring_right, ring_top = -RING_MARGIN, right + RING_MARGIN, height + RING_MARGIN
     sides = [
         (left - RING_WIDTH, bottom - RING_WIDTH, ring_right + RING_WIDTH, bottom),
         (left - RING_WIDTH, ring_top, ring_right + RING_WIDTH, ring_top + RING_WIDTH),
         (left - RING_WIDTH, bottom, left, ring_top),
         (ring_right, bottom, ring_right + RING_WIDTH, ring_top),
     ]
-    for x0, y0, x1, y1 in sides:
-        tap = drawing.pcell("ptap1", {"w": f"{snap(x1 - x0):.4g}u", "l": f"{snap(y1 - y0):.4g}u"})
-        top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(snap(x0), snap(y0)))))
-        drawing.rect(top, "Metal1", box(x0 + 0.06, bottom - RING_WIDTH + 0.06, x1 - 0.06, ring_top + RING_WIDTH - 0.06)
-                     if x1 - x0 < 2 * RING_WIDTH else box(x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06))
-    for t in tracks:
-        if t.net != vss:
-            continue
-        drawing.rect(top, "Metal2", box(left - RING_WIDTH + 0.1, t.y - TRACK / 2, 0.3, t.y + TRACK / 2))
-        drawing.rect(top, "Metal2", box(right - 0.3, t.y - TRACK / 2, ring_right + RING_WIDTH - 0.1, t.y + TRACK / 2))
-        drawing.via(top, "Via1", snap(left - RING_WIDTH / 2), t.y)
-        drawing.via(top, "Via1", snap(ring_right + RING_WIDTH / 2), t.y)
+    for x_a, y_a, x_b, y_b in sides:
+        tap = drawing.pcell("ptap1", {"w": f"{snap(x_b - x_a):.4g}u", "l": f"{snap(y_b - y_a):.4g}u"})
+        top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(snap(x_a), snap(y_a)))))
+        drawing.rect(top, "Metal1", box(x_a + 0.06, bottom - RING_WIDTH + 0.06, x_b - 0.06, ring_top + RING_WIDTH - 0.06)
+                     if x_b - x_a < 2 * RING_WIDTH else box(x_a + 0.06, y_a + 0.06, x_b - 0.06, y_b - 0.06))
+    for trans in transforms[:2]:
+        start = (trans * pya.DPoint(0, 0)).x
+        for t in tracks:
+            if t.net != vss:
+                continue
+            y = (trans * pya.DPoint(0, t.y)).y
+            drawing.rect(top, "Metal2", box(left - RING_WIDTH + 0.1, y - TRACK / 2, start + 0.3, y + TRACK / 2))
+            drawing.rect(top, "Metal2", box(start + 2 * width - 0.3, y - TRACK / 2, ring_right + RING_WIDTH - 0.1,
+                                            y + TRACK / 2))
+            for x in inner:
+                drawing.via(top, "Via1", x, y)
 
     # Label every port in the top cell
-    for port in nodes:
-        if port in tracks_of:
-            y = tracks_of[port][0]
-            drawing.pin(top, "Metal4", port, box(0, y - TRACK / 2, 0.6, y + TRACK / 2))
+    for node in nodes:
+        y = line_y[node][0]
+        drawing.pin(top, "Metal4", node, box(x0, y - TRACK / 2, x0 + 0.6, y + TRACK / 2))
     for port in shared:
         net = instances[0][port]
         y = min(t.y for t in tracks if t.net == port)
-        drawing.pin(top, "Metal2", net, box(0, y - TRACK / 2, 0.6, y + TRACK / 2))
+        x = riser_x.get(port, left - RING_WIDTH / 2)
+        drawing.pin(top, "Metal2", net, box(x - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2))
     return top
 
 
@@ -705,11 +884,9 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     drawing = Drawing(layout)
-    nodes = [port for port in core_ports if re.fullmatch(r"[pn]\d", port)]
-    cell, width, height, xs, tracks, bundle = build_cell(drawing, devices, schematic, shared, ring, tied,
-                                                         len(nodes))
+    cell, width, height, xs, tracks = build_cell(drawing, devices, schematic, shared, ring, tied)
     print(f"delay cell: {width:.2f} um by {height:.2f} um, {len(tracks)} tracks, spines {[n for n, _ in xs]}")
-    top = build_core(drawing, cell, width, height, xs, tracks, bundle, core_ports, instances, shared, ring, tied,
+    top = build_core(drawing, cell, width, height, xs, tracks, core_ports, instances, shared, ring, tied,
                      schematic.vss)
     frame = top.dbbox()
     print(f"cesro_core: {frame.width():.2f} um by {frame.height():.2f} um")
@@ -717,8 +894,7 @@ def main():
     gds.parent.mkdir(parents=True, exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
-    top_layout = layout
-    top_layout.write(str(gds), options)
+    layout.write(str(gds), options)
     print(f"wrote {gds}")
 
 

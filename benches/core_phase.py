@@ -11,6 +11,8 @@ from measure import (PHASE_FREQ_TOLERANCE, PHASE_TARGET_MHZ, WINDOW_CYCLES, Meas
                      column, crossings, emit, load, note, settled_period, spacing_errors)
 
 NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
+SWING_TARGET_MV = 450.0
+SWING_TOLERANCE = 0.03
 
 
 def complement(node):
@@ -45,9 +47,15 @@ def measure(folder):
     f_mhz = 1e-6 / period
     emit("f_mhz", f_mhz)
     window = time >= time[-1] - 2 * WINDOW_CYCLES * period
-    emit("swing_min_mv", 1e3 * smallest_swing(table, time, window, path))
+    swing_mv = 1e3 * smallest_swing(table, time, window, path)
+    emit("swing_min_mv", swing_mv)
     if abs(f_mhz - PHASE_TARGET_MHZ) > PHASE_FREQ_TOLERANCE * PHASE_TARGET_MHZ:
         note(f"{f_mhz:.2f} MHz is more than 1% from {PHASE_TARGET_MHZ} MHz, so no figure follows")
+        return
+
+    # The replica holds the swing at 0.45 V, so a spacing at another swing would not be the VCO's
+    if abs(swing_mv - SWING_TARGET_MV) > SWING_TOLERANCE * SWING_TARGET_MV:
+        note(f"least swing {swing_mv:.1f} mV is more than 3% from {SWING_TARGET_MV:g} mV, so no figure follows")
         return
 
     # Spacing of each node after the one before, against 45 degrees

@@ -140,3 +140,23 @@ def test_missing_node_fails(tmp_path):
     result, _ = run(tmp_path)
     assert result.returncode == 1
     assert "n3" in result.stderr
+
+
+@pytest.mark.parametrize("amplitude, printed", [(0.22, True), (0.19, False), (0.25, False)])
+def test_swing_far_from_the_replica_gives_no_figure(tmp_path, amplitude, printed):
+    print(f"ring with a swing of {2 * amplitude:.2f} V against the 0.45 V that the replica holds")
+    write_core(tmp_path, TIME, ring(TIME, F0, amplitude=amplitude))
+    result, figures = run(tmp_path)
+    assert result.returncode == 0
+    assert figures["swing_min_mv"] == pytest.approx(2000 * amplitude, rel=1e-3)
+    assert ("err_max_deg" in figures) == printed
+
+
+def test_least_swing_is_taken_over_every_node(tmp_path):
+    print("n2 alone swings 40 mV less than the other nodes")
+    nodes = ring(TIME, F0)
+    nodes["n2"] = 0.96 + (nodes["n2"] - 0.96) * 0.4 / 0.44
+    write_core(tmp_path, TIME, nodes)
+    _, figures = run(tmp_path)
+    assert figures["swing_min_mv"] == pytest.approx(400.0, rel=1e-3)
+    assert "err_max_deg" not in figures

@@ -6,8 +6,8 @@ import pya
 
 gds = globals().get("gds", "build/layout/cesro_core.gds")
 png = globals().get("png", "build/layout/cesro_core.png")
-width = int(globals().get("width", "1000"))
-height = int(globals().get("height", "800"))
+width = int(globals().get("width", "640"))
+height = int(globals().get("height", "1200"))
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

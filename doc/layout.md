@@ -1,8 +1,25 @@
 # Ring core layout
 
-The ring core (cesro_core) is drawn by `layout/cesro_core.py` with KLayout and the kit's PCells (library SG13_dev). One delay cell (cesro_delay) is drawn once and placed four times side by side, all facing the same way, so every stage sees the same devices and the same wiring. The eight ring nodes run across the whole row on tracks of one length, each between two ground shields, and the closing crossing is made where cell 0 drops onto the bundle, so p3 and n3 carry the same wire as the other six nodes.
+The ring core (cesro_core) is drawn by `layout/cesro_core.py` with KLayout and the kit's PCells (library SG13_dev). One delay cell (cesro_delay) is drawn once and placed four times, in two rows of two. The upper row is mirrored about a channel between the rows, and each ring node is one Metal4 track in that channel, which joins the stage that drives the node in one row to the stage that it drives in the other. Every node has the same track, the same neighbours and one drop from each row, and the closing crossing needs no wire of its own, because cell 0 simply drops inp onto the track of n3 and inn onto that of p3.
 
 ![Ring core](cesro_core.png)
+
+## Floor plan of the core
+
+| Stage | Instance | Place | Orientation |
+|---|---|---|---|
+| 0 | x0 | lower row, left | as drawn |
+| 1 | x1 | upper row, left | mirrored about the channel |
+| 2 | x2 | lower row, right | as drawn |
+| 3 | x3 | upper row, right | mirrored about the channel |
+
+Stage k drives p_k and n_k, so every node runs from a cell below the channel to a cell above it (PLACES in the script). The mirror keeps the order of the devices along the row, so gates and current run the same way in all four cells.
+
+The channel holds the eight nodes in pairs, each node beside its complement and a ground shield beside every pair, at a pitch of 2 um. From the bottom the pairs are p0 and n0, p2 and n2, p1 and n1, n3 and p3 (CHANNEL in the script). All eight tracks are 43.7 um long and the channel is 26 um high. The lower row drops its ring ports on Metal3 from its top edge up to their tracks and the upper row drops its own down to theirs, so the two drops of a node add up to the height of the channel whatever its track. The upper row is shifted 8.4 um to the right so that its drops pass beside those of the lower row. The four drops of one cell run side by side, and a node gains coupling along the shorter of two neighbouring drops, so the order of the pairs is the one that evens this out. The shields run out to the guard ring on both sides.
+
+The shared lines (vbp, bus, vbt, the leg gates and vdd) run to both edges of each cell, so the two cells of a row join them by abutment, and a Metal3 riser at the left of the core joins each line of the lower row to the same line of the upper row. Ground tracks run out to the guard ring on both sides of both rows, and a ptap1 guard ring tied to vss surrounds the core. hold_p and hold_n leave each cell at its outer edge, where Metal4 jumpers tie them to vss, except hold_n of cell 0, which is the core's hold port.
+
+Every port of cesro_core is labelled on metal in the top cell: the ring nodes on their Metal4 tracks, the shared lines on their Metal2 tracks at the left of the lower row, and hold on Metal3 below cell 0.
 
 ## Floor plan of the delay cell
 
@@ -12,20 +29,25 @@ The script takes every device, its nets and its size from `delay()` in `cells/dr
 |---|---|---|
 | switches | MP, MS, MQ, MZ of legs 1, 2 and 4 | single fingers, abutted where they share a net |
 | tail | MF0 to MF5, ML10, ML20, ML21, ML40 to ML43, MT | common centroid of each leg group, a dummy at each end |
-| pair | M1 and M2 | ABBA ABBA in units of two fingers, a dummy at each end |
-| ring | none | the band that the eight node tracks and their shields cross |
-| capacitors | M7, M9, M10, M8 | M9 and M10 interleaved, a hold device at each end |
+| loads | M3, M5, M6 and M4 | loads outside the diodes, mirrored about the middle, a dummy at each end, in the NWell |
 | resistors | R2 below R1 | lying along the row, wired down and up |
-| loads | M3 and M4 | mirrored, a dummy at each end, in the NWell |
-| diodes | M5 and M6 | mirrored about their shared vdd column |
+| capacitors | M9, M7, M8 and M10 | one unit of four fingers for each capacitor, the hold devices between them |
+| pair | M1 and M2 | ABBA ABBA in units of two fingers, a dummy at each end |
 
-Every NMOS row has a substrate tie (ptap1) along its lower edge and every PMOS row a well tie (ntap1), and a ptap1 guard ring tied to vss surrounds the core. A dummy takes the size of its neighbour and all of its terminals sit on the column that it shares, so LVS drops it.
+The pair is the top row because the inputs reach no other row, so their spines leave the cell at once. Every NMOS row has a substrate tie (ptap1) along its lower edge and every PMOS row a well tie (ntap1). A dummy takes the size of its neighbour and all of its terminals sit on the column that it shares, so LVS drops it.
 
 ## Wiring
 
-Metal1 runs vertically from each contact column to a Metal2 track of its net below the row, and each unit's gate fingers are joined by a poly bar that is wired up to a Metal2 track above the row. Metal3 spines join the tracks of one net across rows. Nets that every cell shares (vbp, bus, vbt, the leg gates, vdd and vss) run to both cell edges, so the four cells join them by abutment. The ring ports of a cell (inp, inn, outp, outn) have their own spines, placed between ground spines with an empty slot on either side, and in each row the outp and outn tracks have a shield track between them and the same length. The bundle of the core is drawn on Metal4 over the ring band of all four cells, at a pitch of 0.9 um, and each cell drops its ring ports onto it through Via3. hold_p and hold_n leave each cell at its bottom edge, where Metal4 jumpers tie them to vss, except hold_n of cell 0, which is the core's hold port.
+Metal1 runs vertically from each contact column to a Metal2 track of its net below the row, and each unit's gate fingers are joined by a poly bar that is wired up to a Metal2 track above the row. A dummy or a diode ties its poly bar to its own column of the same net and needs no gate track. Metal3 spines join the tracks of one net across rows. The spines of the ring ports (inp, inn, outp, outn) stand between ground spines with empty slots beside them, and they run on to the top edge of the cell, where they drop into the channel.
 
-Every port of cesro_core is labelled on metal in the top cell: the ring nodes on their Metal4 tracks, the shared lines on their Metal2 tracks at the left edge, and hold on Metal3 below cell 0.
+The ring ports are every stage's load, so their tracks follow these rules:
+
+- A ring port track keeps a pitch of 1.2 um to a track of another net (0.6 um elsewhere).
+- It covers only its own contacts, lengthened at both ends to the length of its partner's in the same row (outp with outn, inp with inn).
+- A net named twice in a band splits its columns or units, in order, between its two tracks. The pair's gates use this (inn, inp, inp, inn), so both inputs have the same mean distance to their tracks.
+- An empty name in a band leaves one pitch free, which keeps the tail track of the pair away from outp.
+
+The band orders were chosen by extraction, so that outp and outn, and inp and inn, carry the same wiring.
 
 ## Building and checking
 
@@ -39,44 +61,50 @@ You need KLayout with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which
 | `make picture` | redraws `doc/cesro_core.png` |
 | `signoff run signoff/cesro_core.toml` | DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, the core bench at every corner and the planted layout fault |
 
-`layout/rules.py` measures two of the kit's rules on its own. LU.b asks that every part of an N+ area outside NWell lie within 20 um of a pSD substrate tie; the script grows the ties by a polygon circle and bisects for the distance at which every N+ area is covered, so it reports the farthest point and not only whether an area touches the 20 um zone. The spacing rules are M1.e (0.22 um beside Metal1 wider than 0.3 um over a parallel run above 1 um), M2.e to M5.e (0.24 um beside lines wider than 0.39 um), M1.f and M2.f to M5.f (0.6 um where width and run both pass 10 um) and TM2.bR (5 um beside TopMetal2 wider than 5 um over a run above 50 um). The script prints the least space that it finds for each rule and fails when one is broken.
+`layout/rules.py` measures two of the kit's rules on its own. LU.b asks that every part of an N+ area outside NWell lie within 20 um of a pSD substrate tie. The script grows the ties by a polygon circle and bisects for the distance at which every N+ area is covered, so it reports the farthest point and not only whether an area touches the 20 um zone. The spacing rules are M1.e (0.22 um beside Metal1 wider than 0.3 um over a parallel run above 1 um), M2.e to M5.e (0.24 um beside lines wider than 0.39 um), M1.f and M2.f to M5.f (0.6 um where width and run both pass 10 um) and TM2.bR (5 um beside TopMetal2 wider than 5 um over a run above 50 um). The script prints the least space that it finds for each rule and fails when one is broken.
 
-The core bench (`benches/core.sp`) drives cesro_core alone from bench sources: the bus through 3 kohm, vbt through 5 kohm, vbp through 1 kohm, and the leg gates and hold through 1 kohm, with the leg gates set to high band code 4. Each ring node carries a converter input, a 96 fF MIM into an inverter that an rhigh resistor biases at its trip point, followed by a second inverter, and for 20 ns after enable a switch shorts each inverter's gate to its output, as the converter does until en_d. The bench starts with the bus and vbt at vss and hold high and raises them at 10 ns. Because no replica sets vbp, the bench searches vbp and the bus for 433 MHz and a cell swing of 0.45 V, the swing that the replica holds in the VCO: three runs give the slopes, Newton steps follow with slopes that each run corrects, eight runs at most, and the final run takes the best point tried. Each search run measures after 55 ns, because at ss_cold the ring's common mode and the converter inputs still drift for about 40 ns after enable.
+## Core bench
 
-`benches/core_phase.py` takes the rising zero crossing of each node against its complement and prints the spacing of every node after the one before against 45 degrees (err0_deg to err7_deg) and the worst of them (err_max_deg, the row core_spacing, at most 1 degree at every corner). It prints no spacing when the frequency has not settled or lies more than 1% from 433 MHz.
+The core bench (`benches/core.sp`) drives cesro_core alone from bench sources: the bus through 3 kohm, vbt 30 mV below the bus through 5 kohm, vbp through 1 kohm, and the leg gates and hold through 1 kohm, with the leg gates set to high band code 4. Each ring node carries a converter input, a 96 fF MIM into an inverter that an rhigh resistor biases at its trip point, followed by a second inverter, and for 20 ns after enable a switch shorts each inverter's gate to its output, as the converter does until en_d. The bench starts with the bus and vbt at vss and hold high and raises them at 10 ns. It uses trapezoidal integration at reltol 1e-3 with a 40 ps step, as the benches of the whole VCO do.
+
+Because no replica sets vbp, `benches/core_search.spice` sets vbp and the bus for 433 MHz and a cell swing of 0.45 V, the swing that the replica holds in the VCO, within one run. The run pauses at 55 ns and waits, 5 ns at a time and at most four times, until two windows of two periods of p0 against n0 agree within 0.2%. It then takes the frequency over four periods and the swing of p0 over the last 8 ns, takes a Newton step on the bus and the vbp drop, moves both sources with a 100 ps edge and runs on for 32 ns. The first step uses the slopes found at tt (-2100 and 2800 MHz/V, 7.5 and -3 V/V, for the bus and the drop), and every later step corrects them from the last one (Broyden). A step moves the bus by at most 30 mV and the drop by at most 50 mV. The search ends within 0.2% of 433 MHz and 5 mV of 0.45 V, or after seven steps, and the bench writes the whole run. Note that ngspice missed a pause on `stop when time = t` in this bench, so the search pauses on `time > t` and deletes each pause before it sets the next.
+
+`benches/core_phase.py` takes the rising zero crossing of each node against its complement over the last eight periods of the run and prints the spacing of every node after the one before against 45 degrees (err0_deg to err7_deg) and the worst of them (err_max_deg, the row core_spacing, at most 1 degree at every corner). It prints no spacing when the frequency has not settled, when it lies more than 1% from 433 MHz, or when the least swing of the eight nodes lies more than 3% from 450 mV. `tests/test_core_search.py` runs the search on a behavioural ring of known slopes (`tests/cases/core_search_plant.sp`) and checks that it finds the bias that gives 433 MHz and 0.45 V.
 
 ## Changing the delay cell
 
-When the delay cell changes, you edit the floor plan (ROWS) and, if new nets need their own place, the spine order (SPINES), then run `make layout`. The script refuses a floor plan that places a device that the cell does not have, or that does not place every finger of every device exactly once. A name in a row stands for one unit of that device with the row's fingers per unit (two by default, or one where the device has an odd finger count), so a device of eight fingers is named four times. Units of equal finger width that share a net on their facing columns abut in one diffusion, and a unit with one finger is mirrored when that lets it abut. A net that joins two abutted devices and nothing else stays in their shared column and gets no track. New ports of the cell are found from `spice/cesro_core.spice`: a port on the same net in all four cells becomes a shared line, a port on a ring node joins the bundle, and any other port leaves the cell at its bottom edge.
+When the delay cell changes, you edit the floor plan (ROWS) and, if new nets need their own place, the spine order (SPINES), then run `make layout` and `make node-caps`. The script refuses a floor plan that places a device that the cell does not have, or that does not place every finger of every device exactly once. A name in a row stands for one unit of that device with the row's fingers per unit (two by default, or one where the device has an odd finger count), so a device of eight fingers is named four times. Units of equal finger width that share a net on their facing columns abut in one diffusion, and a unit with one finger is mirrored when that lets it abut. A net that joins two abutted devices and nothing else stays in their shared column and gets no track. New ports of the cell are found from `spice/cesro_core.spice`: a port on the same net in all four cells becomes a shared line, a port on a ring node drops into the channel, and any other port leaves the cell at its outer edge.
+
+Each row must give outp and outn the same number of tracks, and inp and inn likewise, or the script stops. The balance between the two halves of a pair comes from the band orders, so after a change you should reorder the bands of the rows that moved until `make node-caps` shows the eight nodes within about 1%. The search starts from the bias and the slopes of this cell at tt, so a cell that moves them far may need more of its seven steps.
 
 ## Results
 
-The figures below come from `signoff run signoff/cesro_core.toml` on commit 15218c1 (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps` on the same commit.
+The figures below come from `signoff run signoff/cesro_core.toml -j 2` on commit 81b7baf (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps`, and the rules, which come from `make rules`, both on the same commit.
 
 | Check | Result | Wall time |
 |---|---|---|
-| DRC, kit's KLayout deck, one thread | 0 errors | 24 s |
+| DRC, kit's KLayout deck, one thread | 0 errors | 26 s |
 | LVS, Magic and netgen | match | 2 s |
-| Extraction, capacitance only | 1260 fF of wiring in all | 2 s |
-| Area of cesro_core | 11360 um2 (119.1 um by 95.4 um) | |
-| LU.b, `make rules` | farthest N+ Activ 8.7 um from a tie | 1 s |
+| Extraction, capacitance only | 1071 fF of wiring in all | 2 s |
+| Area of cesro_core | 12517 um2 (76.8 um by 163.0 um) | |
+| LU.b, `make rules` | farthest N+ Activ 11.1 um from a tie | |
 | Wide-metal spacing, `make rules` | no neighbour closer than the rule beside any wide line | |
-| Planted fault (uncrossed ring) | caught by LVS | 7 s |
+| Planted fault (uncrossed ring) | caught by LVS | 4 s |
 
 | Ring node | p0 | p1 | p2 | p3 | n0 | n1 | n2 | n3 |
 |---|---|---|---|---|---|---|---|---|
-| Wiring capacitance (fF) | 75.64 | 75.60 | 75.58 | 75.50 | 75.75 | 75.76 | 75.80 | 75.94 |
+| Wiring capacitance (fF) | 30.35 | 30.39 | 30.33 | 30.44 | 30.34 | 30.33 | 30.28 | 30.08 |
 
-The eight nodes agree within 0.58%, against 2%.
+The eight nodes agree within 1.20%, against 2%. The first drawn core, with all four cells in one row and the nodes on tracks across the whole row, carried 75.5 to 75.9 fF a node (commit 15218c1).
 
-| Corner | Frequency (MHz) | Least swing (mV) | Worst spacing error (deg) | Bench wall time |
-|---|---|---|---|---|
-| tt | 433.3 | 448.5 | 0.114 | 300 s |
-| ss_hot | 433.3 | 449.7 | 0.104 | 316 s |
-| ss_cold | 433.0 | 446.0 | 0.141 | 377 s |
-| ff_cold | 432.5 | 448.2 | 0.119 | 420 s |
-| ff_hot | 433.6 | 449.4 | 0.090 | 378 s |
+| Corner | Frequency (MHz) | Least swing (mV) | Worst spacing error (deg) | Search steps | Bench wall time |
+|---|---|---|---|---|---|
+| tt | 433.0 | 449.2 | 0.058 | 1 | 19 s |
+| ss_hot | 432.3 | 449.0 | 0.061 | 3 | 32 s |
+| ss_cold | 433.0 | 449.1 | 0.068 | 5 | 41 s |
+| ff_cold | 433.1 | 449.2 | 0.060 | 4 | 32 s |
+| ff_hot | 432.3 | 450.8 | 0.052 | 4 | 33 s |
 
-The row core_spacing (at most 1 degree) holds at every corner.
+Each run is one ngspice process on one thread, so its wall time is close to its CPU time. The five corners take 2.8 CPU minutes in all (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec`), against about 30 for the search of eight runs that the bench used before. The row core_spacing (at most 1 degree) holds at every corner.
 
-The whole VCO at tt with the extracted core, `signoff sim signoff/cesro.toml function --corner tt`, runs at 374.8 MHz at high band code 4 and tune 0, against 437.1 MHz on the schematic with its estimated 15 fF a node. The drawn wiring adds about 75 fF to each ring node, so the node capacitor of the delay cell must be trimmed down for the bands to hold on the extracted core.
+The whole VCO at tt with this extracted core, `signoff sim signoff/cesro.toml function --corner tt --samples 0` on commit b09f9c7, runs at 430.9 MHz at high band code 4 and tune 0, against 437.1 MHz on the schematic with its estimated 15 fF a node and 374.8 MHz with the first drawn core.

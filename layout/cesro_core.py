@@ -770,8 +770,8 @@ def build_core(drawing, cell, width, height, xs, tracks, core_ports, instances, 
     ring_top = ceiling + 2 * JUMPER_DROP + RING_MARGIN
     inner = (snap(left - RING_WIDTH / 2), snap(ring_right + RING_WIDTH / 2))
 
-    # Channel: each ring node on one track between two shields, all of one length; every node
-    # drops from one cell below and one above, so its drops add up to the channel height
+    # Channel: each ring node on one track beside its complement and a shield, all of one length;
+    # every node drops from one cell below and one above, so its drops add up to the channel height
     line_y = {}
     for j, net in enumerate(lines):
         line_y.setdefault(net, []).append(snap(height + CHANNEL_GAP + j * CHANNEL_PITCH))

@@ -22,7 +22,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 set target = 433e6
-save out0 out1 out2 out3 out4 out5 out6 out7 vdd xdut.xosc.p0 xdut.xosc.n0
+set saves = ( out0 out1 out2 out3 out4 out5 out6 out7 vdd xdut.xosc.p0 xdut.xosc.n0 )
+save $saves
 set ringp = xdut.xosc.p0
 set ringn = xdut.xosc.n0
 .endc

@@ -22,7 +22,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 set target = 450e6
-save out0 vdd vsupply#branch xdut.xosc.p0 xdut.xosc.n0
+set saves = ( out0 vdd vsupply#branch xdut.xosc.p0 xdut.xosc.n0 )
+save $saves
 set ringp = xdut.xosc.p0
 set ringn = xdut.xosc.n0
 .endc

@@ -1,10 +1,10 @@
 * CESRO frequency search
-* The deck sets target (Hz), ringp and ringn (a ring node pair) and saves both nodes. Each run pauses
-* once its ring frequency has settled, and the next tune follows from a secant through the last two
-* measured points (from a frequency proportional to tail current after the first run). When that tune
-* lies inside its range the run goes on with it; otherwise the nearest code starts a new run. The
-* third run always goes on. Currents are counted in tail units: code k gives 6 + k, the tune leg
-* ratio * (0.5 + vt / 0.8).
+* The deck sets target (Hz), ringp and ringn (a ring node pair) and saves, the list of nodes that it
+* saves, both ring nodes among them. Each run pauses once its ring frequency has settled, and the next
+* tune follows from a secant through the last two measured points (from a frequency proportional to
+* tail current after the first run). When that tune lies inside its range the run goes on with it;
+* otherwise the nearest code starts a new run. The third run always goes on. Currents are counted in
+* tail units: code k gives 6 + k, the tune leg ratio * (0.5 + vt / 0.8).
 
 .control
 set num_threads=1
@@ -29,7 +29,10 @@ repeat 3
     alterparam code = $code_value
     alterparam vt = $vt_value
     reset
+
+    * clear the last run's pauses, which also clears the save list
     delete all
+    save $saves
     stop when time = $tfirst
     tran 20p 200n 0 40p
 

@@ -1,4 +1,4 @@
-CESRO bias hold: vbn against vbn_raw with en high, every code of both bands
+CESRO bias hold: the bus (the tail gates) against vbn_raw with en high, every code of both bands
 .param code=0 rng=0 vt=0
 .include $ROOT/spice/cesro_core.spice
 .include $ROOT/spice/cesro_osc.spice
@@ -15,9 +15,9 @@ foreach rng 0 1
     alterparam code = $c
     reset
     op
-    let vbn = v(xdut.vbn)
+    let bus = v(xdut.bus)
     let vbn_raw = v(xdut.vbn_raw)
-    echo "range $rng code $c vbn $&vbn vbn_raw $&vbn_raw" >> bias_dc.txt
+    echo "range $rng code $c bus $&bus vbn_raw $&vbn_raw" >> bias_dc.txt
     destroy all
   end
 end

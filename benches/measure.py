@@ -15,6 +15,8 @@ TUNE_RAIL = 0.4
 TUNE_RAIL_MARGIN = 0.010
 OUTPUTS = 8
 WINDOW_CYCLES = 4
+BUS_SETTLE = 5e-9
+BUS_SPAN = 40e-9
 
 
 class MeasureError(Exception):
@@ -168,13 +170,13 @@ def start_time(time, diff, t_enable):
     return time[reached[0]] - t_enable
 
 
-def step_after(time, value, t_event, span):
-    """Largest excursion of value from its level at t_event over the following span."""
-    level = float(np.interp(t_event, time, value))
-    window = (time >= t_event) & (time <= t_event + span)
-    if not window.any():
+def level_shift(time, value, t_before, t_after, span):
+    """Mean of value over span after t_after less its mean over span before t_before."""
+    before = (time >= t_before - span) & (time <= t_before)
+    after = (time >= t_after) & (time <= t_after + span)
+    if not before.any() or not after.any():
         return None
-    return float(np.abs(value[window] - level).max())
+    return float(value[after].mean() - value[before].mean())
 
 
 def loop_margins(freq, gain):
@@ -345,9 +347,12 @@ def bench_start(folder):
             note(f"{path}: the ring never reaches 90% of its final swing")
         else:
             emit("t_start_ns", 1e9 * t)
-        step = step_after(time, column(table, "vbn", path), delayed[0], 20e-9)
-        if step is not None:
-            emit("vbn_step_mv", 1e3 * step)
+        # Compare the bus once en_d has closed the filter with its level before enable
+        shift = level_shift(time, column(table, "bus", path), enable[0], delayed[0] + BUS_SETTLE, BUS_SPAN)
+        if shift is None:
+            note(f"{path}: no bus level before enable or after en_d")
+        else:
+            emit("bus_step_mv", 1e3 * abs(shift))
 
 
 def read_limits(path):
@@ -372,7 +377,7 @@ def vbp_margin(vbp, lowest, highest):
 
 
 def bench_replica(folder):
-    for setting in (0, 1):
+    for setting in (0, 1, 2, 3):
         vbp, lowest, highest = read_limits(os.path.join(folder, f"replica_{setting}_limits.txt"))
         emit("vbp_v", vbp)
         emit("vbp_margin_mv", 1e3 * vbp_margin(vbp, lowest, highest))
@@ -389,7 +394,7 @@ def bench_replica(folder):
 
 
 def read_bias_dc(path, settings=16):
-    """Lines 'range R code C vbn V vbn_raw V', one a setting, from the bias hold bench."""
+    """Lines 'range R code C bus V vbn_raw V', one a setting, from the bias hold bench."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     rows = []
@@ -397,7 +402,7 @@ def read_bias_dc(path, settings=16):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 8 or fields[0::2] != ["range", "code", "vbn", "vbn_raw"]:
+        if len(fields) != 8 or fields[0::2] != ["range", "code", "bus", "vbn_raw"]:
             raise MeasureError(f"{path}: unparsed line: {line.strip()}")
         try:
             values = [float(field) for field in fields[1::2]]
@@ -414,12 +419,12 @@ def read_bias_dc(path, settings=16):
 def bench_bias_dc(folder):
     rows = read_bias_dc(os.path.join(folder, "bias_dc.txt"))
     worst = max(rows, key=lambda row: abs(row[2] - row[3]))
-    note(f"worst at range {worst[0]:.0f} code {worst[1]:.0f}: vbn {worst[2]:.5f} V, vbn_raw {worst[3]:.5f} V")
-    emit("vbn_error_mv", 1e3 * abs(worst[2] - worst[3]))
+    note(f"worst at range {worst[0]:.0f} code {worst[1]:.0f}: bus {worst[2]:.5f} V, vbn_raw {worst[3]:.5f} V")
+    emit("bus_error_mv", 1e3 * abs(worst[2] - worst[3]))
 
 
 def bench_range_change(folder, run=100e-9):
-    """vbn when en rises after each range change, against vbn_raw settled late in the enabled run that follows."""
+    """The bus when en rises after each range change, against vbn_raw settled late in the enabled run that follows."""
     path = os.path.join(folder, "range_change.dat")
     table = load(path)
     time = column(table, "time", path)
@@ -429,10 +434,10 @@ def bench_range_change(folder, run=100e-9):
         raise MeasureError(f"{path}: {len(rises)} rising edges of en, expected 3")
     errors = []
     for rise in rises[1:]:
-        held = float(np.interp(rise, time, column(table, "vbn", path)))
+        held = float(np.interp(rise, time, column(table, "bus", path)))
         settled = float(np.interp(rise + run - 2e-9, time, column(table, "vbn_raw", path)))
         errors.append(abs(held - settled))
-    emit("vbn_error_mv", 1e3 * max(errors))
+    emit("bus_error_mv", 1e3 * max(errors))
 
 
 BENCHES = {

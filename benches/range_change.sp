@@ -23,11 +23,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save xdut.vbn xdut.vbn_raw en2 vdd
+save xdut.bus xdut.vbn_raw en2 vdd
 run
-let vbn = v(xdut.vbn)
+let bus = v(xdut.bus)
 let vbn_raw = v(xdut.vbn_raw)
 let en = v(en2)
-wrdata range_change.dat vbn vbn_raw en vdd
+wrdata range_change.dat bus vbn_raw en vdd
 .endc
 .end

@@ -14,13 +14,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save xdut.p0 xdut.n0 xdut.vbn xdut.en_d en vdd
+save xdut.p0 xdut.n0 xdut.bus xdut.en_d en vdd
 run
 let p0 = v(xdut.p0)
 let n0 = v(xdut.n0)
-let vbn = v(xdut.vbn)
+let bus = v(xdut.bus)
 let en_d = v(xdut.en_d)
-wrdata start_low0.dat p0 n0 vbn en_d en vdd
+wrdata start_low0.dat p0 n0 bus en_d en vdd
 destroy all
 alterparam rng = 1
 alterparam code = 7
@@ -28,8 +28,8 @@ reset
 run
 let p0 = v(xdut.p0)
 let n0 = v(xdut.n0)
-let vbn = v(xdut.vbn)
+let bus = v(xdut.bus)
 let en_d = v(xdut.en_d)
-wrdata start_high7.dat p0 n0 vbn en_d en vdd
+wrdata start_high7.dat p0 n0 bus en_d en vdd
 .endc
 .end

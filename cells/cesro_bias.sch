@@ -53,153 +53,173 @@ C {lab_pin.sym} -20 890 0 0 {name=l28 lab=pgate}
 C {lab_pin.sym} 20 920 0 1 {name=l29 lab=pgate}
 C {lab_pin.sym} 20 890 0 1 {name=l30 lab=vdd}
 T {25 fingers at 2 uA, long for output resistance} 110 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=M8 l=2u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=M8 l=2u w=144u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} -20 1060 0 0 {name=l32 lab=pgate}
 C {lab_pin.sym} 20 1090 0 1 {name=l33 lab=vbn_raw}
 C {lab_pin.sym} 20 1060 0 1 {name=l34 lab=vdd}
-T {36 fingers, 72 uA} 110 1040 0 0 0.15 0.15 {}
+T {72 fingers, 144 uA, stiff enough to refill the bus} 110 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1230 0 0 {name=M9 l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1200 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 1230 0 0 {name=l36 lab=pgate}
-C {lab_pin.sym} 20 1260 0 1 {name=l37 lab=vbtail}
+C {lab_pin.sym} 20 1260 0 1 {name=l37 lab=vbtail_raw}
 C {lab_pin.sym} 20 1230 0 1 {name=l38 lab=vdd}
 T {5 fingers, 10 uA} 110 1210 0 0 0.15 0.15 {}
 T {Unit diode and range} 460 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 0 {name=M10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 1 {name=l39 lab=vbn_raw}
 C {lab_pin.sym} 500 -300 0 0 {name=l40 lab=vbn_raw}
-C {lab_pin.sym} 540 -270 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 540 -270 0 1 {name=l41 lab=diode_s0}
 C {lab_pin.sym} 540 -300 0 1 {name=l42 lab=vss}
 T {unit device} 630 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -130 0 0 {name=M11 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -160 0 1 {name=l43 lab=vbn_raw}
-C {lab_pin.sym} 500 -130 0 0 {name=l44 lab=vbn_raw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -130 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -160 0 1 {name=l43 lab=diode_s0}
+C {lab_pin.sym} 500 -130 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 540 -100 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 540 -130 0 1 {name=l46 lab=vss}
-T {unit device} 630 -150 0 0 0.15 0.15 {}
+T {same source switch as a tail unit} 630 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M12 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 10 0 1 {name=l47 lab=vbn_raw}
-C {lab_pin.sym} 500 40 0 0 {name=l48 lab=third}
-C {lab_pin.sym} 540 70 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 500 40 0 0 {name=l48 lab=vbn_raw}
+C {lab_pin.sym} 540 70 0 1 {name=l49 lab=diode_s1}
 C {lab_pin.sym} 540 40 0 1 {name=l50 lab=vss}
-T {unit device, low band only} 630 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 180 0 1 {name=l51 lab=vbn_raw}
-C {lab_pin.sym} 500 210 0 0 {name=l52 lab=range_b}
-C {lab_pin.sym} 540 240 0 1 {name=l53 lab=third}
+T {unit device} 630 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 180 0 1 {name=l51 lab=diode_s1}
+C {lab_pin.sym} 500 210 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} 540 240 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 540 210 0 1 {name=l54 lab=vss}
-T {carries no DC current} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 350 0 1 {name=l55 lab=third}
-C {lab_pin.sym} 500 380 0 0 {name=l56 lab=range}
-C {lab_pin.sym} 540 410 0 1 {name=l57 lab=vbn_raw}
-C {lab_pin.sym} 540 380 0 1 {name=l58 lab=vdd}
-T {carries no DC current} 630 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 520 0 1 {name=l59 lab=third}
-C {lab_pin.sym} 500 550 0 0 {name=l60 lab=range}
+T {same source switch as a tail unit} 630 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 380 0 0 {name=M14 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 350 0 1 {name=l55 lab=vbn_raw}
+C {lab_pin.sym} 500 380 0 0 {name=l56 lab=vbn_raw}
+C {lab_pin.sym} 540 410 0 1 {name=l57 lab=diode_s2}
+C {lab_pin.sym} 540 380 0 1 {name=l58 lab=vss}
+T {unit device} 630 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 520 0 1 {name=l59 lab=diode_s2}
+C {lab_pin.sym} 500 550 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 540 580 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 540 550 0 1 {name=l62 lab=vss}
-T {minimum pull-down} 630 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 690 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 500 720 0 0 {name=l64 lab=range}
-C {lab_pin.sym} 540 750 0 1 {name=l65 lab=range_b}
-C {lab_pin.sym} 540 720 0 1 {name=l66 lab=vdd}
-T {minimum logic} 630 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 890 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 860 0 1 {name=l67 lab=range_b}
-C {lab_pin.sym} 500 890 0 0 {name=l68 lab=range}
+T {same source switch as a tail unit} 630 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=M16 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 690 0 1 {name=l63 lab=vbn_raw}
+C {lab_pin.sym} 500 720 0 0 {name=l64 lab=vbn_raw}
+C {lab_pin.sym} 540 750 0 1 {name=l65 lab=diode_s3}
+C {lab_pin.sym} 540 720 0 1 {name=l66 lab=vss}
+T {unit device} 630 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 890 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 860 0 1 {name=l67 lab=diode_s3}
+C {lab_pin.sym} 500 890 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 540 920 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 540 890 0 1 {name=l70 lab=vss}
-T {half the PMOS width} 630 870 0 0 0.15 0.15 {}
-T {Filter} 980 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=R2 w=0.5u l=113u model=rppd body=vss spiceprefix=X b=18 m=1}
-C {lab_pin.sym} 1040 -330 0 1 {name=l71 lab=vbn_raw}
-C {lab_pin.sym} 1040 -270 0 1 {name=l72 lab=vbn}
-T {1.1 Mohm, with 23 pF gives R C^2 above 4e-16} 1150 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -130 0 0 {name=C1 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -160 0 1 {name=l73 lab=vbn}
-C {lab_pin.sym} 1040 -100 0 1 {name=l74 lab=vss}
-T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=C2 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 10 0 1 {name=l75 lab=vbn}
-C {lab_pin.sym} 1040 70 0 1 {name=l76 lab=vss}
-T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 210 0 0 {name=C3 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 180 0 1 {name=l77 lab=vbn}
-C {lab_pin.sym} 1040 240 0 1 {name=l78 lab=vss}
-T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=C4 model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 350 0 1 {name=l79 lab=vbn}
-C {lab_pin.sym} 1040 410 0 1 {name=l80 lab=vss}
-T {MIM, 5.8 pF each, no gate leakage into vbn} 1150 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M18 l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 520 0 1 {name=l81 lab=vbn_raw}
-C {lab_pin.sym} 1020 550 0 0 {name=l82 lab=bypass}
-C {lab_pin.sym} 1060 580 0 1 {name=l83 lab=vbn}
-C {lab_pin.sym} 1060 550 0 1 {name=l84 lab=vss}
-T {0.8 kohm, vbn follows a range change within 300 ns} 1150 530 0 0 0.15 0.15 {}
-T {Bus switches} 1500 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=M19 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -330 0 1 {name=l85 lab=vbn_raw}
-C {lab_pin.sym} 1540 -300 0 0 {name=l86 lab=bus_raw}
-C {lab_pin.sym} 1580 -270 0 1 {name=l87 lab=bus}
-C {lab_pin.sym} 1580 -300 0 1 {name=l88 lab=vss}
-T {precharges 65 unit gates in 20 ns at ss_cold} 1670 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -130 0 0 {name=M20 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -160 0 1 {name=l89 lab=vbn}
-C {lab_pin.sym} 1540 -130 0 0 {name=l90 lab=bus_vbn}
-C {lab_pin.sym} 1580 -100 0 1 {name=l91 lab=bus}
-C {lab_pin.sym} 1580 -130 0 1 {name=l92 lab=vss}
-T {small, its gate current flows into vbn} 1670 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 10 0 1 {name=l93 lab=bus}
-C {lab_pin.sym} 1540 40 0 0 {name=l94 lab=bus_low}
-C {lab_pin.sym} 1580 70 0 1 {name=l95 lab=low_mid}
-C {lab_pin.sym} 1580 40 0 1 {name=l96 lab=vss}
-T {short L for high Vt} 1670 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 210 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 180 0 1 {name=l97 lab=low_mid}
-C {lab_pin.sym} 1540 210 0 0 {name=l98 lab=bus_low}
-C {lab_pin.sym} 1580 240 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1580 210 0 1 {name=l100 lab=vss}
-T {short L for high Vt} 1670 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 380 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 350 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 1540 380 0 0 {name=l102 lab=bus_low}
-C {lab_pin.sym} 1580 410 0 1 {name=l103 lab=low_mid}
-C {lab_pin.sym} 1580 380 0 1 {name=l104 lab=vdd}
-T {lifts low_mid, so the bus side sees negative Vgs} 1670 360 0 0 0.15 0.15 {}
-T {Fixed mirror} 2020 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -300 0 0 {name=M24 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 1 {name=l105 lab=vbtail}
-C {lab_pin.sym} 2060 -300 0 0 {name=l106 lab=vbtail}
-C {lab_pin.sym} 2100 -270 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 2100 -300 0 1 {name=l108 lab=vss}
-T {tune tail device, 10 uA} 2190 -320 0 0 0.15 0.15 {}
-T {Swing reference} 2540 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=R3 w=1u l=130.3u model=rppd body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 2600 -330 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 2600 -270 0 1 {name=l110 lab=vref}
-T {136 kohm, 0.57 V at 4.2 uA, as wide as the load resistors} 2710 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -130 0 0 {name=M25 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -160 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 2580 -130 0 0 {name=l112 lab=vref}
-C {lab_pin.sym} 2620 -100 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2620 -130 0 1 {name=l114 lab=vdd}
-T {17 pF to vdd, inverted at 0.57 V} 2710 -150 0 0 0.15 0.15 {}
+T {same source switch as a tail unit} 630 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=M18 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 1 {name=l71 lab=vbn_raw}
+C {lab_pin.sym} 500 1060 0 0 {name=l72 lab=vbn_raw}
+C {lab_pin.sym} 540 1090 0 1 {name=l73 lab=diode_s4}
+C {lab_pin.sym} 540 1060 0 1 {name=l74 lab=vss}
+T {unit device, low band only} 630 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1230 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1200 0 1 {name=l75 lab=diode_s4}
+C {lab_pin.sym} 500 1230 0 0 {name=l76 lab=range_b}
+C {lab_pin.sym} 540 1260 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 540 1230 0 1 {name=l78 lab=vss}
+T {same source switch as a tail unit} 630 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M20 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l79 lab=vbn_raw}
+C {lab_pin.sym} 500 1400 0 0 {name=l80 lab=vbn_raw}
+C {lab_pin.sym} 540 1430 0 1 {name=l81 lab=diode_s5}
+C {lab_pin.sym} 540 1400 0 1 {name=l82 lab=vss}
+T {unit device, low band only} 630 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1570 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1540 0 1 {name=l83 lab=diode_s5}
+C {lab_pin.sym} 500 1570 0 0 {name=l84 lab=range_b}
+C {lab_pin.sym} 540 1600 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 540 1570 0 1 {name=l86 lab=vss}
+T {same source switch as a tail unit} 630 1550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1710 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 500 1740 0 0 {name=l88 lab=range}
+C {lab_pin.sym} 540 1770 0 1 {name=l89 lab=range_b}
+C {lab_pin.sym} 540 1740 0 1 {name=l90 lab=vdd}
+T {minimum logic} 630 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1910 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1880 0 1 {name=l91 lab=range_b}
+C {lab_pin.sym} 500 1910 0 0 {name=l92 lab=range}
+C {lab_pin.sym} 540 1940 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 540 1910 0 1 {name=l94 lab=vss}
+T {half the PMOS width} 630 1890 0 0 0.15 0.15 {}
+T {Bus filter} 980 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=R2 w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1040 -330 0 1 {name=l95 lab=vbn_raw}
+C {lab_pin.sym} 1040 -270 0 1 {name=l96 lab=bus}
+T {0.5 Mohm, leakage sag 0.3 mV at ff_hot} 1150 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -130 0 0 {name=C1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -160 0 1 {name=l97 lab=bus}
+C {lab_pin.sym} 1040 -100 0 1 {name=l98 lab=plate_node}
+T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=C2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 10 0 1 {name=l99 lab=bus}
+C {lab_pin.sym} 1040 70 0 1 {name=l100 lab=plate_node}
+T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 210 0 0 {name=C3 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 180 0 1 {name=l101 lab=bus}
+C {lab_pin.sym} 1040 240 0 1 {name=l102 lab=plate_node}
+T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=C4 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 350 0 1 {name=l103 lab=bus}
+C {lab_pin.sym} 1040 410 0 1 {name=l104 lab=plate_node}
+T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M24 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 520 0 1 {name=l105 lab=plate_node}
+C {lab_pin.sym} 1020 550 0 0 {name=l106 lab=plate}
+C {lab_pin.sym} 1060 580 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1060 550 0 1 {name=l108 lab=vss}
+T {about 100 ohm, narrow for its overlap charge} 1150 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=M25 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 690 0 1 {name=l109 lab=vbn_raw}
+C {lab_pin.sym} 1020 720 0 0 {name=l110 lab=bypass}
+C {lab_pin.sym} 1060 750 0 1 {name=l111 lab=bus}
+C {lab_pin.sym} 1060 720 0 1 {name=l112 lab=vss}
+T {refills the gates at ss_cold, 2 fC to the bus} 1150 700 0 0 0.15 0.15 {}
+T {Fixed mirror and its filter} 1500 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -330 0 1 {name=l113 lab=vbtail_raw}
+C {lab_pin.sym} 1540 -300 0 0 {name=l114 lab=vbtail_raw}
+C {lab_pin.sym} 1580 -270 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1580 -300 0 1 {name=l116 lab=vss}
+T {tune tail device, 10 uA} 1670 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1560 -130 0 0 {name=R3 w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1560 -160 0 1 {name=l117 lab=vbtail_raw}
+C {lab_pin.sym} 1560 -100 0 1 {name=l118 lab=vbtail}
+T {2 Mohm, keeps the mirror noise off the tune tails} 1670 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 40 0 0 {name=C5 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 10 0 1 {name=l119 lab=vbtail}
+C {lab_pin.sym} 1560 70 0 1 {name=l120 lab=vss}
+T {2.5 pF each, corner about 14 kHz} 1670 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 210 0 0 {name=C6 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 180 0 1 {name=l121 lab=vbtail}
+C {lab_pin.sym} 1560 240 0 1 {name=l122 lab=vss}
+T {2.5 pF each, corner about 14 kHz} 1670 190 0 0 0.15 0.15 {}
+T {Swing reference} 2020 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2080 -300 0 0 {name=R4 w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 2080 -330 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 2080 -270 0 1 {name=l124 lab=vref}
+T {149 kohm, 0.62 V at 4.2 uA, as wide as the load resistors} 2190 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M27 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -160 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2060 -130 0 0 {name=l126 lab=vref}
+C {lab_pin.sym} 2100 -100 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 2100 -130 0 1 {name=l128 lab=vdd}
+T {17 pF to vdd, inverted at 0.62 V} 2190 -150 0 0 0.15 0.15 {}
 C {ipin.sym} -500 -300 0 0 {name=p1 lab=iref}
 C {ipin.sym} -500 -280 0 0 {name=p2 lab=range}
-C {ipin.sym} -500 -260 0 0 {name=p3 lab=bus_low}
-C {ipin.sym} -500 -240 0 0 {name=p4 lab=bus_raw}
-C {ipin.sym} -500 -220 0 0 {name=p5 lab=bus_vbn}
-C {ipin.sym} -500 -200 0 0 {name=p6 lab=bypass}
-C {opin.sym} -500 -180 0 0 {name=p7 lab=vbn}
-C {opin.sym} -500 -160 0 0 {name=p8 lab=vbn_raw}
-C {opin.sym} -500 -140 0 0 {name=p9 lab=bus}
-C {opin.sym} -500 -120 0 0 {name=p10 lab=vref}
-C {opin.sym} -500 -100 0 0 {name=p11 lab=vbtail}
-C {iopin.sym} -500 -80 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -500 -60 0 0 {name=p13 lab=vss}
+C {ipin.sym} -500 -260 0 0 {name=p3 lab=bypass}
+C {ipin.sym} -500 -240 0 0 {name=p4 lab=plate}
+C {opin.sym} -500 -220 0 0 {name=p5 lab=vbn_raw}
+C {opin.sym} -500 -200 0 0 {name=p6 lab=bus}
+C {opin.sym} -500 -180 0 0 {name=p7 lab=vref}
+C {opin.sym} -500 -160 0 0 {name=p8 lab=vbtail}
+C {iopin.sym} -500 -140 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -500 -120 0 0 {name=p10 lab=vss}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.8RC file_version=1.3}
-T {Typed out by cells/draw_core.py; edit that script, not this file.} -80 -210 0 0 0.1 0.1 {hide=instance}
-T {Replica bias} -80 -195 0 0 0.15 0.15 {hide=instance}
+T {Typed out by cells/draw_core.py; edit that script, not this file.} -80 -200 0 0 0.1 0.1 {hide=instance}
+T {Replica bias} -80 -185 0 0 0.15 0.15 {hide=instance}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -9,51 +9,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -130 80 -130 {}
-L 4 80 -130 80 130 {}
-L 4 80 130 -80 130 {}
-L 4 -80 130 -80 -130 {}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=vref dir=in}
-B 5 97.5 -102.5 102.5 -97.5 {name=vbp dir=out}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=vbpr dir=in}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=bus dir=in}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=vbt dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=g1 dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=g2 dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=g4 dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=g1b dir=in}
-B 5 -102.5 57.5 -97.5 62.5 {name=g2b dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=g4b dir=in}
-B 5 -102.5 97.5 -97.5 102.5 {name=vbtail dir=in}
-B 5 -2.5 -152.5 2.5 -147.5 {name=vdd dir=inout}
-B 5 -2.5 147.5 2.5 152.5 {name=vss dir=inout}
-L 4 -100 -100 -80 -100 {}
-T {vref} -75 -106 0 0 0.15 0.15 {}
-L 4 80 -100 100 -100 {}
-T {vbp} 75 -106 0 1 0.15 0.15 {}
-L 4 -100 -80 -80 -80 {}
-T {vbpr} -75 -86 0 0 0.15 0.15 {}
-L 4 -100 -60 -80 -60 {}
-T {bus} -75 -66 0 0 0.15 0.15 {}
-L 4 -100 -40 -80 -40 {}
-T {vbt} -75 -46 0 0 0.15 0.15 {}
-L 4 -100 -20 -80 -20 {}
-T {g1} -75 -26 0 0 0.15 0.15 {}
-L 4 -100 0 -80 0 {}
-T {g2} -75 -6 0 0 0.15 0.15 {}
-L 4 -100 20 -80 20 {}
-T {g4} -75 14 0 0 0.15 0.15 {}
-L 4 -100 40 -80 40 {}
-T {g1b} -75 34 0 0 0.15 0.15 {}
-L 4 -100 60 -80 60 {}
-T {g2b} -75 54 0 0 0.15 0.15 {}
-L 4 -100 80 -80 80 {}
-T {g4b} -75 74 0 0 0.15 0.15 {}
-L 4 -100 100 -80 100 {}
-T {vbtail} -75 94 0 0 0.15 0.15 {}
-L 4 0 -150 0 -130 {}
-T {vdd} 5 -128 0 0 0.15 0.15 {}
-L 4 0 130 0 150 {}
-T {vss} 5 116 0 0 0.15 0.15 {}
-T {@symname} -40 -170 0 0 0.2 0.2 {}
-T {@name} 85 -150 0 0 0.2 0.2 {}
+L 4 -80 -120 80 -120 {}
+L 4 80 -120 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -120 {}
+B 5 -102.5 -92.5 -97.5 -87.5 {name=vref dir=in}
+B 5 97.5 -92.5 102.5 -87.5 {name=vbp dir=out}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=vbpr dir=in}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=bus dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vbt dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=g1 dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=g2 dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=g4 dir=in}
+B 5 -102.5 47.5 -97.5 52.5 {name=fast dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=fast_b dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=vbtail dir=in}
+B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
+B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
+L 4 -100 -90 -80 -90 {}
+T {vref} -75 -96 0 0 0.15 0.15 {}
+L 4 80 -90 100 -90 {}
+T {vbp} 75 -96 0 1 0.15 0.15 {}
+L 4 -100 -70 -80 -70 {}
+T {vbpr} -75 -76 0 0 0.15 0.15 {}
+L 4 -100 -50 -80 -50 {}
+T {bus} -75 -56 0 0 0.15 0.15 {}
+L 4 -100 -30 -80 -30 {}
+T {vbt} -75 -36 0 0 0.15 0.15 {}
+L 4 -100 -10 -80 -10 {}
+T {g1} -75 -16 0 0 0.15 0.15 {}
+L 4 -100 10 -80 10 {}
+T {g2} -75 4 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+T {g4} -75 24 0 0 0.15 0.15 {}
+L 4 -100 50 -80 50 {}
+T {fast} -75 44 0 0 0.15 0.15 {}
+L 4 -100 70 -80 70 {}
+T {fast_b} -75 64 0 0 0.15 0.15 {}
+L 4 -100 90 -80 90 {}
+T {vbtail} -75 84 0 0 0.15 0.15 {}
+L 4 0 -140 0 -120 {}
+T {vdd} 5 -118 0 0 0.15 0.15 {}
+L 4 0 120 0 140 {}
+T {vss} 5 106 0 0 0.15 0.15 {}
+T {@symname} -40 -160 0 0 0.2 0.2 {}
+T {@name} 85 -140 0 0 0.2 0.2 {}

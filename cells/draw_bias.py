@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 # Bias, tune and control cells
 
-from gates import inverter, nand, nor
+from gates import inverter, nand
 from schematic import Cell, main
 
-CONTROLS = ["bus_low", "bus_raw", "bus_vbn", "bypass"]
+
 def bias():
-    ports = [("iref", "in"), ("range", "in")] + [(control, "in") for control in CONTROLS]
-    ports += [("vbn", "out"), ("vbn_raw", "out"), ("bus", "out"), ("vref", "out"),
-              ("vbtail", "out"), ("vdd", "inout"), ("vss", "inout")]
+    ports = [("iref", "in"), ("range", "in"), ("bypass", "in"), ("plate", "in")]
+    ports += [("vbn_raw", "out"), ("bus", "out"), ("vref", "out"), ("vbtail", "out"), ("vdd", "inout"),
+              ("vss", "inout")]
     cell = Cell("cesro_bias", "Bias generator", ports)
 
     cell.group("Reference mirror")
@@ -20,37 +20,35 @@ def bias():
     cell.nmos("vref", "iref", "vref_mid", "2u", "0.5u", 1, "cascode, one twelfth")
     cell.nmos("vref_mid", "iref_gate", "vss", "1u", "1u", 1, "one finger, Isw about 4.2 uA")
     cell.pmos("pgate", "pgate", "vdd", "50u", "2u", 25, "25 fingers at 2 uA, long for output resistance")
-    cell.pmos("vbn_raw", "pgate", "vdd", "72u", "2u", 36, "36 fingers, 72 uA")
-    cell.pmos("vbtail", "pgate", "vdd", "10u", "2u", 5, "5 fingers, 10 uA")
+    cell.pmos("vbn_raw", "pgate", "vdd", "144u", "2u", 72, "72 fingers, 144 uA, stiff enough to refill the bus")
+    cell.pmos("vbtail_raw", "pgate", "vdd", "10u", "2u", 5, "5 fingers, 10 uA")
 
+    # Give the diode units the same source switch as the tail units
     cell.group("Unit diode and range")
-    cell.nmos("vbn_raw", "vbn_raw", "vss", "4u", "0.5u", 2, "unit device")
-    cell.nmos("vbn_raw", "vbn_raw", "vss", "4u", "0.5u", 2, "unit device")
-    cell.nmos("vbn_raw", "third", "vss", "4u", "0.5u", 2, "unit device, low band only")
-    cell.nmos("vbn_raw", "range_b", "third", "1u", "0.13u", 1, "carries no DC current")
-    cell.pmos("vbn_raw", "range", "third", "1u", "0.13u", 1, "carries no DC current")
-    cell.nmos("third", "range", "vss", "0.5u", "0.13u", 1, "minimum pull-down")
+    for index in range(6):
+        gate = "vdd" if index < 4 else "range_b"
+        reason = "unit device" if index < 4 else "unit device, low band only"
+        cell.nmos("vbn_raw", "vbn_raw", f"diode_s{index}", "4u", "0.5u", 2, reason)
+        cell.nmos(f"diode_s{index}", gate, "vss", "2u", "0.13u", 1, "same source switch as a tail unit")
     inverter(cell, "range", "range_b", "minimum logic")
 
-    cell.group("Filter")
-    cell.rppd("vbn_raw", "vbn", "0.5u", "113u", 18, "1.1 Mohm, with 23 pF gives R C^2 above 4e-16")
+    # Filter onto the bus; the tail gates sit on it for good
+    cell.group("Bus filter")
+    cell.rppd("vbn_raw", "bus", "0.5u", "96.6u", 9, "0.5 Mohm, leakage sag 0.3 mV at ff_hot")
     for _ in range(4):
-        cell.cmim("vbn", "vss", "62u", "62u", "MIM, 5.8 pF each, no gate leakage into vbn")
-    cell.nmos("vbn_raw", "bypass", "vbn", "6u", "0.5u", 3, "0.8 kohm, vbn follows a range change within 300 ns")
+        cell.cmim("bus", "plate_node", "70.7u", "70.7u", "7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm")
+    cell.nmos("plate_node", "plate", "vss", "12u", "0.13u", 2, "about 100 ohm, narrow for its overlap charge")
+    cell.nmos("vbn_raw", "bypass", "bus", "3u", "0.3u", 1, "refills the gates at ss_cold, 2 fC to the bus")
 
-    cell.group("Bus switches")
-    cell.nmos("vbn_raw", "bus_raw", "bus", "3u", "0.3u", 1, "precharges 65 unit gates in 20 ns at ss_cold")
-    cell.nmos("vbn", "bus_vbn", "bus", "0.8u", "0.3u", 1, "small, its gate current flows into vbn")
-    cell.nmos("bus", "bus_low", "low_mid", "1u", "0.13u", 1, "short L for high Vt")
-    cell.nmos("low_mid", "bus_low", "vss", "1u", "0.13u", 1, "short L for high Vt")
-    cell.pmos("low_mid", "bus_low", "vdd", "0.3u", "0.13u", 1, "lifts low_mid, so the bus side sees negative Vgs")
-
-    cell.group("Fixed mirror")
-    cell.nmos("vbtail", "vbtail", "vss", "2u", "1u", 1, "tune tail device, 10 uA")
+    cell.group("Fixed mirror and its filter")
+    cell.nmos("vbtail_raw", "vbtail_raw", "vss", "2u", "1u", 1, "tune tail device, 10 uA")
+    cell.rhigh("vbtail_raw", "vbtail", "0.5u", "168.5u", 3, "2 Mohm, keeps the mirror noise off the tune tails")
+    for _ in range(2):
+        cell.cmim("vbtail", "vss", "40.8u", "40.8u", "2.5 pF each, corner about 14 kHz")
 
     cell.group("Swing reference")
-    cell.rppd("vdd", "vref", "1u", "130.3u", 3, "136 kohm, 0.57 V at 4.2 uA, as wide as the load resistors")
-    cell.pmos("vdd", "vref", "vdd", "170u", "10u", 17, "17 pF to vdd, inverted at 0.57 V")
+    cell.rppd("vdd", "vref", "1u", "143u", 3, "149 kohm, 0.62 V at 4.2 uA, as wide as the load resistors")
+    cell.pmos("vdd", "vref", "vdd", "170u", "10u", 17, "17 pF to vdd, inverted at 0.62 V")
     return cell
 
 
@@ -81,51 +79,56 @@ def tune():
 
 def control():
     ports = [("en", "in"), ("code0", "in"), ("code1", "in"), ("code2", "in")]
-    ports += [(name, "out") for name in ["g1", "g2", "g4", "g1b", "g2b", "g4b", "hold", "en_d"]]
-    ports += [(control, "out") for control in CONTROLS] + [("vdd", "inout"), ("vss", "inout")]
+    ports += [(name, "out") for name in ["on0", "on1", "on2", "on4", "g1", "g2", "g4", "hold", "en_d",
+                                         "bypass", "plate"]]
+    ports += [("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_ctrl", "Control logic", ports)
-
-    cell.group("Leg gates")
-    for code, weight in (("code0", 1), ("code1", 2), ("code2", 4)):
-        inverter(cell, code, f"g{weight}b", "drives the switches of five cells", wn="1u", wp="2u")
-        inverter(cell, f"g{weight}b", f"g{weight}", "drives the switches of five cells", wn="1u", wp="2u")
 
     cell.group("Enable buffers")
     inverter(cell, "en", "en_n", "minimum logic")
     inverter(cell, "en_n", "en_buf", "minimum logic")
     inverter(cell, "en_buf", "hold", "one hold gate, minimum")
-    inverter(cell, "en_buf", "bypass", "one small switch, minimum")
 
+    # Discharge the delay node as soon as en falls, so every rise of en gets its full delay
     cell.group("Enable delay")
-    cell.rppd("en_buf", "delay_rc", "0.5u", "38u", 3, "80 kohm, about 20 ns with the MOS capacitors")
+    cell.rppd("en_buf", "delay_rc", "0.5u", "62u", 3, "125 kohm, about 34 ns with the MOS capacitors")
     cell.nmos("vss", "delay_rc", "vss", "4u", "4u", 1, "about 0.18 pF, full above 0.3 V")
     cell.pmos("vdd", "delay_rc", "vdd", "4u", "4u", 1, "about 0.17 pF, full below vdd - 0.4 V")
+    cell.nmos("delay_rc", "en_n", "vss", "1u", "0.13u", 1, "empties the delay node within 1 ns")
     inverter(cell, "delay_rc", "delay_y", "wide PMOS puts the threshold near vdd/2", wn="0.5u", wp="3u",
              l="0.5u", nmos_reason="long, limits current on the slow edge")
     inverter(cell, "delay_y", "en_d", "minimum logic")
-    inverter(cell, "en_d", "late_d1", "minimum logic")
+    inverter(cell, "en_d", "en_d_b", "minimum logic")
+
+    # Open the bus capacitor's plate from en to en_d; its slow fall leaves the channel charge in vss
+    cell.group("Plate and bypass")
+    nand(cell, ["en_buf", "en_d_b"], "plate_n1", "parallel pull-up")
+    inverter(cell, "plate_n1", "plate_n2", "drives the plate driver", wn="1u", wp="2u")
+    cell.pmos("plate", "plate_n2", "vdd", "4u", "0.13u", 1, "closes the plate at once")
+    cell.nmos("plate", "plate_n2", "vss", "0.3u", "1u", 1, "weak, opens the plate over about 1.5 ns")
+    for index in range(1, 4):
+        a = "en_d_b" if index == 1 else f"bypass_d{index - 1}"
+        inverter(cell, a, f"bypass_d{index}", "minimum logic")
+    inverter(cell, "bypass_d3", "bypass", "minimum logic, opens after the plate closes")
+
+    # Hold the tail switches until the plate switch is off
+    cell.group("Tail switches")
+    inverter(cell, "en_buf", "switch_d1", "minimum logic")
+    cell.rppd("switch_d1", "switch_rc", "0.5u", "100u", 0, "52 kohm, about 3 ns behind the plate")
+    cell.nmos("vss", "switch_rc", "vss", "2u", "2u", 1, "about 50 fF")
     for index in range(2, 7):
-        inverter(cell, f"late_d{index - 1}", f"late_d{index}", "long, about 0.1 ns a stage", l="0.5u",
-                 nmos_reason="long, about 0.1 ns a stage")
+        a = "switch_rc" if index == 2 else f"switch_d{index - 1}"
+        inverter(cell, a, f"switch_d{index}", "minimum logic")
+    inverter(cell, "switch_d6", "on0_b", "drives four cells", wn="1u", wp="2u")
+    inverter(cell, "on0_b", "on0", "drives 28 switch gates", wn="1u", wp="2u")
+    for code, weight in (("code0", 1), ("code1", 2), ("code2", 4)):
+        nand(cell, ["switch_d6", code], f"on{weight}_b", "parallel pull-up")
+        inverter(cell, f"on{weight}_b", f"on{weight}", "drives the leg switches of four cells", wn="1u", wp="2u")
 
-    cell.group("Late copy of en")
-    for index in range(1, 9):
-        a = "en_buf" if index == 1 else f"late_e{index - 1}"
-        inverter(cell, a, f"late_e{index}", "minimum logic")
-
-    cell.group("Bus controls")
-    nor(cell, ["en_buf", "late_e8", "en_d"], "bus_low", "stacked, wide")
-
-    # Build bus_raw as a NOR with a weak en_d pull-down
-    cell.pmos("bus_raw_nor0", "late_e5", "vdd", "2u", "0.13u", 1, "stacked, wide")
-    cell.pmos("bus_raw_nor1", "late_d6", "bus_raw_nor0", "2u", "0.13u", 1, "stacked, wide")
-    cell.pmos("bus_raw", "en_d", "bus_raw_nor1", "2u", "0.13u", 1, "stacked, wide")
-    cell.nmos("bus_raw", "late_e5", "vss", "1u", "0.13u", 1, "parallel pull-down")
-    cell.nmos("bus_raw", "late_d6", "vss", "1u", "0.13u", 1, "parallel pull-down")
-    cell.nmos("bus_raw", "en_d", "vss", "0.3u", "2u", 1, "weak, slows the precharge switch opening")
-
-    nand(cell, ["en_buf", "en_d", "late_d6"], "bus_vbn_b", "parallel pull-up")
-    inverter(cell, "bus_vbn_b", "bus_vbn", "minimum logic")
+    cell.group("Replica legs")
+    for code, weight in (("code0", 1), ("code1", 2), ("code2", 4)):
+        inverter(cell, code, f"g{weight}_b", "minimum logic")
+        inverter(cell, f"g{weight}_b", f"g{weight}", "drives the replica's leg switches")
     return cell
 
 

@@ -3,51 +3,47 @@
 
 from schematic import Cell, main
 
-# List sizes as (w, l, ng), passives as (w, l)
+# List sizes as (w, l, ng), resistors as (w, l, b), capacitors as (w, l)
 SIZES = {
     "pair": ("48u", "0.25u", 8),
-    "load": ("7u", "0.13u", 2),
+    "load": ("11u", "0.2u", 2),
     "diode": ("4u", "0.3u", 1),
-    "resistor": ("1u", "21.78u"),
+    "resistor": ("1u", "23.8u", 0),
     "hold": ("0.15u", "1u", 1),
-    "mcap": ("8.2u", "2u", 4),
+    "mcap": ("7.1u", "2u", 4),
     "unit": ("4u", "0.5u", 2),
+    "switch": ("2u", "0.13u", 1),
     "tune": ("4u", "0.5u", 2),
-    "pass": ("0.5u", "0.3u", 1),
-    "lift": ("0.15u", "0.13u", 1),
-    "pulldown": ("0.5u", "0.13u", 1),
-    "amp_pair": ("56u", "0.5u", 8),
+    "tune_switch": ("4u", "0.13u", 1),
+    "amp_pair": ("112u", "1u", 16),
     "amp_load": ("48u", "0.3u", 8),
     "amp_sink": ("48u", "0.5u", 8),
     "amp_tail": ("56u", "1u", 28),
-    "comp": ("90u", "90u"),
-    "detect_up": ("0.3u", "4u", 1),
-    "detect_down": ("1u", "0.5u", 1),
-    "idle_switch": ("2u", "0.13u", 1),
-    "idle_sink": ("40u", "1u", 20),
+    "filter": ("0.5u", "168.5u", 19),
+    "bypass_n": ("4u", "0.13u", 1),
+    "bypass_p": ("4u", "0.13u", 1),
+    "filter_cap": ("57.7u", "57.7u"),
 }
 
 REASONS = {
     "pair": "wide for gm, area for matching",
-    "load": "narrow for overdrive, vbp 0.19 V at ss_cold, high 7",
+    "load": "2.4 times the area at L 0.2, longer loads lose swing at high code 7",
     "diode": "conductance near the low level, 19% of smallest tail at ss_hot",
-    "resistor": "5.7 kohm, carries Vsw/R_L of about 100 uA at every corner",
+    "resistor": "6.2 kohm, carries Vsw/R_L of about 100 uA at every corner",
     "hold": "weak, unbalances n0 while en is low",
-    "mcap": "205 fF, high band top 450 MHz at ss_hot",
+    "mcap": "178 fF, f per tail current as before the 0.62 V swing",
     "unit": "unit leg",
-    "pass": "in series, L 0.3 holds the leg gate at ss_cold",
-    "lift": "lifts the middle node, so the off pass device has negative Vgs",
-    "pulldown": "source on gk, so it is off with negative Vgs while the leg runs",
+    "switch": "source switch, 9 mV at 36 uA, one per unit so leg ratios stay exact",
     "tune": "copy of vbt diode",
-    "amp_pair": "gm 2 mS at 140 uA",
+    "tune_switch": "source switch of the tune leg, 5 mV at 46 uA",
+    "amp_pair": "gm 2 mS at 140 uA, long for Vgs, tail keeps 50 mV at ss_cold",
     "amp_load": "wide for output range",
     "amp_sink": "wide, vbp reaches 0.14 V",
     "amp_tail": "28 copies of vbtail device",
-    "comp": "12 pF, unity gain 23 to 41 MHz at tt",
-    "detect_up": "weak, detects bus at vss",
-    "detect_down": "pulls idle low once bus rises",
-    "idle_switch": "connects the idle sink while bus is at vss",
-    "idle_sink": "20 vbtail copies, holds vbp mid-range while bus is at vss",
+    "filter": "10 Mohm rhigh, with the filter capacitor puts the loop at 31 kHz",
+    "bypass_n": "shorts the filter until en_d, fast loop for the start",
+    "bypass_p": "shorts the filter until en_d, fast loop for the start",
+    "filter_cap": "20 pF from four, no gate leakage on vbp",
 }
 
 
@@ -60,37 +56,36 @@ def pmos(cell, name, drain, gate, source, role):
 
 
 def rppd(cell, name, plus, minus, role):
-    cell.rppd(plus, minus, *SIZES[role], 0, REASONS[role], name=name)
+    cell.rppd(plus, minus, *SIZES[role], REASONS[role], name=name)
+
+
+def rhigh(cell, name, plus, minus, role):
+    cell.rhigh(plus, minus, *SIZES[role], REASONS[role], name=name)
 
 
 def cmim(cell, name, top, bottom, role):
     cell.cmim(top, bottom, *SIZES[role], REASONS[role], name=name)
 
 
-def tail_legs(cell):
+def tail_legs(cell, base, legs):
+    # Give every unit its own source switch, so the gates stay on the bus
     cell.group("Tail legs")
     for k in range(6):
-        nmos(cell, f"MF{k}", "tail", "bus", "vss", "unit")
-
-    # Switch each binary leg between bus and vss
-    for bit in (1, 2, 4):
-        gate = f"leg{bit}"
-        middle = f"mid{bit}"
-        nmos(cell, f"MP{bit}", middle, f"g{bit}", "bus", "pass")
-        nmos(cell, f"MS{bit}", gate, f"g{bit}", middle, "pass")
-        nmos(cell, f"MQ{bit}", "vdd", f"g{bit}b", middle, "lift")
-        nmos(cell, f"MZ{bit}", gate, f"g{bit}b", f"g{bit}", "pulldown")
+        nmos(cell, f"MF{k}", "tail", "bus", f"sf{k}", "unit")
+        nmos(cell, f"SF{k}", f"sf{k}", base, "vss", "switch")
+    for bit, gate in zip((1, 2, 4), legs):
         for k in range(bit):
-            nmos(cell, f"ML{bit}{k}", "tail", gate, "vss", "unit")
+            nmos(cell, f"ML{bit}{k}", "tail", "bus", f"sl{bit}{k}", "unit")
+            nmos(cell, f"SL{bit}{k}", f"sl{bit}{k}", gate, "vss", "switch")
 
-    nmos(cell, "MT", "tail", "vbt", "vss", "tune")
+    nmos(cell, "MT", "tail", "vbt", "st", "tune")
+    nmos(cell, "ST", "st", base, "vss", "tune_switch")
 
 
 def delay():
     ports = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("vbp", "in"),
-             ("bus", "in"), ("vbt", "in"), ("g1", "in"), ("g2", "in"), ("g4", "in"), ("g1b", "in"),
-             ("g2b", "in"), ("g4b", "in"), ("hold_p", "in"), ("hold_n", "in"), ("vdd", "inout"),
-             ("vss", "inout")]
+             ("bus", "in"), ("vbt", "in"), ("on0", "in"), ("on1", "in"), ("on2", "in"), ("on4", "in"),
+             ("hold_p", "in"), ("hold_n", "in"), ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_delay", "Delay cell", ports)
 
     cell.group("Pair and loads")
@@ -109,13 +104,13 @@ def delay():
     nmos(cell, "M9", "vss", "outp", "vss", "mcap")
     nmos(cell, "M10", "vss", "outn", "vss", "mcap")
 
-    tail_legs(cell)
+    tail_legs(cell, "on0", ("on1", "on2", "on4"))
     return cell
 
 
 def replica():
     ports = [("vref", "in"), ("vbp", "out"), ("vbpr", "in"), ("bus", "in"), ("vbt", "in"),
-             ("g1", "in"), ("g2", "in"), ("g4", "in"), ("g1b", "in"), ("g2b", "in"), ("g4b", "in"),
+             ("g1", "in"), ("g2", "in"), ("g4", "in"), ("fast", "in"), ("fast_b", "in"),
              ("vbtail", "in"), ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_replica", "Replica bias", ports)
 
@@ -125,25 +120,27 @@ def replica():
     pmos(cell, "M5", "low", "low", "vdd", "diode")
     rppd(cell, "R1", "vdd", "low", "resistor")
 
-    tail_legs(cell)
+    # Run the replica whatever en does, so vbp is ready when the ring starts
+    tail_legs(cell, "vdd", ("g1", "g2", "g4"))
 
     cell.group("Amplifier")
     nmos(cell, "A1", "mirror", "low", "common", "amp_pair")
     nmos(cell, "A2", "diode", "vref", "common", "amp_pair")
     pmos(cell, "A3", "mirror", "mirror", "vdd", "amp_load")
     pmos(cell, "A4", "diode", "diode", "vdd", "amp_load")
-    pmos(cell, "A5", "vbp", "mirror", "vdd", "amp_load")
+    pmos(cell, "A5", "amp", "mirror", "vdd", "amp_load")
     pmos(cell, "A6", "sink", "diode", "vdd", "amp_load")
     nmos(cell, "A7", "sink", "sink", "vss", "amp_sink")
-    nmos(cell, "A8", "vbp", "sink", "vss", "amp_sink")
+    nmos(cell, "A8", "amp", "sink", "vss", "amp_sink")
     nmos(cell, "A9", "common", "vbtail", "vss", "amp_tail")
-    cmim(cell, "C1", "vdd", "vbp", "comp")
 
-    cell.group("Idle clamp")
-    pmos(cell, "B1", "idle", "bus", "vdd", "detect_up")
-    nmos(cell, "B2", "idle", "bus", "vss", "detect_down")
-    nmos(cell, "B3", "low", "idle", "idle_drain", "idle_switch")
-    nmos(cell, "B4", "idle_drain", "vbtail", "vss", "idle_sink")
+    # Filter vbp inside the loop, so gate leakage drops across the resistor for all loads alike
+    cell.group("vbp filter")
+    rhigh(cell, "RF", "amp", "vbp", "filter")
+    nmos(cell, "BN", "amp", "fast", "vbp", "bypass_n")
+    pmos(cell, "BP", "amp", "fast_b", "vbp", "bypass_p")
+    for k in range(4):
+        cmim(cell, f"CF{k}", "vdd", "vbp", "filter_cap")
     return cell
 
 

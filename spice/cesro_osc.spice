@@ -4,17 +4,17 @@
 + c0 c1 c2 c3 c4 c5 c6 c7
 
 * control
-xctrl en code0 code1 code2 g1 g2 g4 g1b g2b g4b hold en_d bus_low bus_raw bus_vbn bypass vdd vss cesro_ctrl
+xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass plate vdd vss cesro_ctrl
 
-* bias and fine tune
-xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbtail vdd vss cesro_bias
-xtune vtune_p vtune_n vbtail en vbt vdd vss cesro_tune
+* bias and fine tune; the tune stage runs whatever en does, so vbt is ready at enable
+xbias iref range bypass plate vbn_raw bus vref vbtail vdd vss cesro_bias
+xtune vtune_p vtune_n vbtail vdd vbt vdd vss cesro_tune
 
-* replica bias, its load gate tied to the amplifier output
-xreplica vref vbp vbp bus vbt g1 g2 g4 g1b g2b g4b vbtail vdd vss cesro_replica
+* replica bias, its load gate tied to the filtered vbp, its filter shorted until en_d
+xreplica vref vbp vbp bus vbt g1 g2 g4 bypass en_d vbtail vdd vss cesro_replica
 
 * ring
-xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt g1 g2 g4 g1b g2b g4b hold vdd vss cesro_core
+xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt on0 on1 on2 on4 hold vdd vss cesro_core
 
 * converters: out k from p k, out k+4 from n k
 xd2c0 p0 n0 c0 c4 en en_d vdd vss cesro_d2c
@@ -40,17 +40,16 @@ cw_vbtail vbtail vss 10f
 cw_vref vref vss 10f
 
 * estimated wire loads, control lines
-cw_g1 g1 vss 20f
-cw_g2 g2 vss 20f
-cw_g4 g4 vss 20f
-cw_g1b g1b vss 20f
-cw_g2b g2b vss 20f
-cw_g4b g4b vss 20f
+cw_on0 on0 vss 20f
+cw_on1 on1 vss 20f
+cw_on2 on2 vss 20f
+cw_on4 on4 vss 20f
+cw_g1 g1 vss 10f
+cw_g2 g2 vss 10f
+cw_g4 g4 vss 10f
 cw_hold hold vss 10f
 cw_en_d en_d vss 5f
-cw_bus_low bus_low vss 10f
-cw_bus_raw bus_raw vss 10f
-cw_bus_vbn bus_vbn vss 10f
 cw_bypass bypass vss 10f
+cw_plate plate vss 10f
 
 .ends cesro_osc

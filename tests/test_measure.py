@@ -189,11 +189,21 @@ def test_start_time_of_a_known_envelope():
     assert t == pytest.approx(20e-9 * math.log(10), abs=1.5e-9)
 
 
-def test_step_after_sees_a_dip():
-    time = np.linspace(0, 100e-9, 10001)
-    value = 0.45 - 0.002 * ((time > 30e-9) & (time < 35e-9))
-    assert measure.step_after(time, value, 30e-9, 20e-9) == pytest.approx(0.002)
-    assert measure.step_after(time, value, 50e-9, 20e-9) == pytest.approx(0.0)
+@pytest.mark.parametrize("shift", [0.0004, -0.0004])
+def test_level_shift_of_a_rippled_bus(shift):
+    print("bus 0.4 mV off after en_d under a 0.1 mV ripple, either sign")
+    time = np.linspace(0, 150e-9, 150001)
+    value = 0.45 + 0.0001 * np.sin(2 * math.pi * 2 * F0 * time)
+    value[(time > 10e-9) & (time < 45e-9)] -= 0.1
+    value[time >= 45e-9] += shift
+    assert measure.level_shift(time, value, 10e-9, 50e-9, 40e-9) == pytest.approx(shift, abs=2e-5)
+
+
+def test_level_shift_needs_both_windows():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.full_like(time, 0.45)
+    assert measure.level_shift(time, value, 10e-9, 120e-9, 40e-9) is None
+    assert measure.level_shift(time, value, -5e-9, 50e-9, 4e-9) is None
 
 
 # Loop margins
@@ -315,7 +325,7 @@ def test_garbled_limits_fail(tmp_path):
 def bias_lines(errors):
     lines = []
     for index, error in enumerate(errors):
-        lines.append(f"range {index // 8} code {index % 8} vbn {0.45 + error:.6f} vbn_raw 0.450000")
+        lines.append(f"range {index // 8} code {index % 8} bus {0.45 + error:.6f} vbn_raw 0.450000")
     return "\n".join(lines) + "\n"
 
 
@@ -328,7 +338,7 @@ def test_bias_hold_takes_the_worst_setting_either_sign(tmp_path, capsys, positio
     (tmp_path / "bias_dc.txt").write_text(bias_lines(errors))
     measure.bench_bias_dc(str(tmp_path))
     out = capsys.readouterr().out
-    assert "vbn_error_mv = 2\n" in out
+    assert "bus_error_mv = 2\n" in out
 
 
 def test_bias_hold_refuses_missing_settings(tmp_path):
@@ -392,22 +402,22 @@ def test_swing_refuses_a_missing_setting(tmp_path):
 # Range change
 
 def range_record(first, second):
-    """en rises at 10, 410 and 810 ns; vbn holds an error after each range change."""
+    """en rises at 10, 410 and 810 ns; the bus holds an error after each range change."""
     time = np.linspace(0, 910e-9, 9101)
     en = VDD * (((time > 10e-9) & (time < 110e-9)) | ((time > 410e-9) & (time < 510e-9)) | (time > 810e-9))
     raw = np.where(time < 110e-9, 0.41, np.where(time < 610e-9, 0.45, 0.41))
-    vbn = raw.copy()
-    vbn[(time >= 400e-9) & (time < 510e-9)] += first
-    vbn[time >= 800e-9] += second
-    return {"time": time, "vbn": vbn, "vbn_raw": raw, "en": en, "vdd": np.full_like(time, VDD)}
+    bus = raw.copy()
+    bus[(time >= 400e-9) & (time < 510e-9)] += first
+    bus[time >= 800e-9] += second
+    return {"time": time, "bus": bus, "vbn_raw": raw, "en": en, "vdd": np.full_like(time, VDD)}
 
 
 @pytest.mark.parametrize("first,second", [(-0.002, 0.0003), (0.0003, -0.002)])
 def test_range_change_takes_the_worse_transition(tmp_path, capsys, first, second):
-    print("vbn 2 mV off after one of the two range changes")
+    print("bus 2 mV off after one of the two range changes")
     write_table(tmp_path / "range_change.dat", range_record(first, second))
     measure.bench_range_change(str(tmp_path))
-    assert "vbn_error_mv = 2\n" in capsys.readouterr().out
+    assert "bus_error_mv = 2\n" in capsys.readouterr().out
 
 
 def test_range_change_needs_three_enables(tmp_path):

@@ -11,7 +11,7 @@ CONFIG := signoff/cesro.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all schematics netlists sim run unit forced-code test signoff clean
+.PHONY: all schematics netlists sim run unit forced-code test signoff bias-noise-corners clean
 
 all: netlists
 
@@ -39,6 +39,23 @@ run: netlists
 
 unit:
 	python3 -m pytest -v tests
+
+# Run the bias noise bench at every corner and record it in doc/
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+NOISE_RUN := build/signoff/cesro.sim.bias_noise/spec/bias_noise
+NOISE_RECORD := doc/bias_noise_corners.txt
+
+bias-noise-corners: netlists
+	@echo "# Written by make bias-noise-corners on commit $$(git rev-parse --short HEAD); the ring's own devices are left out" > $(NOISE_RECORD).new
+	@for corner in $(CORNERS); do \
+		echo "bias noise: corner $$corner"; \
+		signoff sim $(CONFIG) bias_noise --corner $$corner > build/bias_noise_$$corner.log 2>&1; \
+		grep "^bias_noise $$corner:" build/bias_noise_$$corner.log >> $(NOISE_RECORD).new \
+			|| echo "bias_noise $$corner: no figure, see build/bias_noise_$$corner.log" >> $(NOISE_RECORD).new; \
+		grep "^note: contributor" $(NOISE_RUN)/$$corner/command.log 2>/dev/null | sed "s/^/  $$corner /" >> $(NOISE_RECORD).new; \
+	done
+	@mv $(NOISE_RECORD).new $(NOISE_RECORD)
+	@cat $(NOISE_RECORD)
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -151,63 +151,63 @@ C {lab_pin.sym} 540 1940 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 540 1910 0 1 {name=l94 lab=vss}
 T {half the PMOS width} 630 1890 0 0 0.15 0.15 {}
 T {Bus filter} 980 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=R2 w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=RBUS w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1040 -330 0 1 {name=l95 lab=vbn_raw}
 C {lab_pin.sym} 1040 -270 0 1 {name=l96 lab=bus}
 T {0.5 Mohm, leakage sag 0.3 mV at ff_hot} 1150 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -130 0 0 {name=C1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 -130 0 0 {name=CBUS0 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -160 0 1 {name=l97 lab=bus}
 C {lab_pin.sym} 1040 -100 0 1 {name=l98 lab=plate_node}
 T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=C2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=CBUS1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 10 0 1 {name=l99 lab=bus}
 C {lab_pin.sym} 1040 70 0 1 {name=l100 lab=plate_node}
 T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 210 0 0 {name=C3 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 210 0 0 {name=CBUS2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 180 0 1 {name=l101 lab=bus}
 C {lab_pin.sym} 1040 240 0 1 {name=l102 lab=plate_node}
 T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=C4 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=CBUS3 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 350 0 1 {name=l103 lab=bus}
 C {lab_pin.sym} 1040 410 0 1 {name=l104 lab=plate_node}
 T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M24 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=MPLATE l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 520 0 1 {name=l105 lab=plate_node}
 C {lab_pin.sym} 1020 550 0 0 {name=l106 lab=plate}
 C {lab_pin.sym} 1060 580 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1060 550 0 1 {name=l108 lab=vss}
 T {about 100 ohm, narrow for its overlap charge} 1150 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=M25 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 1 {name=l109 lab=vbn_raw}
 C {lab_pin.sym} 1020 720 0 0 {name=l110 lab=bypass}
 C {lab_pin.sym} 1060 750 0 1 {name=l111 lab=bus}
 C {lab_pin.sym} 1060 720 0 1 {name=l112 lab=vss}
 T {refills the gates at ss_cold, 2 fC to the bus} 1150 700 0 0 0.15 0.15 {}
 T {Fixed mirror and its filter} 1500 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -330 0 1 {name=l113 lab=vbtail_raw}
 C {lab_pin.sym} 1540 -300 0 0 {name=l114 lab=vbtail_raw}
 C {lab_pin.sym} 1580 -270 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1580 -300 0 1 {name=l116 lab=vss}
 T {tune tail device, 10 uA} 1670 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1560 -130 0 0 {name=R3 w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1560 -130 0 0 {name=RTAIL w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1560 -160 0 1 {name=l117 lab=vbtail_raw}
 C {lab_pin.sym} 1560 -100 0 1 {name=l118 lab=vbtail}
 T {2 Mohm, keeps the mirror noise off the tune tails} 1670 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 40 0 0 {name=C5 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 40 0 0 {name=CTAIL0 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 10 0 1 {name=l119 lab=vbtail}
 C {lab_pin.sym} 1560 70 0 1 {name=l120 lab=vss}
 T {2.5 pF each, corner about 14 kHz} 1670 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 210 0 0 {name=C6 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 210 0 0 {name=CTAIL1 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 180 0 1 {name=l121 lab=vbtail}
 C {lab_pin.sym} 1560 240 0 1 {name=l122 lab=vss}
 T {2.5 pF each, corner about 14 kHz} 1670 190 0 0 0.15 0.15 {}
 T {Swing reference} 2020 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2080 -300 0 0 {name=R4 w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 2080 -300 0 0 {name=R2 w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2080 -330 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2080 -270 0 1 {name=l124 lab=vref}
 T {149 kohm, 0.62 V at 4.2 uA, as wide as the load resistors} 2190 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M27 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M24 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -160 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2060 -130 0 0 {name=l126 lab=vref}
 C {lab_pin.sym} 2100 -100 0 1 {name=l127 lab=vdd}

@@ -34,17 +34,21 @@ def bias():
 
     # Filter onto the bus; the tail gates sit on it for good
     cell.group("Bus filter")
-    cell.rppd("vbn_raw", "bus", "0.5u", "96.6u", 9, "0.5 Mohm, leakage sag 0.3 mV at ff_hot")
-    for _ in range(4):
-        cell.cmim("bus", "plate_node", "70.7u", "70.7u", "7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm")
-    cell.nmos("plate_node", "plate", "vss", "12u", "0.13u", 2, "about 100 ohm, narrow for its overlap charge")
-    cell.nmos("vbn_raw", "bypass", "bus", "3u", "0.3u", 1, "refills the gates at ss_cold, 2 fC to the bus")
+    cell.rppd("vbn_raw", "bus", "0.5u", "96.6u", 9, "0.5 Mohm, leakage sag 0.3 mV at ff_hot", name="RBUS")
+    for index in range(4):
+        cell.cmim("bus", "plate_node", "70.7u", "70.7u", "7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm",
+                  name=f"CBUS{index}")
+    cell.nmos("plate_node", "plate", "vss", "12u", "0.13u", 2, "about 100 ohm, narrow for its overlap charge",
+              name="MPLATE")
+    cell.nmos("vbn_raw", "bypass", "bus", "3u", "0.3u", 1, "refills the gates at ss_cold, 2 fC to the bus",
+              name="MBYPASS")
 
     cell.group("Fixed mirror and its filter")
-    cell.nmos("vbtail_raw", "vbtail_raw", "vss", "2u", "1u", 1, "tune tail device, 10 uA")
-    cell.rhigh("vbtail_raw", "vbtail", "0.5u", "168.5u", 3, "2 Mohm, keeps the mirror noise off the tune tails")
-    for _ in range(2):
-        cell.cmim("vbtail", "vss", "40.8u", "40.8u", "2.5 pF each, corner about 14 kHz")
+    cell.nmos("vbtail_raw", "vbtail_raw", "vss", "2u", "1u", 1, "tune tail device, 10 uA", name="MTAIL")
+    cell.rhigh("vbtail_raw", "vbtail", "0.5u", "168.5u", 3, "2 Mohm, keeps the mirror noise off the tune tails",
+               name="RTAIL")
+    for index in range(2):
+        cell.cmim("vbtail", "vss", "40.8u", "40.8u", "2.5 pF each, corner about 14 kHz", name=f"CTAIL{index}")
 
     cell.group("Swing reference")
     cell.rppd("vdd", "vref", "1u", "143u", 3, "149 kohm, 0.62 V at 4.2 uA, as wide as the load resistors")

@@ -261,6 +261,18 @@ def device_label(key):
     return ".".join(parts)
 
 
+def block_totals(shares):
+    """Root-sum-square of the device shares in each block of the oscillator; bench sources count as bench."""
+    blocks = {}
+    for key, value in shares.items():
+        label = device_label(key)
+        first = label.split(".")[0]
+        block = first[1:] if first in ("xbias", "xtune", "xreplica", "xctrl") else "cells" if "_static" in first \
+            else "bench"
+        blocks[block] = blocks.get(block, 0.0) + value ** 2
+    return {block: math.sqrt(total) for block, total in blocks.items()}
+
+
 def phase_noise_dbc(frequency_noise, offset=OFFSET_HZ):
     """Single-sideband phase noise in dBc/Hz from a frequency-noise density in Hz per root hertz."""
     if frequency_noise <= 0 or not math.isfinite(frequency_noise):
@@ -329,6 +341,8 @@ def run(folder, root, header, netlist):
     print(f"note: bias terms only, {LEFT_OUT}")
     print(f"sf_hz = {total:.4g}")
     print(f"pn_dbc_hz = {phase_noise_dbc(total):.4g}")
+    for block, value in sorted(block_totals(shares).items(), key=lambda item: item[1], reverse=True):
+        print(f"block_{block}_hz = {value:.4g}")
     for place, (key, value) in enumerate(ranked[:3], start=1):
         print(f"note: contributor {place}: {device_label(key)} ({sources.get(key, 'total')}), {value:.3g} Hz/rtHz, "
               f"{phase_noise_dbc(value):.1f} dBc/Hz alone")

@@ -112,6 +112,14 @@ def test_contributions_rank_devices_and_skip_their_parts(tmp_path):
     assert {bias_noise.device_label(key) for key in shares} == {"xtune.xm7", "xbias.xrb"}
 
 
+def test_block_totals_add_in_quadrature():
+    print("3 and 4 Hz/rtHz in the tune stage make 5; the cells and the bench stand apart")
+    shares = {"n.xdut.xtune.xm7.nsg13_lv_pmos": 3.0, "n.xdut.xtune.xm5.nsg13_lv_pmos": 4.0,
+              "n.xdut.x0_static.xm3.nsg13_lv_pmos": 0.5, "riref": 0.25, "r.xdut.xbias.xrbus.r1": 2.0}
+    blocks = bias_noise.block_totals(shares)
+    assert blocks == pytest.approx({"tune": 5.0, "cells": 0.5, "bench": 0.25, "bias": 2.0})
+
+
 def test_noise_record_without_the_offset_fails(tmp_path):
     write_raw(tmp_path / "noise.raw", [1e5, 1e7], {"onoise_spectrum": [1.0, 1.0], "onoise_rin": [1.0, 1.0]})
     with pytest.raises(bias_noise.NoiseError, match="no point"):

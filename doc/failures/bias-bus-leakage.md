@@ -4,4 +4,4 @@ Cause: the bus hangs on vbn behind the 1.1 Mohm filter resistor. With a single p
 
 Fix: each pass switch is two NMOS in series whose middle node an NMOS lifts toward vdd while the leg is off, and each pull-down has its source on gk instead of vss. Both off devices then see a negative Vgs. The bias_dc bench now finds vbn within 0.2 mV of vbn_raw at code 0 at ff_hot.
 
-Still open: the gate current of the pass devices that are on pushes about 4.6 nA into vbn at code 7, so vbn sits 5.1 mV above vbn_raw at ff_hot against the 0.5 mV of the vbn_hold row.
+Since then the legs are switched in their sources and no pass device touches the bus, which carries only tail gates. The bias_dc bench finds the bus 0.29 mV below vbn_raw at ff_hot, high code 7, against the 0.5 mV of the vbn_hold row.

@@ -1,0 +1,31 @@
+CESRO phase spacing at a fixed setting near 433 MHz
+.param code=4 rng=1 vt=-0.063
+.include $ROOT/spice/cesro_core.spice
+.include $ROOT/spice/cesro_osc.spice
+.include $ROOT/spice/cesro_vco.spice
+.include $ROOT/benches/harness.spice
+
+xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n out0 out1 out2 out3 out4 out5 out6 out7 cesro_vco
+
+* output loads
+cload0 out0 0 50f
+cload1 out1 0 50f
+cload2 out2 0 50f
+cload3 out3 0 50f
+cload4 out4 0 50f
+cload5 out5 0 50f
+cload6 out6 0 50f
+cload7 out7 0 50f
+
+.tran 20p 120n 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save out0 out1 out2 out3 out4 out5 out6 out7 vdd
+run
+wrdata phase.dat out0 out1 out2 out3 out4 out5 out6 out7 vdd
+.endc
+.end

@@ -60,22 +60,29 @@ def tune():
     cell = Cell("cesro_tune", "Fine tune", ports)
 
     cell.group("Split-tail pair")
-    cell.nmos("load_p", "vtune_p", "source_p", "30u", "1u", 6, "wide, so the resistor sets the slope at every corner")
-    cell.nmos("load_n", "vtune_n", "source_n", "30u", "1u", 6, "matches the other input")
-    cell.rppd("source_p", "source_n", "1u", "44u", 0, "11.4 kohm, Kvco 68 MHz/V at typical, 43 to 96 over corners")
-    cell.nmos("source_p", "vbtail", "vss", "4.9u", "1u", 2, "2.45 vbtail devices, 23 uA at the lower Vds")
-    cell.nmos("source_n", "vbtail", "vss", "4.9u", "1u", 2, "matches the other tail")
+    cell.nmos("load_p", "vtune_p", "source_p", "40u", "4u", 8, "long, low Vt keeps the tails in saturation at ss_cold")
+    cell.nmos("load_n", "vtune_n", "source_n", "40u", "4u", 8, "matches the other input")
+    cell.rppd("source_p", "source_n", "1u", "118u", 0, "30.7 kohm sets the slope, 58 uA/V at typical")
+    cell.nmos("source_p", "vbtail", "vss", "6.8u", "1u", 4, "3.4 vbtail devices, 34 uA, twice the steered peak")
+    cell.nmos("source_n", "vbtail", "vss", "6.8u", "1u", 4, "matches the other tail")
 
-    cell.group("Mirror to vbt")
-    cell.pmos("load_p", "load_p", "vdd", "8u", "0.5u", 4, "diode, Vsg near 0.5 V at 46 uA")
-    cell.pmos("load_n", "load_n", "vdd", "8u", "0.5u", 4, "equal drain voltage on the unused side")
-    cell.pmos("vbt", "load_p", "vdd", "8u", "0.5u", 4, "1:1 copy")
+    cell.group("Loads")
+    cell.pmos("load_p", "load_p", "vdd", "32u", "0.5u", 16, "wide, low Vsg leaves the pair out of triode at ss_hot")
+    cell.pmos("load_n", "load_n", "vdd", "32u", "0.5u", 16, "matches the other load")
+
+    # Sum 1.5 Ip - 0.5 In into vbt, which is I0 plus twice the current in the resistor
+    cell.group("Output to vbt")
+    cell.pmos("vbt", "load_p", "vdd", "48u", "0.5u", 24, "1.5 times the p side")
+    cell.pmos("sink", "load_n", "vdd", "16u", "0.5u", 8, "0.5 times the n side")
+    cell.nmos("sink", "sink", "vss", "4u", "0.5u", 2, "diode for the subtracted half")
+    cell.nmos("vbt", "sink", "vss", "4u", "0.5u", 2, "takes 0.5 In from vbt")
     cell.nmos("vbt", "vbt", "vss", "4u", "0.5u", 2, "same as a tune leg")
 
     cell.group("Enable")
     inverter(cell, "en", "en_b", "minimum logic")
     cell.nmos("vbt", "en_b", "vss", "1u", "0.13u", 1, "pulls vbt down while the mirror is off")
-    cell.pmos("load_p", "en", "vdd", "1u", "0.13u", 1, "turns the mirror off while en is low")
+    cell.pmos("load_p", "en", "vdd", "1u", "0.13u", 1, "turns the output mirrors off while en is low")
+    cell.pmos("load_n", "en", "vdd", "1u", "0.13u", 1, "turns the output mirrors off while en is low")
     return cell
 
 

@@ -88,25 +88,25 @@ C {sg13g2_pr/rhigh.sym} 520 -130 0 0 {name=R1 w=0.5u l=60u model=rhigh body=vss 
 C {lab_pin.sym} 520 -160 0 1 {name=l51 lab=g_p}
 C {lab_pin.sym} 520 -100 0 1 {name=l52 lab=r_p}
 T {163 kohm self-bias, settles in about 40 ns after en_d} 630 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 10 0 1 {name=l53 lab=r_p}
 C {lab_pin.sym} 500 40 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 540 70 0 1 {name=l55 lab=x_p}
 C {lab_pin.sym} 540 40 0 1 {name=l56 lab=vss}
 T {opens the self-bias path while en is low} 630 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 210 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 210 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 180 0 1 {name=l57 lab=x_p}
 C {lab_pin.sym} 500 210 0 0 {name=l58 lab=enb}
 C {lab_pin.sym} 540 240 0 1 {name=l59 lab=r_p}
 C {lab_pin.sym} 540 210 0 1 {name=l60 lab=vdd}
 T {opens the self-bias path while en is low} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=M15 l=0.4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=M15 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 350 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 500 380 0 0 {name=l62 lab=g_p}
 C {lab_pin.sym} 540 410 0 1 {name=l63 lab=x_p}
 C {lab_pin.sym} 540 380 0 1 {name=l64 lab=vdd}
-T {self-biased at its trip point, which cancels its offset} 630 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M16 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased at its trip point, short for a fast rising x} 630 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M16 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 520 0 1 {name=l65 lab=x_p}
 C {lab_pin.sym} 500 550 0 0 {name=l66 lab=g_p}
 C {lab_pin.sym} 540 580 0 1 {name=l67 lab=vss}
@@ -130,30 +130,30 @@ C {lab_pin.sym} 500 1060 0 0 {name=l78 lab=settle_b}
 C {lab_pin.sym} 540 1090 0 1 {name=l79 lab=g_p}
 C {lab_pin.sym} 540 1060 0 1 {name=l80 lab=vdd}
 T {shorts gate to output until en_d, a fast start} 630 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1230 0 0 {name=M20 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1230 0 0 {name=M20 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1200 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 500 1230 0 0 {name=l82 lab=x_p}
 C {lab_pin.sym} 540 1260 0 1 {name=l83 lab=y_p}
 C {lab_pin.sym} 540 1230 0 1 {name=l84 lab=vdd}
-T {long, its offset is divided by the first gain} 630 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M21 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the trip point with the NMOS below} 630 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M21 l=0.6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l85 lab=y_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l86 lab=x_p}
 C {lab_pin.sym} 540 1430 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 540 1400 0 1 {name=l88 lab=vss}
-T {long, its offset is divided by the first gain} 630 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1570 0 0 {name=M22 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.4 um2, its threshold times the slow rise of x sets the edge} 630 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1570 0 0 {name=M22 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1540 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 500 1570 0 0 {name=l90 lab=off}
 C {lab_pin.sym} 540 1600 0 1 {name=l91 lab=m_p}
 C {lab_pin.sym} 540 1570 0 1 {name=l92 lab=vdd}
 T {stacked pull-up of the output NOR} 630 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=M23 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1710 0 1 {name=l93 lab=m_p}
 C {lab_pin.sym} 500 1740 0 0 {name=l94 lab=y_p}
 C {lab_pin.sym} 540 1770 0 1 {name=l95 lab=outp}
 C {lab_pin.sym} 540 1740 0 1 {name=l96 lab=vdd}
-T {stacked pull-up of the output NOR} 630 1720 0 0 0.15 0.15 {}
+T {stacked pull-up, wide for a matched rising edge} 630 1720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1910 0 0 {name=M24 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1880 0 1 {name=l97 lab=outp}
 C {lab_pin.sym} 500 1910 0 0 {name=l98 lab=y_p}
@@ -175,25 +175,25 @@ C {sg13g2_pr/rhigh.sym} 1040 -130 0 0 {name=R2 w=0.5u l=60u model=rhigh body=vss
 C {lab_pin.sym} 1040 -160 0 1 {name=l107 lab=g_n}
 C {lab_pin.sym} 1040 -100 0 1 {name=l108 lab=r_n}
 T {163 kohm self-bias, settles in about 40 ns after en_d} 1150 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 10 0 1 {name=l109 lab=r_n}
 C {lab_pin.sym} 1020 40 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 1060 70 0 1 {name=l111 lab=x_n}
 C {lab_pin.sym} 1060 40 0 1 {name=l112 lab=vss}
 T {opens the self-bias path while en is low} 1150 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 210 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 210 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 180 0 1 {name=l113 lab=x_n}
 C {lab_pin.sym} 1020 210 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 1060 240 0 1 {name=l115 lab=r_n}
 C {lab_pin.sym} 1060 210 0 1 {name=l116 lab=vdd}
 T {opens the self-bias path while en is low} 1150 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=M28 l=0.4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=M28 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 350 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1020 380 0 0 {name=l118 lab=g_n}
 C {lab_pin.sym} 1060 410 0 1 {name=l119 lab=x_n}
 C {lab_pin.sym} 1060 380 0 1 {name=l120 lab=vdd}
-T {self-biased at its trip point, which cancels its offset} 1150 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M29 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased at its trip point, short for a fast rising x} 1150 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M29 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 520 0 1 {name=l121 lab=x_n}
 C {lab_pin.sym} 1020 550 0 0 {name=l122 lab=g_n}
 C {lab_pin.sym} 1060 580 0 1 {name=l123 lab=vss}
@@ -217,30 +217,30 @@ C {lab_pin.sym} 1020 1060 0 0 {name=l134 lab=settle_b}
 C {lab_pin.sym} 1060 1090 0 1 {name=l135 lab=g_n}
 C {lab_pin.sym} 1060 1060 0 1 {name=l136 lab=vdd}
 T {shorts gate to output until en_d, a fast start} 1150 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1230 0 0 {name=M33 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1230 0 0 {name=M33 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1200 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1020 1230 0 0 {name=l138 lab=x_n}
 C {lab_pin.sym} 1060 1260 0 1 {name=l139 lab=y_n}
 C {lab_pin.sym} 1060 1230 0 1 {name=l140 lab=vdd}
-T {long, its offset is divided by the first gain} 1150 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M34 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the trip point with the NMOS below} 1150 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M34 l=0.6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l141 lab=y_n}
 C {lab_pin.sym} 1020 1400 0 0 {name=l142 lab=x_n}
 C {lab_pin.sym} 1060 1430 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1060 1400 0 1 {name=l144 lab=vss}
-T {long, its offset is divided by the first gain} 1150 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1570 0 0 {name=M35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.4 um2, its threshold times the slow rise of x sets the edge} 1150 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1570 0 0 {name=M35 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1540 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1020 1570 0 0 {name=l146 lab=off}
 C {lab_pin.sym} 1060 1600 0 1 {name=l147 lab=m_n}
 C {lab_pin.sym} 1060 1570 0 1 {name=l148 lab=vdd}
 T {stacked pull-up of the output NOR} 1150 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1740 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1740 0 0 {name=M36 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1710 0 1 {name=l149 lab=m_n}
 C {lab_pin.sym} 1020 1740 0 0 {name=l150 lab=y_n}
 C {lab_pin.sym} 1060 1770 0 1 {name=l151 lab=outn}
 C {lab_pin.sym} 1060 1740 0 1 {name=l152 lab=vdd}
-T {stacked pull-up of the output NOR} 1150 1720 0 0 0.15 0.15 {}
+T {stacked pull-up, wide for a matched rising edge} 1150 1720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1910 0 0 {name=M37 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1880 0 1 {name=l153 lab=outn}
 C {lab_pin.sym} 1020 1910 0 0 {name=l154 lab=y_n}

@@ -11,7 +11,7 @@ CONFIG := signoff/cesro.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all schematics netlists sim run unit forced-code test signoff clean
+.PHONY: all schematics netlists sim run unit forced-code test signoff mismatch clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ sim: netlists
 # Run the whole VCO at typical: frequency and the eight phases
 run: netlists
 	signoff sim $(CONFIG) function --corner tt
+
+# Break the phase spacing sigma down by device group, two runs at a time (about 5 CPU-hours)
+mismatch: netlists
+	cd benches && python3 mismatch.py
 
 unit:
 	python3 -m pytest -v tests

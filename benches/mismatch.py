@@ -32,8 +32,8 @@ CELL_GROUPS = {
     "cesro_ctrl": "bias",
 }
 GROUPS = ["pair", "loads", "tails", "node", "converter", "buffer", "bias"]
-SAMPLES = {"none": 2, "pair": 10, "loads": 12, "tails": 10, "node": 8, "converter": 12, "buffer": 8, "bias": 5,
-           "all": 20}
+SAMPLES = {"none": 2, "pair": 10, "loads": 12, "tails": 10, "node": 6, "converter": 12, "buffer": 6, "bias": 4,
+           "all": 12}
 WORKERS = 2
 MINUTES = 30
 
@@ -196,7 +196,7 @@ def run_groups(groups, samples, base, pdk, workers):
         prepare(group, folder, netlists, pdk)
         count = samples or SAMPLES[group]
         devices = {"all": sum(counts.values()), "none": 0}.get(group, counts.get(group))
-        print(f"mismatch: {group}, {devices} device instances of the leaf cells, {count} samples", flush=True)
+        print(f"mismatch: {group}, {devices} devices in the leaf cells, {count} samples", flush=True)
         jobs += [(group, folder, seed) for seed in range(1, count + 1)]
 
     # Run the samples
@@ -218,7 +218,7 @@ def run_groups(groups, samples, base, pdk, workers):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Phase spacing sigma by device group")
-    parser.add_argument("--groups", default=",".join(GROUPS + ["all"]), help="comma-separated groups to run")
+    parser.add_argument("--groups", default=",".join(["all"] + GROUPS), help="comma-separated groups to run")
     parser.add_argument("--samples", type=int, default=0, help="samples a group (default: the group's own)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
     parser.add_argument("--workers", type=int, default=WORKERS, choices=(1, 2), help="ngspice runs at once")

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 180 0 1 {name=l11 lab=source_p}
 C {lab_pin.sym} -20 210 0 0 {name=l12 lab=vbtail}
 C {lab_pin.sym} 20 240 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 20 210 0 1 {name=l14 lab=vss}
-T {3.4 vbtail devices, 34 uA, twice the steered peak} 110 190 0 0 0.15 0.15 {}
+T {3.4 vbtail devices, 34 uA, about twice the peak in the resistor} 110 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M4 l=1u w=6.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l15 lab=source_n}
 C {lab_pin.sym} -20 380 0 0 {name=l16 lab=vbtail}
@@ -49,30 +49,30 @@ C {lab_pin.sym} 540 -100 0 1 {name=l25 lab=load_n}
 C {lab_pin.sym} 540 -130 0 1 {name=l26 lab=vdd}
 T {matches the other load} 630 -150 0 0 0.15 0.15 {}
 T {Output to vbt} 980 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 0 {name=M7 l=0.5u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 0 {name=M7 l=0.5u w=44u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 0 {name=l28 lab=load_p}
 C {lab_pin.sym} 1060 -270 0 1 {name=l29 lab=vbt}
 C {lab_pin.sym} 1060 -300 0 1 {name=l30 lab=vdd}
-T {1.5 times the p side} 1150 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -130 0 0 {name=M8 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.375 times the p side, centre current 25 uA as before} 1150 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -130 0 0 {name=M8 l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -160 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 -130 0 0 {name=l32 lab=load_n}
 C {lab_pin.sym} 1060 -100 0 1 {name=l33 lab=sink}
 C {lab_pin.sym} 1060 -130 0 1 {name=l34 lab=vdd}
-T {0.5 times the n side} 1150 -150 0 0 0.15 0.15 {}
+T {0.625 times the n side} 1150 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=M9 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 10 0 1 {name=l35 lab=sink}
 C {lab_pin.sym} 1020 40 0 0 {name=l36 lab=sink}
 C {lab_pin.sym} 1060 70 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1060 40 0 1 {name=l38 lab=vss}
-T {diode for the subtracted half} 1150 20 0 0 0.15 0.15 {}
+T {diode for the subtracted part} 1150 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 210 0 0 {name=M10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 180 0 1 {name=l39 lab=vbt}
 C {lab_pin.sym} 1020 210 0 0 {name=l40 lab=sink}
 C {lab_pin.sym} 1060 240 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1060 210 0 1 {name=l42 lab=vss}
-T {takes 0.5 In from vbt} 1150 190 0 0 0.15 0.15 {}
+T {takes 0.625 In from vbt} 1150 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=M11 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 350 0 1 {name=l43 lab=vbt}
 C {lab_pin.sym} 1020 380 0 0 {name=l44 lab=vbt}

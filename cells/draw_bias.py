@@ -63,19 +63,19 @@ def tune():
     cell.nmos("load_p", "vtune_p", "source_p", "40u", "4u", 8, "long, low Vt keeps the tails in saturation at ss_cold")
     cell.nmos("load_n", "vtune_n", "source_n", "40u", "4u", 8, "matches the other input")
     cell.rppd("source_p", "source_n", "1u", "118u", 0, "30.7 kohm sets the slope, 58 uA/V at typical")
-    cell.nmos("source_p", "vbtail", "vss", "6.8u", "1u", 4, "3.4 vbtail devices, 34 uA, twice the steered peak")
+    cell.nmos("source_p", "vbtail", "vss", "6.8u", "1u", 4, "3.4 vbtail devices, 34 uA, about twice the peak in the resistor")
     cell.nmos("source_n", "vbtail", "vss", "6.8u", "1u", 4, "matches the other tail")
 
     cell.group("Loads")
     cell.pmos("load_p", "load_p", "vdd", "32u", "0.5u", 16, "wide, low Vsg leaves the pair out of triode at ss_hot")
     cell.pmos("load_n", "load_n", "vdd", "32u", "0.5u", 16, "matches the other load")
 
-    # Sum 1.5 Ip - 0.5 In into vbt, which is I0 plus twice the current in the resistor
+    # Sum 1.375 Ip - 0.625 In into vbt, which is 0.75 of the tail plus twice the current in the resistor
     cell.group("Output to vbt")
-    cell.pmos("vbt", "load_p", "vdd", "48u", "0.5u", 24, "1.5 times the p side")
-    cell.pmos("sink", "load_n", "vdd", "16u", "0.5u", 8, "0.5 times the n side")
-    cell.nmos("sink", "sink", "vss", "4u", "0.5u", 2, "diode for the subtracted half")
-    cell.nmos("vbt", "sink", "vss", "4u", "0.5u", 2, "takes 0.5 In from vbt")
+    cell.pmos("vbt", "load_p", "vdd", "44u", "0.5u", 22, "1.375 times the p side, centre current 25 uA as before")
+    cell.pmos("sink", "load_n", "vdd", "20u", "0.5u", 10, "0.625 times the n side")
+    cell.nmos("sink", "sink", "vss", "4u", "0.5u", 2, "diode for the subtracted part")
+    cell.nmos("vbt", "sink", "vss", "4u", "0.5u", 2, "takes 0.625 In from vbt")
     cell.nmos("vbt", "vbt", "vss", "4u", "0.5u", 2, "same as a tune leg")
 
     cell.group("Enable")

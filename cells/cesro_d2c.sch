@@ -100,13 +100,13 @@ C {lab_pin.sym} 500 210 0 0 {name=l58 lab=enb}
 C {lab_pin.sym} 540 240 0 1 {name=l59 lab=r_p}
 C {lab_pin.sym} 540 210 0 1 {name=l60 lab=vdd}
 T {opens the self-bias path while en is low} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=M15 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=M15 l=0.4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 350 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 500 380 0 0 {name=l62 lab=g_p}
 C {lab_pin.sym} 540 410 0 1 {name=l63 lab=x_p}
 C {lab_pin.sym} 540 380 0 1 {name=l64 lab=vdd}
-T {self-biased at its trip point, short for a fast rising x} 630 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M16 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased at its trip point, which cancels its offset} 630 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M16 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 520 0 1 {name=l65 lab=x_p}
 C {lab_pin.sym} 500 550 0 0 {name=l66 lab=g_p}
 C {lab_pin.sym} 540 580 0 1 {name=l67 lab=vss}
@@ -130,18 +130,18 @@ C {lab_pin.sym} 500 1060 0 0 {name=l78 lab=settle_b}
 C {lab_pin.sym} 540 1090 0 1 {name=l79 lab=g_p}
 C {lab_pin.sym} 540 1060 0 1 {name=l80 lab=vdd}
 T {shorts gate to output until en_d, a fast start} 630 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1230 0 0 {name=M20 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1230 0 0 {name=M20 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1200 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 500 1230 0 0 {name=l82 lab=x_p}
 C {lab_pin.sym} 540 1260 0 1 {name=l83 lab=y_p}
 C {lab_pin.sym} 540 1230 0 1 {name=l84 lab=vdd}
-T {sets the trip point with the NMOS below} 630 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M21 l=0.6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long, its offset is divided by the first gain} 630 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M21 l=0.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l85 lab=y_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l86 lab=x_p}
 C {lab_pin.sym} 540 1430 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 540 1400 0 1 {name=l88 lab=vss}
-T {2.4 um2, its threshold times the slow rise of x sets the edge} 630 1380 0 0 0.15 0.15 {}
+T {1.8 um2, its threshold against the slow rise of x sets the edge} 630 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1570 0 0 {name=M22 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1540 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 500 1570 0 0 {name=l90 lab=off}
@@ -187,13 +187,13 @@ C {lab_pin.sym} 1020 210 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 1060 240 0 1 {name=l115 lab=r_n}
 C {lab_pin.sym} 1060 210 0 1 {name=l116 lab=vdd}
 T {opens the self-bias path while en is low} 1150 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=M28 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=M28 l=0.4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 350 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1020 380 0 0 {name=l118 lab=g_n}
 C {lab_pin.sym} 1060 410 0 1 {name=l119 lab=x_n}
 C {lab_pin.sym} 1060 380 0 1 {name=l120 lab=vdd}
-T {self-biased at its trip point, short for a fast rising x} 1150 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M29 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased at its trip point, which cancels its offset} 1150 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=M29 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 520 0 1 {name=l121 lab=x_n}
 C {lab_pin.sym} 1020 550 0 0 {name=l122 lab=g_n}
 C {lab_pin.sym} 1060 580 0 1 {name=l123 lab=vss}
@@ -217,18 +217,18 @@ C {lab_pin.sym} 1020 1060 0 0 {name=l134 lab=settle_b}
 C {lab_pin.sym} 1060 1090 0 1 {name=l135 lab=g_n}
 C {lab_pin.sym} 1060 1060 0 1 {name=l136 lab=vdd}
 T {shorts gate to output until en_d, a fast start} 1150 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1230 0 0 {name=M33 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1230 0 0 {name=M33 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1200 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1020 1230 0 0 {name=l138 lab=x_n}
 C {lab_pin.sym} 1060 1260 0 1 {name=l139 lab=y_n}
 C {lab_pin.sym} 1060 1230 0 1 {name=l140 lab=vdd}
-T {sets the trip point with the NMOS below} 1150 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M34 l=0.6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long, its offset is divided by the first gain} 1150 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M34 l=0.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l141 lab=y_n}
 C {lab_pin.sym} 1020 1400 0 0 {name=l142 lab=x_n}
 C {lab_pin.sym} 1060 1430 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1060 1400 0 1 {name=l144 lab=vss}
-T {2.4 um2, its threshold times the slow rise of x sets the edge} 1150 1380 0 0 0.15 0.15 {}
+T {1.8 um2, its threshold against the slow rise of x sets the edge} 1150 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1570 0 0 {name=M35 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1540 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1020 1570 0 0 {name=l146 lab=off}

@@ -1,5 +1,5 @@
 CESRO phase spacing at a fixed setting near 433 MHz
-.param code=3 rng=1 vt=0.25
+.param code=4 rng=1 vt=-0.12
 .include $ROOT/spice/cesro_core.spice
 .include $ROOT/spice/cesro_osc.spice
 .include $ROOT/spice/cesro_vco.spice

@@ -1,6 +1,6 @@
 # CESRO
 
-CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair steers up to about 46 uA more into every tail for fine tuning. Four differential-to-CMOS converters with two-inverter buffers give the eight outputs. Each converter output has its own chain: a MIM capacitor from the ring node into an inverter that a resistor biases at its own trip point, so the inverter's offset does not move the edge.
+CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair adds a fine-tune current to every tail, about 25 uA at the centre and linear in vtune at 58 uA/V (typical). Four differential-to-CMOS converters with two-inverter buffers give the eight outputs. Each converter output has its own chain: a MIM capacitor from the ring node into an inverter that a resistor biases at its own trip point, so the inverter's offset does not move the edge.
 
 ```
  iref, range ──► cesro_bias ── bus (vbn, vbn_raw or vss) ─────┐
@@ -33,6 +33,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | power | at most 6 mW | 4.89 mW at 450 MHz (code 4, vtune 0.204 V) | met | sim, power, 13.0 min |
 | vbn_hold (own row) | at most 0.5 mV | 0.109 mV | met at tt, missed at ff_hot | sim, bias_dc, 0.9 min |
 | range_settle (own row) | at most 0.5 mV | 0.0004 mV | met | sim, range_change, 5.1 min |
+| tune_span (own row) | at least 1.15 high-band steps | 1.315 (1.19 at ff_hot to 1.41 at ff_cold) | met at all five corners | sim, tune_dc, 0.2 min a corner |
 | code_overlap | at least 0 MHz | none | model not built | model |
 | phase_noise | at most -98 dBc/Hz | none | model not built | model |
 | model_agreement | at most 5% | none | model not built | model |

@@ -12,7 +12,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=load_p}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vtune_p}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=source_p}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {long, low Vt keeps the tails in saturation at ss_cold} 110 -320 0 0 0.15 0.15 {}
+T {long, low Vt leaves headroom for the tails at ss_cold} 110 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M2 l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 1 {name=l5 lab=load_n}
 C {lab_pin.sym} -20 -130 0 0 {name=l6 lab=vtune_n}

@@ -60,7 +60,7 @@ def tune():
     cell = Cell("cesro_tune", "Fine tune", ports)
 
     cell.group("Split-tail pair")
-    cell.nmos("load_p", "vtune_p", "source_p", "40u", "4u", 8, "long, low Vt keeps the tails in saturation at ss_cold")
+    cell.nmos("load_p", "vtune_p", "source_p", "40u", "4u", 8, "long, low Vt leaves headroom for the tails at ss_cold")
     cell.nmos("load_n", "vtune_n", "source_n", "40u", "4u", 8, "matches the other input")
     cell.rppd("source_p", "source_n", "1u", "118u", 0, "30.7 kohm sets the slope, 58 uA/V at typical")
     cell.nmos("source_p", "vbtail", "vss", "6.8u", "1u", 4, "3.4 vbtail devices, 34 uA, about twice the peak in the resistor")

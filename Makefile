@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all schematics netlists layout rules node-caps picture sim run unit forced-code test signoff bias-noise-corners clean
+.PHONY: all schematics netlists layout rules node-caps picture sim run unit forced-code test signoff bias-noise-corners mismatch clean
 
 all: netlists layout
 
@@ -59,6 +59,10 @@ sim: netlists
 # Run the whole VCO at typical: frequency and the eight phases
 run: netlists
 	signoff sim $(CONFIG) function --corner tt
+
+# Break the phase spacing sigma down by device group, two runs at a time (about 5 CPU-hours)
+mismatch: netlists
+	cd benches && python3 mismatch.py
 
 unit:
 	python3 -m pytest -v tests

@@ -88,13 +88,13 @@ C {sg13g2_pr/rhigh.sym} 520 -130 0 0 {name=R1 w=0.5u l=60u model=rhigh body=vss 
 C {lab_pin.sym} 520 -160 0 1 {name=l51 lab=g_p}
 C {lab_pin.sym} 520 -100 0 1 {name=l52 lab=r_p}
 T {163 kohm self-bias, settles in about 40 ns after en_d} 630 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 10 0 1 {name=l53 lab=r_p}
 C {lab_pin.sym} 500 40 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 540 70 0 1 {name=l55 lab=x_p}
 C {lab_pin.sym} 540 40 0 1 {name=l56 lab=vss}
 T {opens the self-bias path while en is low} 630 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 210 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 210 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 180 0 1 {name=l57 lab=x_p}
 C {lab_pin.sym} 500 210 0 0 {name=l58 lab=enb}
 C {lab_pin.sym} 540 240 0 1 {name=l59 lab=r_p}
@@ -136,24 +136,24 @@ C {lab_pin.sym} 500 1230 0 0 {name=l82 lab=x_p}
 C {lab_pin.sym} 540 1260 0 1 {name=l83 lab=y_p}
 C {lab_pin.sym} 540 1230 0 1 {name=l84 lab=vdd}
 T {long, its offset is divided by the first gain} 630 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M21 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M21 l=0.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l85 lab=y_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l86 lab=x_p}
 C {lab_pin.sym} 540 1430 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 540 1400 0 1 {name=l88 lab=vss}
-T {long, its offset is divided by the first gain} 630 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1570 0 0 {name=M22 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.8 um2, its threshold against the slow rise of x sets the edge} 630 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1570 0 0 {name=M22 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1540 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 500 1570 0 0 {name=l90 lab=off}
 C {lab_pin.sym} 540 1600 0 1 {name=l91 lab=m_p}
 C {lab_pin.sym} 540 1570 0 1 {name=l92 lab=vdd}
 T {stacked pull-up of the output NOR} 630 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=M23 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1710 0 1 {name=l93 lab=m_p}
 C {lab_pin.sym} 500 1740 0 0 {name=l94 lab=y_p}
 C {lab_pin.sym} 540 1770 0 1 {name=l95 lab=outp}
 C {lab_pin.sym} 540 1740 0 1 {name=l96 lab=vdd}
-T {stacked pull-up of the output NOR} 630 1720 0 0 0.15 0.15 {}
+T {stacked pull-up, wide for a matched rising edge} 630 1720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1910 0 0 {name=M24 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1880 0 1 {name=l97 lab=outp}
 C {lab_pin.sym} 500 1910 0 0 {name=l98 lab=y_p}
@@ -175,13 +175,13 @@ C {sg13g2_pr/rhigh.sym} 1040 -130 0 0 {name=R2 w=0.5u l=60u model=rhigh body=vss
 C {lab_pin.sym} 1040 -160 0 1 {name=l107 lab=g_n}
 C {lab_pin.sym} 1040 -100 0 1 {name=l108 lab=r_n}
 T {163 kohm self-bias, settles in about 40 ns after en_d} 1150 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 10 0 1 {name=l109 lab=r_n}
 C {lab_pin.sym} 1020 40 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 1060 70 0 1 {name=l111 lab=x_n}
 C {lab_pin.sym} 1060 40 0 1 {name=l112 lab=vss}
 T {opens the self-bias path while en is low} 1150 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 210 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 210 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 180 0 1 {name=l113 lab=x_n}
 C {lab_pin.sym} 1020 210 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 1060 240 0 1 {name=l115 lab=r_n}
@@ -223,24 +223,24 @@ C {lab_pin.sym} 1020 1230 0 0 {name=l138 lab=x_n}
 C {lab_pin.sym} 1060 1260 0 1 {name=l139 lab=y_n}
 C {lab_pin.sym} 1060 1230 0 1 {name=l140 lab=vdd}
 T {long, its offset is divided by the first gain} 1150 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M34 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M34 l=0.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l141 lab=y_n}
 C {lab_pin.sym} 1020 1400 0 0 {name=l142 lab=x_n}
 C {lab_pin.sym} 1060 1430 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1060 1400 0 1 {name=l144 lab=vss}
-T {long, its offset is divided by the first gain} 1150 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1570 0 0 {name=M35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.8 um2, its threshold against the slow rise of x sets the edge} 1150 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1570 0 0 {name=M35 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1540 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1020 1570 0 0 {name=l146 lab=off}
 C {lab_pin.sym} 1060 1600 0 1 {name=l147 lab=m_n}
 C {lab_pin.sym} 1060 1570 0 1 {name=l148 lab=vdd}
 T {stacked pull-up of the output NOR} 1150 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1740 0 0 {name=M36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1740 0 0 {name=M36 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1710 0 1 {name=l149 lab=m_n}
 C {lab_pin.sym} 1020 1740 0 0 {name=l150 lab=y_n}
 C {lab_pin.sym} 1060 1770 0 1 {name=l151 lab=outn}
 C {lab_pin.sym} 1060 1740 0 1 {name=l152 lab=vdd}
-T {stacked pull-up of the output NOR} 1150 1720 0 0 0.15 0.15 {}
+T {stacked pull-up, wide for a matched rising edge} 1150 1720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1910 0 0 {name=M37 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1880 0 1 {name=l153 lab=outn}
 C {lab_pin.sym} 1020 1910 0 0 {name=l154 lab=y_n}

@@ -54,6 +54,7 @@ RISER_GAP = 1.2
 JUMPER_DROP = 1.0
 RING_MARGIN = 1.5
 RING_WIDTH = 0.6
+LANE_GAP = 0.3
 
 
 class Row:
@@ -89,10 +90,10 @@ class Resistors:
 # Delay cell floor plan, bottom row first; the ring ports leave the cell at its top edge, so the pair,
 # the only row that the inputs reach, comes last
 ROWS = [
-    Row("switches", "nmos", ["MP1", "MS1", "MQ1", "MZ1", "MP2", "MS2", "MQ2", "MZ2",
-                             "MP4", "MS4", "MQ4", "MZ4"], fingers=1),
-    Row("tail", "nmos", ["dummy", "MF0", "ML40", "ML20", "MF1", "ML41", "MF2", "ML10", "MT",
-                         "MF3", "ML42", "MF4", "ML21", "ML43", "MF5", "dummy"]),
+    Row("tail bottom", "nmos", ["dummy", "MF0", "SF0", "SL40", "ML40", "ML20", "SL20", "SF1", "MF1", "ML10", "SL10",
+                                "ML41", "SL41", "SF2", "MF2", "dummy"]),
+    Row("tail top", "nmos", ["dummy", "MF3", "SF3", "SL42", "ML42", "MT", "ST", "MF4", "SF4", "SL21", "ML21",
+                             "ML43", "SL43", "SF5", "MF5", "dummy"], gap_below=0.4),
     Row("loads", "pmos", ["dummy", "M3", "M5", "M6", "M4", "dummy"], lower=["outp", "outn"], gap_below=1.0),
     Resistors("resistors", lower="R2", upper="R1", gap_below=0.4),
     Row("capacitors", "nmos", ["M9", "M7", "M8", "M10"], fingers=4, lower=["outp", "outn"],
@@ -264,6 +265,7 @@ class Track:
         self.y = y
         self.group = group
         self.points = []
+        self.local = False
 
 
 class PlacedRow:
@@ -301,6 +303,42 @@ def internal_nets(units, devices, ports):
         if next(iter(places.values())) == terminals.get(net):
             internal.add(net)
     return internal
+
+
+def local_nets(units, devices, ports):
+    """Nets whose every terminal in the cell is a contact column of this row."""
+    own = set()
+    for unit in units:
+        if unit.device is not None:
+            own |= {(unit.device, pin) for pin in ("S", "D")}
+    local = set()
+    for net in {net for unit in units for net in unit.nets}:
+        if net in ports:
+            continue
+        pins = {(device.name, pin) for device in devices.values() for pin, name in device.nets.items()
+                if name == net and pin != "B"}
+        if pins and pins <= own:
+            local.add(net)
+    return local
+
+
+def pack_lanes(units, nets):
+    """Share lanes among local nets whose column spans do not overlap, first fit from the left."""
+    spans = {}
+    for unit in units:
+        for x, net, _ in unit.columns():
+            if net in nets:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+    lanes = []
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        for lane in lanes:
+            if spans[net][0] - spans[lane[-1]][1] >= PITCH + LANE_GAP:
+                lane.append(net)
+                break
+        else:
+            lanes.append([net])
+    return lanes
 
 
 def local_gate(unit):
@@ -353,14 +391,24 @@ def place_row(drawing, row, devices, tie, ports, ring):
     # Lower band: one track per column net, the tap's net last; a net that only joins two abutted
     # devices stays in its shared column
     placed.internal = internal_nets(placed.units, devices, ports)
+    local = local_nets(placed.units, devices, ports) - placed.internal - {tie}
     nets = []
     for unit in placed.units:
         for _, net, _ in unit.columns():
-            if net not in nets and net != tie and net not in placed.internal:
+            if net not in nets and net != tie and net not in placed.internal and net not in local:
                 nets.append(net)
     nets = band_order(row, "lower", row.lower, nets)
     y = 0.0
     previous = None
+
+    # Put the local nets nearest the row, several to a lane, each track over its own columns only
+    for lane in pack_lanes(placed.units, local):
+        y -= PITCH
+        for net in lane:
+            track = Track(net, y, f"{row.name} lower")
+            track.local = True
+            placed.lower.append(track)
+        previous = lane[-1]
     for net in nets:
         if not net:
             y -= PITCH
@@ -606,7 +654,7 @@ def track_spans(placed, tracks, shared, ring, width):
     for t in tracks:
         if t.net in shared:
             spans[id(t)] = (0.0, width)
-        elif t.net in ring:
+        elif t.net in ring or t.local:
             spans[id(t)] = (min(t.points) - PITCH / 2, max(t.points) + PITCH / 2)
         else:
             low, high = bands[t.group]

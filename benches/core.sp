@@ -1,9 +1,9 @@
 CESRO ring core alone: node spacing near 433 MHz
-.param vbus=0.47 vbp_drop=0.8 vbt_drop=0.03
+.param vbus=0.476 vbp_drop=0.772 vbt_drop=0.03
 .param ten=10n tedge=100p rsrc=1k rbus=3k rvbp=1k rvbt=5k
 .include $ROOT/spice/cesro_core.spice
 
-xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt g1 g2 g4 g1b g2b g4b hold vdd 0 cesro_core
+xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt on0 on1 on2 on4 hold vdd 0 cesro_core
 
 * supply
 vsupply vdd 0 {vdd}
@@ -19,19 +19,15 @@ rvbt vbt_src vbt {rvbt}
 vvbp vbp_src 0 pwl(0 {vdd-vbp_drop} 1 {vdd-vbp_drop})
 rvbp vbp_src vbp {rvbp}
 
-* high band code 4: leg 4 on the bus, legs 1 and 2 off
-vg1 g1_src 0 0
-rg1 g1_src g1 {rsrc}
-vg2 g2_src 0 0
-rg2 g2_src g2 {rsrc}
-vg4 g4_src 0 {vdd}
-rg4 g4_src g4 {rsrc}
-vg1b g1b_src 0 {vdd}
-rg1b g1b_src g1b {rsrc}
-vg2b g2b_src 0 {vdd}
-rg2b g2b_src g2b {rsrc}
-vg4b g4b_src 0 0
-rg4b g4b_src g4b {rsrc}
+* leg source switches at high band code 4: the fixed and tune legs and leg 4 on, legs 1 and 2 off
+von0 on0_src 0 {vdd}
+ron0 on0_src on0 {rsrc}
+von1 on1_src 0 0
+ron1 on1_src on1 {rsrc}
+von2 on2_src 0 0
+ron2 on2_src on2 {rsrc}
+von4 on4_src 0 {vdd}
+ron4 on4_src on4 {rsrc}
 
 * hold n0 down until ten
 vhold hold_src 0 pwl(0 {vdd} {ten} {vdd} {ten+tedge} 0)

@@ -8,12 +8,12 @@
 * uses the slopes found at tt, and every later one corrects them from the last step (Broyden).
 let target_f = 433
 let target_s = 0.45
-let bus_value = 0.467
-let drop_value = 0.794
-let f_bus = -2100
-let f_drop = 2800
-let s_bus = 7.5
-let s_drop = -3.0
+let bus_value = 0.476
+let drop_value = 0.772
+let f_bus = -2800
+let f_drop = 2900
+let s_bus = 7.7
+let s_drop = -3.7
 let settle_time = 12n
 let window_time = 20n
 alterparam vbus = $&bus_value

@@ -46,12 +46,12 @@ def figures(folder):
 
 
 def test_search_finds_the_known_bias(tmp_path):
-    print("plant at 433 MHz and 0.45 V with the bus at 0.5 V and the vbp drop at 0.85 V")
+    print("plant at 433 MHz and 0.45 V with the bus at 0.509 V and the vbp drop at 0.828 V")
     log, final = run_search(tmp_path)
     assert "Error" not in log
     assert final is not None
-    assert float(final.group(1)) == pytest.approx(0.5, abs=0.002)
-    assert float(final.group(2)) == pytest.approx(0.85, abs=0.002)
+    assert float(final.group(1)) == pytest.approx(0.509, abs=0.002)
+    assert float(final.group(2)) == pytest.approx(0.828, abs=0.002)
     assert int(final.group(3)) <= 3
     _, values = figures(tmp_path)
     assert values["f_mhz"] == pytest.approx(433.0, rel=0.002)
@@ -59,11 +59,11 @@ def test_search_finds_the_known_bias(tmp_path):
     assert values["err_max_deg"] < 0.01
 
 
-@pytest.mark.parametrize("bus, drop", [(0.42, 0.74), (0.54, 0.88)])
+@pytest.mark.parametrize("bus, drop", [(0.429, 0.718), (0.549, 0.858)])
 def test_search_reaches_a_target_on_either_side(tmp_path, bus, drop):
     print(f"plant with its target at bus {bus} V and vbp drop {drop} V, twice as steep as the first slopes")
-    log, final = run_search(tmp_path, bus_target=bus, drop_target=drop, f_bus=-4200, f_drop=5600, s_bus=15,
-                            s_drop=-6)
+    log, final = run_search(tmp_path, bus_target=bus, drop_target=drop, f_bus=-5600, f_drop=5800, s_bus=15.4,
+                            s_drop=-7.4)
     assert "Error" not in log
     assert float(final.group(1)) == pytest.approx(bus, abs=0.002)
     assert float(final.group(2)) == pytest.approx(drop, abs=0.002)

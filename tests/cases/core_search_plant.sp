@@ -1,8 +1,8 @@
 Core bias search on a ring of known slopes
 * The frequency and the swing are linear in the bus and the vbp drop, and equal 433 MHz and 0.45 V at
 * bus_target and drop_target. The search is included where SEARCH stands.
-.param vdd=1.2 ten=10n tedge=100p vbus=0.47 vbp_drop=0.8
-.param bus_target=0.5 drop_target=0.85 f_bus=-2000 f_drop=2600 s_bus=6 s_drop=-2.5 s_scale=1
+.param vdd=1.2 ten=10n tedge=100p vbus=0.476 vbp_drop=0.772
+.param bus_target=0.509 drop_target=0.828 f_bus=-2000 f_drop=2600 s_bus=6 s_drop=-2.5 s_scale=1
 
 vsupply vdd 0 {vdd}
 vbus bus_src 0 pwl(0 0 {ten} 0 {ten+tedge} {vbus})

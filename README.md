@@ -33,7 +33,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | power | at most 6 mW | 4.89 mW at 450 MHz (code 4, vtune 0.204 V) | met | sim, power, 13.0 min |
 | vbn_hold (own row) | at most 0.5 mV | 0.109 mV | met at tt, missed at ff_hot | sim, bias_dc, 0.9 min |
 | range_settle (own row) | at most 0.5 mV | 0.0004 mV | met | sim, range_change, 5.1 min |
-| core_spacing (own row, `signoff/cesro_core.toml`) | at most 1 degree | 0.114 degrees on the extracted core alone at 433.3 MHz; 0.090 to 0.141 degrees over the five corners | met | `signoff run signoff/cesro_core.toml`, core, 5.0 min |
+| core_spacing (own row, `signoff/cesro_core.toml`) | at most 1 degree | 0.132 degrees on the extracted core alone at 433.4 MHz; 0.059 to 0.132 degrees over the five corners | met | `signoff run signoff/cesro_core.toml -j 2` on commit a10cf3b, core, 2.2 min |
 | tune_span (own row) | at least 1.15 high-band steps | 1.315 (1.19 at ff_hot to 1.41 at ff_cold) | met at all five corners | sim, tune_dc, 0.2 min a corner |
 | code_overlap | at least 0 MHz | none | model not built | model |
 | phase_noise | at most -98 dBc/Hz | none | model not built | model |

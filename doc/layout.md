@@ -15,9 +15,9 @@ The ring core (cesro_core) is drawn by `layout/cesro_core.py` with KLayout and t
 
 Stage k drives p_k and n_k, so every node runs from a cell below the channel to a cell above it (PLACES in the script). The mirror keeps the order of the devices along the row, so gates and current run the same way in all four cells.
 
-The channel holds the eight nodes in pairs, each node beside its complement and a ground shield beside every pair, at a pitch of 2 um. From the bottom the pairs are p0 and n0, p2 and n2, p1 and n1, n3 and p3 (CHANNEL in the script). All eight tracks are 43.7 um long and the channel is 26 um high. The lower row drops its ring ports on Metal3 from its top edge up to their tracks and the upper row drops its own down to theirs, so the two drops of a node add up to the height of the channel whatever its track. The upper row is shifted 8.4 um to the right so that its drops pass beside those of the lower row. The four drops of one cell run side by side, and a node gains coupling along the shorter of two neighbouring drops, so the order of the pairs is the one that evens this out. The shields run out to the guard ring on both sides.
+The channel holds the eight nodes in pairs, each node beside its complement and a ground shield beside every pair, at a pitch of 2 um. From the bottom the pairs are p0 and n0, p2 and n2, p1 and n1, n3 and p3 (CHANNEL in the script). All eight tracks are 42.1 um long and the channel is 26 um high. The lower row drops its ring ports on Metal3 from its top edge up to their tracks and the upper row drops its own down to theirs, so the two drops of a node add up to the height of the channel whatever its track. The upper row is shifted 8.4 um to the right so that its drops pass beside those of the lower row. The four drops of one cell run side by side, and a node gains coupling along the shorter of two neighbouring drops, so the order of the pairs is the one that evens this out. The shields run out to the guard ring on both sides.
 
-The shared lines (vbp, bus, vbt, the leg gates and vdd) run to both edges of each cell, so the two cells of a row join them by abutment, and a Metal3 riser at the left of the core joins each line of the lower row to the same line of the upper row. Ground tracks run out to the guard ring on both sides of both rows, and a ptap1 guard ring tied to vss surrounds the core. hold_p and hold_n leave each cell at its outer edge, where Metal4 jumpers tie them to vss, except hold_n of cell 0, which is the core's hold port.
+The shared lines (vbp, bus, vbt, the leg switch lines on0, on1, on2 and on4, and vdd) run to both edges of each cell, so the two cells of a row join them by abutment, and a Metal3 riser at the left of the core joins each line of the lower row to the same line of the upper row. Ground tracks run out to the guard ring on both sides of both rows, and a ptap1 guard ring tied to vss surrounds the core. hold_p and hold_n leave each cell at its outer edge, where Metal4 jumpers tie them to vss, except hold_n of cell 0, which is the core's hold port.
 
 Every port of cesro_core is labelled on metal in the top cell: the ring nodes on their Metal4 tracks, the shared lines on their Metal2 tracks at the left of the lower row, and hold on Metal3 below cell 0.
 
@@ -27,12 +27,14 @@ The script takes every device, its nets and its size from `delay()` in `cells/dr
 
 | Row | Devices, left to right | Arrangement |
 |---|---|---|
-| switches | MP, MS, MQ, MZ of legs 1, 2 and 4 | single fingers, abutted where they share a net |
-| tail | MF0 to MF5, ML10, ML20, ML21, ML40 to ML43, MT | common centroid of each leg group, a dummy at each end |
+| tail bottom | MF0 to MF2, ML10, ML20, ML40, ML41, each with its source switch | pairs abutted back to back, a dummy at each end |
+| tail top | MF3 to MF5, ML21, ML42, ML43, MT, each with its source switch | as the bottom row, turned about the middle of the two, a dummy at each end |
 | loads | M3, M5, M6 and M4 | loads outside the diodes, mirrored about the middle, a dummy at each end, in the NWell |
 | resistors | R2 below R1 | lying along the row, wired down and up |
 | capacitors | M9, M7, M8 and M10 | one unit of four fingers for each capacitor, the hold devices between them |
 | pair | M1 and M2 | ABBA ABBA in units of two fingers, a dummy at each end |
+
+Each tail unit is abutted to its own source switch (MF0 to SF0, ML40 to SL40, and so on), and two such pairs share the vss column of their switches, so every unit sits at the outer end of a diffusion of two pairs with its switch on the inside. ML10 and MT each form a pair of their own, and ST is placed beside MT in a diffusion of its own because its finger is twice as wide. The top tail row repeats the bottom one turned about the middle of the two rows, with MT in place of ML10, so the fixed legs, leg 4 and leg 2 each have their centroid within 0.25 um of the middle of the tail array. ML10 and MT are single units, which no arrangement can centre, and they sit on opposite sides of the middle, 2.5 um (ML10) and 3.4 um (MT) from it.
 
 The pair is the top row because the inputs reach no other row, so their spines leave the cell at once. Every NMOS row has a substrate tie (ptap1) along its lower edge and every PMOS row a well tie (ntap1). A dummy takes the size of its neighbour and all of its terminals sit on the column that it shares, so LVS drops it.
 
@@ -48,6 +50,8 @@ The ring ports are every stage's load, so their tracks follow these rules:
 - An empty name in a band leaves one pitch free, which keeps the tail track of the pair away from outp.
 
 The band orders were chosen by extraction, so that outp and outn, and inp and inn, carry the same wiring.
+
+A net that joins only contact columns of one row (the source of a tail unit and the drain of its switch) gets a short track over its own columns, on a lane next to the row. Such tracks share a lane wherever their spans leave 0.3 um between their ends, so the fourteen unit sources of the tail rows take one lane in each row.
 
 ## Building and checking
 
@@ -65,9 +69,9 @@ You need KLayout with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which
 
 ## Core bench
 
-The core bench (`benches/core.sp`) drives cesro_core alone from bench sources: the bus through 3 kohm, vbt 30 mV below the bus through 5 kohm, vbp through 1 kohm, and the leg gates and hold through 1 kohm, with the leg gates set to high band code 4. Each ring node carries a converter input, a 96 fF MIM into an inverter that an rhigh resistor biases at its trip point, followed by a second inverter, and for 20 ns after enable a switch shorts each inverter's gate to its output, as the converter does until en_d. The bench starts with the bus and vbt at vss and hold high and raises them at 10 ns. It uses trapezoidal integration at reltol 1e-3 with a 40 ps step, as the benches of the whole VCO do.
+The core bench (`benches/core.sp`) drives cesro_core alone from bench sources: the bus through 3 kohm, vbt 30 mV below the bus through 5 kohm, vbp through 1 kohm, and the leg switch lines (on0, on1, on2, on4) and hold through 1 kohm, with the switch lines at their enabled levels for high band code 4 (on0 and on4 at vdd, on1 and on2 at vss). Each ring node carries a converter input, a 96 fF MIM into an inverter that an rhigh resistor biases at its trip point, followed by a second inverter, and for 20 ns after enable a switch shorts each inverter's gate to its output, as the converter does until en_d. The bench starts with the bus and vbt at vss and hold high and raises them at 10 ns. It uses trapezoidal integration at reltol 1e-3 with a 40 ps step, as the benches of the whole VCO do.
 
-Because no replica sets vbp, `benches/core_search.spice` sets vbp and the bus for 433 MHz and a cell swing of 0.45 V, the swing that the replica holds in the VCO, within one run. The run pauses at 55 ns and waits, 5 ns at a time and at most four times, until two windows of two periods of p0 against n0 agree within 0.2%. It then takes the frequency over four periods and the swing of p0 over the last 8 ns, takes a Newton step on the bus and the vbp drop, moves both sources with a 100 ps edge and runs on for 32 ns. The first step uses the slopes found at tt (-2100 and 2800 MHz/V, 7.5 and -3 V/V, for the bus and the drop), and every later step corrects them from the last one (Broyden). A step moves the bus by at most 30 mV and the drop by at most 50 mV. The search ends within 0.2% of 433 MHz and 5 mV of 0.45 V, or after seven steps, and the bench writes the whole run. Note that ngspice missed a pause on `stop when time = t` in this bench, so the search pauses on `time > t` and deletes each pause before it sets the next.
+Because no replica sets vbp, `benches/core_search.spice` sets vbp and the bus for 433 MHz and a cell swing of 0.45 V, the swing that the replica holds in the VCO, within one run. The run pauses at 55 ns and waits, 5 ns at a time and at most four times, until two windows of two periods of p0 against n0 agree within 0.2%. It then takes the frequency over four periods and the swing of p0 over the last 8 ns, takes a Newton step on the bus and the vbp drop, moves both sources with a 100 ps edge and runs on for 32 ns. The search starts from the bias found at tt (bus 0.476 V, drop 0.772 V), and the first step uses the slopes found there (-2800 and 2900 MHz/V, 7.7 and -3.7 V/V, for the bus and the drop), and every later step corrects them from the last one (Broyden). A step moves the bus by at most 30 mV and the drop by at most 50 mV. The search ends within 0.2% of 433 MHz and 5 mV of 0.45 V, or after seven steps, and the bench writes the whole run. Note that ngspice missed a pause on `stop when time = t` in this bench, so the search pauses on `time > t` and deletes each pause before it sets the next.
 
 `benches/core_phase.py` takes the rising zero crossing of each node against its complement over the last eight periods of the run and prints the spacing of every node after the one before against 45 degrees (err0_deg to err7_deg) and the worst of them (err_max_deg, the row core_spacing, at most 1 degree at every corner). It prints no spacing when the frequency has not settled, when it lies more than 1% from 433 MHz, or when the least swing of the eight nodes lies more than 3% from 450 mV. `tests/test_core_search.py` runs the search on a behavioural ring of known slopes (`tests/cases/core_search_plant.sp`) and checks that it finds the bias that gives 433 MHz and 0.45 V.
 
@@ -79,32 +83,30 @@ Each row must give outp and outn the same number of tracks, and inp and inn like
 
 ## Results
 
-The figures below come from `signoff run signoff/cesro_core.toml -j 2` on commit 81b7baf (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps`, and the rules, which come from `make rules`, both on the same commit.
+The figures below come from `signoff run signoff/cesro_core.toml -j 2` on commit a10cf3b (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps`, and the rules, which come from `make rules`, both on the same commit.
 
 | Check | Result | Wall time |
 |---|---|---|
-| DRC, kit's KLayout deck, one thread | 0 errors | 26 s |
-| LVS, Magic and netgen | match | 2 s |
-| Extraction, capacitance only | 1071 fF of wiring in all | 2 s |
-| Area of cesro_core | 12517 um2 (76.8 um by 163.0 um) | |
-| LU.b, `make rules` | farthest N+ Activ 11.1 um from a tie | |
+| DRC, kit's KLayout deck, one thread | 0 errors | 14 s |
+| LVS, Magic and netgen | match, 160 devices and 18 ports | 2 s |
+| Extraction, capacitance only | 917 fF of wiring in all | 2 s |
+| Area of cesro_core | 11760 um2 (72.4 um by 162.4 um) | |
+| LU.b, `make rules` | farthest N+ Activ 9.9 um from a tie | |
 | Wide-metal spacing, `make rules` | no neighbour closer than the rule beside any wide line | |
-| Planted fault (uncrossed ring) | caught by LVS | 4 s |
+| Planted fault (uncrossed ring) | caught by LVS | 5 s |
 
 | Ring node | p0 | p1 | p2 | p3 | n0 | n1 | n2 | n3 |
 |---|---|---|---|---|---|---|---|---|
-| Wiring capacitance (fF) | 30.35 | 30.39 | 30.33 | 30.44 | 30.34 | 30.33 | 30.28 | 30.08 |
+| Wiring capacitance (fF) | 30.72 | 30.75 | 30.69 | 30.78 | 30.82 | 30.80 | 30.75 | 30.56 |
 
-The eight nodes agree within 1.20%, against 2%. The first drawn core, with all four cells in one row and the nodes on tracks across the whole row, carried 75.5 to 75.9 fF a node (commit 15218c1).
+The eight nodes agree within 0.84%, against 2%. The core with the earlier cell, whose leg switches sat in the gates, carried 30.08 to 30.44 fF a node in an area of 12517 um2 (commit 81b7baf), and the first drawn core, with all four cells in one row and the nodes on tracks across the whole row, carried 75.5 to 75.9 fF a node (commit 15218c1).
 
 | Corner | Frequency (MHz) | Least swing (mV) | Worst spacing error (deg) | Search steps | Bench wall time |
 |---|---|---|---|---|---|
-| tt | 433.0 | 449.2 | 0.058 | 1 | 19 s |
-| ss_hot | 432.3 | 449.0 | 0.061 | 3 | 32 s |
-| ss_cold | 433.0 | 449.1 | 0.068 | 5 | 41 s |
-| ff_cold | 433.1 | 449.2 | 0.060 | 4 | 32 s |
-| ff_hot | 432.3 | 450.8 | 0.052 | 4 | 33 s |
+| tt | 433.4 | 447.8 | 0.132 | 0 | 16 s |
+| ss_hot | 433.1 | 449.0 | 0.076 | 4 | 51 s |
+| ss_cold | 433.3 | 448.8 | 0.099 | 6 | 63 s |
+| ff_cold | 432.8 | 450.2 | 0.074 | 2 | 36 s |
+| ff_hot | 433.0 | 449.2 | 0.059 | 5 | 52 s |
 
-Each run is one ngspice process on one thread, so its wall time is close to its CPU time. The five corners take 2.8 CPU minutes in all (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec`), against about 30 for the search of eight runs that the bench used before. The row core_spacing (at most 1 degree) holds at every corner.
-
-The whole VCO at tt with this extracted core, `signoff sim signoff/cesro.toml function --corner tt --samples 0` on commit b09f9c7, runs at 430.9 MHz at high band code 4 and tune 0, against 437.1 MHz on the schematic with its estimated 15 fF a node and 374.8 MHz with the first drawn core.
+Each run is one ngspice process on one thread, so its wall time is close to its CPU time. The five corners take 3.6 CPU minutes in all (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec`). The row core_spacing (at most 1 degree) holds at every corner. Note that ss_cold takes six of the seven steps, because its bus lies 74 mV above the start and a step moves the bus by at most 30 mV.

@@ -110,3 +110,5 @@ The eight nodes agree within 0.84%, against 2%. The core with the earlier cell, 
 | ff_hot | 433.0 | 449.2 | 0.059 | 5 | 52 s |
 
 Each run is one ngspice process on one thread, so its wall time is close to its CPU time. The five corners take 3.6 CPU minutes in all (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec`). The row core_spacing (at most 1 degree) holds at every corner. Note that ss_cold takes six of the seven steps, because its bus lies 74 mV above the start and a step moves the bus by at most 30 mV.
+
+The whole VCO at tt with this extracted core, `signoff sim signoff/cesro.toml function --corner tt --samples 0` on commit fbb798d, runs at 437.5 MHz at high band code 4 and tune 0 with all eight outputs in phase order (45.04 to 315 degrees after out0), in 1.3 minutes. The core with the earlier cell ran at 430.9 MHz in the same bench (commit b09f9c7).

@@ -251,82 +251,42 @@ def bench_band(folder):
             emit(f"{name}_mhz", f / 1e6)
 
 
-def step_time(time, value, least=TUNE_STEP_MIN, path="data"):
-    """Time at which value crosses halfway between its first and last levels."""
-    first, last = value[0], value[-1]
-    if abs(last - first) < least:
-        raise MeasureError(f"{path}: no step of at least {least} in the tune")
-    edge = "rise" if last > first else "fall"
-    times = crossings(time, value, 0.5 * (first + last), edge)
-    if len(times) != 1:
-        raise MeasureError(f"{path}: {len(times)} tune steps, expected 1")
-    return float(times[0])
-
-
 def bench_kvco(folder):
-    """Frequency before and after one tune step in each run, at codes 3 and 4 of each band."""
+    """Frequency at tune -50 mV and +50 mV, each run from a disabled start, at codes 3 and 4 of each band."""
     for band, name in enumerate(("low", "high")):
         for code in (3, 4):
-            path = os.path.join(folder, f"kvco_{band}_{code}.dat")
-            table = load(path)
-            time = column(table, "time", path)
-            vtune = column(table, "vtune", path)
-            ring = column(table, "p0", path)
-            step = step_time(time, vtune, path=path)
-            before, after = time < step, time > step
-            f_before = cell_frequency({"time": time[before], "p0": ring[before]}, path)
-            f_after = cell_frequency({"time": time[after], "p0": ring[after]}, path)
-            if f_before is None or f_after is None:
+            points = []
+            for side in (0, 1):
+                path = os.path.join(folder, f"kvco_{band}_{code}_{side}.dat")
+                table = load(path)
+                time = column(table, "time", path)
+                vtune = float(np.median(column(table, "vtune", path)[time > time[-1] - 20e-9]))
+                points.append((vtune, cell_frequency(table, path)))
+            (low, f_low), (high, f_high) = points
+            if abs(high - low) < TUNE_STEP_MIN:
+                raise MeasureError(f"kvco_{band}_{code}: tune differs by {1e3 * (high - low):.1f} mV between its runs")
+            if f_low is None or f_high is None:
                 continue
-            held = (time > step - 6e-9) & (time < step - 1e-9)
-            dv = float(np.median(vtune[time > time[-1] - 5e-9]) - np.median(vtune[held]))
-            emit(f"kvco_{name}_mhz_v", (f_after - f_before) / 1e6 / dv)
-
-
-def code_segments(table, vdd, path="data"):
-    """Spans of constant code, decoded from the code pins, as (code, start, end) in time order."""
-    time = column(table, "time", path)
-    code = np.zeros(len(time), dtype=int)
-    for bit in range(3):
-        code += (column(table, f"code{bit}", path) > 0.5 * vdd).astype(int) << bit
-    change = np.nonzero(np.diff(code))[0] + 1
-    starts = np.concatenate(([0], change))
-    ends = np.concatenate((change, [len(time)]))
-    return [(int(code[a]), time[a], time[b - 1]) for a, b in zip(starts, ends) if b - a > 1]
-
-
-def segment_swings(table, start, end, path="data"):
-    """Swing of each ring node over the last windows of one span, or None where it has not settled."""
-    time = column(table, "time", path)
-    inside = (time >= start) & (time <= end)
-    edges = crossings(time[inside], column(table, "p0", path)[inside],
-                      mid_level(column(table, "p0", path)[inside], time[inside], start + 0.5 * (end - start)))
-    period, _ = settled_period(edges, SWING_CYCLES, 0.01)
-    if period is None:
-        return None
-    swings = {}
-    for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
-        swings[node] = swing(time[inside], column(table, node, path)[inside], period, SWING_CYCLES)
-    return swings
+            emit(f"kvco_{name}_mhz_v", (f_high - f_low) / 1e6 / (high - low))
 
 
 def bench_swing(folder):
-    """Least and greatest cell swing over every code of both bands, the code stepped while the ring runs."""
+    """Least and greatest cell swing over every code of both bands, each run from a disabled start."""
     every = []
     for band in (0, 1):
-        path = os.path.join(folder, f"swing_{band}.dat")
-        table = load(path)
-        vdd = float(np.median(column(table, "vdd", path)))
-        segments = code_segments(table, vdd, path)
-        codes = [segment[0] for segment in segments]
-        if codes != list(range(8)):
-            raise MeasureError(f"{path}: codes {codes}, expected 0 to 7 in order")
-        for code, start, end in segments:
-            swings = segment_swings(table, start, end, path)
-            if swings is None or None in swings.values():
-                note(f"{path}: swing of code {code} not settled")
+        for code in range(8):
+            path = os.path.join(folder, f"swing_{band}_{code}.dat")
+            table = load(path)
+            time = column(table, "time", path)
+            f = cell_frequency(table, path)
+            if f is None:
                 return
-            every.extend(swings.values())
+            for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
+                value = swing(time, column(table, node, path), 1.0 / f, SWING_CYCLES)
+                if value is None:
+                    note(f"{path}: swing of {node} not settled")
+                    return
+                every.append(value)
     emit("min_mv", 1e3 * min(every))
     emit("max_mv", 1e3 * max(every))
 

@@ -1,17 +1,18 @@
 * CESRO frequency search
 * The deck sets target (Hz), ringp and ringn (a ring node pair) and saves, the list of nodes that it
-* saves, both ring nodes among them. Each run pauses once its ring frequency has settled, and the next
-* tune follows from a secant through the last two measured points (from a frequency proportional to
-* tail current after the first run). When that tune lies inside its range the run goes on with it;
-* otherwise the nearest code starts a new run. The third run always goes on. Currents are counted in
-* tail units: code k gives 6 + k, the tune leg ratio * (0.5 + vt / 0.8).
+* saves, both ring nodes among them. Each run starts disabled and pauses once its ring frequency has
+* settled. A run within 0.4% of the target, or the third, goes on to its measuring windows; any other
+* run is dropped, and the next takes its code and tune from a secant through the last two measured
+* points (from a frequency proportional to tail current after the first run). Tune is never moved in
+* a running ring, because the replica loop is slow once en_d has risen. Currents are counted in tail
+* units: code k gives 6 + k, the tune leg ratio * (0.5 + vt / 0.8).
 
 .control
 set num_threads=1
 set ratio = 1.28
-set tfirst = 75n
+set tfirst = 80n
 set textra = 15n
-set tafter = 40n
+set tafter = 35n
 
 * start at high band code 4, tune 0
 alterparam rng = 1
@@ -25,7 +26,6 @@ repeat 3
   if $done < 1
     let run = $run + 1
     set run = "$&run"
-    set vt_run = $vt_value
     alterparam code = $code_value
     alterparam vt = $vt_value
     reset
@@ -60,22 +60,37 @@ repeat 3
     let fnow = 6 / (search_seventh - search_first)
     let unow = 6 + $code_value + $ratio * (0.5 + $vt_value / 0.8)
 
-    * aim by a secant, or in proportion to current when there is no second point
-    let slope = fnow / unow
-    if $run > 1
-      if abs(unow - $u_last) > 0.1
-        let slope = (fnow - $f_last) / (unow - $u_last)
-      end
+    * keep a run near the target, and the third whatever it gives
+    if abs(fnow - $target) < 0.004 * $target
+      set keep = 1
+    else
+      set keep = 0
     end
-    let unext = unow + ($target - fnow) / slope
-    set f_last = "$&fnow"
-    set u_last = "$&unow"
+    if $run > 2
+      set keep = 1
+    end
 
-    * keep the code if its tune range reaches, else take the code that centres tune
-    let code = $code_value
-    let vt = 0.8 * ((unext - 6 - code) / $ratio - 0.5)
-    let restart = 0
-    if $run < 3
+    if $keep > 0
+      * run on for the measuring windows and stop there
+      let tend = tnow + $tafter
+      stop when time = $&tend
+      resume
+      set done = 1
+    else
+      * aim by a secant, or in proportion to current when there is no second point
+      let slope = fnow / unow
+      if $run > 1
+        if abs(unow - $u_last) > 0.1
+          let slope = (fnow - $f_last) / (unow - $u_last)
+        end
+      end
+      let unext = unow + ($target - fnow) / slope
+      set f_last = "$&fnow"
+      set u_last = "$&unow"
+
+      * keep the code if its tune range reaches, else take the code that centres tune
+      let code = $code_value
+      let vt = 0.8 * ((unext - 6 - code) / $ratio - 0.5)
       if abs(vt) > 0.39
         let code = floor(unext - 6 - 0.5 * $ratio + 0.5)
         if code < 0
@@ -85,36 +100,16 @@ repeat 3
           let code = 7
         end
         let vt = 0.8 * ((unext - 6 - code) / $ratio - 0.5)
-        if code <> $code_value
-          let restart = 1
-        end
       end
-    end
-    if vt > 0.4
-      let vt = 0.4
-    end
-    if vt < -0.4
-      let vt = -0.4
-    end
-    set code_value = "$&code"
-    set vt_value = "$&vt"
-
-    if restart > 0
+      if vt > 0.4
+        let vt = 0.4
+      end
+      if vt < -0.4
+        let vt = -0.4
+      end
+      set code_value = "$&code"
+      set vt_value = "$&vt"
       destroy all
-    else
-      * move tune with a 100 ps edge, run on for the measuring windows and stop there
-      let tnow = time[length(time) - 1]
-      let tedge = tnow + 100p
-      let tend = tnow + $tafter
-      let pa = 0.6 + $vt_run / 2
-      let na = 0.6 - $vt_run / 2
-      let pb = 0.6 + vt / 2
-      let nb = 0.6 - vt / 2
-      alter @vtunep[pwl] = [ 0 $&pa $&tnow $&pa $&tedge $&pb 1 $&pb ]
-      alter @vtunen[pwl] = [ 0 $&na $&tnow $&na $&tedge $&nb 1 $&nb ]
-      stop when time = $&tend
-      resume
-      set done = 1
     end
   end
 end

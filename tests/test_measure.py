@@ -364,103 +364,79 @@ def ring_node(time, freq, swing):
     return 1.2 - swing / 2 + swing / 2 * np.sin(2 * math.pi * freq * time)
 
 
-def tune_record(time, f_before, f_after, step=85e-9, low=-0.05, high=0.05):
-    """Ring node whose frequency jumps at the tune step, and the tune voltage itself."""
-    phase = np.where(time < step, f_before * time, f_before * step + f_after * (time - step))
-    ring = 1.2 - 0.225 + 0.225 * np.sin(2 * math.pi * phase)
-    vtune = np.where(time < step, low, high)
-    return {"time": time, "p0": ring, "vtune": vtune}
+def write_kvco(folder, f_low, f_high, low=-0.05, high=0.05):
+    time = np.linspace(0, 95e-9, 19001)
+    for band in (0, 1):
+        for code in (3, 4):
+            for side, (freq, tune) in enumerate(((f_low, low), (f_high, high))):
+                write_table(folder / f"kvco_{band}_{code}_{side}.dat",
+                            {"time": time, "p0": ring_node(time, freq, 0.45), "vtune": np.full_like(time, tune)})
 
 
 @pytest.mark.parametrize("f_low,f_high,expected", [(400e6, 406.5e6, 65.0), (406.5e6, 400e6, -65.0)])
-def test_kvco_from_one_tune_step(tmp_path, capsys, f_low, f_high, expected):
+def test_kvco_from_two_tune_points(tmp_path, capsys, f_low, f_high, expected):
     print("6.5 MHz over 100 mV is 65 MHz/V; a frequency that falls with tune gives -65")
-    time = np.linspace(0, 140e-9, 28001)
-    for band in (0, 1):
-        for code in (3, 4):
-            write_table(tmp_path / f"kvco_{band}_{code}.dat", tune_record(time, f_low, f_high))
+    write_kvco(tmp_path, f_low, f_high)
     measure.bench_kvco(str(tmp_path))
     values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
               if line.startswith("kvco_")]
     assert values == pytest.approx([expected] * 4, rel=2e-3)
 
 
-def test_kvco_of_a_falling_tune_step_keeps_its_sign(tmp_path, capsys):
-    print("tune stepped down by 100 mV while the frequency falls by 6.5 MHz is still +65 MHz/V")
-    time = np.linspace(0, 140e-9, 28001)
-    for band in (0, 1):
-        for code in (3, 4):
-            write_table(tmp_path / f"kvco_{band}_{code}.dat",
-                        tune_record(time, 406.5e6, 400e6, low=0.05, high=-0.05))
+def test_kvco_takes_the_tune_from_the_record(tmp_path, capsys):
+    print("the same 6.5 MHz over a 50 mV step is 130 MHz/V")
+    write_kvco(tmp_path, 400e6, 406.5e6, low=-0.025, high=0.025)
     measure.bench_kvco(str(tmp_path))
-    assert "kvco_low_mhz_v = 65\n" in capsys.readouterr().out
+    assert "kvco_low_mhz_v = 130\n" in capsys.readouterr().out
 
 
-def test_kvco_refuses_a_run_without_a_tune_step(tmp_path):
-    time = np.linspace(0, 140e-9, 28001)
-    for band in (0, 1):
-        for code in (3, 4):
-            write_table(tmp_path / f"kvco_{band}_{code}.dat", tune_record(time, 400e6, 400e6, high=-0.05))
-    with pytest.raises(measure.MeasureError, match="no step"):
+def test_kvco_refuses_runs_at_one_tune(tmp_path):
+    write_kvco(tmp_path, 400e6, 406.5e6, low=0.05, high=0.05)
+    with pytest.raises(measure.MeasureError, match="tune differs"):
         measure.bench_kvco(str(tmp_path))
 
 
-def swing_record(time, swings, frequencies, starts):
-    """Eight ring nodes and the code pins, code k from starts[k], with its own swing and frequency."""
-    code = np.searchsorted(starts, time, side="right") - 1
-    swing = np.asarray(swings)[code]
-    phase = np.cumsum(np.asarray(frequencies)[code]) * (time[1] - time[0])
-    table = {"time": time, "vdd": np.full_like(time, VDD)}
-    for k in range(4):
-        table[f"p{k}"] = 1.2 - swing / 2 + swing / 2 * np.sin(2 * math.pi * (phase - k / 8))
-        table[f"n{k}"] = 1.2 - swing / 2 - swing / 2 * np.sin(2 * math.pi * (phase - k / 8))
-    for bit in range(3):
-        table[f"code{bit}"] = VDD * ((code >> bit) & 1)
-    return table
+def test_kvco_refuses_a_missing_run(tmp_path):
+    write_kvco(tmp_path, 400e6, 406.5e6)
+    os.remove(tmp_path / "kvco_1_4_1.dat")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_kvco(str(tmp_path))
 
 
-SWING_STARTS = [0.0] + [95e-9 + k * 40e-9 for k in range(7)]
-SWING_TIME = np.linspace(0, 375e-9, 75001)
+def write_swing(folder, swings):
+    time = np.linspace(0, 95e-9, 19001)
+    for band in (0, 1):
+        for code in range(8):
+            swing = swings.get((band, code), 0.45)
+            table = {"time": time}
+            for k in range(4):
+                table[f"p{k}"] = ring_node(time - k * 0.25e-9, 433e6, swing)
+                table[f"n{k}"] = ring_node(time - k * 0.25e-9 - 1.155e-9, 433e6, swing)
+            write_table(folder / f"swing_{band}_{code}.dat", table)
 
 
 @pytest.mark.parametrize("small,large", [((0, 2), (1, 7)), ((1, 7), (0, 2))])
-def test_swing_takes_least_and_greatest_over_codes(tmp_path, capsys, small, large):
-    print("swings of 0.32 and 0.61 V on two codes among 0.45 V")
-    for band in (0, 1):
-        swings = [{small: 0.32, large: 0.61}.get((band, code), 0.45) for code in range(8)]
-        frequencies = [300e6 + 20e6 * code for code in range(8)]
-        write_table(tmp_path / f"swing_{band}.dat", swing_record(SWING_TIME, swings, frequencies, SWING_STARTS))
+def test_swing_takes_least_and_greatest_over_settings(tmp_path, capsys, small, large):
+    print("swings of 0.32 and 0.61 V on two settings among 0.45 V")
+    write_swing(tmp_path, {small: 0.32, large: 0.61})
     measure.bench_swing(str(tmp_path))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["min_mv"]) == pytest.approx(320, rel=3e-3)
-    assert float(figures["max_mv"]) == pytest.approx(610, rel=3e-3)
+    assert float(figures["min_mv"]) == pytest.approx(320, rel=2e-3)
+    assert float(figures["max_mv"]) == pytest.approx(610, rel=2e-3)
 
 
-def test_swing_refuses_a_missing_code(tmp_path):
-    print("a schedule that skips code 5 fails")
-    starts = SWING_STARTS[:5] + [SWING_STARTS[6], SWING_STARTS[6] + 1e-12, 1.0]
-    for band in (0, 1):
-        table = swing_record(SWING_TIME, [0.45] * 8, [300e6] * 8, SWING_STARTS)
-        code = np.searchsorted(starts, SWING_TIME, side="right") - 1
-        code = np.where(code >= 5, code + 1, code)
-        for bit in range(3):
-            table[f"code{bit}"] = VDD * ((code >> bit) & 1)
-        write_table(tmp_path / f"swing_{band}.dat", table)
-    with pytest.raises(measure.MeasureError, match="expected 0 to 7"):
-        measure.bench_swing(str(tmp_path))
-
-
-def test_swing_refuses_a_missing_record(tmp_path):
+def test_swing_refuses_a_missing_setting(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.bench_swing(str(tmp_path))
 
 
 def test_swing_not_settled_gives_no_figure(tmp_path, capsys):
-    print("a swing still growing through its code's span gives no figure")
-    for band in (0, 1):
-        table = swing_record(SWING_TIME, [0.45] * 8, [300e6] * 8, SWING_STARTS)
-        table["p2"] = 1.2 + (table["p2"] - 1.2) * (1 + 2.0 * SWING_TIME / 375e-9)
-        write_table(tmp_path / f"swing_{band}.dat", table)
+    print("a swing still growing by 10% over the record gives no figure")
+    write_swing(tmp_path, {})
+    path = tmp_path / "swing_1_3.dat"
+    table = measure.load(str(path))
+    table["p2"] = 1.2 + (table["p2"] - 1.2) * (1 + 2.0 * table["time"] / 95e-9)
+    write_table(path, table)
     measure.bench_swing(str(tmp_path))
     assert "min_mv" not in capsys.readouterr().out
 

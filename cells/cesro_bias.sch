@@ -177,49 +177,74 @@ C {lab_pin.sym} 1020 550 0 0 {name=l106 lab=plate}
 C {lab_pin.sym} 1060 580 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1060 550 0 1 {name=l108 lab=vss}
 T {about 100 ohm, narrow for its overlap charge} 1150 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 1 {name=l109 lab=vbn_raw}
-C {lab_pin.sym} 1020 720 0 0 {name=l110 lab=bypass}
-C {lab_pin.sym} 1060 750 0 1 {name=l111 lab=bus}
-C {lab_pin.sym} 1060 720 0 1 {name=l112 lab=vss}
-T {refills the gates at ss_cold, 2 fC to the bus} 1150 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 690 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1020 720 0 0 {name=l110 lab=plate}
+C {lab_pin.sym} 1060 750 0 1 {name=l111 lab=plate_b}
+C {lab_pin.sym} 1060 720 0 1 {name=l112 lab=vdd}
+T {turns the dummy on after the plate switch is off} 1150 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 890 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 860 0 1 {name=l113 lab=plate_b}
+C {lab_pin.sym} 1020 890 0 0 {name=l114 lab=plate}
+C {lab_pin.sym} 1060 920 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1060 890 0 1 {name=l116 lab=vss}
+T {half the PMOS width} 1150 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1060 0 0 {name=MDUMMY l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 1 {name=l117 lab=plate_node}
+C {lab_pin.sym} 1020 1060 0 0 {name=l118 lab=plate_b}
+C {lab_pin.sym} 1060 1090 0 1 {name=l119 lab=plate_node}
+C {lab_pin.sym} 1060 1060 0 1 {name=l120 lab=vss}
+T {an eighth of the switch, cancels its charge} 1150 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1230 0 0 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1200 0 1 {name=l121 lab=vbn_raw}
+C {lab_pin.sym} 1020 1230 0 0 {name=l122 lab=bypass}
+C {lab_pin.sym} 1060 1260 0 1 {name=l123 lab=bus}
+C {lab_pin.sym} 1060 1230 0 1 {name=l124 lab=vss}
+T {refills the gates at ss_cold, 2 fC to the bus} 1150 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MREFILL l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l125 lab=vbn_raw}
+C {lab_pin.sym} 1020 1400 0 0 {name=l126 lab=refill}
+C {lab_pin.sym} 1060 1430 0 1 {name=l127 lab=bus}
+C {lab_pin.sym} 1060 1400 0 1 {name=l128 lab=vss}
+T {while en is low only, the bus follows a range change} 1150 1380 0 0 0.15 0.15 {}
 T {Fixed mirror and its filter} 1500 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -330 0 1 {name=l113 lab=vbtail_raw}
-C {lab_pin.sym} 1540 -300 0 0 {name=l114 lab=vbtail_raw}
-C {lab_pin.sym} 1580 -270 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1580 -300 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 1580 -330 0 1 {name=l129 lab=vbtail_raw}
+C {lab_pin.sym} 1540 -300 0 0 {name=l130 lab=vbtail_raw}
+C {lab_pin.sym} 1580 -270 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 1580 -300 0 1 {name=l132 lab=vss}
 T {tune tail device, 10 uA} 1670 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1560 -130 0 0 {name=RTAIL w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 1560 -160 0 1 {name=l117 lab=vbtail_raw}
-C {lab_pin.sym} 1560 -100 0 1 {name=l118 lab=vbtail}
+C {lab_pin.sym} 1560 -160 0 1 {name=l133 lab=vbtail_raw}
+C {lab_pin.sym} 1560 -100 0 1 {name=l134 lab=vbtail}
 T {2 Mohm, keeps the mirror noise off the tune tails} 1670 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 40 0 0 {name=CTAIL0 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 10 0 1 {name=l119 lab=vbtail}
-C {lab_pin.sym} 1560 70 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 1560 10 0 1 {name=l135 lab=vbtail}
+C {lab_pin.sym} 1560 70 0 1 {name=l136 lab=vss}
 T {2.5 pF each, corner about 14 kHz} 1670 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 210 0 0 {name=CTAIL1 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 180 0 1 {name=l121 lab=vbtail}
-C {lab_pin.sym} 1560 240 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 1560 180 0 1 {name=l137 lab=vbtail}
+C {lab_pin.sym} 1560 240 0 1 {name=l138 lab=vss}
 T {2.5 pF each, corner about 14 kHz} 1670 190 0 0 0.15 0.15 {}
 T {Swing reference} 2020 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2080 -300 0 0 {name=R2 w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 2080 -330 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 2080 -270 0 1 {name=l124 lab=vref}
+C {lab_pin.sym} 2080 -330 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 2080 -270 0 1 {name=l140 lab=vref}
 T {149 kohm, 0.62 V at 4.2 uA, as wide as the load resistors} 2190 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M24 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -160 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 2060 -130 0 0 {name=l126 lab=vref}
-C {lab_pin.sym} 2100 -100 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 2100 -130 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M26 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -160 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 2060 -130 0 0 {name=l142 lab=vref}
+C {lab_pin.sym} 2100 -100 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 2100 -130 0 1 {name=l144 lab=vdd}
 T {17 pF to vdd, inverted at 0.62 V} 2190 -150 0 0 0.15 0.15 {}
 C {ipin.sym} -500 -300 0 0 {name=p1 lab=iref}
 C {ipin.sym} -500 -280 0 0 {name=p2 lab=range}
 C {ipin.sym} -500 -260 0 0 {name=p3 lab=bypass}
-C {ipin.sym} -500 -240 0 0 {name=p4 lab=plate}
-C {opin.sym} -500 -220 0 0 {name=p5 lab=vbn_raw}
-C {opin.sym} -500 -200 0 0 {name=p6 lab=bus}
-C {opin.sym} -500 -180 0 0 {name=p7 lab=vref}
-C {opin.sym} -500 -160 0 0 {name=p8 lab=vbtail}
-C {iopin.sym} -500 -140 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -500 -120 0 0 {name=p10 lab=vss}
+C {ipin.sym} -500 -240 0 0 {name=p4 lab=refill}
+C {ipin.sym} -500 -220 0 0 {name=p5 lab=plate}
+C {opin.sym} -500 -200 0 0 {name=p6 lab=vbn_raw}
+C {opin.sym} -500 -180 0 0 {name=p7 lab=bus}
+C {opin.sym} -500 -160 0 0 {name=p8 lab=vref}
+C {opin.sym} -500 -140 0 0 {name=p9 lab=vbtail}
+C {iopin.sym} -500 -120 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -500 -100 0 0 {name=p11 lab=vss}

@@ -309,183 +309,195 @@ T {half the PMOS width} 1670 2570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2760 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2730 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 1540 2760 0 0 {name=l198 lab=switch_d6}
-C {lab_pin.sym} 1580 2790 0 1 {name=l199 lab=on1_b}
+C {lab_pin.sym} 1580 2790 0 1 {name=l199 lab=refill}
 C {lab_pin.sym} 1580 2760 0 1 {name=l200 lab=vdd}
-T {parallel pull-up} 1670 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2930 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2900 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 1540 2930 0 0 {name=l202 lab=code0}
-C {lab_pin.sym} 1580 2960 0 1 {name=l203 lab=on1_b}
-C {lab_pin.sym} 1580 2930 0 1 {name=l204 lab=vdd}
-T {parallel pull-up} 1670 2910 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3100 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3070 0 1 {name=l205 lab=on1_b}
+T {one switch gate, high while en is low} 1670 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2930 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 2900 0 1 {name=l201 lab=refill}
+C {lab_pin.sym} 1540 2930 0 0 {name=l202 lab=switch_d6}
+C {lab_pin.sym} 1580 2960 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 1580 2930 0 1 {name=l204 lab=vss}
+T {half the PMOS width} 1670 2910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3100 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3070 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 1540 3100 0 0 {name=l206 lab=switch_d6}
-C {lab_pin.sym} 1580 3130 0 1 {name=l207 lab=on1_b_nand0}
-C {lab_pin.sym} 1580 3100 0 1 {name=l208 lab=vss}
-T {stacked, twice the minimum} 1670 3080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3270 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3240 0 1 {name=l209 lab=on1_b_nand0}
+C {lab_pin.sym} 1580 3130 0 1 {name=l207 lab=on1_b}
+C {lab_pin.sym} 1580 3100 0 1 {name=l208 lab=vdd}
+T {parallel pull-up} 1670 3080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3270 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3240 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 1540 3270 0 0 {name=l210 lab=code0}
-C {lab_pin.sym} 1580 3300 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 1580 3270 0 1 {name=l212 lab=vss}
-T {stacked, twice the minimum} 1670 3250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3440 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 3410 0 1 {name=l213 lab=vdd}
-C {lab_pin.sym} 1540 3440 0 0 {name=l214 lab=on1_b}
-C {lab_pin.sym} 1580 3470 0 1 {name=l215 lab=on1}
-C {lab_pin.sym} 1580 3440 0 1 {name=l216 lab=vdd}
-T {drives the leg switches of four cells} 1670 3420 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1580 3300 0 1 {name=l211 lab=on1_b}
+C {lab_pin.sym} 1580 3270 0 1 {name=l212 lab=vdd}
+T {parallel pull-up} 1670 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3440 0 0 {name=M53 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3410 0 1 {name=l213 lab=on1_b}
+C {lab_pin.sym} 1540 3440 0 0 {name=l214 lab=switch_d6}
+C {lab_pin.sym} 1580 3470 0 1 {name=l215 lab=on1_b_nand0}
+C {lab_pin.sym} 1580 3440 0 1 {name=l216 lab=vss}
+T {stacked, twice the minimum} 1670 3420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3610 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3580 0 1 {name=l217 lab=on1}
-C {lab_pin.sym} 1540 3610 0 0 {name=l218 lab=on1_b}
+C {lab_pin.sym} 1580 3580 0 1 {name=l217 lab=on1_b_nand0}
+C {lab_pin.sym} 1540 3610 0 0 {name=l218 lab=code0}
 C {lab_pin.sym} 1580 3640 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 1580 3610 0 1 {name=l220 lab=vss}
-T {half the PMOS width} 1670 3590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3780 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked, twice the minimum} 1670 3590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3780 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 3750 0 1 {name=l221 lab=vdd}
-C {lab_pin.sym} 1540 3780 0 0 {name=l222 lab=switch_d6}
-C {lab_pin.sym} 1580 3810 0 1 {name=l223 lab=on2_b}
+C {lab_pin.sym} 1540 3780 0 0 {name=l222 lab=on1_b}
+C {lab_pin.sym} 1580 3810 0 1 {name=l223 lab=on1}
 C {lab_pin.sym} 1580 3780 0 1 {name=l224 lab=vdd}
-T {parallel pull-up} 1670 3760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3950 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 3920 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 1540 3950 0 0 {name=l226 lab=code1}
-C {lab_pin.sym} 1580 3980 0 1 {name=l227 lab=on2_b}
-C {lab_pin.sym} 1580 3950 0 1 {name=l228 lab=vdd}
-T {parallel pull-up} 1670 3930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4120 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 4090 0 1 {name=l229 lab=on2_b}
+T {drives the leg switches of four cells} 1670 3760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3950 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3920 0 1 {name=l225 lab=on1}
+C {lab_pin.sym} 1540 3950 0 0 {name=l226 lab=on1_b}
+C {lab_pin.sym} 1580 3980 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1580 3950 0 1 {name=l228 lab=vss}
+T {half the PMOS width} 1670 3930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4120 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 4090 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 1540 4120 0 0 {name=l230 lab=switch_d6}
-C {lab_pin.sym} 1580 4150 0 1 {name=l231 lab=on2_b_nand0}
-C {lab_pin.sym} 1580 4120 0 1 {name=l232 lab=vss}
-T {stacked, twice the minimum} 1670 4100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4290 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 4260 0 1 {name=l233 lab=on2_b_nand0}
+C {lab_pin.sym} 1580 4150 0 1 {name=l231 lab=on2_b}
+C {lab_pin.sym} 1580 4120 0 1 {name=l232 lab=vdd}
+T {parallel pull-up} 1670 4100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4290 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 4260 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 1540 4290 0 0 {name=l234 lab=code1}
-C {lab_pin.sym} 1580 4320 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 1580 4290 0 1 {name=l236 lab=vss}
-T {stacked, twice the minimum} 1670 4270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4460 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 4430 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 1540 4460 0 0 {name=l238 lab=on2_b}
-C {lab_pin.sym} 1580 4490 0 1 {name=l239 lab=on2}
-C {lab_pin.sym} 1580 4460 0 1 {name=l240 lab=vdd}
-T {drives the leg switches of four cells} 1670 4440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1580 4320 0 1 {name=l235 lab=on2_b}
+C {lab_pin.sym} 1580 4290 0 1 {name=l236 lab=vdd}
+T {parallel pull-up} 1670 4270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4460 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4430 0 1 {name=l237 lab=on2_b}
+C {lab_pin.sym} 1540 4460 0 0 {name=l238 lab=switch_d6}
+C {lab_pin.sym} 1580 4490 0 1 {name=l239 lab=on2_b_nand0}
+C {lab_pin.sym} 1580 4460 0 1 {name=l240 lab=vss}
+T {stacked, twice the minimum} 1670 4440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4630 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 4600 0 1 {name=l241 lab=on2}
-C {lab_pin.sym} 1540 4630 0 0 {name=l242 lab=on2_b}
+C {lab_pin.sym} 1580 4600 0 1 {name=l241 lab=on2_b_nand0}
+C {lab_pin.sym} 1540 4630 0 0 {name=l242 lab=code1}
 C {lab_pin.sym} 1580 4660 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 1580 4630 0 1 {name=l244 lab=vss}
-T {half the PMOS width} 1670 4610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4800 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked, twice the minimum} 1670 4610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4800 0 0 {name=M61 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 4770 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1540 4800 0 0 {name=l246 lab=switch_d6}
-C {lab_pin.sym} 1580 4830 0 1 {name=l247 lab=on4_b}
+C {lab_pin.sym} 1540 4800 0 0 {name=l246 lab=on2_b}
+C {lab_pin.sym} 1580 4830 0 1 {name=l247 lab=on2}
 C {lab_pin.sym} 1580 4800 0 1 {name=l248 lab=vdd}
-T {parallel pull-up} 1670 4780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4970 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 4940 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 1540 4970 0 0 {name=l250 lab=code2}
-C {lab_pin.sym} 1580 5000 0 1 {name=l251 lab=on4_b}
-C {lab_pin.sym} 1580 4970 0 1 {name=l252 lab=vdd}
-T {parallel pull-up} 1670 4950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5140 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 5110 0 1 {name=l253 lab=on4_b}
+T {drives the leg switches of four cells} 1670 4780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4970 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4940 0 1 {name=l249 lab=on2}
+C {lab_pin.sym} 1540 4970 0 0 {name=l250 lab=on2_b}
+C {lab_pin.sym} 1580 5000 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1580 4970 0 1 {name=l252 lab=vss}
+T {half the PMOS width} 1670 4950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5140 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5110 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} 1540 5140 0 0 {name=l254 lab=switch_d6}
-C {lab_pin.sym} 1580 5170 0 1 {name=l255 lab=on4_b_nand0}
-C {lab_pin.sym} 1580 5140 0 1 {name=l256 lab=vss}
-T {stacked, twice the minimum} 1670 5120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5310 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 5280 0 1 {name=l257 lab=on4_b_nand0}
+C {lab_pin.sym} 1580 5170 0 1 {name=l255 lab=on4_b}
+C {lab_pin.sym} 1580 5140 0 1 {name=l256 lab=vdd}
+T {parallel pull-up} 1670 5120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5310 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5280 0 1 {name=l257 lab=vdd}
 C {lab_pin.sym} 1540 5310 0 0 {name=l258 lab=code2}
-C {lab_pin.sym} 1580 5340 0 1 {name=l259 lab=vss}
-C {lab_pin.sym} 1580 5310 0 1 {name=l260 lab=vss}
-T {stacked, twice the minimum} 1670 5290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5480 0 0 {name=M65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 5450 0 1 {name=l261 lab=vdd}
-C {lab_pin.sym} 1540 5480 0 0 {name=l262 lab=on4_b}
-C {lab_pin.sym} 1580 5510 0 1 {name=l263 lab=on4}
-C {lab_pin.sym} 1580 5480 0 1 {name=l264 lab=vdd}
-T {drives the leg switches of four cells} 1670 5460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1580 5340 0 1 {name=l259 lab=on4_b}
+C {lab_pin.sym} 1580 5310 0 1 {name=l260 lab=vdd}
+T {parallel pull-up} 1670 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5480 0 0 {name=M65 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5450 0 1 {name=l261 lab=on4_b}
+C {lab_pin.sym} 1540 5480 0 0 {name=l262 lab=switch_d6}
+C {lab_pin.sym} 1580 5510 0 1 {name=l263 lab=on4_b_nand0}
+C {lab_pin.sym} 1580 5480 0 1 {name=l264 lab=vss}
+T {stacked, twice the minimum} 1670 5460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5650 0 0 {name=M66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 5620 0 1 {name=l265 lab=on4}
-C {lab_pin.sym} 1540 5650 0 0 {name=l266 lab=on4_b}
+C {lab_pin.sym} 1580 5620 0 1 {name=l265 lab=on4_b_nand0}
+C {lab_pin.sym} 1540 5650 0 0 {name=l266 lab=code2}
 C {lab_pin.sym} 1580 5680 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 1580 5650 0 1 {name=l268 lab=vss}
-T {half the PMOS width} 1670 5630 0 0 0.15 0.15 {}
+T {stacked, twice the minimum} 1670 5630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5820 0 0 {name=M67 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5790 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 1540 5820 0 0 {name=l270 lab=on4_b}
+C {lab_pin.sym} 1580 5850 0 1 {name=l271 lab=on4}
+C {lab_pin.sym} 1580 5820 0 1 {name=l272 lab=vdd}
+T {drives the leg switches of four cells} 1670 5800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5990 0 0 {name=M68 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5960 0 1 {name=l273 lab=on4}
+C {lab_pin.sym} 1540 5990 0 0 {name=l274 lab=on4_b}
+C {lab_pin.sym} 1580 6020 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 1580 5990 0 1 {name=l276 lab=vss}
+T {half the PMOS width} 1670 5970 0 0 0.15 0.15 {}
 T {Replica legs} 2020 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -300 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 1 {name=l269 lab=vdd}
-C {lab_pin.sym} 2060 -300 0 0 {name=l270 lab=code0}
-C {lab_pin.sym} 2100 -270 0 1 {name=l271 lab=g1_b}
-C {lab_pin.sym} 2100 -300 0 1 {name=l272 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -300 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -330 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 2060 -300 0 0 {name=l278 lab=code0}
+C {lab_pin.sym} 2100 -270 0 1 {name=l279 lab=g1_b}
+C {lab_pin.sym} 2100 -300 0 1 {name=l280 lab=vdd}
 T {minimum logic} 2190 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -130 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -160 0 1 {name=l273 lab=g1_b}
-C {lab_pin.sym} 2060 -130 0 0 {name=l274 lab=code0}
-C {lab_pin.sym} 2100 -100 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 2100 -130 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -130 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -160 0 1 {name=l281 lab=g1_b}
+C {lab_pin.sym} 2060 -130 0 0 {name=l282 lab=code0}
+C {lab_pin.sym} 2100 -100 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 2100 -130 0 1 {name=l284 lab=vss}
 T {half the PMOS width} 2190 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 40 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 10 0 1 {name=l277 lab=vdd}
-C {lab_pin.sym} 2060 40 0 0 {name=l278 lab=g1_b}
-C {lab_pin.sym} 2100 70 0 1 {name=l279 lab=g1}
-C {lab_pin.sym} 2100 40 0 1 {name=l280 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 40 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 10 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 2060 40 0 0 {name=l286 lab=g1_b}
+C {lab_pin.sym} 2100 70 0 1 {name=l287 lab=g1}
+C {lab_pin.sym} 2100 40 0 1 {name=l288 lab=vdd}
 T {drives the replica's leg switches} 2190 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 210 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 180 0 1 {name=l281 lab=g1}
-C {lab_pin.sym} 2060 210 0 0 {name=l282 lab=g1_b}
-C {lab_pin.sym} 2100 240 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 2100 210 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 210 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 180 0 1 {name=l289 lab=g1}
+C {lab_pin.sym} 2060 210 0 0 {name=l290 lab=g1_b}
+C {lab_pin.sym} 2100 240 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 2100 210 0 1 {name=l292 lab=vss}
 T {half the PMOS width} 2190 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 350 0 1 {name=l285 lab=vdd}
-C {lab_pin.sym} 2060 380 0 0 {name=l286 lab=code1}
-C {lab_pin.sym} 2100 410 0 1 {name=l287 lab=g2_b}
-C {lab_pin.sym} 2100 380 0 1 {name=l288 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 350 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 2060 380 0 0 {name=l294 lab=code1}
+C {lab_pin.sym} 2100 410 0 1 {name=l295 lab=g2_b}
+C {lab_pin.sym} 2100 380 0 1 {name=l296 lab=vdd}
 T {minimum logic} 2190 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 550 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 520 0 1 {name=l289 lab=g2_b}
-C {lab_pin.sym} 2060 550 0 0 {name=l290 lab=code1}
-C {lab_pin.sym} 2100 580 0 1 {name=l291 lab=vss}
-C {lab_pin.sym} 2100 550 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 550 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 520 0 1 {name=l297 lab=g2_b}
+C {lab_pin.sym} 2060 550 0 0 {name=l298 lab=code1}
+C {lab_pin.sym} 2100 580 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 2100 550 0 1 {name=l300 lab=vss}
 T {half the PMOS width} 2190 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 720 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 690 0 1 {name=l293 lab=vdd}
-C {lab_pin.sym} 2060 720 0 0 {name=l294 lab=g2_b}
-C {lab_pin.sym} 2100 750 0 1 {name=l295 lab=g2}
-C {lab_pin.sym} 2100 720 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 720 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 690 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 2060 720 0 0 {name=l302 lab=g2_b}
+C {lab_pin.sym} 2100 750 0 1 {name=l303 lab=g2}
+C {lab_pin.sym} 2100 720 0 1 {name=l304 lab=vdd}
 T {drives the replica's leg switches} 2190 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 890 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 860 0 1 {name=l297 lab=g2}
-C {lab_pin.sym} 2060 890 0 0 {name=l298 lab=g2_b}
-C {lab_pin.sym} 2100 920 0 1 {name=l299 lab=vss}
-C {lab_pin.sym} 2100 890 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 890 0 0 {name=M76 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 860 0 1 {name=l305 lab=g2}
+C {lab_pin.sym} 2060 890 0 0 {name=l306 lab=g2_b}
+C {lab_pin.sym} 2100 920 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 2100 890 0 1 {name=l308 lab=vss}
 T {half the PMOS width} 2190 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1060 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1030 0 1 {name=l301 lab=vdd}
-C {lab_pin.sym} 2060 1060 0 0 {name=l302 lab=code2}
-C {lab_pin.sym} 2100 1090 0 1 {name=l303 lab=g4_b}
-C {lab_pin.sym} 2100 1060 0 1 {name=l304 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1060 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1030 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 2060 1060 0 0 {name=l310 lab=code2}
+C {lab_pin.sym} 2100 1090 0 1 {name=l311 lab=g4_b}
+C {lab_pin.sym} 2100 1060 0 1 {name=l312 lab=vdd}
 T {minimum logic} 2190 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1230 0 0 {name=M76 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1200 0 1 {name=l305 lab=g4_b}
-C {lab_pin.sym} 2060 1230 0 0 {name=l306 lab=code2}
-C {lab_pin.sym} 2100 1260 0 1 {name=l307 lab=vss}
-C {lab_pin.sym} 2100 1230 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1230 0 0 {name=M78 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1200 0 1 {name=l313 lab=g4_b}
+C {lab_pin.sym} 2060 1230 0 0 {name=l314 lab=code2}
+C {lab_pin.sym} 2100 1260 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 2100 1230 0 1 {name=l316 lab=vss}
 T {half the PMOS width} 2190 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1400 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1370 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 2060 1400 0 0 {name=l310 lab=g4_b}
-C {lab_pin.sym} 2100 1430 0 1 {name=l311 lab=g4}
-C {lab_pin.sym} 2100 1400 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1400 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 2060 1400 0 0 {name=l318 lab=g4_b}
+C {lab_pin.sym} 2100 1430 0 1 {name=l319 lab=g4}
+C {lab_pin.sym} 2100 1400 0 1 {name=l320 lab=vdd}
 T {drives the replica's leg switches} 2190 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1570 0 0 {name=M78 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1540 0 1 {name=l313 lab=g4}
-C {lab_pin.sym} 2060 1570 0 0 {name=l314 lab=g4_b}
-C {lab_pin.sym} 2100 1600 0 1 {name=l315 lab=vss}
-C {lab_pin.sym} 2100 1570 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1570 0 0 {name=M80 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1540 0 1 {name=l321 lab=g4}
+C {lab_pin.sym} 2060 1570 0 0 {name=l322 lab=g4_b}
+C {lab_pin.sym} 2100 1600 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 2100 1570 0 1 {name=l324 lab=vss}
 T {half the PMOS width} 2190 1550 0 0 0.15 0.15 {}
 C {ipin.sym} -500 -300 0 0 {name=p1 lab=en}
 C {ipin.sym} -500 -280 0 0 {name=p2 lab=code0}
@@ -501,6 +513,7 @@ C {opin.sym} -500 -100 0 0 {name=p11 lab=g4}
 C {opin.sym} -500 -80 0 0 {name=p12 lab=hold}
 C {opin.sym} -500 -60 0 0 {name=p13 lab=en_d}
 C {opin.sym} -500 -40 0 0 {name=p14 lab=bypass}
-C {opin.sym} -500 -20 0 0 {name=p15 lab=plate}
-C {iopin.sym} -500 0 0 0 {name=p16 lab=vdd}
-C {iopin.sym} -500 20 0 0 {name=p17 lab=vss}
+C {opin.sym} -500 -20 0 0 {name=p15 lab=refill}
+C {opin.sym} -500 0 0 0 {name=p16 lab=plate}
+C {iopin.sym} -500 20 0 0 {name=p17 lab=vdd}
+C {iopin.sym} -500 40 0 0 {name=p18 lab=vss}

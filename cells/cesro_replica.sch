@@ -199,18 +199,18 @@ C {lab_pin.sym} 540 4320 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 540 4290 0 1 {name=l126 lab=vss}
 T {source switch of the tune leg, 5 mV at 46 uA} 630 4270 0 0 0.15 0.15 {}
 T {Amplifier} 980 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=A1 l=1u w=112u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=A1 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 1 {name=l127 lab=mirror}
 C {lab_pin.sym} 1020 -300 0 0 {name=l128 lab=low}
 C {lab_pin.sym} 1060 -270 0 1 {name=l129 lab=common}
 C {lab_pin.sym} 1060 -300 0 1 {name=l130 lab=vss}
-T {gm 2 mS at 140 uA, long for Vgs, tail keeps 50 mV at ss_cold} 1150 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -130 0 0 {name=A2 l=1u w=112u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm 2 mS at 140 uA, long for Vgs, tail keeps 46 mV at ss_cold} 1150 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -130 0 0 {name=A2 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -160 0 1 {name=l131 lab=diode}
 C {lab_pin.sym} 1020 -130 0 0 {name=l132 lab=vref}
 C {lab_pin.sym} 1060 -100 0 1 {name=l133 lab=common}
 C {lab_pin.sym} 1060 -130 0 1 {name=l134 lab=vss}
-T {gm 2 mS at 140 uA, long for Vgs, tail keeps 50 mV at ss_cold} 1150 -150 0 0 0.15 0.15 {}
+T {gm 2 mS at 140 uA, long for Vgs, tail keeps 46 mV at ss_cold} 1150 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 40 0 0 {name=A3 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 10 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 1020 40 0 0 {name=l136 lab=mirror}
@@ -257,7 +257,7 @@ T {vbp filter} 1500 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1560 -300 0 0 {name=RF w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1560 -330 0 1 {name=l163 lab=amp}
 C {lab_pin.sym} 1560 -270 0 1 {name=l164 lab=vbp}
-T {10 Mohm rhigh, with the filter capacitor puts the loop at 31 kHz} 1670 -320 0 0 0.15 0.15 {}
+T {10 Mohm, loop unity gain 5 to 120 kHz, 0.03 of the gain left at 1 MHz at typical} 1670 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -130 0 0 {name=BN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -160 0 1 {name=l165 lab=amp}
 C {lab_pin.sym} 1540 -130 0 0 {name=l166 lab=fast}

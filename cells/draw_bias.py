@@ -6,7 +6,7 @@ from schematic import Cell, main
 
 
 def bias():
-    ports = [("iref", "in"), ("range", "in"), ("bypass", "in"), ("plate", "in")]
+    ports = [("iref", "in"), ("range", "in"), ("bypass", "in"), ("refill", "in"), ("plate", "in")]
     ports += [("vbn_raw", "out"), ("bus", "out"), ("vref", "out"), ("vbtail", "out"), ("vdd", "inout"),
               ("vss", "inout")]
     cell = Cell("cesro_bias", "Bias generator", ports)
@@ -40,8 +40,15 @@ def bias():
                   name=f"CBUS{index}")
     cell.nmos("plate_node", "plate", "vss", "12u", "0.13u", 2, "about 100 ohm, narrow for its overlap charge",
               name="MPLATE")
+
+    # Take the plate switch's overlap charge back with a dummy that turns on just after the switch is off
+    inverter(cell, "plate", "plate_b", "turns the dummy on after the plate switch is off")
+    cell.nmos("plate_node", "plate_b", "plate_node", "1.5u", "0.13u", 1, "an eighth of the switch, cancels its charge",
+              name="MDUMMY")
     cell.nmos("vbn_raw", "bypass", "bus", "3u", "0.3u", 1, "refills the gates at ss_cold, 2 fC to the bus",
               name="MBYPASS")
+    cell.nmos("vbn_raw", "refill", "bus", "12u", "0.3u", 2, "while en is low only, the bus follows a range change",
+              name="MREFILL")
 
     cell.group("Fixed mirror and its filter")
     cell.nmos("vbtail_raw", "vbtail_raw", "vss", "2u", "1u", 1, "tune tail device, 10 uA", name="MTAIL")
@@ -84,7 +91,7 @@ def tune():
 def control():
     ports = [("en", "in"), ("code0", "in"), ("code1", "in"), ("code2", "in")]
     ports += [(name, "out") for name in ["on0", "on1", "on2", "on4", "g1", "g2", "g4", "hold", "en_d",
-                                         "bypass", "plate"]]
+                                         "bypass", "refill", "plate"]]
     ports += [("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_ctrl", "Control logic", ports)
 
@@ -125,6 +132,9 @@ def control():
         inverter(cell, a, f"switch_d{index}", "minimum logic")
     inverter(cell, "switch_d6", "on0_b", "drives four cells", wn="1u", wp="2u")
     inverter(cell, "on0_b", "on0", "drives 28 switch gates", wn="1u", wp="2u")
+
+    # Open the refill switch with the tail switches, once the plate floats, so its charge leaves the capacitor alone
+    inverter(cell, "switch_d6", "refill", "one switch gate, high while en is low")
     for code, weight in (("code0", 1), ("code1", 2), ("code2", 4)):
         nand(cell, ["switch_d6", code], f"on{weight}_b", "parallel pull-up")
         inverter(cell, f"on{weight}_b", f"on{weight}", "drives the leg switches of four cells", wn="1u", wp="2u")

@@ -4,10 +4,10 @@
 + c0 c1 c2 c3 c4 c5 c6 c7
 
 * control
-xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass plate vdd vss cesro_ctrl
+xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plate vdd vss cesro_ctrl
 
 * bias and fine tune; the tune stage runs whatever en does, so vbt is ready at enable
-xbias iref range bypass plate vbn_raw bus vref vbtail vdd vss cesro_bias
+xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd vss cesro_bias
 xtune vtune_p vtune_n vbtail vdd vbt vdd vss cesro_tune
 
 * replica bias, its load gate tied to the filtered vbp, its filter shorted until en_d
@@ -50,6 +50,7 @@ cw_g4 g4 vss 10f
 cw_hold hold vss 10f
 cw_en_d en_d vss 5f
 cw_bypass bypass vss 10f
+cw_refill refill vss 10f
 cw_plate plate vss 10f
 
 .ends cesro_osc

@@ -1,0 +1,79 @@
+Bias noise
+==========
+
+The ring's frequency follows three bias nodes of the core: vbp on the loads, the bus on the tail gates and vbt on the tune legs. Their noise at 1 MHz from the carrier turns directly into phase noise, and it is common to all four cells, so each node is filtered close to the gates that it drives.
+
+Design
+------
+
+The tail gates and the leg gates of the four cells and the replica sit on the bus for good. Each tail unit has its own source switch, so the leg ratios stay exact, and the diode units that make vbn_raw carry the same switch, always on. The bus is the filtered node: vbn_raw reaches it through a 0.5 Mohm rppd onto 30 pF of MIM (R C^2 of 4.5e-16 ohm F^2). No switch sits between that capacitance and any tail gate.
+
+The tails' turn-on charge must not come from the filter capacitor. From en to en_d the capacitor's bottom plate floats (its switch opens slowly, so its own channel charge drains to vss), the tail switches close about 3 ns later, and a bypass from vbn_raw refills the gates. When en_d rises the plate closes first, so the bus returns to the level that the capacitor held before enable, and then the bypass opens. While en is low a larger refill switch helps the bypass, so the bus follows a range change within the minimum en-low time.
+
+The replica, the tune stage and the bias run whatever en does, so vbp, vbt and the bus are at their running values when the ring starts. vbp is filtered inside the replica loop: a 10 Mohm rhigh between the amplifier and the one vbp node that the replica and the cells share, and 20 pF of MIM from that node to vdd. The gate leakage of all loads then drops across the resistor alike and the loop removes it. The filter sets the loop's dominant pole, so the loop's unity gain lies at 5 to 120 kHz over settings and corners, and the replica's own noise reaches vbp only through the loop gain left at 1 MHz (0.03 at typical). From en low until en_d a transmission gate shorts the resistor and the loop runs at 18 to 70 MHz. vbtail, which biases the tune tails and the amplifier's tail, passes a 2 Mohm rhigh onto 5 pF of MIM.
+
+The loads are 11 um by 0.2 um, 2.4 times the area of the first loads. Longer loads would cut their flicker noise and mismatch further, but they lose the output conductance that keeps the ring settled at high code, and the swing at ff_cold, high code 7, fell below 300 mV with loads of 0.3 um or longer. The short loads leave the frequency sensitive to vbp and to the bus, about -3.2 GHz/V each at typical.
+
+Estimate
+--------
+
+The bias_noise bench runs at high band, code 4, tune 0. A transient of cesro_osc steps the core's own vbp, bus and vbt inputs in turn by +3 mV and -3 mV (vbt by 10 mV) through bench sources, 15 ns each, and takes each node's df/dV from the frequency in those windows. One ``.noise`` then gives the noise of the sum of the three nodes, each weighted by its df/dV, on a static copy of the oscillator: bias, control, replica, tune stage and four cells whose inputs are held at vdd - 0.3 V, with the control lines at their enabled levels and without the converters. The phase noise at offset f_m follows from the frequency noise S_f as S_f / (2 f_m^2). The bench prints the figure, the sensitivities, the share of each block and its three largest devices. It takes about 2.8 CPU-minutes at typical.
+
+The table comes from ``signoff sim signoff/cesro.toml bias_noise --corner tt`` on commit 9e2a3d7 (schematic, high band, code 4, tune 0, 433.5 MHz). Shares add as root-sum-square.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Hz/rtHz at 1 MHz
+     - dBc/Hz alone
+   * - all bias terms
+     - 7.70
+     - -105.3
+   * - tune stage (vbt), of which its PMOS mirror and diode flicker 3.3 each and its vbt diode 3.1
+     - 5.94
+     - -107.5
+   * - bias block, of which the bus filter resistor 2.9 and the plate switch 2.8
+     - 4.13
+     - -110.7
+   * - replica, of which its load's flicker 2.2 and the vbp filter resistor 1.0
+     - 2.63
+     - -114.6
+   * - the four static cells' devices through the bias nodes
+     - 0.30
+     - -133.4
+
+The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners`` and are recorded in ``doc/bias_noise_corners.txt``, at the same setting, so their frequencies differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Bias terms
+     - Largest device
+   * - tt
+     - 433.5 MHz
+     - -105.3 dBc/Hz
+     - tune mirror PMOS, flicker
+   * - ss_hot
+     - 337.6 MHz
+     - -111.3 dBc/Hz
+     - tune mirror PMOS, flicker
+   * - ss_cold
+     - 353.3 MHz
+     - -106.2 dBc/Hz
+     - tune mirror PMOS, flicker
+   * - ff_cold
+     - 536.1 MHz
+     - -102.9 dBc/Hz
+     - replica load, flicker
+   * - ff_hot
+     - 481.9 MHz
+     - -106.5 dBc/Hz
+     - replica load, flicker
+
+What it leaves out
+------------------
+
+The estimate covers the bias terms only. It leaves out the ring cells' own pair, load, diode, resistor, tail and switch devices, whose noise the model adds, as well as the converters, the output buffers and the supply. It is a small-signal estimate at the static operating point, with the sensitivities of one setting, because ngspice has no periodic noise analysis. At corners other than typical, code 4 does not run at 433 MHz, and the sensitivities there belong to the frequency in the table.

@@ -64,18 +64,18 @@ C {lab_pin.sym} 500 -130 0 0 {name=l34 lab=hold_n}
 C {lab_pin.sym} 540 -100 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 -130 0 1 {name=l36 lab=vss}
 T {weak, unbalances n0 while en is low} 630 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M9 l=2u w=7.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M9 l=2u w=6.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 10 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 500 40 0 0 {name=l38 lab=outp}
 C {lab_pin.sym} 540 70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 540 40 0 1 {name=l40 lab=vss}
-T {178 fF, f per tail current as before the 0.62 V swing} 630 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M10 l=2u w=7.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {168 fF, with 31 fF of drawn wiring centres the bands over the corners} 630 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M10 l=2u w=6.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 180 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 500 210 0 0 {name=l42 lab=outn}
 C {lab_pin.sym} 540 240 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 540 210 0 1 {name=l44 lab=vss}
-T {178 fF, f per tail current as before the 0.62 V swing} 630 190 0 0 0.15 0.15 {}
+T {168 fF, with 31 fF of drawn wiring centres the bands over the corners} 630 190 0 0 0.15 0.15 {}
 T {Tail legs} 980 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=MF0 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 1 {name=l45 lab=tail}

@@ -88,7 +88,7 @@ signoff: netlists layout
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-forced-code: netlists
+forced-code: netlists layout
 	tests/forced_code.sh
 
 test: unit rules node-caps forced-code signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of CESRO was reviewed before any design work by readers who had no part in it and who were given only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review gave R1 to R8, a second reading gave C1 to C5. The table keeps each finding, how the design answers it, and the test or run that covers it. The column "Covered" says whether that test exists now or comes with a later part.
+The plan of CESRO was reviewed before any design work by readers who had no part in it and who were given only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review gave R1 to R8, a second reading gave C1 to C5, and a reading of the first circuit gave D1 to D9. D10 was found while D9 was being fixed. The table keeps each finding, how the design answers it, and the test or run that covers it. The column "Covered" says whether that test exists now or comes with a later part.
 
 First review
 ------------
@@ -108,3 +108,79 @@ Second review
      - Each code runs 140 ns from its own disabled start, and a swing is printed only when two successive windows agree within 1%.
      - ``swing`` bench and the swing tests in ``tests/test_measure.py``.
      - now
+
+Review of the first circuit
+---------------------------
+
+One reader who had no part in the first circuit worked through its netlists, benches and failure notes by hand calculation, and the frequency, the phase spacing and the bias noise were measured again at three settings. D1 and D9 were measured at tt, high band code 4, with ``.noise`` on a static copy of the bias network, the replica, the tune stage and four cells held at their common mode, and with the frequency's sensitivity to each bias node measured by transient on the whole VCO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - D1
+     - The 23 pF filter capacitor sat on vbn, but the tail gates reached it through the bus switch (about 3 kohm) and each leg gate through two more series devices. The bus switch alone gave 51 Hz/rtHz of frequency noise at 1 MHz (about -92 dBc/Hz), the replica's leg switches 27 Hz/rtHz each.
+     - high
+     - The tail and leg gates of the four cells and the replica sit on the bus for good, and every tail unit has its own source switch. The bus is the filtered node (0.5 Mohm rppd onto 30 pF of MIM). From en to en_d the capacitor's bottom plate floats while a bypass from vbn_raw refills the gates, so the tails' turn-on charge does not come from the capacitor.
+     - ``bias_noise`` prints the bias terms and their largest devices (filter resistor 2.9 and plate switch 2.8 Hz/rtHz at tt); ``start`` prints ``bus_step_mv``, the bus after en_d against its level before enable.
+     - now
+   * - D2
+     - A clean-clone CI run took 89 minutes on 8 cores and 612 CPU-minutes of simulation.
+     - high
+     - Trapezoidal integration at reltol 1e-3 (3.7 times faster on the whole VCO, 0.02% in frequency, under 0.01 degree in spacing), a frequency search that keeps its first run within 0.4% of the target and takes at most three, runs cut to the settling that each bench needs, the code sweep, the 3 us run and the crossings as make targets.
+     - The README keeps each bench's CPU minutes and CI's wall time from one clean-clone run.
+     - now
+   * - D3
+     - An en-low pulse shorter than the en_d delay never opened the converters' settle window, so all eight outputs went high together.
+     - medium
+     - en_d falls as soon as en falls, so every rise of en gets a full settle window.
+     - ``en_pulse`` holds en low for 10 ns and counts the outputs that stay low until en_d and then toggle in phase order (row ``en_pulse``).
+     - now
+   * - D4
+     - The band edges left about 2.5% at each end, which layout capacitance would use up.
+     - medium
+     - The core is drawn and extracted, and its ring nodes carry 30.6 to 30.8 fF of wiring. The node capacitor was resized for it.
+     - ``band_low`` and ``band_high`` on the extracted core at every corner; the margin of each edge is in the README's results table.
+     - now, margins listed where under 5%
+   * - D5
+     - At ss_hot the tune pair did not steer fully inside +/-0.4 V, so adjacent codes barely overlapped.
+     - high
+     - A tune stage that stays linear over its whole range.
+     - ``tune_dc`` prints the tune span in high-band steps at every corner (row ``tune_span``, at least 1.15).
+     - now; code overlap from the model later
+   * - D6
+     - A ring that never started printed a start time of 0 ns, which met the limit.
+     - medium
+     - No start time is printed when the final swing is below the swing row's lower limit or the ring shows no settled period.
+     - Unit tests with a dead ring and a ring of too small a swing.
+     - now
+   * - D7
+     - Every leaf schematic was a grid of unconnected devices with a net label on each pin.
+     - medium
+     - Each leaf is to be drawn with its devices placed by function and wired.
+     - A netgen comparison of each redrawn schematic with the previous netlist.
+     - later
+   * - D8
+     - The loads are called symmetric loads, but the bias device is about four times the diode, with an rppd across each load.
+     - medium
+     - To be settled with the datasheet, with the frequency pushing figure.
+     - A supply-pushing figure at 433 MHz.
+     - later
+   * - D9
+     - vbp carried 43 nV/rtHz at 1 MHz, mostly the flicker noise of the replica's load device, which the loop passes to all four cells. The bias terms gave about -82 dBc/Hz.
+     - high
+     - vbp is filtered inside the replica loop (10 Mohm rhigh and 20 pF to vdd), which puts the loop's unity gain at 5 to 120 kHz, with a fast loop from en low until en_d. The loads are 11 um by 0.2 um, 2.4 times the first area; longer loads lost the swing at high code 7.
+     - ``bias_noise`` at tt (row ``bias_noise``, at most -104 dBc/Hz; -105.3 dBc/Hz), and ``make bias-noise-corners`` at every corner, recorded in ``doc/bias_noise_corners.txt``.
+     - now
+   * - D10
+     - The slow replica loop of D9 follows a tune step only over microseconds. Until it does, the tail current moves without the loads, the swing grows, and the frequency falls: a 100 mV tune step at tt moved the frequency by -24 MHz/V (low band code 3) and -54 MHz/V (high band code 4) within 40 ns, against +58 to +60 MHz/V once settled. A PLL whose bandwidth reaches the replica loop's unity gain would see a tune gain of the wrong sign.
+     - high
+     - Not fixed. Every bench now starts each setting from a disabled ring, so its figures are the settled ones. A fix must keep vbp quiet at 1 MHz and still follow the tune, for example by feeding the tune current forward into the loads.
+     - The tune step was measured with the tune stepped at 85 ns in one run of ``kvco`` (schematic, tt). The figure stands in ``signoff/pending``.
+     - open

@@ -8,7 +8,7 @@ trap 'rm -rf "$work"' EXIT
 echo "forced code: copy the project to $work"
 (cd "$root" && git ls-files -z | xargs -0 -I{} cp --parents {} "$work")
 mkdir -p "$work/build"
-cp -r "$root/build/cells" "$work/build/"
+cp -r "$root/build/cells" "$root/build/layout" "$work/build/"
 
 echo "forced code: apply the deliberate test bug"
 (cd "$work" && patch -s -p1 < tests/cases/phase_code_one_step_wrong.patch)

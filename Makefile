@@ -99,7 +99,11 @@ clean:
 # Long runs and crossings outside CI, each recorded under doc/records with its commit
 SWEEPS := sweeps/sweeps.toml
 CROSSING_CORNERS := ff_hot_lowv ff_hot_wcs ff_cold_wcs ss_hot_bcs ss_cold_bcs
-CROSSING_BENCHES := function band_low band_high replica bias_dc start swing
+CROSSING_BENCHES := function band_low band_high replica bias_dc tune_dc start en_pulse swing
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(CROSSING_CORNERS))
 record = mkdir -p doc/records build/sweeps && \
 	{ echo "\# signoff sim $(SWEEPS) $(1) --corner $(2), commit $$(git rev-parse --short HEAD)"; \
 	  signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out build/sweeps/$(1)-$(2) 2>&1; } \
@@ -113,5 +117,8 @@ sweep: netlists
 settle: netlists
 	$(call record,settle,$(CORNER))
 
-crossings: netlists
-	$(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(call record,$(bench),$(corner));))
+crossings: netlists layout
+	mkdir -p doc/records build/sweeps
+	{ echo "# signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j 4, commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j 4 --out build/sweeps/crossings 2>&1; } \
+	| tee doc/records/crossings.txt

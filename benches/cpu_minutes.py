@@ -9,12 +9,15 @@ class TimingError(Exception):
     pass
 
 
+START_FILES = ("run.log.cmd", "command.log.cmd")
+
+
 def run_seconds(folder):
     """From the command file written when the run starts to the last file written in its folder."""
-    start_file = os.path.join(folder, "run.log.cmd")
-    if not os.path.isfile(start_file):
-        raise TimingError(f"{folder}: no run.log.cmd")
-    start = os.path.getmtime(start_file)
+    starts = [os.path.join(folder, name) for name in START_FILES if os.path.isfile(os.path.join(folder, name))]
+    if not starts:
+        raise TimingError(f"{folder}: no run.log.cmd or command.log.cmd")
+    start = min(os.path.getmtime(path) for path in starts)
     files = [os.path.join(folder, name) for name in os.listdir(folder)]
     end = max(os.path.getmtime(path) for path in files if os.path.isfile(path))
     return end - start
@@ -29,7 +32,8 @@ def bench_minutes(spec):
         top = os.path.join(spec, bench)
         if not os.path.isdir(top):
             continue
-        runs = [path for path, _, files in os.walk(top) if "run.log.cmd" in files or "run.sp" in files]
+        runs = [path for path, _, files in os.walk(top)
+                if "run.sp" in files or any(name in files for name in START_FILES)]
         if not runs:
             raise TimingError(f"{top}: no runs")
         table[bench] = (sum(run_seconds(run) for run in runs) / 60.0, len(runs))

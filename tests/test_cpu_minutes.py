@@ -30,6 +30,18 @@ def test_minutes_add_up_over_corners_and_samples(tmp_path):
     assert table["replica"] == (pytest.approx(0.5), 1)
 
 
+def test_a_command_bench_counts_from_its_command_file(tmp_path):
+    print("a command bench of 120 s makes 2 minutes")
+    folder = tmp_path / "spec" / "bias_noise" / "tt"
+    os.makedirs(folder)
+    for name, when in (("command.log.cmd", 5000), ("noise.sp", 5060), ("command.log", 5120)):
+        path = folder / name
+        path.write_text("")
+        os.utime(path, (when, when))
+    table = cpu_minutes.bench_minutes(str(tmp_path / "spec"))
+    assert table["bias_noise"] == (pytest.approx(2.0), 1)
+
+
 def test_a_run_without_its_start_file_fails(tmp_path):
     spec = tmp_path / "spec"
     make_run(spec / "swing" / "tt", 1000, 60)

@@ -25,7 +25,10 @@ foreach rng 0 1
       alterparam code = $c
       alterparam vt = $side * 0.1 - 0.05
       reset
-      run
+
+      * run the high band 10 ns shorter, since it settles sooner
+      let tstop = (95 - 10 * $rng) * 1n
+      tran 20p $&tstop 0 40p
       let p0 = v(xdut.p0)
       let vtune = v(vtune_p) - v(vtune_n)
       set file = kvco_{$rng}_{$c}_{$side}.dat

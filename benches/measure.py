@@ -214,9 +214,9 @@ def note(text):
 
 # Bench readers, one per bench
 
-def cell_frequency(table, path, node="p0"):
+def cell_frequency(table, path, node="p0", cycles=WINDOW_CYCLES):
     time = column(table, "time", path)
-    f, mismatch = frequency(time, column(table, node, path))
+    f, mismatch = frequency(time, column(table, node, path), cycles=cycles)
     if f is None:
         note(f"{path}: no settled frequency (window mismatch {mismatch})")
     return f
@@ -280,7 +280,7 @@ def bench_swing(folder):
             path = os.path.join(folder, f"swing_{band}_{code}.dat")
             table = load(path)
             time = column(table, "time", path)
-            f = cell_frequency(table, path)
+            f = cell_frequency(table, path, cycles=SWING_CYCLES)
             if f is None:
                 return
             for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:

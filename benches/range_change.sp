@@ -16,7 +16,7 @@ rrange2 range2_src range2 {rsrc}
 
 xdut vdd 0 iref en2 range2 code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 1310n 0 100p
+.tran 20p 1310n 0 500p
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ CESRO start-up: low band code 0 and high band code 7, en rising at 10 ns
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 150n 0 20p
+.tran 20p 125n 0 40p
 
 .control
 set num_threads=1
@@ -15,6 +15,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save xdut.p0 xdut.n0 xdut.bus xdut.en_d en vdd
+
+* run the low band's bottom long enough to settle
 run
 let p0 = v(xdut.p0)
 let n0 = v(xdut.n0)
@@ -25,7 +27,7 @@ destroy all
 alterparam rng = 1
 alterparam code = 7
 reset
-run
+tran 20p 90n 0 40p
 let p0 = v(xdut.p0)
 let n0 = v(xdut.n0)
 let bus = v(xdut.bus)

@@ -7,7 +7,7 @@ CESRO cell swing: every code of both bands at tune 0, each from a disabled start
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 95n 0 40p
+.tran 20p 105n 0 40p
 
 .control
 set num_threads=1
@@ -20,7 +20,10 @@ foreach rng 0 1
     alterparam rng = $rng
     alterparam code = $c
     reset
-    run
+
+    * run each code until it settles, longest at the low band's bottom
+    let tstop = (105 - 10 * $rng - (3.3 - 0.3 * $rng) * $c) * 1n
+    tran 20p $&tstop 0 40p
     let p0 = v(xdut.p0)
     let p1 = v(xdut.p1)
     let p2 = v(xdut.p2)

@@ -86,3 +86,56 @@ For every sample the post-processing (``benches/spread.py``, tested in ``tests/t
      - root-sum-square of the groups, to compare with group ``all``
 
 A sigma of 10 samples is uncertain by about 22%, and one of 12 samples by about 20%, so compare the RMS columns rather than the worst spacing.
+
+Results
+-------
+
+The breakdown is not complete. The table below holds the groups whose runs finished, from ``python3 mismatch.py --report-only --groups all,pair,converter,buffer`` on the cell of commit 9cfd02e with uncommitted changes of the tune stage, before the bias noise redesign (bus filter on the tail gates, vbp filter in the replica loop, loads of 11 um by 0.2 um) was merged. The loads group stopped after 7 of its 12 samples, and the tails, node and bias groups were not run, so those rows are missing. The figures are in degrees at 433 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Samples
+     - Frequency (MHz)
+     - Spacing
+     - Worst (k)
+     - Offset
+     - Stage
+     - Path
+   * - pair
+     - 10
+     - 432.6 to 433.5
+     - 0.077
+     - 0.088 (1)
+     - 0.051
+     - 0.016
+     - 0.048
+   * - converter
+     - 12
+     - 432.9 to 433.1
+     - 0.653
+     - 0.910 (0)
+     - 0.409
+     - 0.247
+     - 0.326
+   * - buffer
+     - 6
+     - 433.0
+     - 0.260
+     - 0.410 (2)
+     - 0.166
+     - 0.111
+     - 0.123
+   * - all
+     - 12
+     - 390.5 to 468.3
+     - 1.196
+     - 1.386 (5)
+     - 0.793
+     - 0.458
+     - 0.647
+
+The three groups add up to 0.707 degrees root-sum-square against 1.196 degrees for the whole, so the groups not yet run (loads, tails, node and bias) carry about 0.96 degrees. Of the measured groups the converter is the largest, about 30% of the whole's variance. The whole also moves the frequency by up to 10%, because the bias and the tail units set the current, and the fixed setting then no longer runs at 433 MHz.
+
+On the present circuit, the 20 mismatch samples of the phase bench in ``signoff run signoff/cesro.toml`` (extracted core, each sample searched to 433 MHz) give spacing sigmas of 0.58 to 1.16 degrees over the eight spacings. The breakdown of that circuit stands in ``signoff/pending`` until ``make mismatch`` has run every group on it.

@@ -103,8 +103,10 @@ def static_osc(osc_text, core_text):
     return "\n".join(out) + "\n"
 
 
-def includes(root, header, netlist):
-    return [f".include {header}", f".include {netlist}", f".include {root}/spice/cesro_core.spice"]
+def includes(root, header, netlist, core=True):
+    """Model header and cells; the schematic core only where the deck does not take the extracted one."""
+    lines = [f".include {header}", f".include {netlist}"]
+    return lines + [f".include {root}/spice/cesro_core.spice"] if core else lines
 
 
 def setting_params():
@@ -127,7 +129,7 @@ def step_sources():
 
 def sensitivity_deck(root, header, netlist):
     stop = SETTLE_S + (2 * len(NODES) + 1) * WINDOW_S
-    lines = ["CESRO bias noise: frequency against the core's bias inputs"] + includes(root, header, netlist)
+    lines = ["CESRO bias noise: frequency against the core's bias inputs"] + includes(root, header, netlist, core=False)
     lines += [".include osc_shift.spice", setting_params(), f".include {root}/benches/osc_loads.spice",
               f".include {root}/benches/harness.spice"] + step_sources()
     lines += ["xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 "

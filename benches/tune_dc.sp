@@ -3,14 +3,14 @@ CESRO tune span: steered current against one high-band unit leg
 .include $ROOT/benches/harness_dc.spice
 
 * bias, control and tune, wired as in the oscillator
-xctrl en code0 code1 code2 g1 g2 g4 g1b g2b g4b hold en_d bus_low bus_raw bus_vbn bypass vdd 0 cesro_ctrl
-xbias iref range bus_low bus_raw bus_vbn bypass vbn vbn_raw bus vref vbtail vdd 0 cesro_bias
-xtune vtune_p vtune_n vbtail en vbt vdd 0 cesro_tune
+xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plate vdd 0 cesro_ctrl
+xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd 0 cesro_bias
+xtune vtune_p vtune_n vbtail vdd vbt vdd 0 cesro_tune
 
-* one delay cell with its inputs and outputs held at the crossing level and its bias loads off
+* one delay cell with its inputs and outputs held at the crossing level, its bias loads and hold devices off
 * The loads' own current through vcm is the same at every setting, so it drops out of every difference.
 vcm vdd cm 0.24
-xcell cm cm cm cm vdd bus vbt g1 g2 g4 g1b g2b g4b 0 0 vdd 0 cesro_delay
+xcell cm cm cm cm vdd bus vbt on0 on1 on2 on4 0 0 vdd 0 cesro_delay
 
 .control
 set num_threads=1

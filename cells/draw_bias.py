@@ -71,21 +71,27 @@ def tune():
     cell.group("Split-tail pair")
     cell.nmos("load_p", "vtune_p", "source_p", "40u", "4u", 8, "long, low Vt leaves headroom for the tails at ss_cold")
     cell.nmos("load_n", "vtune_n", "source_n", "40u", "4u", 8, "matches the other input")
-    cell.rppd("source_p", "source_n", "1u", "118u", 0, "30.7 kohm sets the slope, 58 uA/V at typical")
     cell.nmos("source_p", "vbtail", "vss", "6.8u", "1u", 4, "3.4 vbtail devices, 34 uA, about twice the peak in the resistor")
     cell.nmos("source_n", "vbtail", "vss", "6.8u", "1u", 4, "matches the other tail")
 
-    cell.group("Loads")
-    cell.pmos("load_p", "load_p", "vdd", "32u", "0.5u", 16, "wide, low Vsg leaves the pair out of triode at ss_hot")
-    cell.pmos("load_n", "load_n", "vdd", "32u", "0.5u", 16, "matches the other load")
+    # Split the degeneration between rppd and rhigh: the rhigh part falls when hot, where the ring gains least
+    cell.group("Degeneration")
+    cell.rppd("source_p", "middle_p", "1u", "15u", 0, "3.9 kohm, half the rppd part")
+    cell.rhigh("middle_p", "middle_n", "1u", "10u", 0, "14 kohm, its -2300 ppm/K narrows the gain spread over corners")
+    cell.rppd("middle_n", "source_n", "1u", "15u", 0, "3.9 kohm, keeps the two sides alike")
 
-    # Sum 1.375 Ip - 0.625 In into vbt, which is 0.75 of the tail plus twice the current in the resistor
+    cell.group("Loads")
+    cell.pmos("load_p", "load_p", "vdd", "32u", "2u", 8, "long for low gm and flicker, Vsg still clears the pair at ss_hot")
+    cell.pmos("load_n", "load_n", "vdd", "32u", "2u", 8, "matches the other load")
+
+    # Sum 3 (1.375 Ip - 0.625 In) into a vbt diode three legs wide, so each tune leg still carries 0.75 of the tail
+    # plus twice the current in the resistor
     cell.group("Output to vbt")
-    cell.pmos("vbt", "load_p", "vdd", "44u", "0.5u", 22, "1.375 times the p side, centre current 25 uA as before")
-    cell.pmos("sink", "load_n", "vdd", "20u", "0.5u", 10, "0.625 times the n side")
-    cell.nmos("sink", "sink", "vss", "4u", "0.5u", 2, "diode for the subtracted part")
-    cell.nmos("vbt", "sink", "vss", "4u", "0.5u", 2, "takes 0.625 In from vbt")
-    cell.nmos("vbt", "vbt", "vss", "4u", "0.5u", 2, "same as a tune leg")
+    cell.pmos("vbt", "load_p", "vdd", "132u", "2u", 33, "4.125 times the p side, three legs' worth cuts the mirror noise")
+    cell.pmos("sink", "load_n", "vdd", "60u", "2u", 15, "1.875 times the n side")
+    cell.nmos("sink", "sink", "vss", "12u", "0.5u", 6, "diode for the subtracted part, three legs wide")
+    cell.nmos("vbt", "sink", "vss", "12u", "0.5u", 6, "takes 1.875 In from vbt")
+    cell.nmos("vbt", "vbt", "vss", "12u", "0.5u", 6, "three tune legs, a third of its flicker reaches each leg")
 
     cell.group("Enable")
     inverter(cell, "en", "en_b", "minimum logic")

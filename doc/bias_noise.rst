@@ -17,9 +17,9 @@ The loads are 11 um by 0.2 um, 2.4 times the area of the first loads. Longer loa
 Estimate
 --------
 
-The bias_noise bench runs at high band, code 4, tune 0. A transient of cesro_osc steps the core's own vbp, bus and vbt inputs in turn by +3 mV and -3 mV (vbt by 10 mV) through bench sources, 15 ns each, and takes each node's df/dV from the frequency in those windows. One ``.noise`` then gives the noise of the sum of the three nodes, each weighted by its df/dV, on a static copy of the oscillator: bias, control, replica, tune stage and four cells whose inputs are held at vdd - 0.3 V, with the control lines at their enabled levels and without the converters. The phase noise at offset f_m follows from the frequency noise S_f as S_f / (2 f_m^2). The bench prints the figure, the sensitivities, the share of each block and its three largest devices. It takes about 2.8 CPU-minutes at typical.
+The bias_noise bench runs at high band, code 4, tune 0. A transient of cesro_osc with the extracted core steps the core's own vbp, bus and vbt inputs in turn by +3 mV and -3 mV (vbt by 10 mV) through bench sources, 15 ns each, and takes each node's df/dV from the frequency in those windows. One ``.noise`` then gives the noise of the sum of the three nodes, each weighted by its df/dV, on a static copy of the oscillator with the schematic core: bias, control, replica, tune stage and four cells whose inputs are held at vdd - 0.3 V, with the control lines at their enabled levels and without the converters. The phase noise at offset f_m follows from the frequency noise S_f as S_f / (2 f_m^2). The bench prints the figure, the sensitivities, the share of each block and its three largest devices. It takes about 2.8 CPU-minutes at typical.
 
-The table comes from ``signoff sim signoff/cesro.toml bias_noise --corner tt`` on commit 9e2a3d7 (schematic, high band, code 4, tune 0, 433.5 MHz). Shares add as root-sum-square.
+The table comes from ``signoff sim signoff/cesro.toml bias_noise --corner tt`` on commit 7636347 (extracted core in the transient, high band, code 4, tune 0, 450.2 MHz). Shares add as root-sum-square.
 
 .. list-table::
    :header-rows: 1
@@ -28,22 +28,22 @@ The table comes from ``signoff sim signoff/cesro.toml bias_noise --corner tt`` o
      - Hz/rtHz at 1 MHz
      - dBc/Hz alone
    * - all bias terms
-     - 7.70
-     - -105.3
-   * - tune stage (vbt), of which its PMOS mirror and diode flicker 3.3 each and its vbt diode 3.1
-     - 5.94
-     - -107.5
-   * - bias block, of which the bus filter resistor 2.9 and the plate switch 2.8
-     - 4.13
-     - -110.7
-   * - replica, of which its load's flicker 2.2 and the vbp filter resistor 1.0
-     - 2.63
-     - -114.6
+     - 7.10
+     - -106.0
+   * - tune stage (vbt), of which its p-side load 2.9, its tails' flicker 2.6 and its vbt diode's flicker 1.6
+     - 5.33
+     - -108.5
+   * - bias block, of which the bus filter resistor 2.8 and the plate switch 2.7
+     - 3.91
+     - -111.2
+   * - replica, of which its load's flicker 2.1 and the vbp filter resistor 1.0
+     - 2.58
+     - -114.8
    * - the four static cells' devices through the bias nodes
-     - 0.30
-     - -133.4
+     - 0.29
+     - -133.6
 
-The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners`` and are recorded in ``doc/bias_noise_corners.txt``, at the same setting, so their frequencies differ.
+The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners`` and are recorded in ``doc/bias_noise_corners.txt``, at the same setting, so their frequencies differ. That record and the table below predate the present tune stage and the extracted core in the transient.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,13 @@ foreach rng 0 1
     foreach side 0 1
       alterparam rng = $rng
       alterparam code = $c
-      alterparam vt = $side * 0.1 - 0.05
+
+      * Take the tune from a list: alterparam does not evaluate an expression
+      if $side = 0
+        alterparam vt = -0.05
+      else
+        alterparam vt = 0.05
+      end
       reset
       run
       let p0 = v(xdut.p0)

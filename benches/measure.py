@@ -453,32 +453,19 @@ def bench_range_change(folder, run=100e-9):
     emit("bus_error_mv", 1e3 * max(errors))
 
 
-def tune_segments(time, vtune, resolution=0.01):
-    """Spans of constant tune, as (tune, start, end) in time order; the edges between them are dropped."""
-    level = np.round(vtune / resolution).astype(int)
-    change = np.nonzero(np.diff(level))[0] + 1
-    starts = np.concatenate(([0], change))
-    ends = np.concatenate((change, [len(time)]))
-    spans = [(level[a] * resolution, time[a], time[b - 1]) for a, b in zip(starts, ends)]
-    return [span for span in spans if span[2] - span[1] > 1e-9]
-
-
-def bench_sweep(folder, tunes=(-0.4, -0.2, 0.0, 0.2, 0.4)):
-    """Frequency at every code and tune step of both bands, and the least overlap of adjacent codes."""
+def bench_sweep(folder, tunes=(-0.4, 0.0, 0.4)):
+    """Frequency at every code and tune point of both bands, each run from a disabled start, and the least
+    overlap of adjacent codes."""
     grid = {}
     for band, name in enumerate(("low", "high")):
         for code in range(8):
-            path = os.path.join(folder, f"sweep_{band}_{code}.dat")
-            table = load(path)
-            time = column(table, "time", path)
-            ring = column(table, "p0", path)
-            spans = tune_segments(time, column(table, "vtune", path))
-            levels = [round(span[0], 2) for span in spans]
-            if levels != list(tunes):
-                raise MeasureError(f"{path}: tune levels {levels}, expected {list(tunes)}")
-            for index, (tune, start, end) in enumerate(spans):
-                inside = (time >= start) & (time <= end)
-                f = cell_frequency({"time": time[inside], "p0": ring[inside]}, path)
+            for index, tune in enumerate(tunes):
+                path = os.path.join(folder, f"sweep_{band}_{code}_{index}.dat")
+                table = load(path)
+                held = float(np.median(column(table, "vtune", path)))
+                if abs(held - tune) > TUNE_STEP_MIN:
+                    raise MeasureError(f"{path}: tune {held:.3f} V, expected {tune} V")
+                f = cell_frequency(table, path)
                 if f is not None:
                     grid[band, code, index] = f
                     emit(f"f_{name}_{code}_{index}_mhz", f / 1e6)

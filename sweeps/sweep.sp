@@ -1,4 +1,4 @@
-CESRO code sweep: every code of both bands, tune stepped from -0.4 V to +0.4 V in each run
+CESRO code sweep: every code of both bands at tune -0.4 V, 0 and +0.4 V, each from a disabled start
 .param code=0 rng=0 vt=-0.4
 .include $ROOT/spice/cesro_core.spice
 .include $ROOT/spice/cesro_osc.spice
@@ -7,6 +7,8 @@ CESRO code sweep: every code of both bands, tune stepped from -0.4 V to +0.4 V i
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
+.tran 20p 120n 0 40p
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -14,35 +16,28 @@ set wr_vecnames
 option numdgt=7
 save xdut.p0 vtune_p vtune_n
 
-* hold tune -0.4 V until 95 ns, then step it by 0.2 V every 50 ns, each step with a 100 ps edge
-set tunep = ( 0 0.4 )
-set tunen = ( 0 0.8 )
-let k = 1
-while k < 5
-  let t = 95n + (k - 1) * 50n
-  let te = t + 100p
-  let wasp = 0.4 + 0.1 * (k - 1)
-  let nowp = 0.4 + 0.1 * k
-  let wasn = 1.2 - wasp
-  let nown = 1.2 - nowp
-  set tunep = ( $tunep $&t $&wasp $&te $&nowp )
-  set tunen = ( $tunen $&t $&wasn $&te $&nown )
-  let k = k + 1
-end
-
+* Start every point disabled: the replica loop is slow once en_d has risen, so a tune step
+* in a running ring would settle over microseconds
 foreach rng 0 1
   foreach c 0 1 2 3 4 5 6 7
-    alterparam rng = $rng
-    alterparam code = $c
-    reset
-    alter @vtunep[pwl] = [ $tunep 1 0.8 ]
-    alter @vtunen[pwl] = [ $tunen 1 0.4 ]
-    tran 20p 295n 0 40p
-    let p0 = v(xdut.p0)
-    let vtune = v(vtune_p) - v(vtune_n)
-    set file = sweep_{$rng}_{$c}.dat
-    wrdata $file p0 vtune
-    destroy all
+    set index = 0
+    foreach v -0.4 0 0.4
+      alterparam rng = $rng
+      alterparam code = $c
+      alterparam vt = $v
+      reset
+
+      * run each code until it settles, longest at the low band's bottom
+      let tstop = (120 - 10 * $rng - 3 * $c) * 1n
+      tran 20p $&tstop 0 40p
+      let p0 = v(xdut.p0)
+      let vtune = v(vtune_p) - v(vtune_n)
+      set file = sweep_{$rng}_{$c}_{$index}.dat
+      wrdata $file p0 vtune
+      destroy all
+      let next = $index + 1
+      set index = "$&next"
+    end
   end
 end
 .endc

@@ -482,49 +482,48 @@ def test_range_change_needs_three_enables(tmp_path):
 
 # Code sweep and long settling run
 
-def sweep_record(time, frequencies, starts):
-    """Ring node whose frequency steps with the tune at the given start times, and the tune itself."""
-    index = np.searchsorted(starts, time, side="right") - 1
-    phase = np.cumsum(np.asarray(frequencies)[index]) * (time[1] - time[0])
-    vtune = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])[index]
-    return {"time": time, "p0": 0.975 + 0.225 * np.sin(2 * math.pi * phase), "vtune": vtune}
+SWEEP_TIME = np.linspace(0, 100e-9, 20001)
+SWEEP_TUNES = (-0.4, 0.0, 0.4)
 
 
-SWEEP_STARTS = [0.0] + [95e-9 + k * 50e-9 for k in range(4)]
-SWEEP_TIME = np.linspace(0, 295e-9, 59001)
+def sweep_record(frequency, tune):
+    """Ring node at one frequency and the tune held during the run."""
+    return {"time": SWEEP_TIME, "p0": 0.975 + 0.225 * np.sin(2 * math.pi * frequency * SWEEP_TIME),
+            "vtune": np.full_like(SWEEP_TIME, tune)}
 
 
-def test_tune_segments_of_a_staircase():
-    print("five tune levels, each held from its start")
-    record = sweep_record(SWEEP_TIME, [300e6] * 5, SWEEP_STARTS)
-    spans = measure.tune_segments(SWEEP_TIME, record["vtune"])
-    assert [round(span[0], 2) for span in spans] == [-0.4, -0.2, 0.0, 0.2, 0.4]
-    assert spans[1][1] == pytest.approx(95e-9, abs=1e-11)
-
-
-@pytest.mark.parametrize("gap_at", [(0, 2), (1, 5)])
-def test_sweep_finds_the_least_overlap(tmp_path, capsys, gap_at):
-    print("codes overlap by 80 MHz but one pair leaves a 10 MHz gap")
+def write_sweep(folder, gap_at, tunes=SWEEP_TUNES):
     for band in (0, 1):
         for code in range(8):
             base = 200e6 + 60e6 * band + 20e6 * code
             if (band, code) > gap_at:
                 base += 90e6
-            frequencies = [base + 25e6 * index for index in range(5)]
-            write_table(tmp_path / f"sweep_{band}_{code}.dat", sweep_record(SWEEP_TIME, frequencies, SWEEP_STARTS))
+            for index, tune in enumerate(tunes):
+                write_table(folder / f"sweep_{band}_{code}_{index}.dat", sweep_record(base + 50e6 * index, tune))
+
+
+@pytest.mark.parametrize("gap_at", [(0, 2), (1, 5)])
+def test_sweep_finds_the_least_overlap(tmp_path, capsys, gap_at):
+    print("codes overlap by 80 MHz but one pair leaves a 10 MHz gap")
+    write_sweep(tmp_path, gap_at)
     measure.bench_sweep(str(tmp_path))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["overlap_min_mhz"]) == pytest.approx(-10.0, abs=0.3)
     assert float(figures["f_low_0_0_mhz"]) == pytest.approx(200.0, rel=1e-3)
-    assert float(figures["f_high_7_4_mhz"]) == pytest.approx(200 + 60 + 140 + 90 + 100, rel=1e-3)
+    assert float(figures["f_high_7_2_mhz"]) == pytest.approx(200 + 60 + 140 + 90 + 100, rel=1e-3)
 
 
-def test_sweep_refuses_a_missing_tune_step(tmp_path):
-    for band in (0, 1):
-        for code in range(8):
-            record = sweep_record(SWEEP_TIME, [300e6] * 5, SWEEP_STARTS[:4] + [1.0])
-            write_table(tmp_path / f"sweep_{band}_{code}.dat", record)
-    with pytest.raises(measure.MeasureError, match="tune levels"):
+def test_sweep_refuses_a_run_at_the_wrong_tune(tmp_path):
+    print("a run held at +0.2 V where -0.4 V was asked for stops the sweep")
+    write_sweep(tmp_path, (1, 7), tunes=(0.2, 0.0, 0.4))
+    with pytest.raises(measure.MeasureError, match="expected -0.4 V"):
+        measure.bench_sweep(str(tmp_path))
+
+
+def test_sweep_refuses_a_missing_run(tmp_path):
+    write_sweep(tmp_path, (1, 7))
+    os.remove(tmp_path / "sweep_1_3_1.dat")
+    with pytest.raises(measure.MeasureError, match="sweep_1_3_1.dat"):
         measure.bench_sweep(str(tmp_path))
 
 

@@ -5,7 +5,7 @@ CESRO tune span: steered current against one high-band unit leg
 * bias, control and tune, wired as in the oscillator
 xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plate vdd 0 cesro_ctrl
 xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd 0 cesro_bias
-xtune vtune_p vtune_n vbtail vdd vbt vdd 0 cesro_tune
+xtune vtune_p vtune_n vbtail vdd range vbt vdd 0 cesro_tune
 
 * one delay cell with its inputs and outputs held at the crossing level, its bias loads and hold devices off
 * The loads' own current through vcm is the same at every setting, so it drops out of every difference.

@@ -1,6 +1,6 @@
 v {xschem version=3.4.8RC file_version=1.3}
-T {Typed out by cells/draw_bias.py; edit that script, not this file.} -80 -140 0 0 0.1 0.1 {hide=instance}
-T {Fine tune} -80 -125 0 0 0.15 0.15 {hide=instance}
+T {Typed out by cells/draw_bias.py; edit that script, not this file.} -80 -150 0 0 0.1 0.1 {hide=instance}
+T {Fine tune} -80 -135 0 0 0.15 0.15 {hide=instance}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -9,30 +9,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 80 60 -80 60 {}
-L 4 -80 60 -80 -60 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=vtune_p dir=in}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vtune_n dir=in}
-B 5 -102.5 7.5 -97.5 12.5 {name=vbtail dir=in}
-B 5 -102.5 27.5 -97.5 32.5 {name=en dir=in}
-B 5 97.5 -32.5 102.5 -27.5 {name=vbt dir=out}
-B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-L 4 -100 -30 -80 -30 {}
-T {vtune_p} -75 -36 0 0 0.15 0.15 {}
-L 4 -100 -10 -80 -10 {}
-T {vtune_n} -75 -16 0 0 0.15 0.15 {}
-L 4 -100 10 -80 10 {}
-T {vbtail} -75 4 0 0 0.15 0.15 {}
-L 4 -100 30 -80 30 {}
-T {en} -75 24 0 0 0.15 0.15 {}
-L 4 80 -30 100 -30 {}
-T {vbt} 75 -36 0 1 0.15 0.15 {}
-L 4 0 -80 0 -60 {}
-T {vdd} 5 -58 0 0 0.15 0.15 {}
-L 4 0 60 0 80 {}
-T {vss} 5 46 0 0 0.15 0.15 {}
-T {@symname} -40 -100 0 0 0.2 0.2 {}
-T {@name} 85 -80 0 0 0.2 0.2 {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vtune_p dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vtune_n dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vbtail dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=en dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=range dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=vbt dir=out}
+B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {vtune_p} -75 -46 0 0 0.15 0.15 {}
+L 4 -100 -20 -80 -20 {}
+T {vtune_n} -75 -26 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+T {vbtail} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+T {en} -75 14 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+T {range} -75 34 0 0 0.15 0.15 {}
+L 4 80 -40 100 -40 {}
+T {vbt} 75 -46 0 1 0.15 0.15 {}
+L 4 0 -90 0 -70 {}
+T {vdd} 5 -68 0 0 0.15 0.15 {}
+L 4 0 70 0 90 {}
+T {vss} 5 56 0 0 0.15 0.15 {}
+T {@symname} -40 -110 0 0 0.2 0.2 {}
+T {@name} 85 -90 0 0 0.2 0.2 {}

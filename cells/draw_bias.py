@@ -64,7 +64,7 @@ def bias():
 
 
 def tune():
-    ports = [("vtune_p", "in"), ("vtune_n", "in"), ("vbtail", "in"), ("en", "in"),
+    ports = [("vtune_p", "in"), ("vtune_n", "in"), ("vbtail", "in"), ("en", "in"), ("range", "in"),
              ("vbt", "out"), ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("cesro_tune", "Fine tune", ports)
 
@@ -87,8 +87,17 @@ def tune():
     # Sum 3 (1.375 Ip - 0.625 In) into a vbt diode three legs wide, so each tune leg still carries 0.75 of the tail
     # plus twice the current in the resistor
     cell.group("Output to vbt")
-    cell.pmos("vbt", "load_p", "vdd", "132u", "2u", 33, "4.125 times the p side, three legs' worth cuts the mirror noise")
-    cell.pmos("sink", "load_n", "vdd", "60u", "2u", 15, "1.875 times the n side")
+    cell.pmos("vbt", "load_p", "vdd", "112u", "2u", 28, "3.5 times the p side, three legs' worth cuts the mirror noise")
+    cell.pmos("sink", "load_n", "vdd", "40u", "2u", 10, "1.25 times the n side")
+
+    # Drop 0.625 of each side in the low band: the centre current stays, the steered part falls to 0.79,
+    # because the low band's smaller unit gains more frequency per current
+    cell.group("High band sections")
+    cell.pmos("vbt_high", "load_p", "vdd", "20u", "2u", 5, "0.625 times the p side, high band only")
+    cell.pmos("sink_high", "load_n", "vdd", "20u", "2u", 5, "0.625 times the n side, matches the p section")
+    cell.pmos("vbt", "range_b", "vbt_high", "4u", "0.13u", 2, "drain switch, its drop only costs headroom")
+    cell.pmos("sink", "range_b", "sink_high", "4u", "0.13u", 2, "matches the other drain switch")
+    inverter(cell, "range", "range_b", "minimum logic")
     cell.nmos("sink", "sink", "vss", "12u", "0.5u", 6, "diode for the subtracted part, three legs wide")
     cell.nmos("vbt", "sink", "vss", "12u", "0.5u", 6, "takes 1.875 In from vbt")
     cell.nmos("vbt", "vbt", "vss", "12u", "0.5u", 6, "three tune legs, a third of its flicker reaches each leg")

@@ -8,7 +8,7 @@ xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plat
 
 * bias and fine tune; the tune stage runs whatever en does, so vbt is ready at enable
 xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd vss cesro_bias
-xtune vtune_p vtune_n vbtail vdd vbt vdd vss cesro_tune
+xtune vtune_p vtune_n vbtail vdd range vbt vdd vss cesro_tune
 
 * replica bias, its load gate tied to the filtered vbp, its filter shorted until en_d
 xreplica vref vbp vbp bus vbt g1 g2 g4 bypass en_d vbtail vdd vss cesro_replica

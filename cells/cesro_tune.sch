@@ -70,61 +70,61 @@ C {lab_pin.sym} 1540 -130 0 0 {name=l36 lab=load_n}
 C {lab_pin.sym} 1580 -100 0 1 {name=l37 lab=sink}
 C {lab_pin.sym} 1580 -130 0 1 {name=l38 lab=vdd}
 T {1.25 times the n side} 1670 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=M9 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 10 0 1 {name=l39 lab=sink}
+C {lab_pin.sym} 1540 40 0 0 {name=l40 lab=sink}
+C {lab_pin.sym} 1580 70 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1580 40 0 1 {name=l42 lab=vss}
+T {diode for the subtracted part, 1:1 with its copy} 1670 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 210 0 0 {name=M10 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 180 0 1 {name=l43 lab=vbt}
+C {lab_pin.sym} 1540 210 0 0 {name=l44 lab=sink}
+C {lab_pin.sym} 1580 240 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1580 210 0 1 {name=l46 lab=vss}
+T {takes 1.875 In from vbt in the high band, 1.25 In in the low} 1670 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 380 0 0 {name=M11 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 350 0 1 {name=l47 lab=vbt}
+C {lab_pin.sym} 1540 380 0 0 {name=l48 lab=vbt}
+C {lab_pin.sym} 1580 410 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1580 380 0 1 {name=l50 lab=vss}
+T {three tune legs, a third of its flicker reaches each leg} 1670 360 0 0 0.15 0.15 {}
 T {High band sections} 2020 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -300 0 0 {name=M9 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 2060 -300 0 0 {name=l40 lab=load_p}
-C {lab_pin.sym} 2100 -270 0 1 {name=l41 lab=vbt_high}
-C {lab_pin.sym} 2100 -300 0 1 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -300 0 0 {name=M12 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -330 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 2060 -300 0 0 {name=l52 lab=load_p}
+C {lab_pin.sym} 2100 -270 0 1 {name=l53 lab=vbt_high}
+C {lab_pin.sym} 2100 -300 0 1 {name=l54 lab=vdd}
 T {0.625 times the p side, high band only} 2190 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M10 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -160 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 2060 -130 0 0 {name=l44 lab=load_n}
-C {lab_pin.sym} 2100 -100 0 1 {name=l45 lab=sink_high}
-C {lab_pin.sym} 2100 -130 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M13 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -160 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 2060 -130 0 0 {name=l56 lab=load_n}
+C {lab_pin.sym} 2100 -100 0 1 {name=l57 lab=sink_high}
+C {lab_pin.sym} 2100 -130 0 1 {name=l58 lab=vdd}
 T {0.625 times the n side, matches the p section} 2190 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 40 0 0 {name=M11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 10 0 1 {name=l47 lab=vbt_high}
-C {lab_pin.sym} 2060 40 0 0 {name=l48 lab=range_b}
-C {lab_pin.sym} 2100 70 0 1 {name=l49 lab=vbt}
-C {lab_pin.sym} 2100 40 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 40 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 10 0 1 {name=l59 lab=vbt_high}
+C {lab_pin.sym} 2060 40 0 0 {name=l60 lab=range_b}
+C {lab_pin.sym} 2100 70 0 1 {name=l61 lab=vbt}
+C {lab_pin.sym} 2100 40 0 1 {name=l62 lab=vdd}
 T {drain switch, its drop only costs headroom} 2190 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 210 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 180 0 1 {name=l51 lab=sink_high}
-C {lab_pin.sym} 2060 210 0 0 {name=l52 lab=range_b}
-C {lab_pin.sym} 2100 240 0 1 {name=l53 lab=sink}
-C {lab_pin.sym} 2100 210 0 1 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 210 0 0 {name=M15 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 180 0 1 {name=l63 lab=sink_high}
+C {lab_pin.sym} 2060 210 0 0 {name=l64 lab=range_b}
+C {lab_pin.sym} 2100 240 0 1 {name=l65 lab=sink}
+C {lab_pin.sym} 2100 210 0 1 {name=l66 lab=vdd}
 T {matches the other drain switch} 2190 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 350 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 2060 380 0 0 {name=l56 lab=range}
-C {lab_pin.sym} 2100 410 0 1 {name=l57 lab=range_b}
-C {lab_pin.sym} 2100 380 0 1 {name=l58 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 350 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2060 380 0 0 {name=l68 lab=range}
+C {lab_pin.sym} 2100 410 0 1 {name=l69 lab=range_b}
+C {lab_pin.sym} 2100 380 0 1 {name=l70 lab=vdd}
 T {minimum logic} 2190 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 550 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 520 0 1 {name=l59 lab=range_b}
-C {lab_pin.sym} 2060 550 0 0 {name=l60 lab=range}
-C {lab_pin.sym} 2100 580 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 2100 550 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 550 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 520 0 1 {name=l71 lab=range_b}
+C {lab_pin.sym} 2060 550 0 0 {name=l72 lab=range}
+C {lab_pin.sym} 2100 580 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 2100 550 0 1 {name=l74 lab=vss}
 T {half the PMOS width} 2190 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 720 0 0 {name=M15 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 690 0 1 {name=l63 lab=sink}
-C {lab_pin.sym} 2060 720 0 0 {name=l64 lab=sink}
-C {lab_pin.sym} 2100 750 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 2100 720 0 1 {name=l66 lab=vss}
-T {diode for the subtracted part, three legs wide} 2190 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 890 0 0 {name=M16 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 860 0 1 {name=l67 lab=vbt}
-C {lab_pin.sym} 2060 890 0 0 {name=l68 lab=sink}
-C {lab_pin.sym} 2100 920 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 2100 890 0 1 {name=l70 lab=vss}
-T {takes 1.875 In from vbt} 2190 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1060 0 0 {name=M17 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1030 0 1 {name=l71 lab=vbt}
-C {lab_pin.sym} 2060 1060 0 0 {name=l72 lab=vbt}
-C {lab_pin.sym} 2100 1090 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 2100 1060 0 1 {name=l74 lab=vss}
-T {three tune legs, a third of its flicker reaches each leg} 2190 1040 0 0 0.15 0.15 {}
 T {Enable} 2540 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -330 0 1 {name=l75 lab=vdd}

@@ -84,11 +84,14 @@ def tune():
     cell.pmos("load_p", "load_p", "vdd", "32u", "2u", 8, "long for low gm and flicker, Vsg still clears the pair at ss_hot")
     cell.pmos("load_n", "load_n", "vdd", "32u", "2u", 8, "matches the other load")
 
-    # Sum 3 (1.375 Ip - 0.625 In) into a vbt diode three legs wide, so each tune leg still carries 0.75 of the tail
-    # plus twice the current in the resistor
+    # Sum 3 (1.375 Ip - 0.625 In) into a vbt diode three legs wide, so in the high band each tune leg still
+    # carries 0.75 of the tail plus twice the current in the resistor
     cell.group("Output to vbt")
     cell.pmos("vbt", "load_p", "vdd", "112u", "2u", 28, "3.5 times the p side, three legs' worth cuts the mirror noise")
     cell.pmos("sink", "load_n", "vdd", "40u", "2u", 10, "1.25 times the n side")
+    cell.nmos("sink", "sink", "vss", "12u", "0.5u", 6, "diode for the subtracted part, 1:1 with its copy")
+    cell.nmos("vbt", "sink", "vss", "12u", "0.5u", 6, "takes 1.875 In from vbt in the high band, 1.25 In in the low")
+    cell.nmos("vbt", "vbt", "vss", "12u", "0.5u", 6, "three tune legs, a third of its flicker reaches each leg")
 
     # Drop 0.625 of each side in the low band: the centre current stays, the steered part falls to 0.79,
     # because the low band's smaller unit gains more frequency per current
@@ -98,9 +101,6 @@ def tune():
     cell.pmos("vbt", "range_b", "vbt_high", "4u", "0.13u", 2, "drain switch, its drop only costs headroom")
     cell.pmos("sink", "range_b", "sink_high", "4u", "0.13u", 2, "matches the other drain switch")
     inverter(cell, "range", "range_b", "minimum logic")
-    cell.nmos("sink", "sink", "vss", "12u", "0.5u", 6, "diode for the subtracted part, three legs wide")
-    cell.nmos("vbt", "sink", "vss", "12u", "0.5u", 6, "takes 1.875 In from vbt")
-    cell.nmos("vbt", "vbt", "vss", "12u", "0.5u", 6, "three tune legs, a third of its flicker reaches each leg")
 
     cell.group("Enable")
     inverter(cell, "en", "en_b", "minimum logic")

@@ -1,6 +1,6 @@
 # CESRO
 
-CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair adds a fine-tune current to every tail, about 25 uA at the centre and linear in vtune at 58 uA/V (typical). Four differential-to-CMOS converters with two-inverter buffers give the eight outputs. Each converter output has its own chain: a MIM capacitor from the ring node into an inverter that a resistor biases at its own trip point, so the inverter's offset does not move the edge.
+CESRO is the local oscillator core of a 433 MHz ISM sensor-node transceiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It is a four-stage differential ring VCO whose eight CMOS phases, 45 degrees apart, drive the quadrature mixers. Each delay cell is an NMOS source-coupled pair with Maneatis symmetric loads (a bias PMOS on vbp beside a load diode) and an rppd resistor across each load. A replica half cell and a current-mirror amplifier set vbp so that the low level of the swing sits at vref, whatever the tail current. The tail current comes from the reference current through a 3-bit binary leg DAC (6 + code units) and a 2:3 range switch, and a degenerated differential pair adds a fine-tune current to every tail, about 25 uA at the centre and linear in vtune at 58 uA/V (typical) in the high band. In the low band the tune stage steers 0.79 of that about the same centre. Four differential-to-CMOS converters with two-inverter buffers give the eight outputs. Each converter output has its own chain: a MIM capacitor from the ring node into an inverter that a resistor biases at its own trip point, so the inverter's offset does not move the edge.
 
 ```
  iref, range ──► cesro_bias ── bus (vbn, vbn_raw or vss) ─────┐

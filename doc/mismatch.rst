@@ -22,7 +22,7 @@ You can run some groups only and print the table again later::
 
 The report refuses to combine groups that were run on different netlists.
 
-Every sample runs the whole VCO (``benches/mismatch.sp``) at one fixed setting, high band code 4 and vtune -0.12 V, which the phase bench's search picks at tt for 433 MHz. The run is 120 ns long, because a run without mismatch has settled to 0.001 degrees by then. The frequency search of the phase bench is left out, so each sample runs once instead of five times, and mismatch moves the frequency by less than 0.1%. A sample fails the whole report when its ring gives no settled frequency or an output has no edge.
+Every sample runs the whole VCO (``benches/mismatch.sp``) at one fixed setting, high band code 4 and vtune -0.12 V, which gave 433 MHz on the schematic of an earlier commit. The run is 120 ns long, because a run without mismatch has settled to 0.001 degrees by then. The frequency search of the phase bench is left out, so each sample runs once instead of five times, and mismatch moves the frequency by less than 0.1%. A sample fails the whole report when its ring gives no settled frequency or an output has no edge.
 
 Groups
 ------
@@ -90,7 +90,7 @@ A sigma of 10 samples is uncertain by about 22%, and one of 12 samples by about 
 Results
 -------
 
-The breakdown is not complete. The table below holds the groups whose runs finished, from ``python3 mismatch.py --report-only --groups all,pair,converter,buffer`` on the cell of commit 9cfd02e with uncommitted changes of the tune stage, before the bias noise redesign (bus filter on the tail gates, vbp filter in the replica loop, loads of 11 um by 0.2 um) was merged. The loads group stopped after 7 of its 12 samples, and the tails, node and bias groups were not run, so those rows are missing. The figures are in degrees at 433 MHz.
+The table comes from ``make mismatch`` on commit 3f464ff (the groups run as four processes of two workers each, then ``python3 mismatch.py --report-only --groups pair,loads,tails,node,converter,buffer,bias,all``). It simulates the schematic core, which carries no drawn wiring, so the fixed setting runs near 462 MHz instead of 433 MHz. The figures are in degrees.
 
 .. list-table::
    :header-rows: 1
@@ -105,37 +105,79 @@ The breakdown is not complete. The table below holds the groups whose runs finis
      - Path
    * - pair
      - 10
-     - 432.6 to 433.5
-     - 0.077
-     - 0.088 (1)
-     - 0.051
-     - 0.016
-     - 0.048
+     - 461.5 to 462.5
+     - 0.087
+     - 0.100 (1)
+     - 0.064
+     - 0.018
+     - 0.062
+   * - loads
+     - 12
+     - 456.7 to 467.7
+     - 0.491
+     - 0.664 (1)
+     - 0.315
+     - 0.134
+     - 0.286
+   * - tails
+     - 10
+     - 459.5 to 464.4
+     - 0.093
+     - 0.118 (1)
+     - 0.061
+     - 0.060
+     - 0.007
+   * - node
+     - 6
+     - 461.8 to 462.0
+     - 0.031
+     - 0.049 (7)
+     - 0.027
+     - 0.012
+     - 0.024
    * - converter
      - 12
-     - 432.9 to 433.1
-     - 0.653
-     - 0.910 (0)
-     - 0.409
-     - 0.247
-     - 0.326
+     - 461.8 to 462.0
+     - 0.678
+     - 0.943 (0)
+     - 0.424
+     - 0.256
+     - 0.338
    * - buffer
      - 6
-     - 433.0
-     - 0.260
-     - 0.410 (2)
-     - 0.166
-     - 0.111
-     - 0.123
+     - 461.9
+     - 0.264
+     - 0.413 (2)
+     - 0.170
+     - 0.113
+     - 0.127
+   * - bias
+     - 4
+     - 486.6 to 533.8
+     - 0.009
+     - 0.011 (4)
+     - 0.007
+     - 0.006
+     - 0.004
    * - all
      - 12
-     - 390.5 to 468.3
-     - 1.196
-     - 1.386 (5)
-     - 0.793
-     - 0.458
-     - 0.647
+     - 344.5 to 529.3
+     - 0.816
+     - 0.940 (4)
+     - 0.536
+     - 0.328
+     - 0.423
+   * - rss of the groups
+     - 
+     - 
+     - 0.888
+     - 
+     - 0.563
+     - 0.317
+     - 0.465
 
-The three groups add up to 0.707 degrees root-sum-square against 1.196 degrees for the whole, so the groups not yet run (loads, tails, node and bias) carry about 0.96 degrees. Of the measured groups the converter is the largest, about 30% of the whole's variance. The whole also moves the frequency by up to 10%, because the bias and the tail units set the current, and the fixed setting then no longer runs at 433 MHz.
+The converter is the largest group, followed by the loads and the output buffer. Their shares of the whole's variance are 69%, 36% and 10%; with 4 to 12 samples a group, each share is uncertain by 20 to 35%, so they add up to more than 100%. The pair, the tail units, the node capacitors and the bias blocks hardly move the spacing. The converter's path part (half the difference of out k and out k+4, 0.34 degrees) is larger than its stage part, because each output has its own coupling capacitor and self-biased inverter. More area in the converter's inverters is therefore the first place to buy matching, then longer loads, which the swing at high code limits (see the section Design of the Bias noise page).
 
-On the present circuit, the 20 mismatch samples of the phase bench in ``signoff run signoff/cesro.toml`` (extracted core, each sample searched to 433 MHz) give spacing sigmas of 0.58 to 1.16 degrees over the eight spacings. The breakdown of that circuit stands in ``signoff/pending`` until ``make mismatch`` has run every group on it.
+The bias group moves the frequency by up to 15% at the fixed setting, because the reference mirror and the DAC's diode set every tail current. The spacing does not follow, but the code range must cover that spread as well as the corners.
+
+On the present circuit, the 20 mismatch samples of the phase bench in the sign-off run (extracted core, each sample searched to 433 MHz) give the spacing sigmas in the README's results table.

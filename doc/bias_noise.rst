@@ -43,7 +43,7 @@ The table comes from ``signoff sim signoff/cesro.toml bias_noise --corner tt`` o
      - 0.29
      - -133.6
 
-The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners`` and are recorded in ``doc/bias_noise_corners.txt``, at the same setting, so their frequencies differ. That record and the table below predate the present tune stage and the extracted core in the transient.
+The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners``, recorded in ``doc/bias_noise_corners.txt`` on commit d0aab19, at the same setting, so their frequencies differ. ff_cold misses the limit by 0.3 dB at 557.5 MHz, where code 4 runs well above 433 MHz and the sensitivities are higher, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -53,24 +53,24 @@ The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners com
      - Bias terms
      - Largest device
    * - tt
-     - 433.5 MHz
-     - -105.3 dBc/Hz
-     - tune mirror PMOS, flicker
+     - 450.2 MHz
+     - -106.0 dBc/Hz
+     - tune stage PMOS load, drain thermal
    * - ss_hot
-     - 337.6 MHz
-     - -111.3 dBc/Hz
-     - tune mirror PMOS, flicker
+     - 347.0 MHz
+     - -111.7 dBc/Hz
+     - tune stage PMOS load, drain thermal
    * - ss_cold
-     - 353.3 MHz
-     - -106.2 dBc/Hz
-     - tune mirror PMOS, flicker
+     - 375.7 MHz
+     - -106.0 dBc/Hz
+     - bus plate switch, drain thermal
    * - ff_cold
-     - 536.1 MHz
-     - -102.9 dBc/Hz
+     - 557.5 MHz
+     - -103.7 dBc/Hz
      - replica load, flicker
    * - ff_hot
-     - 481.9 MHz
-     - -106.5 dBc/Hz
+     - 491.5 MHz
+     - -107.2 dBc/Hz
      - replica load, flicker
 
 What it leaves out

@@ -106,7 +106,9 @@ space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(CROSSING_CORNERS))
 record = mkdir -p doc/records build/sweeps && \
 	{ echo "\# signoff sim $(SWEEPS) $(1) --corner $(2), commit $$(git rev-parse --short HEAD)"; \
-	  signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out build/sweeps/$(1)-$(2) 2>&1; } \
+	  signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out build/sweeps/$(1)-$(2) 2>&1; \
+	  echo "\# every figure, from build/sweeps/$(1)-$(2)/spec/$(1)/$(2)/post.log"; \
+	  cat build/sweeps/$(1)-$(2)/spec/$(1)/$(2)/post.log; } \
 	| tee doc/records/$(1)-$(2).txt
 
 .PHONY: sweep settle crossings

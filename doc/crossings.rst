@@ -102,3 +102,5 @@ Long runs
 ---------
 
 ``make settle`` on commit d0aab19 runs high band code 4 at tune 0 for 3 us at tt (``doc/records/settle-tt.txt``). The frequency between 60 and 100 ns is 449.9 MHz against 449.5 MHz at the end, 0.07% apart, so the short benches read a settled frequency.
+
+``make sweep`` on commit d0aab19 runs every code of both bands at tune -0.4 V, 0 and +0.4 V at tt, each point from a disabled start (``doc/records/sweep-tt.txt``). Adjacent codes overlap by 18.7 to 22.9 MHz in the low band and by 12.7 to 15.2 MHz in the high band. The least overlap, 12.72 MHz, lies between high band codes 6 and 7. The sweep was not run at the other corners; the row code_overlap is judged from the model.

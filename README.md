@@ -44,6 +44,8 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | core_spacing (own row, `signoff/cesro_core.toml`) | at most 1 degree | 0.052 to 0.086 degrees over the corners | 0.086 degrees at ff_cold | met | extracted core alone |
 | code_overlap, phase_noise, model_agreement | | none | | model not built, listed | model |
 
+Outside CI, `make sweep` on commit d0aab19 gives a least overlap of adjacent codes of 12.72 MHz at tt on the transistors (high band codes 6 and 7), and `doc/crossings.rst` records the crossed corners, where the tune span misses at ff_hot_wcs.
+
 The core's configuration ended in SIGNOFF PASS (zero DRC errors, LVS match, core_spacing), and the eight ring nodes carry 30.45 to 30.71 fF of extracted wiring in the clean-clone run, 0.84% apart. The VCO's configuration ended in SIGNOFF OPEN, with kvco_high and the three model rows open.
 
 The phase bench measures its spacing 35 ns after its frequency search has settled. At ss_cold the spacing is then still settling with the converters' bias. On an earlier commit the bench gave 0.29 degrees there, and the same setting run for 60 ns gave 0.10 degrees, so the systematic figures are upper bounds.

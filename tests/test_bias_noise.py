@@ -13,7 +13,6 @@ ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import bias_noise  # noqa: E402
 
-CASES = os.path.join(HERE, "cases")
 F0 = 433e6
 
 
@@ -129,8 +128,11 @@ def test_noise_record_without_the_offset_fails(tmp_path):
 def test_garbled_or_missing_noise_record_fails(tmp_path):
     with pytest.raises(bias_noise.NoiseError, match="missing"):
         bias_noise.read_raw(str(tmp_path / "none.raw"))
+    (tmp_path / "garbled.raw").write_text("Title: test\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+                                          "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage-density\n"
+                                          "Values:\n 0\t1.0e6\n\tgarbage\n")
     with pytest.raises(bias_noise.NoiseError):
-        bias_noise.read_raw(os.path.join(CASES, "garbled_noise.raw"))
+        bias_noise.read_raw(str(tmp_path / "garbled.raw"))
 
 
 # Decks from the oscillator's netlist

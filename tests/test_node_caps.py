@@ -75,4 +75,4 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_value_fails():
     with pytest.raises(node_caps.NetlistError, match="unparsed"):
-        node_caps.node_caps(os.path.join(CASES, "garbled_extracted.spice"))
+        node_caps.node_caps(os.path.join(CASES, "bad_capacitor_value.spice"))

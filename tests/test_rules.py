@@ -12,7 +12,6 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "layout"))
 import rules  # noqa: E402
 
-CASES = os.path.join(HERE, "cases")
 
 
 def draw(path, shapes):
@@ -173,9 +172,11 @@ def test_missing_file_fails(tmp_path):
     assert "missing" in result.stderr
 
 
-def test_garbled_file_fails():
+def test_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("GDS? no: this file is text, written to stand for a damaged layout\n")
     result = subprocess.run([sys.executable, os.path.join(HERE, "..", "layout", "rules.py"),
-                             os.path.join(CASES, "garbled.gds")], capture_output=True, text=True)
+                             str(garbled)], capture_output=True, text=True)
     assert result.returncode == 2
     assert "not readable" in result.stderr
 

@@ -18,6 +18,7 @@ WINDOW_CYCLES = 4
 SWING_CYCLES = 3
 SWING_MIN = 0.3
 TUNE_STEP_MIN = 0.01
+KVCO_CENTRE = 0.1
 BUS_SETTLE = 5e-9
 BUS_SPAN = 40e-9
 
@@ -265,6 +266,9 @@ def bench_kvco(folder):
                 vtune = float(np.median(column(table, "vtune", path)[time > time[-1] - 20e-9]))
                 points.append((vtune, cell_frequency(table, path)))
             (low, f_low), (high, f_high) = points
+            if max(abs(low), abs(high)) > KVCO_CENTRE:
+                raise MeasureError(f"kvco_{band}_{code}: tune {low:.3f} V and {high:.3f} V, not within "
+                                   f"{KVCO_CENTRE} V of the centre")
             if abs(high - low) < TUNE_STEP_MIN:
                 raise MeasureError(f"kvco_{band}_{code}: tune differs by {1e3 * (high - low):.1f} mV between its runs")
             if f_low is None or f_high is None:

@@ -400,6 +400,13 @@ def test_kvco_takes_the_tune_from_the_record(tmp_path, capsys):
     assert "kvco_low_mhz_v = 130\n" in capsys.readouterr().out
 
 
+def test_kvco_refuses_runs_away_from_the_centre(tmp_path):
+    print("runs at 0 V and +1 V give a slope beyond the tune range, not the centre gain")
+    write_kvco(tmp_path, 400e6, 406.5e6, low=0.0, high=1.0)
+    with pytest.raises(measure.MeasureError, match="centre"):
+        measure.bench_kvco(str(tmp_path))
+
+
 def test_kvco_refuses_runs_at_one_tune(tmp_path):
     write_kvco(tmp_path, 400e6, 406.5e6, low=0.05, high=0.05)
     with pytest.raises(measure.MeasureError, match="tune differs"):

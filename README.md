@@ -18,7 +18,7 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 443a313, on 8 cores (30.1 minutes of wall time for the whole CI, which passed). An earlier clean-clone run on commit 3f464ff, with the same circuits and benches, gave the same figures. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, and `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 601f7d0, on 8 cores (31.8 minutes of wall time for the whole CI, which passed). Earlier clean-clone runs on commits 3f464ff and 443a313, with the same circuits and benches, gave the same figures. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, and `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|
@@ -52,28 +52,28 @@ The phase bench measures its spacing 35 ns after its frequency search has settle
 
 ### Simulation time
 
-CPU minutes of each bench in the same run, from the start of each run's log to its last file, one ngspice thread a run. The planted fault's run (replica at five corners, 60 s of wall time) and the forced-code case are not counted.
+CPU minutes of each bench in the same run, from the start of each run's log to its last file, one ngspice thread a run. The planted fault's run (replica at five corners, 51 s of wall time) and the forced-code case are not counted.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| core (`signoff/cesro_core.toml`) | 5 | 2.8 |
-| band_high | 5 | 7.2 |
-| band_low | 5 | 8.0 |
-| bias_dc | 5 | 4.9 |
-| bias_noise | 1 | 2.2 |
+| core (`signoff/cesro_core.toml`) | 5 | 3.5 |
+| band_high | 5 | 8.5 |
+| band_low | 5 | 9.2 |
+| bias_dc | 5 | 5.3 |
+| bias_noise | 1 | 2.3 |
 | en_pulse | 5 | 7.6 |
-| function | 5 | 5.4 |
-| kvco | 5 | 26.2 |
-| phase | 25 | 60.9 |
-| power | 1 | 1.1 |
-| range_change | 5 | 9.5 |
-| replica | 5 | 3.1 |
-| start | 5 | 7.3 |
-| swing | 5 | 51.3 |
-| tune_dc | 5 | 1.6 |
-| all | 87 | 199.2 |
+| function | 5 | 5.7 |
+| kvco | 5 | 28.6 |
+| phase | 25 | 61.6 |
+| power | 1 | 1.3 |
+| range_change | 5 | 9.6 |
+| replica | 5 | 3.6 |
+| start | 5 | 8.4 |
+| swing | 5 | 51.2 |
+| tune_dc | 5 | 1.8 |
+| all | 87 | 208.3 |
 
-The same benches took 189.2 CPU minutes in the run on commit 3f464ff, so the figures move by about 5% with the load of the machine, and with the planted fault and the forced-code case CI stands at about its budget of 200 CPU minutes. On a machine of 2 cores the simulations alone take about 100 minutes. CI prints this table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
+The whole CI, build and tests included, took 214.3 CPU minutes of user time in that run (`time`). The same benches took 189.2 and 199.2 CPU minutes in the runs on 3f464ff and 443a313, so the figures move by about 10% with the load of the machine. CI is therefore about 7% over its budget of 200 CPU minutes, and stands in `signoff/pending`. On a machine of 2 cores the simulations alone take about 105 minutes. CI prints this table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 ## Ports
 
 | Port | Direction | Level | Function |

@@ -12,17 +12,64 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save xdut.p0
 
 * code 0 at the bottom of tune, then code 7 at its top, each from a disabled start
-tran 20p 115n 0 40p
-let p0 = v(xdut.p0)
-wrdata f_min.dat p0
-alterparam code=7
-alterparam vt=0.4
-reset
-tran 20p 85n 0 40p
-let p0 = v(xdut.p0)
-wrdata f_max.dat p0
+foreach side 0 1
+  if $side = 0
+    alterparam code = 0
+    alterparam vt = -0.4
+    let tlast = 115n
+    set file = f_min.dat
+  else
+    alterparam code = 7
+    alterparam vt = 0.4
+    let tlast = 85n
+    set file = f_max.dat
+  end
+  reset
+
+  * clear the last run's pauses, which also clears the save list
+  delete all
+  save xdut.p0 xdut.n0
+
+  * pause first 25 ns before the longest run needed
+  let tcheck = tlast - 25n
+  stop when time = $&tcheck
+  tran 20p $&tlast 0 40p
+
+  * stop once the last two windows of four periods agree within 0.1%, half the reader's tolerance
+  set settled = 0
+  repeat 6
+    if $settled < 1
+      let ring = v(xdut.p0) - v(xdut.n0)
+      let tnow = time[length(time) - 1]
+      let from = tnow - 20n
+      meas tran probe_first when ring=0 rise=1 from=$&from
+      meas tran probe_second when ring=0 rise=2 from=$&from
+      let from = tnow - 9.5 * (probe_second - probe_first)
+      meas tran settle_first when ring=0 rise=1 from=$&from
+      meas tran settle_fifth when ring=0 rise=5 from=$&from
+      meas tran settle_ninth when ring=0 rise=9 from=$&from
+      let pa = settle_fifth - settle_first
+      let pb = settle_ninth - settle_fifth
+      if abs(pa - pb) < 0.001 * pb
+        set settled = 1
+      else
+        let tlater = tnow + 5n
+        if tlater < tlast - 1p
+          stop when time = $&tlater
+          resume
+        else
+          * run to the end without a pause there, which would stop the next run at once
+          resume
+          set settled = 1
+        end
+      end
+    end
+  end
+  let p0 = v(xdut.p0)
+  wrdata $file p0
+  destroy all
+end
 .endc
 .end

@@ -14,7 +14,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save xdut.p0 vtune_p vtune_n
 
 * Start every setting disabled: the replica loop is slow once en_d has risen, so a tune step
 * in a running ring would settle over microseconds
@@ -32,9 +31,46 @@ foreach rng 0 1
       end
       reset
 
-      * run the high band 10 ns shorter, since it settles sooner
-      let tstop = (95 - 10 * $rng) * 1n
-      tran 20p $&tstop 0 40p
+      * clear the last run's pauses, which also clears the save list
+      delete all
+      save xdut.p0 xdut.n0 vtune_p vtune_n
+
+      * pause first 25 ns before the longest run needed, 10 ns shorter in the high band
+      let tlast = (95 - 10 * $rng) * 1n
+      let tcheck = tlast - 25n
+      stop when time = $&tcheck
+      tran 20p $&tlast 0 40p
+
+      * stop once the last two windows of four periods agree within 0.1%, half the reader's tolerance
+      set settled = 0
+      repeat 6
+        if $settled < 1
+          let ring = v(xdut.p0) - v(xdut.n0)
+          let tnow = time[length(time) - 1]
+          let from = tnow - 20n
+          meas tran probe_first when ring=0 rise=1 from=$&from
+          meas tran probe_second when ring=0 rise=2 from=$&from
+          let from = tnow - 9.5 * (probe_second - probe_first)
+          meas tran settle_first when ring=0 rise=1 from=$&from
+          meas tran settle_fifth when ring=0 rise=5 from=$&from
+          meas tran settle_ninth when ring=0 rise=9 from=$&from
+          let pa = settle_fifth - settle_first
+          let pb = settle_ninth - settle_fifth
+          if abs(pa - pb) < 0.001 * pb
+            set settled = 1
+          else
+            let tlater = tnow + 5n
+            if tlater < tlast - 1p
+              stop when time = $&tlater
+              resume
+            else
+              * run to the end without a pause there, which would stop the next run at once
+              resume
+              set settled = 1
+            end
+          end
+        end
+      end
       let p0 = v(xdut.p0)
       let vtune = v(vtune_p) - v(vtune_n)
       set file = kvco_{$rng}_{$c}_{$side}.dat

@@ -7,23 +7,75 @@ CESRO cell swing: every code of both bands at tune 0, each from a disabled start
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 105n 0 40p
+.tran 20p 105n 0 80p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save xdut.p0 xdut.p1 xdut.p2 xdut.p3 xdut.n0 xdut.n1 xdut.n2 xdut.n3
 foreach rng 0 1
   foreach c 0 1 2 3 4 5 6 7
     alterparam rng = $rng
     alterparam code = $c
     reset
 
-    * run each code until it settles, longest at the low band's bottom
-    let tstop = (105 - 10 * $rng - (3.3 - 0.3 * $rng) * $c) * 1n
-    tran 20p $&tstop 0 40p
+    * clear the last code's pauses, which also clears the save list
+    delete all
+    save xdut.p0 xdut.p1 xdut.p2 xdut.p3 xdut.n0 xdut.n1 xdut.n2 xdut.n3
+
+    * Pause first 25 ns before the longest run that the code can need, longest at the low band's
+    * bottom. A step of at most 80 ps moves the swing by under 0.3% against 40 ps.
+    let tlast = (105 - 10 * $rng - (3.3 - 0.3 * $rng) * $c) * 1n
+    let tcheck = tlast - 25n
+    stop when time = $&tcheck
+    tran 20p $&tlast 0 80p
+
+    * stop once the last two windows of three periods agree within 0.1% in period and 0.5% in
+    * every node's swing, half the tolerances of the reader
+    set settled = 0
+    repeat 5
+      if $settled < 1
+        let ring = v(xdut.p0) - v(xdut.n0)
+        let tnow = time[length(time) - 1]
+        let from = tnow - 20n
+        meas tran probe_first when ring=0 rise=1 from=$&from
+        meas tran probe_second when ring=0 rise=2 from=$&from
+        let from = tnow - 7.5 * (probe_second - probe_first)
+        meas tran swing_first when ring=0 rise=1 from=$&from
+        meas tran swing_fourth when ring=0 rise=4 from=$&from
+        meas tran swing_seventh when ring=0 rise=7 from=$&from
+        let pa = (swing_fourth - swing_first) / 3
+        let pb = (swing_seventh - swing_fourth) / 3
+        let wa = tnow - 6 * pb
+        let wb = tnow - 3 * pb
+        if abs(pa - pb) < 0.001 * pb
+          set settled = 1
+        end
+        foreach node p0 p1 p2 p3 n0 n1 n2 n3
+          meas tran top_a max v(xdut.$node) from=$&wa to=$&wb
+          meas tran bottom_a min v(xdut.$node) from=$&wa to=$&wb
+          meas tran top_b max v(xdut.$node) from=$&wb to=$&tnow
+          meas tran bottom_b min v(xdut.$node) from=$&wb to=$&tnow
+          let span_a = top_a - bottom_a
+          let span_b = top_b - bottom_b
+          if abs(span_a - span_b) > 0.005 * span_b
+            set settled = 0
+          end
+        end
+        if $settled < 1
+          let tlater = tnow + 5n
+          if tlater < tlast - 1p
+            stop when time = $&tlater
+            resume
+          else
+            * run to the end without a pause there, which would stop the next run at once
+            resume
+            set settled = 1
+          end
+        end
+      end
+    end
     let p0 = v(xdut.p0)
     let p1 = v(xdut.p1)
     let p2 = v(xdut.p2)

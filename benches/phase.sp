@@ -21,8 +21,6 @@ cload7 out7 0 50f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* start near 433 MHz at typical
-set tune_start = -0.2
 set target = 433e6
 set saves = ( out0 out1 out2 out3 out4 out5 out6 out7 vdd xdut.xosc.p0 xdut.xosc.n0 )
 save $saves

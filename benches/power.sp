@@ -21,8 +21,6 @@ cload7 out7 0 50f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* start near 450 MHz at typical
-set tune_start = 0
 set target = 450e6
 set saves = ( out0 vdd vsupply#branch xdut.xosc.p0 xdut.xosc.n0 )
 save $saves

@@ -1,12 +1,11 @@
 * CESRO frequency search
-* The deck sets target (Hz), tune_start (V, the first run's tune at high band code 4), ringp and
-* ringn (a ring node pair) and saves, the list of nodes that it saves, both ring nodes among them.
-* Each run starts disabled and pauses once its ring frequency has settled. A run within 0.4% of the
-* target, or the third, goes on to its measuring windows; any other run is dropped, and the next
-* takes its code and tune from a secant through the last two measured points (from a frequency
-* proportional to tail current after the first run). Tune is never moved in a running ring, because
-* the replica loop is slow once en_d has risen. Currents are counted in tail units: code k gives
-* 6 + k, the tune leg ratio * (0.5 + vt / 0.8).
+* The deck sets target (Hz), ringp and ringn (a ring node pair) and saves, the list of nodes that it
+* saves, both ring nodes among them. Each run starts disabled and pauses once its ring frequency has
+* settled. A run within 0.4% of the target, or the third, goes on to its measuring windows; any other
+* run is dropped, and the next takes its code and tune from a secant through the last two measured
+* points (from a frequency proportional to tail current after the first run). Tune is never moved in
+* a running ring, because the replica loop is slow once en_d has risen. Currents are counted in tail
+* units: code k gives 6 + k, the tune leg ratio * (0.5 + vt / 0.8).
 
 .control
 set num_threads=1
@@ -15,10 +14,10 @@ set tfirst = 65n
 set textra = 15n
 set tafter = 35n
 
-* start at high band code 4
+* start at high band code 4, tune 0
 alterparam rng = 1
 set code_value = 4
-set vt_value = $tune_start
+set vt_value = 0
 set done = 0
 set run = 0
 set f_last = 0

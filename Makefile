@@ -14,15 +14,11 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all schematics netlists layout rules node-caps picture sim run unit forced-code test signoff bias-noise-corners mismatch clean
+.PHONY: all netlists layout rules node-caps picture sim run unit forced-code test signoff bias-noise-corners mismatch clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
-
-# Type out the leaf schematics from their draw scripts
-schematics:
-	for script in cells/draw_*.py; do python3 $$script || exit 1; done
 
 # Netlist one leaf cell; xschem needs its user folder even with an empty HOME
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -35,7 +31,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 # Draw the ring core with the kit's PCells
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/cesro_core.py cells/draw_core.py cells/schematic.py spice/cesro_core.spice
+$(LAYOUT): layout/cesro_core.py build/cells/cesro_delay.spice spice/cesro_core.spice
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/cesro_core.py -rd gds=$@
 

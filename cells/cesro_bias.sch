@@ -1,250 +1,210 @@
 v {xschem version=3.4.8RC file_version=1.3}
-T {Typed out by cells/draw_bias.py; edit that script, not this file.} 0 -620 0 0 0.3 0.3 {}
-T {Bias generator} 0 -560 0 0 0.5 0.5 {}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Reference mirror} -60 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=iref_gate}
-T {4 kohm, about 0.2 V across the cascodes} 110 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=iref_gate}
-C {lab_pin.sym} -20 -130 0 0 {name=l4 lab=iref}
-C {lab_pin.sym} 20 -100 0 1 {name=l5 lab=iref_mid}
-C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=vss}
-T {wide cascode, low Vgs} 110 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M2 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 10 0 1 {name=l7 lab=iref_mid}
-C {lab_pin.sym} -20 40 0 0 {name=l8 lab=iref_gate}
-C {lab_pin.sym} 20 70 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 20 40 0 1 {name=l10 lab=vss}
-T {iref diode, twelve 1u fingers} 110 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 210 0 0 {name=M3 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 180 0 1 {name=l11 lab=pgate}
-C {lab_pin.sym} -20 210 0 0 {name=l12 lab=iref}
-C {lab_pin.sym} 20 240 0 1 {name=l13 lab=pgate_mid}
-C {lab_pin.sym} 20 210 0 1 {name=l14 lab=vss}
-T {same as the input cascode} 110 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M4 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 350 0 1 {name=l15 lab=pgate_mid}
-C {lab_pin.sym} -20 380 0 0 {name=l16 lab=iref_gate}
-C {lab_pin.sym} 20 410 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 20 380 0 1 {name=l18 lab=vss}
-T {1:1 copy of iref} 110 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l19 lab=vref}
-C {lab_pin.sym} -20 550 0 0 {name=l20 lab=iref}
-C {lab_pin.sym} 20 580 0 1 {name=l21 lab=vref_mid}
-C {lab_pin.sym} 20 550 0 1 {name=l22 lab=vss}
-T {cascode, one twelfth} 110 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l23 lab=vref_mid}
-C {lab_pin.sym} -20 720 0 0 {name=l24 lab=iref_gate}
-C {lab_pin.sym} 20 750 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 20 720 0 1 {name=l26 lab=vss}
-T {one finger, Isw about 4.2 uA} 110 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 890 0 0 {name=M7 l=2u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 860 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} -20 890 0 0 {name=l28 lab=pgate}
-C {lab_pin.sym} 20 920 0 1 {name=l29 lab=pgate}
-C {lab_pin.sym} 20 890 0 1 {name=l30 lab=vdd}
-T {25 fingers at 2 uA, long for output resistance} 110 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=M8 l=2u w=144u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} -20 1060 0 0 {name=l32 lab=pgate}
-C {lab_pin.sym} 20 1090 0 1 {name=l33 lab=vbn_raw}
-C {lab_pin.sym} 20 1060 0 1 {name=l34 lab=vdd}
-T {72 fingers, 144 uA, stiff enough to refill the bus} 110 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1230 0 0 {name=M9 l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1200 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} -20 1230 0 0 {name=l36 lab=pgate}
-C {lab_pin.sym} 20 1260 0 1 {name=l37 lab=vbtail_raw}
-C {lab_pin.sym} 20 1230 0 1 {name=l38 lab=vdd}
-T {5 fingers, 10 uA} 110 1210 0 0 0.15 0.15 {}
-T {Unit diode and range} 460 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 0 {name=M10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -330 0 1 {name=l39 lab=vbn_raw}
-C {lab_pin.sym} 500 -300 0 0 {name=l40 lab=vbn_raw}
-C {lab_pin.sym} 540 -270 0 1 {name=l41 lab=diode_s0}
-C {lab_pin.sym} 540 -300 0 1 {name=l42 lab=vss}
-T {unit device} 630 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -130 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -160 0 1 {name=l43 lab=diode_s0}
-C {lab_pin.sym} 500 -130 0 0 {name=l44 lab=vdd}
-C {lab_pin.sym} 540 -100 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 540 -130 0 1 {name=l46 lab=vss}
-T {same source switch as a tail unit} 630 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M12 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 10 0 1 {name=l47 lab=vbn_raw}
-C {lab_pin.sym} 500 40 0 0 {name=l48 lab=vbn_raw}
-C {lab_pin.sym} 540 70 0 1 {name=l49 lab=diode_s1}
-C {lab_pin.sym} 540 40 0 1 {name=l50 lab=vss}
-T {unit device} 630 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 180 0 1 {name=l51 lab=diode_s1}
-C {lab_pin.sym} 500 210 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} 540 240 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 540 210 0 1 {name=l54 lab=vss}
-T {same source switch as a tail unit} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 380 0 0 {name=M14 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 350 0 1 {name=l55 lab=vbn_raw}
-C {lab_pin.sym} 500 380 0 0 {name=l56 lab=vbn_raw}
-C {lab_pin.sym} 540 410 0 1 {name=l57 lab=diode_s2}
-C {lab_pin.sym} 540 380 0 1 {name=l58 lab=vss}
-T {unit device} 630 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 550 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 520 0 1 {name=l59 lab=diode_s2}
-C {lab_pin.sym} 500 550 0 0 {name=l60 lab=vdd}
-C {lab_pin.sym} 540 580 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 540 550 0 1 {name=l62 lab=vss}
-T {same source switch as a tail unit} 630 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=M16 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 690 0 1 {name=l63 lab=vbn_raw}
-C {lab_pin.sym} 500 720 0 0 {name=l64 lab=vbn_raw}
-C {lab_pin.sym} 540 750 0 1 {name=l65 lab=diode_s3}
-C {lab_pin.sym} 540 720 0 1 {name=l66 lab=vss}
-T {unit device} 630 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 890 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 860 0 1 {name=l67 lab=diode_s3}
-C {lab_pin.sym} 500 890 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} 540 920 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 540 890 0 1 {name=l70 lab=vss}
-T {same source switch as a tail unit} 630 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1060 0 0 {name=M18 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1030 0 1 {name=l71 lab=vbn_raw}
-C {lab_pin.sym} 500 1060 0 0 {name=l72 lab=vbn_raw}
-C {lab_pin.sym} 540 1090 0 1 {name=l73 lab=diode_s4}
-C {lab_pin.sym} 540 1060 0 1 {name=l74 lab=vss}
-T {unit device, low band only} 630 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1230 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1200 0 1 {name=l75 lab=diode_s4}
-C {lab_pin.sym} 500 1230 0 0 {name=l76 lab=range_b}
-C {lab_pin.sym} 540 1260 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 540 1230 0 1 {name=l78 lab=vss}
-T {same source switch as a tail unit} 630 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M20 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1370 0 1 {name=l79 lab=vbn_raw}
-C {lab_pin.sym} 500 1400 0 0 {name=l80 lab=vbn_raw}
-C {lab_pin.sym} 540 1430 0 1 {name=l81 lab=diode_s5}
-C {lab_pin.sym} 540 1400 0 1 {name=l82 lab=vss}
-T {unit device, low band only} 630 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1570 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1540 0 1 {name=l83 lab=diode_s5}
-C {lab_pin.sym} 500 1570 0 0 {name=l84 lab=range_b}
-C {lab_pin.sym} 540 1600 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 540 1570 0 1 {name=l86 lab=vss}
-T {same source switch as a tail unit} 630 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1710 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 500 1740 0 0 {name=l88 lab=range}
-C {lab_pin.sym} 540 1770 0 1 {name=l89 lab=range_b}
-C {lab_pin.sym} 540 1740 0 1 {name=l90 lab=vdd}
-T {minimum logic} 630 1720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1910 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1880 0 1 {name=l91 lab=range_b}
-C {lab_pin.sym} 500 1910 0 0 {name=l92 lab=range}
-C {lab_pin.sym} 540 1940 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 540 1910 0 1 {name=l94 lab=vss}
-T {half the PMOS width} 630 1890 0 0 0.15 0.15 {}
-T {Bus filter} 980 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=RBUS w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 1040 -330 0 1 {name=l95 lab=vbn_raw}
-C {lab_pin.sym} 1040 -270 0 1 {name=l96 lab=bus}
-T {0.5 Mohm, leakage sag 0.3 mV at ff_hot} 1150 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -130 0 0 {name=CBUS0 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -160 0 1 {name=l97 lab=bus}
-C {lab_pin.sym} 1040 -100 0 1 {name=l98 lab=plate_node}
-T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=CBUS1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 10 0 1 {name=l99 lab=bus}
-C {lab_pin.sym} 1040 70 0 1 {name=l100 lab=plate_node}
-T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 210 0 0 {name=CBUS2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 180 0 1 {name=l101 lab=bus}
-C {lab_pin.sym} 1040 240 0 1 {name=l102 lab=plate_node}
-T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 380 0 0 {name=CBUS3 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 350 0 1 {name=l103 lab=bus}
-C {lab_pin.sym} 1040 410 0 1 {name=l104 lab=plate_node}
-T {7.5 pF each, R C^2 of 4.5e-16 with 0.5 Mohm} 1150 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=MPLATE l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 520 0 1 {name=l105 lab=plate_node}
-C {lab_pin.sym} 1020 550 0 0 {name=l106 lab=plate}
-C {lab_pin.sym} 1060 580 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1060 550 0 1 {name=l108 lab=vss}
-T {about 100 ohm, narrow for its overlap charge} 1150 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1020 720 0 0 {name=l110 lab=plate}
-C {lab_pin.sym} 1060 750 0 1 {name=l111 lab=plate_b}
-C {lab_pin.sym} 1060 720 0 1 {name=l112 lab=vdd}
-T {turns the dummy on after the plate switch is off} 1150 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 890 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 860 0 1 {name=l113 lab=plate_b}
-C {lab_pin.sym} 1020 890 0 0 {name=l114 lab=plate}
-C {lab_pin.sym} 1060 920 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1060 890 0 1 {name=l116 lab=vss}
-T {half the PMOS width} 1150 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1060 0 0 {name=MDUMMY l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1030 0 1 {name=l117 lab=plate_node}
-C {lab_pin.sym} 1020 1060 0 0 {name=l118 lab=plate_b}
-C {lab_pin.sym} 1060 1090 0 1 {name=l119 lab=plate_node}
-C {lab_pin.sym} 1060 1060 0 1 {name=l120 lab=vss}
-T {an eighth of the switch, cancels its charge} 1150 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1230 0 0 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1200 0 1 {name=l121 lab=vbn_raw}
-C {lab_pin.sym} 1020 1230 0 0 {name=l122 lab=bypass}
-C {lab_pin.sym} 1060 1260 0 1 {name=l123 lab=bus}
-C {lab_pin.sym} 1060 1230 0 1 {name=l124 lab=vss}
-T {refills the gates at ss_cold, 2 fC to the bus} 1150 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MREFILL l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1370 0 1 {name=l125 lab=vbn_raw}
-C {lab_pin.sym} 1020 1400 0 0 {name=l126 lab=refill}
-C {lab_pin.sym} 1060 1430 0 1 {name=l127 lab=bus}
-C {lab_pin.sym} 1060 1400 0 1 {name=l128 lab=vss}
-T {while en is low only, the bus follows a range change} 1150 1380 0 0 0.15 0.15 {}
-T {Fixed mirror and its filter} 1500 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -330 0 1 {name=l129 lab=vbtail_raw}
-C {lab_pin.sym} 1540 -300 0 0 {name=l130 lab=vbtail_raw}
-C {lab_pin.sym} 1580 -270 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 1580 -300 0 1 {name=l132 lab=vss}
-T {tune tail device, 10 uA} 1670 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1560 -130 0 0 {name=RTAIL w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 1560 -160 0 1 {name=l133 lab=vbtail_raw}
-C {lab_pin.sym} 1560 -100 0 1 {name=l134 lab=vbtail}
-T {2 Mohm, keeps the mirror noise off the tune tails} 1670 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 40 0 0 {name=CTAIL0 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 10 0 1 {name=l135 lab=vbtail}
-C {lab_pin.sym} 1560 70 0 1 {name=l136 lab=vss}
-T {2.5 pF each, corner about 14 kHz} 1670 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 210 0 0 {name=CTAIL1 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 180 0 1 {name=l137 lab=vbtail}
-C {lab_pin.sym} 1560 240 0 1 {name=l138 lab=vss}
-T {2.5 pF each, corner about 14 kHz} 1670 190 0 0 0.15 0.15 {}
-T {Swing reference} 2020 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2080 -300 0 0 {name=R2 w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 2080 -330 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 2080 -270 0 1 {name=l140 lab=vref}
-T {149 kohm, 0.62 V at 4.2 uA, as wide as the load resistors} 2190 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -130 0 0 {name=M26 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -160 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 2060 -130 0 0 {name=l142 lab=vref}
-C {lab_pin.sym} 2100 -100 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 2100 -130 0 1 {name=l144 lab=vdd}
-T {17 pF to vdd, inverted at 0.62 V} 2190 -150 0 0 0.15 0.15 {}
-C {ipin.sym} -500 -300 0 0 {name=p1 lab=iref}
-C {ipin.sym} -500 -280 0 0 {name=p2 lab=range}
-C {ipin.sym} -500 -260 0 0 {name=p3 lab=bypass}
-C {ipin.sym} -500 -240 0 0 {name=p4 lab=refill}
-C {ipin.sym} -500 -220 0 0 {name=p5 lab=plate}
-C {opin.sym} -500 -200 0 0 {name=p6 lab=vbn_raw}
-C {opin.sym} -500 -180 0 0 {name=p7 lab=bus}
-C {opin.sym} -500 -160 0 0 {name=p8 lab=vref}
-C {opin.sym} -500 -140 0 0 {name=p9 lab=vbtail}
-C {iopin.sym} -500 -120 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -500 -100 0 0 {name=p11 lab=vss}
+T {Bias generator} -160 -620 0 0 0.5 0.5 {}
+T {Reference mirror} -120 -520 0 0 0.3 0.3 {}
+T {Swing reference} 380 -520 0 0 0.3 0.3 {}
+T {PMOS mirror} 700 -520 0 0 0.3 0.3 {}
+T {Unit diode and range} 600 340 0 0 0.3 0.3 {}
+T {Bus filter} 1280 -520 0 0 0.3 0.3 {}
+T {Fixed mirror and its filter} 1880 -520 0 0 0.3 0.3 {}
+T {R1: 4 kohm, about 0.2 V across the cascodes
+M1, M3: wide cascodes, low Vgs
+M2: iref diode, twelve 1u fingers
+M4: 1:1 copy of iref
+M5, M6: one twelfth, Isw about 4.2 uA
+R2: 149 kohm, 0.62 V at 4.2 uA,
+as wide as the load resistors
+M26: 17 pF to vdd, inverted at 0.62 V} -120 380 0 0 0.2 0.2 {}
+T {M7: 25 fingers at 2 uA, long for
+output resistance
+M8: 72 fingers, 144 uA, stiff enough
+to refill the bus
+M9: 5 fingers, 10 uA} 1000 -520 0 0 0.2 0.2 {}
+T {MU, SU: unit devices with the same
+source switch as a tail unit.
+MU[5:4] conduct in the low band only.
+M22, M23, M24, M25: minimum logic} 600 380 0 0 0.2 0.2 {}
+T {The tail gates sit on the bus for good.
+RBUS: 0.5 Mohm, leakage sag 0.3 mV at ff_hot
+CBUS: 7.5 pF each, R C^2 of 4.5e-16 with RBUS
+MPLATE: about 100 ohm, narrow for its overlap charge
+MDUMMY: an eighth of MPLATE, takes its overlap charge
+back once plate_b turns it on after MPLATE is off
+MBYPASS: refills the gates at ss_cold, 2 fC to the bus
+MREFILL: on while en is low only, the bus follows
+a range change} 1280 380 0 0 0.2 0.2 {}
+T {MTAIL: tune tail device, 10 uA
+RTAIL: 2 Mohm, keeps the mirror noise
+off the tune tails
+CTAIL: 2.5 pF each, corner about 14 kHz} 1880 380 0 0 0.2 0.2 {}
+N -160 -420 1760 -420 {lab=vdd}
+N -160 300 2200 300 {lab=vss}
+N -120 -160 20 -160 {lab=iref}
+N 20 -160 20 -130 {lab=iref}
+N -40 -160 -40 0 {lab=iref}
+N -40 0 -20 0 {lab=iref}
+N 20 -70 20 -30 {lab=iref_gate}
+N 20 -50 60 -50 {lab=iref_gate}
+N 20 30 20 90 {lab=iref_mid}
+N 20 150 20 300 {lab=vss}
+N 20 120 40 120 {lab=vss}
+N 40 120 40 300 {lab=vss}
+N 220 -30 220 -80 {lab=pgate}
+N 220 30 220 90 {lab=pgate_mid}
+N 220 150 220 300 {lab=vss}
+N 220 120 240 120 {lab=vss}
+N 240 120 240 300 {lab=vss}
+N 420 -220 420 -30 {lab=vref}
+N 420 30 420 90 {lab=vref_mid}
+N 420 150 420 300 {lab=vss}
+N 420 120 440 120 {lab=vss}
+N 440 120 440 300 {lab=vss}
+N 420 -280 420 -420 {lab=vdd}
+N 420 -160 640 -160 {lab=vref}
+N 540 -160 540 -220 {lab=vref}
+N 580 -250 580 -420 {lab=vdd}
+N 580 -190 600 -190 {lab=vdd}
+N 600 -190 600 -420 {lab=vdd}
+N 580 -220 600 -220 {lab=vdd}
+N 740 -330 740 -420 {lab=vdd}
+N 740 -300 760 -300 {lab=vdd}
+N 760 -300 760 -420 {lab=vdd}
+N 700 -300 700 -240 {lab=pgate}
+N 700 -240 740 -240 {lab=pgate}
+N 740 -270 740 -200 {lab=pgate}
+N 900 -330 900 -420 {lab=vdd}
+N 900 -300 920 -300 {lab=vdd}
+N 920 -300 920 -420 {lab=vdd}
+N 1180 -330 1180 -420 {lab=vdd}
+N 1180 -300 1200 -300 {lab=vdd}
+N 1200 -300 1200 -420 {lab=vdd}
+N 1180 -270 1180 -240 {lab=vbtail_raw}
+N 900 -270 900 10 {lab=vbn_raw}
+N 860 40 860 -20 {lab=vbn_raw}
+N 860 -20 900 -20 {lab=vbn_raw}
+N 900 -100 1300 -100 {lab=vbn_raw}
+N 1060 10 1060 -100 {lab=vbn_raw}
+N 1020 40 1020 -20 {lab=vbn_raw}
+N 1020 -20 1060 -20 {lab=vbn_raw}
+N 1260 -100 1260 -160 {lab=vbn_raw}
+N 900 70 900 110 {}
+N 900 170 900 300 {lab=vss}
+N 900 40 920 40 {lab=vss}
+N 900 140 920 140 {lab=vss}
+N 920 40 920 300 {lab=vss}
+N 1060 70 1060 110 {}
+N 1060 170 1060 300 {lab=vss}
+N 1060 40 1080 40 {lab=vss}
+N 1060 140 1080 140 {lab=vss}
+N 1080 40 1080 300 {lab=vss}
+N 600 80 680 80 {lab=range}
+N 680 20 680 140 {lab=range}
+N 720 50 720 110 {lab=range_b}
+N 720 80 780 80 {lab=range_b}
+N 720 170 720 300 {lab=vss}
+N 720 140 740 140 {lab=vss}
+N 740 140 740 300 {lab=vss}
+N 1300 -170 1300 -100 {lab=vbn_raw}
+N 1360 -170 1360 -100 {lab=bus}
+N 1300 -310 1300 -170 {lab=vbn_raw}
+N 1360 -310 1360 -170 {lab=bus}
+N 1360 -100 1500 -100 {lab=bus}
+N 1460 -30 1460 -100 {lab=bus}
+N 1460 30 1460 110 {lab=plate_node}
+N 1460 60 1540 60 {lab=plate_node}
+N 1540 30 1540 90 {lab=plate_node}
+N 1540 30 1560 30 {lab=plate_node}
+N 1540 90 1560 90 {lab=plate_node}
+N 1360 140 1420 140 {lab=plate}
+N 1460 170 1460 300 {lab=vss}
+N 1460 140 1480 140 {lab=vss}
+N 1480 140 1480 300 {lab=vss}
+N 1720 -50 1720 -420 {lab=vdd}
+N 1720 -20 1740 -20 {lab=vdd}
+N 1740 -20 1740 -420 {lab=vdd}
+N 1680 -20 1680 120 {lab=plate}
+N 1720 10 1720 90 {lab=plate_b}
+N 1720 50 1780 50 {lab=plate_b}
+N 1720 150 1720 300 {lab=vss}
+N 1720 120 1740 120 {lab=vss}
+N 1740 120 1740 300 {lab=vss}
+N 1900 100 1900 40 {lab=vbtail_raw}
+N 1900 40 1940 40 {lab=vbtail_raw}
+N 1940 70 1940 -40 {lab=vbtail_raw}
+N 1940 -40 1960 -40 {lab=vbtail_raw}
+N 2020 -40 2200 -40 {lab=vbtail}
+N 2100 10 2100 -40 {lab=vbtail}
+N 2100 70 2100 300 {lab=vss}
+N 1940 130 1940 300 {lab=vss}
+N 1940 100 1960 100 {lab=vss}
+N 1960 100 1960 300 {lab=vss}
+C {iopin.sym} -160 -420 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -160 300 0 1 {name=p11 lab=vss}
+C {ipin.sym} -120 -160 0 0 {name=p1 lab=iref}
+C {sg13g2_pr/rppd.sym} 20 -100 0 0 {name=R1 value=3.95k w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 -50 0 1 {name=l1 lab=iref_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 0 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 120 0 0 {name=l3 lab=iref_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l4 lab=iref}
+C {lab_pin.sym} 220 0 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 220 -80 0 1 {name=l6 lab=pgate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=M4 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 120 0 0 {name=l7 lab=iref_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l8 lab=iref}
+C {lab_pin.sym} 420 0 0 1 {name=l9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 120 0 0 {name=l10 lab=iref_gate}
+C {sg13g2_pr/rppd.sym} 420 -250 0 0 {name=R2 value=149k w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -220 0 0 {name=M26 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 640 -160 0 0 {name=p8 lab=vref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -300 0 0 {name=M7 l=2u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -200 0 1 {name=l11 lab=pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -300 0 0 {name=M8 l=2u w=144u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -300 0 0 {name=l12 lab=pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -300 0 0 {name=M9 l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -300 0 0 {name=l13 lab=pgate}
+C {lab_pin.sym} 1180 -240 0 1 {name=l14 lab=vbtail_raw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 40 0 0 {name=MU[3:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 140 0 0 {name=SU[3:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 140 0 0 {name=l15 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=MU[5:4] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 140 0 0 {name=SU[5:4] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 140 0 0 {name=l16 lab=range_b}
+C {opin.sym} 1260 -160 3 0 {name=p6 lab=vbn_raw}
+C {ipin.sym} 600 80 0 0 {name=p2 lab=range}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 20 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -10 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 20 0 1 {name=l18 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 80 0 1 {name=l19 lab=range_b}
+C {sg13g2_pr/rppd.sym} 1330 -100 3 0 {name=RBUS value=500k w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1330 -190 3 1 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} 1330 -210 1 0 {name=p3 lab=bypass}
+C {lab_pin.sym} 1330 -170 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1330 -330 3 1 {name=MREFILL l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} 1330 -350 1 0 {name=p4 lab=refill}
+C {lab_pin.sym} 1330 -310 0 1 {name=l21 lab=vss}
+C {opin.sym} 1500 -100 0 0 {name=p7 lab=bus}
+C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=CBUS[3:0] model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 140 0 0 {name=MPLATE l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} 1360 140 0 0 {name=p5 lab=plate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 60 0 1 {name=MDUMMY l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 60 0 1 {name=l22 lab=plate_b}
+C {lab_pin.sym} 1560 60 0 1 {name=l23 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -20 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 50 0 0 {name=l24 lab=plate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 50 0 1 {name=l25 lab=plate_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 100 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -40 0 0 {name=l26 lab=vbtail_raw}
+C {sg13g2_pr/rhigh.sym} 1990 -40 3 0 {name=RTAIL value=2M w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2100 40 0 0 {name=CTAIL[1:0] model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {opin.sym} 2200 -40 0 0 {name=p9 lab=vbtail}

@@ -1,5 +1,4 @@
 v {xschem version=3.4.8RC file_version=1.3}
-T {Typed out by cells/draw_output.py; edit that script, not this file.} -80 -140 0 0 0.1 0.1 {hide=instance}
 T {Differential to CMOS converter} -80 -125 0 0 0.15 0.15 {hide=instance}
 G {}
 K {type=subcircuit

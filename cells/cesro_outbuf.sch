@@ -1,38 +1,43 @@
 v {xschem version=3.4.8RC file_version=1.3}
-T {Typed out by cells/draw_output.py; edit that script, not this file.} 0 -620 0 0 0.3 0.3 {}
-T {Output buffer} 0 -560 0 0 0.5 0.5 {}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {First stage} -60 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=a}
-C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=mid}
-C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {fanout of about 3 into the last stage} 110 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M2 l=0.26u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -160 0 1 {name=l5 lab=mid}
-C {lab_pin.sym} -20 -130 0 0 {name=l6 lab=a}
-C {lab_pin.sym} 20 -100 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vss}
-T {long for matching, it times the rising edge of y} 110 -150 0 0 0.15 0.15 {}
-T {Last stage} 460 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -330 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 500 -300 0 0 {name=l10 lab=mid}
-C {lab_pin.sym} 540 -270 0 1 {name=l11 lab=y}
-C {lab_pin.sym} 540 -300 0 1 {name=l12 lab=vdd}
-T {about 100 ps edges into 50 fF at ss_cold} 630 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -130 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -160 0 1 {name=l13 lab=y}
-C {lab_pin.sym} 500 -130 0 0 {name=l14 lab=mid}
-C {lab_pin.sym} 540 -100 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 540 -130 0 1 {name=l16 lab=vss}
-T {about 100 ps edges into 50 fF at ss_cold} 630 -150 0 0 0.15 0.15 {}
-C {ipin.sym} -500 -300 0 0 {name=p1 lab=a}
-C {opin.sym} -500 -280 0 0 {name=p2 lab=y}
-C {iopin.sym} -500 -260 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -500 -240 0 0 {name=p4 lab=vss}
+T {Output buffer} -160 -240 0 0 0.5 0.5 {}
+T {First stage} -40 -180 0 0 0.3 0.3 {}
+T {Last stage} 160 -180 0 0 0.3 0.3 {}
+T {M1: fanout of about 3 into the last stage
+M2: long for matching, it times
+the rising edge of y} -160 150 0 0 0.2 0.2 {}
+T {M3, M4: about 100 ps edges
+into 50 fF at ss_cold} 160 150 0 0 0.2 0.2 {}
+N -160 -120 250 -120 {lab=vdd}
+N -160 120 250 120 {lab=vss}
+N -100 0 -20 0 {lab=a}
+N -20 -60 -20 60 {lab=a}
+N 20 -90 20 -120 {lab=vdd}
+N 20 -60 50 -60 {lab=vdd}
+N 50 -60 50 -120 {lab=vdd}
+N 20 90 20 120 {lab=vss}
+N 20 60 50 60 {lab=vss}
+N 50 60 50 120 {lab=vss}
+N 20 -30 20 30 {lab=mid}
+N 20 0 180 0 {lab=mid}
+N 180 -60 180 60 {lab=mid}
+N 220 -90 220 -120 {lab=vdd}
+N 220 -60 250 -60 {lab=vdd}
+N 250 -60 250 -120 {lab=vdd}
+N 220 90 220 120 {lab=vss}
+N 220 60 250 60 {lab=vss}
+N 250 60 250 120 {lab=vss}
+N 220 -30 220 30 {lab=y}
+N 220 0 320 0 {lab=y}
+C {iopin.sym} -160 -120 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -160 120 0 1 {name=p4 lab=vss}
+C {ipin.sym} -100 0 0 0 {name=p1 lab=a}
+C {opin.sym} 320 0 0 0 {name=p2 lab=y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.26u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -9,8 +9,6 @@ from pathlib import Path
 import pya
 
 ROOT = Path(os.environ.get("CESRO_ROOT", os.getcwd())).resolve()
-sys.path.insert(0, str(ROOT / "cells"))
-from draw_core import delay  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -114,6 +112,68 @@ PLACES = [(0, "bottom"), (0, "top"), (1, "bottom"), (1, "top")]
 # Ring node tracks in the channel from the bottom, in pairs. The drops of one cell run side by side, so a
 # node gains coupling along the shorter of each two neighbouring drops; this order evens that out best.
 CHANNEL = ["p0", "n0", "p2", "n2", "p1", "n1", "n3", "p3"]
+
+
+class Device:
+    def __init__(self, name, kind, nets, size):
+        self.name = name
+        self.kind = kind
+        self.nets = nets
+        self.size = size
+
+
+class Netlist:
+    """The delay cell as xschem netlists it, so that the schematic alone sets every size."""
+
+    PINS = {"nmos": ["D", "G", "S", "B"], "pmos": ["D", "G", "S", "B"], "rppd": ["P", "M"]}
+
+    def __init__(self, path, name, vdd="vdd", vss="vss"):
+        self.vdd = vdd
+        self.vss = vss
+        self.ports = []
+        self.items = []
+        if not Path(path).is_file():
+            raise FloorPlanError(f"{path}: no netlist of {name}, run make netlists")
+        directions = {}
+        names = None
+        for line in Path(path).read_text().splitlines():
+            fields = line.split()
+            if not fields:
+                continue
+
+            # Read the port list and each port's direction
+            if fields[0] in (".subckt", "**.subckt") and fields[1:2] == [name]:
+                names = fields[2:]
+            elif fields[0] in ("*.ipin", "*.opin", "*.iopin") and len(fields) == 2:
+                directions[fields[1]] = {"*.ipin": "in", "*.opin": "out", "*.iopin": "inout"}[fields[0]]
+            elif fields[0].startswith("X"):
+                self.items.append(self.device(path, fields))
+            elif not fields[0].startswith("*") and fields[0] != ".end":
+                raise FloorPlanError(f"{path}: cannot read {line!r}")
+        if names is None:
+            raise FloorPlanError(f"{path}: no .subckt {name}")
+        self.ports = [(port, directions.get(port, "inout")) for port in names]
+
+    def device(self, path, fields):
+        # Name arrays as the floor plan does: XMF[5] is MF5
+        name = fields[0][1:].replace("[", "").replace("]", "")
+        size = dict(field.split("=", 1) for field in fields if "=" in field)
+        words = [field for field in fields[1:] if "=" not in field]
+        if words[-1] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            kind = words[-1][len("sg13_lv_"):]
+            nets = words[:-1]
+        elif words[-1] == "rppd":
+            kind = "rppd"
+            nets = words[:-2]
+            size["body"] = words[-2]
+        else:
+            raise FloorPlanError(f"{path}: device {fields[0]} of model {words[-1]} has no place in the floor plan")
+        if len(nets) != len(self.PINS[kind]):
+            raise FloorPlanError(f"{path}: device {fields[0]} has {len(nets)} nets")
+        return Device(name, kind, dict(zip(self.PINS[kind], nets)), size)
+
+    def devices(self):
+        return list(self.items)
 
 
 def snap(value):
@@ -921,7 +981,7 @@ def build_core(drawing, cell, width, height, xs, tracks, core_ports, instances, 
 def main():
     gds = Path(globals().get("gds", "build/layout/cesro_core.gds"))
     core_path = ROOT / "spice" / "cesro_core.spice"
-    schematic = delay()
+    schematic = Netlist(ROOT / "build" / "cells" / "cesro_delay.spice", "cesro_delay")
     devices = {device.name: device for device in schematic.devices()}
     ports = [port for port, _ in schematic.ports]
     core_ports, instances = read_core(core_path, ports)

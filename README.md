@@ -124,7 +124,7 @@ Longer runs are make targets outside CI, and each records its output under `doc/
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf schematics and symbols, typed out by the `draw_*.py` scripts beside them (`make schematics`) |
+| `cells/` | leaf schematics and symbols, drawn in xschem, with the reason for each size beside its device |
 | `spice/` | hand-written levels: cesro_core, cesro_osc, cesro_vco |
 | `layout/` | the ring core's layout script, its picture, and the scripts that measure the layout rules and the ring node wiring |
 | `benches/` | ngspice benches, their sources and `measure.py`, which turns each bench's waveforms into figures |

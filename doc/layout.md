@@ -23,7 +23,7 @@ Every port of cesro_core is labelled on metal in the top cell: the ring nodes on
 
 ## Floor plan of the delay cell
 
-The script takes every device, its nets and its size from `delay()` in `cells/draw_core.py`, whose sizes come from its SIZES table. The floor plan in the script only says where each device goes. Rows are stacked from the bottom of the cell:
+The script takes every device, its nets and its size from the delay cell's netlist, `build/cells/cesro_delay.spice`, which `make netlists` writes from `cells/cesro_delay.sch`, so the schematic is the only place that sets a size. The floor plan in the script only says where each device goes, by instance name. An instance array of the schematic gives one device per element, without brackets (MF[5:0] gives MF5 to MF0). The tail node carries the label `tail` in the schematic because the floor plan names it. Rows are stacked from the bottom of the cell:
 
 | Row | Devices, left to right | Arrangement |
 |---|---|---|

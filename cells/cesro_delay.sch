@@ -9,15 +9,19 @@ T {Loads of outn} -300 -380 0 0 0.3 0.3 {}
 T {Loads of outp} 100 -380 0 0 0.3 0.3 {}
 T {Hold and load capacitors} -600 -380 0 0 0.3 0.3 {}
 T {Tail legs, 6 + code units and the tune leg} -380 500 0 0 0.3 0.3 {}
-T {M1, M2: wide for gm, area for matching} -180 170 0 0 0.2 0.2 {}
-T {M3, M4: bias devices on vbp, 2.4 times
+T {M1, M2: wide for gm, area for matching} 100 170 0 0 0.2 0.2 {}
+T {Replica-biased loads, not symmetric loads.
+The replica loop sets the low level at vref,
+R1 and R2 carry the linear part, and the
+clamp diodes stay small for ff_hot.
+M3, M4: bias devices on vbp, 2.4 times
 the first area at L 0.2, longer loads
 lose the swing at high code 7
 M5, M6: clamp diodes, they conduct near
 the low level, 19% of the smallest tail
 at ss_hot
 R1, R2: 6.2 kohm, carry Vsw/R_L of about
-100 uA at every corner} 620 -260 0 0 0.2 0.2 {}
+100 uA at every corner} 620 -340 0 0 0.2 0.2 {}
 T {M7, M8: weak, unbalance n0 while en is low
 M9, M10: 168 fF, with 31 fF of drawn wiring
 they centre the bands over the corners} 620 20 0 0 0.2 0.2 {}

@@ -49,11 +49,11 @@ N -420 100 -400 100 {lab=vss}
 N -400 100 -400 400 {lab=vss}
 N -420 -70 -420 70 {lab=en_b}
 N -420 0 -380 0 {lab=en_b}
-N -320 -130 -320 -260 {lab=vdd}
-N -320 -100 -300 -100 {lab=vdd}
-N -300 -100 -300 -260 {lab=vdd}
-N -320 -70 -320 -40 {lab=load_p}
-N -320 -40 -140 -40 {lab=load_p}
+N -280 -130 -280 -260 {lab=vdd}
+N -280 -100 -260 -100 {lab=vdd}
+N -260 -100 -260 -260 {lab=vdd}
+N -280 -70 -280 -40 {lab=load_p}
+N -280 -40 -140 -40 {lab=load_p}
 N -140 -130 -140 -260 {lab=vdd}
 N -140 -100 -160 -100 {lab=vdd}
 N -160 -100 -160 -260 {lab=vdd}
@@ -66,10 +66,10 @@ N 160 -100 160 -260 {lab=vdd}
 N 100 -100 100 -40 {lab=load_n}
 N 100 -40 140 -40 {lab=load_n}
 N 140 -70 140 70 {lab=load_n}
-N 320 -130 320 -260 {lab=vdd}
-N 320 -100 300 -100 {lab=vdd}
-N 300 -100 300 -260 {lab=vdd}
-N 320 -70 320 -40 {lab=load_n}
+N 280 -130 280 -260 {lab=vdd}
+N 280 -100 260 -100 {lab=vdd}
+N 260 -100 260 -260 {lab=vdd}
+N 280 -70 280 -40 {lab=load_n}
 N 140 -40 440 -40 {lab=load_n}
 N -260 100 -180 100 {lab=vtune_p}
 N 260 100 180 100 {lab=vtune_n}
@@ -141,12 +141,12 @@ C {lab_pin.sym} -740 0 0 1 {name=l1 lab=range_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 -100 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 100 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 0 0 1 {name=l2 lab=en_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -360 -100 0 0 {name=l3 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -100 0 0 {name=l3 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -100 0 1 {name=M5 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -100 0 0 {name=M6 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -100 0 1 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 -100 0 1 {name=l4 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 1 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -100 0 1 {name=l4 lab=en}
 C {lab_pin.sym} 440 -40 0 1 {name=l5 lab=load_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 100 0 0 {name=M1 l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 100 0 1 {name=l6 lab=vss}

@@ -126,17 +126,20 @@ def test_schematic_is_wired(cell):
     assert not crowded, f"{cell}: too many labels {crowded}"
 
 
-def test_label_check_catches_a_grid(tmp_path, monkeypatch):
-    print("a grid of labelled pins must fail")
-    grid = "\n".join(["v {xschem version=3.4.8RC file_version=1.3}",
-                      "C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1}",
-                      "C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mid}",
-                      "C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}",
-                      "C {ipin.sym} -500 0 0 0 {name=p1 lab=a}"]) + "\n"
-    (tmp_path / "grid.sch").write_text(grid)
+GRID = ["v {xschem version=3.4.8RC file_version=1.3}",
+        "C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1}",
+        "C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mid}",
+        "C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}",
+        "C {ipin.sym} -500 0 0 0 {name=p1 lab=a}"]
+
+
+@pytest.mark.parametrize("wires, message", [([], "wires for"), (["N -500 0 -20 0 {lab=a}"], "labels on")])
+def test_label_check_catches_a_grid(tmp_path, monkeypatch, wires, message):
+    print(f"a grid of labelled pins with {len(wires)} wires must fail")
+    (tmp_path / "grid.sch").write_text("\n".join(GRID + wires) + "\n")
     monkeypatch.setattr(sys.modules[__name__], "CELLS", tmp_path)
     monkeypatch.setitem(LONG_NETS, "grid", set())
-    with pytest.raises(AssertionError):
+    with pytest.raises(AssertionError, match=message):
         test_schematic_is_wired("grid")
 
 

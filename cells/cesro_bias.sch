@@ -10,7 +10,7 @@ T {Swing reference} 380 -520 0 0 0.3 0.3 {}
 T {PMOS mirror} 700 -520 0 0 0.3 0.3 {}
 T {Unit diode and range} 600 340 0 0 0.3 0.3 {}
 T {Bus filter} 1280 -520 0 0 0.3 0.3 {}
-T {Fixed mirror and its filter} 1880 -520 0 0 0.3 0.3 {}
+T {Fixed mirror and its filter} 2080 -520 0 0 0.3 0.3 {}
 T {R1: 4 kohm, about 0.2 V across the cascodes
 M1, M3: wide cascodes, low Vgs
 M2: iref diode, twelve 1u fingers
@@ -40,9 +40,9 @@ a range change} 1280 380 0 0 0.2 0.2 {}
 T {MTAIL: tune tail device, 10 uA
 RTAIL: 2 Mohm, keeps the mirror noise
 off the tune tails
-CTAIL: 2.5 pF each, corner about 14 kHz} 1880 380 0 0 0.2 0.2 {}
-N -160 -420 1760 -420 {lab=vdd}
-N -160 300 2200 300 {lab=vss}
+CTAIL: 2.5 pF each, corner about 14 kHz} 2080 380 0 0 0.2 0.2 {}
+N -160 -420 1960 -420 {lab=vdd}
+N -160 300 2400 300 {lab=vss}
 N -120 -160 20 -160 {lab=iref}
 N 20 -160 20 -130 {lab=iref}
 N -40 -160 -40 0 {lab=iref}
@@ -86,11 +86,9 @@ N 1180 -270 1180 -240 {lab=vbtail_raw}
 N 900 -270 900 10 {lab=vbn_raw}
 N 860 40 860 -20 {lab=vbn_raw}
 N 860 -20 900 -20 {lab=vbn_raw}
-N 900 -100 1300 -100 {lab=vbn_raw}
 N 1060 10 1060 -100 {lab=vbn_raw}
 N 1020 40 1020 -20 {lab=vbn_raw}
 N 1020 -20 1060 -20 {lab=vbn_raw}
-N 1260 -100 1260 -160 {lab=vbn_raw}
 N 900 70 900 110 {}
 N 900 170 900 300 {lab=vss}
 N 900 40 920 40 {lab=vss}
@@ -108,11 +106,6 @@ N 720 80 780 80 {lab=range_b}
 N 720 170 720 300 {lab=vss}
 N 720 140 740 140 {lab=vss}
 N 740 140 740 300 {lab=vss}
-N 1300 -170 1300 -100 {lab=vbn_raw}
-N 1360 -170 1360 -100 {lab=bus}
-N 1300 -310 1300 -170 {lab=vbn_raw}
-N 1360 -310 1360 -170 {lab=bus}
-N 1360 -100 1500 -100 {lab=bus}
 N 1460 -30 1460 -100 {lab=bus}
 N 1460 30 1460 110 {lab=plate_node}
 N 1460 60 1540 60 {lab=plate_node}
@@ -123,25 +116,36 @@ N 1360 140 1420 140 {lab=plate}
 N 1460 170 1460 300 {lab=vss}
 N 1460 140 1480 140 {lab=vss}
 N 1480 140 1480 300 {lab=vss}
-N 1720 -50 1720 -420 {lab=vdd}
-N 1720 -20 1740 -20 {lab=vdd}
-N 1740 -20 1740 -420 {lab=vdd}
-N 1680 -20 1680 120 {lab=plate}
-N 1720 10 1720 90 {lab=plate_b}
-N 1720 50 1780 50 {lab=plate_b}
-N 1720 150 1720 300 {lab=vss}
-N 1720 120 1740 120 {lab=vss}
-N 1740 120 1740 300 {lab=vss}
-N 1900 100 1900 40 {lab=vbtail_raw}
-N 1900 40 1940 40 {lab=vbtail_raw}
-N 1940 70 1940 -40 {lab=vbtail_raw}
-N 1940 -40 1960 -40 {lab=vbtail_raw}
-N 2020 -40 2200 -40 {lab=vbtail}
-N 2100 10 2100 -40 {lab=vbtail}
-N 2100 70 2100 300 {lab=vss}
-N 1940 130 1940 300 {lab=vss}
-N 1940 100 1960 100 {lab=vss}
-N 1960 100 1960 300 {lab=vss}
+N 1920 -50 1920 -420 {lab=vdd}
+N 1920 -20 1940 -20 {lab=vdd}
+N 1940 -20 1940 -420 {lab=vdd}
+N 1880 -20 1880 120 {lab=plate}
+N 1920 10 1920 90 {lab=plate_b}
+N 1920 50 1980 50 {lab=plate_b}
+N 1920 150 1920 300 {lab=vss}
+N 1920 120 1940 120 {lab=vss}
+N 1940 120 1940 300 {lab=vss}
+N 2100 100 2100 40 {lab=vbtail_raw}
+N 2100 40 2140 40 {lab=vbtail_raw}
+N 2140 70 2140 -40 {lab=vbtail_raw}
+N 2140 -40 2160 -40 {lab=vbtail_raw}
+N 2220 -40 2400 -40 {lab=vbtail}
+N 2300 10 2300 -40 {lab=vbtail}
+N 2300 70 2300 300 {lab=vss}
+N 2140 130 2140 300 {lab=vss}
+N 2140 100 2160 100 {lab=vss}
+N 2160 100 2160 300 {lab=vss}
+N 900 -100 1280 -100 {lab=vbn_raw}
+N 1280 -100 1280 -260 {lab=vbn_raw}
+N 1280 -260 1780 -260 {lab=vbn_raw}
+N 1240 -100 1240 -140 {lab=vbn_raw}
+N 1340 -210 1340 -260 {lab=vbn_raw}
+N 1340 -150 1340 -100 {lab=bus}
+N 1340 -100 1840 -100 {lab=bus}
+N 1580 -210 1580 -260 {lab=vbn_raw}
+N 1580 -150 1580 -100 {lab=bus}
+N 1780 -210 1780 -260 {lab=vbn_raw}
+N 1780 -150 1780 -100 {lab=bus}
 C {iopin.sym} -160 -420 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -160 300 0 1 {name=p11 lab=vss}
 C {ipin.sym} -120 -160 0 0 {name=p1 lab=iref}
@@ -171,40 +175,40 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 880 -300 0 0 {name=M8 l=2u w=144u ng=72 m=1 model
 C {lab_pin.sym} 860 -300 0 0 {name=l12 lab=pgate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -300 0 0 {name=M9 l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -300 0 0 {name=l13 lab=pgate}
-C {lab_pin.sym} 1180 -240 0 1 {name=l14 lab=vbtail_raw}
+C {lab_pin.sym} 1180 -240 0 0 {name=l14 lab=vbtail_raw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 40 0 0 {name=MU[3:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 140 0 0 {name=SU[3:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 140 0 0 {name=l15 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=MU[5:4] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 140 0 0 {name=SU[5:4] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 140 0 0 {name=l16 lab=range_b}
-C {opin.sym} 1260 -160 3 0 {name=p6 lab=vbn_raw}
 C {ipin.sym} 600 80 0 0 {name=p2 lab=range}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 20 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 720 20 0 1 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 80 0 1 {name=l19 lab=range_b}
-C {sg13g2_pr/rppd.sym} 1330 -100 3 0 {name=RBUS value=500k w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1330 -190 3 1 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {ipin.sym} 1330 -210 1 0 {name=p3 lab=bypass}
-C {lab_pin.sym} 1330 -170 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1330 -330 3 1 {name=MREFILL l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {ipin.sym} 1330 -350 1 0 {name=p4 lab=refill}
-C {lab_pin.sym} 1330 -310 0 1 {name=l21 lab=vss}
-C {opin.sym} 1500 -100 0 0 {name=p7 lab=bus}
 C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=CBUS[3:0] model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 140 0 0 {name=MPLATE l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} 1360 140 0 0 {name=p5 lab=plate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 60 0 1 {name=MDUMMY l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 60 0 1 {name=l22 lab=plate_b}
 C {lab_pin.sym} 1560 60 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -20 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 50 0 0 {name=l24 lab=plate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 50 0 1 {name=l25 lab=plate_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 100 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -40 0 0 {name=l26 lab=vbtail_raw}
-C {sg13g2_pr/rhigh.sym} 1990 -40 3 0 {name=RTAIL value=2M w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2100 40 0 0 {name=CTAIL[1:0] model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {opin.sym} 2200 -40 0 0 {name=p9 lab=vbtail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -20 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 50 0 0 {name=l24 lab=plate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 120 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 50 0 1 {name=l25 lab=plate_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 100 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 -40 0 0 {name=l26 lab=vbtail_raw}
+C {sg13g2_pr/rhigh.sym} 2190 -40 3 0 {name=RTAIL value=2M w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2300 40 0 0 {name=CTAIL[1:0] model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {opin.sym} 2400 -40 0 0 {name=p9 lab=vbtail}
+C {opin.sym} 1240 -140 3 0 {name=p6 lab=vbn_raw}
+C {sg13g2_pr/rppd.sym} 1340 -180 0 0 {name=RBUS value=500k w=0.5u l=96.6u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -180 0 0 {name=MBYPASS l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} 1540 -180 0 0 {name=p3 lab=bypass}
+C {lab_pin.sym} 1580 -180 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -180 0 0 {name=MREFILL l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} 1740 -180 0 0 {name=p4 lab=refill}
+C {lab_pin.sym} 1780 -180 0 1 {name=l21 lab=vss}
+C {opin.sym} 1840 -100 0 0 {name=p7 lab=bus}

@@ -89,22 +89,22 @@ N -220 -200 -220 -300 {lab=vdd}
 N -280 -200 -280 -120 {lab=mirror}
 N -280 -120 -240 -120 {lab=mirror}
 N -240 -170 -240 70 {lab=mirror}
-N -120 -230 -120 -300 {lab=vdd}
-N -120 -200 -140 -200 {lab=vdd}
-N -140 -200 -140 -300 {lab=vdd}
-N -80 -200 -80 -120 {lab=diode}
-N -80 -120 -120 -120 {lab=diode}
-N -120 -170 -120 70 {lab=diode}
-N -80 100 -20 100 {lab=vref}
+N -60 -230 -60 -300 {lab=vdd}
+N -60 -200 -80 -200 {lab=vdd}
+N -80 -200 -80 -300 {lab=vdd}
+N -20 -200 -20 -120 {lab=diode}
+N -20 -120 -60 -120 {lab=diode}
+N -60 -170 -60 70 {lab=diode}
+N -20 100 40 100 {lab=vref}
 N -240 130 -240 160 {lab=common}
-N -120 130 -120 160 {lab=common}
-N -240 160 -120 160 {lab=common}
+N -60 130 -60 160 {lab=common}
+N -240 160 -60 160 {lab=common}
 N -180 160 -180 190 {lab=common}
 N -300 220 -220 220 {lab=vbtail}
 N -180 250 -180 460 {lab=vss}
 N -180 220 -160 220 {lab=vss}
 N -160 220 -160 460 {lab=vss}
-N -80 -200 120 -200 {lab=diode}
+N -20 -200 120 -200 {lab=diode}
 N 160 -230 160 -300 {lab=vdd}
 N 160 -200 180 -200 {lab=vdd}
 N 180 -200 180 -300 {lab=vdd}
@@ -165,10 +165,10 @@ C {lab_pin.sym} -460 380 0 0 {name=l7 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -200 0 0 {name=A3 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 100 0 0 {name=A1 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 1 {name=A4 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 1 {name=A2 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 100 0 0 {name=l9 lab=vss}
-C {ipin.sym} -20 100 2 0 {name=p1 lab=vref}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -200 0 1 {name=A4 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 100 0 1 {name=A2 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 100 0 0 {name=l9 lab=vss}
+C {ipin.sym} 40 100 2 0 {name=p1 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 220 0 0 {name=A9 l=1u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -300 220 0 0 {name=p11 lab=vbtail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=A6 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}

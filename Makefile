@@ -111,13 +111,21 @@ record = mkdir -p doc/records build/sweeps && \
 	  cat build/sweeps/$(1)-$(2)/spec/$(1)/$(2)/post.log; } \
 	| tee doc/records/$(1)-$(2).txt
 
-.PHONY: sweep settle crossings
+.PHONY: sweep settle pushing tune-current crossings
 
 sweep: netlists
 	$(call record,sweep,$(CORNER))
 
 settle: netlists
 	$(call record,settle,$(CORNER))
+
+# Datasheet figures: the supply pushing at typical, the tune port current at typical and fast hot
+pushing: netlists layout
+	$(call record,pushing,tt)
+
+tune-current: netlists
+	$(call record,tune_current,tt)
+	$(call record,tune_current,ff_hot)
 
 crossings: netlists layout
 	mkdir -p doc/records build/sweeps

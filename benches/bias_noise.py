@@ -109,19 +109,20 @@ def includes(root, header, netlist, core=True):
     return lines + [f".include {root}/spice/cesro_core.spice"] if core else lines
 
 
-def setting_params():
-    return f".param code={SETTING['code']} rng={SETTING['rng']} vt={SETTING['vt']}"
+def setting_params(setting=None):
+    setting = SETTING if setting is None else setting
+    return f".param code={setting['code']} rng={setting['rng']} vt={setting['vt']}"
 
 
-def step_sources():
-    """Each node's shift up then down in turn, one window each, from SETTLE_S on."""
+def step_sources(nodes=NODES, steps=STEPS_V, settle=SETTLE_S, window=WINDOW_S):
+    """Each node's shift up then down in turn, one window each, from the end of the settling on."""
     lines = []
-    for order, node in enumerate(NODES):
-        rise = SETTLE_S + 2 * order * WINDOW_S
-        step = STEPS_V[node]
-        points = [(0, 0), (rise, 0), (rise + 0.2e-9, step), (rise + WINDOW_S, step),
-                  (rise + WINDOW_S + 0.2e-9, -step), (rise + 2 * WINDOW_S, -step),
-                  (rise + 2 * WINDOW_S + 0.2e-9, 0)]
+    for order, node in enumerate(nodes):
+        rise = settle + 2 * order * window
+        step = steps[node]
+        points = [(0, 0), (rise, 0), (rise + 0.2e-9, step), (rise + window, step),
+                  (rise + window + 0.2e-9, -step), (rise + 2 * window, -step),
+                  (rise + 2 * window + 0.2e-9, 0)]
         pwl = " ".join(f"{time:.4g} {value:.4g}" for time, value in points)
         lines.append(f"vshift_{node} shift_{node} 0 pwl({pwl})")
     return lines
@@ -155,20 +156,22 @@ def noise_deck(root, header, netlist, weights):
 
 # Figures from the runs
 
-def load_wave(path):
+def load_wave(path, columns=("diff",)):
+    """Time and each named column of a wrdata file, in that order."""
+    expected = ["time"] + list(columns)
     if not os.path.isfile(path):
         raise NoiseError(f"{path}: missing")
     with open(path) as handle:
         header = handle.readline().split()
-        if header != ["time", "diff"]:
-            raise NoiseError(f"{path}: header {header}, expected time diff")
+        if header != expected:
+            raise NoiseError(f"{path}: header {header}, expected {' '.join(expected)}")
         try:
             data = np.array([[float(field) for field in line.split()] for line in handle if line.strip()])
         except ValueError:
             raise NoiseError(f"{path}: unparsed line") from None
-    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 100 or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: not a waveform of two columns")
-    return data[:, 0], data[:, 1]
+    if data.ndim != 2 or data.shape[1] != len(expected) or len(data) < 100 or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: not a waveform of {len(expected)} columns")
+    return tuple(data[:, index] for index in range(len(expected)))
 
 
 def rising_zeros(time, value):
@@ -176,30 +179,32 @@ def rising_zeros(time, value):
     return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def window_frequencies(time, diff):
+def window_frequencies(time, diff, count=len(NODES), settle=SETTLE_S, window=WINDOW_S, skip=SKIP_S):
     """Frequency in the base window before the steps, each step window, and the base window after them."""
     edges = rising_zeros(time, diff)
-    spans = [(SETTLE_S - WINDOW_S, SETTLE_S)]
-    spans += [(SETTLE_S + k * WINDOW_S, SETTLE_S + (k + 1) * WINDOW_S) for k in range(2 * len(NODES) + 1)]
+    spans = [(settle - window, settle)]
+    spans += [(settle + k * window, settle + (k + 1) * window) for k in range(2 * count + 1)]
     result = []
     for start, end in spans:
-        inside = edges[(edges >= start + SKIP_S) & (edges <= end)]
+        inside = edges[(edges >= start + skip) & (edges <= end)]
         if len(inside) < 3:
             raise NoiseError(f"window {start * 1e9:.0f} to {end * 1e9:.0f} ns holds {len(inside)} edges")
         result.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return np.array(result)
 
 
-def sensitivities(freqs):
+def sensitivities(freqs, nodes=NODES, steps=STEPS_V):
     """df/dV of each node in Hz/V from the up and down windows, after checking that the base held."""
+    if len(freqs) != 2 * len(nodes) + 2:
+        raise NoiseError(f"{len(freqs)} window frequencies for {len(nodes)} steps")
     base = 0.5 * (freqs[0] + freqs[-1])
     drift = abs(freqs[-1] - freqs[0]) / base
     if drift > BASE_TOLERANCE:
         raise NoiseError(f"base frequency moved {100 * drift:.3f}% over the steps, so the ring had not settled")
     result = {}
-    for order, node in enumerate(NODES):
+    for order, node in enumerate(nodes):
         up, down = freqs[1 + 2 * order], freqs[2 + 2 * order]
-        result[node] = (up - down) / (2 * STEPS_V[node])
+        result[node] = (up - down) / (2 * steps[node])
     return base, result
 
 
@@ -307,11 +312,11 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def simulate(folder, deck, text):
+def simulate(folder, deck, text, label="bias noise"):
     with open(os.path.join(folder, deck), "w") as handle:
         handle.write(text)
     log = os.path.join(folder, deck.replace(".sp", ".log"))
-    print(f"bias noise: run {deck}", flush=True)
+    print(f"{label}: run {deck}", flush=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log).read()

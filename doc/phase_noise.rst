@@ -60,11 +60,11 @@ Conversions
 
 The weighted bias sum is a frequency noise S_f in Hz/rtHz, so sources that move several bias nodes add coherently, as in the bias noise bench.
 
-A current into one output of a cell moves the frequency by half of what the same current into both outputs does, because both outputs of a cell take part in every transition alike. For equal outputs, v(p) + v(n) is the common-mode impedance Z_cm (the voltage at each output for 1 A into both) times i(p) + i(n), so the stage's output noise converts to frequency noise with the weight (df/di) / (2 |Z_cm|). The four cells are alike and their devices independent, so their frequency noise is twice that of one stage.
+A current into one output of a cell moves the frequency by half of what the same current into both outputs does, because both outputs of a cell take part in every transition alike. For equal outputs, v(p) + v(n) is the common-mode impedance Z_cm (the voltage at each output for 1 A into both) times i(p) + i(n), so the stage's output noise converts to frequency noise with the weight (df/di) / (2 ``|Z_cm|``). The four cells are alike and their devices independent, so their frequency noise is twice that of one stage.
 
 The phase noise of a frequency noise S_f at offset f_m is S_f^2 / (2 f_m^2).
 
-The white part follows "Jitter and Phase Noise in Ring Oscillators" (A. Hajimiri, S. Limotyrakis and T. H. Lee, IEEE Journal of Solid-State Circuits, 1999):
+The white part follows "Jitter and Phase Noise in Ring Oscillators" (A. Hajimiri, S. Limotyrakis and T. H. Lee, IEEE Journal of Solid-State Circuits, 1999)::
 
     L(f_m) = Gamma_rms^2 * sum(i_n^2) / (2 q_max^2 (2 pi f_m)^2)
 

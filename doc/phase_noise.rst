@@ -186,7 +186,7 @@ The figures below come from ``estimate`` on commit 01d851b, called by a command 
 
 The ring's own devices add about 8 dB to the bias terms at tt. The largest single device at every corner is the flicker noise of a cell's bias PMOS load (11 um by 0.2 um), so the row phase_noise (at most -98 dBc/Hz) is missed at ss_cold and ff_cold, and the stretch row (-104 dBc/Hz) at every corner. The loads' df/di of 0.37 to 0.59 MHz/uA and the bias nodes' df/dV agree with each other through the loads' transconductance (at tt, -3.11 GHz/V on vbp over four cells of two loads at 0.485 MHz/uA, half each, is 1.6 mS a load).
 
-The estimate took 1.4 CPU minutes at tt, 1.5 at ss_cold and ff_hot, 1.6 at ff_cold and 2.4 at ss_hot, almost all of it in the sensitivity transient (150 ns of the whole VCO).
+The estimate took 1.4 CPU minutes at tt, 1.5 at ss_cold and ff_hot, 1.6 at ff_cold and 2.4 at ss_hot, almost all of it in the sensitivity transient (150 ns of the whole VCO). These runs shared the machine with more jobs than it has cores, which inflates CPU time, and a second run at ss_hot gave the same figures in 3.1 CPU minutes. With the transient's step limited to 80 ps instead of 40 ps, ss_hot took 1.5 CPU minutes, its frequency moved by 0.4% and its total by 0.03 dB.
 
 Supply pushing and tune port current
 ------------------------------------

@@ -170,8 +170,8 @@ One reader who had no part in the first circuit worked through its netlists, ben
      - The loads are called symmetric loads, but the bias device is about four times the diode, with an rppd across each load.
      - medium
      - The loads stay as they are and are now called replica-biased loads; see the loads of the delay cell below.
-     - ``load_diode`` in ``sweeps/sweeps.toml`` and the replica bench with ``sweeps/symmetric_load.patch`` applied. The supply pushing at 433 MHz (tt) is still to be added.
-     - now, except the pushing figure
+     - ``load_diode`` in ``sweeps/sweeps.toml``, the replica bench with ``sweeps/symmetric_load.patch`` applied, and ``make pushing`` (227 MHz/V at 433 MHz, tt).
+     - now
    * - D9
      - vbp carried 43 nV/rtHz at 1 MHz, mostly the flicker noise of the replica's load device, which the loop passes to all four cells. The bias terms gave about -82 dBc/Hz.
      - high
@@ -222,4 +222,4 @@ The table gives the current of each device with 0.62 V across it, from ``signoff
 
 With the larger diode the replica loop loses the low level at its lowest setting (low band, code 0, tune -0.4 V) at ff_hot. With ``sweeps/symmetric_load.patch`` applied to the replica and the netlists rebuilt, ``signoff sim signoff/cesro.toml replica --corner ff_hot`` on a55f541 puts vbp at 1.216 V, 0.17 mV inside the amplifier's limit, and the loop gain there never reaches unity. Without the patch the same run gives 0.896 V and 403 mV of margin. A symmetric load therefore fails the replica's own checks before the swing matters, and the swing bench was not run with it.
 
-The supply pushing at 433 MHz (tt), in MHz/V, is to be entered here from its own run.
+The frequency follows the supply. ``make pushing`` on commit 4f91f43 gives 419.6 MHz at 1.14 V and 446.9 MHz at 1.26 V (high band code 4, tune -0.2 V, tt), a pushing of 227 MHz/V, about 2.8 times the fine-tune gain. The supply of CESRO must therefore be filtered or regulated: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.

@@ -18,7 +18,7 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 601f7d0, on 8 cores (31.8 minutes of wall time for the whole CI, which passed). Earlier clean-clone runs on commits 3f464ff and 443a313, with the same circuits and benches, gave the same figures. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, and `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 6fcaa7b, on 8 cores (38.0 minutes of wall time for the whole CI, which passed, on a machine that other runs loaded to about 12 processes). The clean-clone run on commit ab0a6db, with the same circuits and every bench the same except the phase search's first tune, gave the same figures except at ss_cold, where its phase search ended 1.4% from 433 MHz and so printed no spacing (`doc/failures/phase-window-early.md`), and clean-clone runs on commits 601f7d0, 3f464ff and 443a313, whose swing, kvco and band benches ran every setting for a fixed time, gave the same figures within 0.2 mV of swing and 0.5 MHz/V of fine-tune gain. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, and `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|
@@ -27,10 +27,10 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | low_band_top | at least 300 MHz | 420.8 MHz | 312.1 MHz at ss_hot, 4.0% beyond the limit | met, margin under 5% | extracted core |
 | high_band_bottom | at most 300 MHz | 224.6 MHz | 283.1 MHz at ff_cold, 5.6% inside the limit | met | extracted core |
 | high_band_top | at least 450 MHz | 608.2 MHz | 464.8 MHz at ss_hot, 3.3% beyond the limit | met, margin under 5% | extracted core |
-| kvco_low | 40 to 100 MHz/V | 64.8 to 66.6 MHz/V | 42.4 at ss_hot, 95.8 at ff_cold | met | extracted core |
-| kvco_high | 40 to 100 MHz/V | 79.3 to 82.4 MHz/V | 107.2 at ff_cold, 59.8 at ss_hot | missed at ff_cold, listed | extracted core |
-| swing_min | at least 300 mV | 368.0 mV | 309.5 mV at ff_cold | met | extracted core |
-| swing_max | at most 700 mV | 500.6 mV | 586.2 mV at ss_cold | met | extracted core |
+| kvco_low | 40 to 100 MHz/V | 64.8 to 66.7 MHz/V | 42.4 at ss_hot, 95.6 at ff_cold | met | extracted core |
+| kvco_high | 40 to 100 MHz/V | 78.9 to 82.4 MHz/V | 107.2 at ff_cold, 59.8 at ss_hot | missed at ff_cold, listed | extracted core |
+| swing_min | at least 300 mV | 368.2 mV | 309.4 mV at ff_cold | met | extracted core |
+| swing_max | at most 700 mV | 500.6 mV | 586.3 mV at ss_cold | met | extracted core |
 | phase_systematic | at most 1 degree | 0.21 degrees (code 4, vtune -0.203 V, 433.2 MHz) | 0.43 degrees at ss_cold | met | extracted core |
 | phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.57 to 0.92 degrees over the eight spacings, 20 samples | the samples run at tt | met | extracted core |
 | replica_pm | at least 55 degrees | 75.7 to 92.1 degrees | 66.1 degrees at ff_cold | met | extracted core |
@@ -52,28 +52,28 @@ The phase bench measures its spacing 35 ns after its frequency search has settle
 
 ### Simulation time
 
-CPU minutes of each bench in the same run, from the start of each run's log to its last file, one ngspice thread a run. The planted fault's run (replica at five corners, 51 s of wall time) and the forced-code case are not counted.
+CPU minutes of each bench, from the start of each run's log to its last file, one ngspice thread a run. The first column is the clean-clone run on commit ab0a6db, which had the machine to itself. The second is the run on commit 6fcaa7b, which shared it with other simulations, so that each run waited for a core and its time from start to end grew. The planted fault's run (replica at five corners) and the forced-code case are not counted.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| core (`signoff/cesro_core.toml`) | 5 | 3.5 |
-| band_high | 5 | 8.5 |
-| band_low | 5 | 9.2 |
-| bias_dc | 5 | 5.3 |
-| bias_noise | 1 | 2.3 |
-| en_pulse | 5 | 7.6 |
-| function | 5 | 5.7 |
-| kvco | 5 | 28.6 |
-| phase | 25 | 61.6 |
-| power | 1 | 1.3 |
-| range_change | 5 | 9.6 |
-| replica | 5 | 3.6 |
-| start | 5 | 8.4 |
-| swing | 5 | 51.2 |
-| tune_dc | 5 | 1.8 |
-| all | 87 | 208.3 |
+| Bench | Runs | CPU minutes, ab0a6db | Minutes, 6fcaa7b (loaded machine) |
+|---|---|---|---|
+| core (`signoff/cesro_core.toml`) | 5 | 2.6 | 3.5 |
+| band_high | 5 | 6.0 | 9.4 |
+| band_low | 5 | 6.9 | 12.0 |
+| bias_dc | 5 | 5.5 | 7.5 |
+| bias_noise | 1 | 2.0 | 3.2 |
+| en_pulse | 5 | 7.5 | 12.4 |
+| function | 5 | 4.7 | 7.0 |
+| kvco | 5 | 22.5 | 36.7 |
+| phase | 25 | 61.7 | 84.7 |
+| power | 1 | 1.2 | 1.3 |
+| range_change | 5 | 10.2 | 16.8 |
+| replica | 5 | 3.6 | 3.6 |
+| start | 5 | 7.7 | 8.9 |
+| swing | 5 | 29.5 | 46.7 |
+| tune_dc | 5 | 1.6 | 2.4 |
+| all | 87 | 173.1 | 256.1 |
 
-The whole CI, build and tests included, took 214.3 CPU minutes of user time in that run (`time`). The same benches took 189.2 and 199.2 CPU minutes in the runs on 3f464ff and 443a313, so the figures move by about 10% with the load of the machine. CI is therefore about 7% over its budget of 200 CPU minutes, and stands in `signoff/pending`. On a machine of 2 cores the simulations alone take about 105 minutes. CI prints this table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
+The whole CI, build and tests included, took 166.0 CPU minutes of user time (`time`) and 26.2 minutes of wall time on ab0a6db, and 189.3 CPU minutes of user time on 6fcaa7b, within the budget of 200. The swing, kvco and band benches pause each run once two windows agree within half the reader's tolerance, which took about 35 CPU minutes off the run on 601f7d0 (208.3 CPU minutes of benches). On a machine of 2 cores the simulations alone take about 90 minutes. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 ## Ports
 
 | Port | Direction | Level | Function |

@@ -1,0 +1,192 @@
+Behavioural model
+=================
+
+The model describes the ring's frequency against band, code and tune as a tail current charging the ring nodes through the replica-held swing. It takes every parameter from block simulations at the corner in force and is checked against transient runs of the oscillator in the same bench. It gives the overlap of adjacent codes (row code_overlap), its agreement with the transistors (row model_agreement), the setting for 433 MHz and an estimate of the phase spacing error. The phase noise at that setting comes from its own module (``model/cesro_noise.py``) and is printed by the same bench (rows phase_noise and phase_noise_stretch).
+
+Equations
+---------
+
+Each delay cell's tail carries 6 + code unit legs on the bias bus and the tune leg on vbt:
+
+.. math::
+
+   I(b, c, v_t) = I_{unit}(b) \, (6 + c + e_c(b)) + I_{tune}(b, v_t)
+
+where :math:`e_c` is the measured error of code c in units, zero for an exact DAC.
+
+A ring of N cells whose load resistance is R_L and whose node capacitance is C_m runs at f = 1 / (2 N R_L C_m), as in Section II of "Low Power Low Jitter 0.18 CMOS Ring VCO Design with Strategy based on EKV3.0 Model". The replica holds the swing, so the Maneatis load gives R_L = V_sw / I and
+
+.. math::
+
+   f = \frac{I}{2 N \, C_m(f) \, V_{sw}(I)}, \qquad C_m(f) = C_{core} + C_{d2c}(f)
+
+with N = 4. The converter on each ring node is a MIM capacitor into a self-biased inverter, whose Miller capacitance falls as the inverter loses gain with frequency, so its part of the node capacitance is taken at the ring's own frequency and f is solved for. With a single node capacitance the model missed the transistors by up to 10% at the band ends (failure note "Model frequency drifted with code").
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Parameter
+     - Source
+     - Run
+   * - I_unit(b), e_c(b)
+     - Straight-line fit of the tail current over the eight codes at tune 0, and the residue of each code as e_c
+     - DC, one delay cell at the crossing level with cesro_ctrl, cesro_bias, cesro_tune and cesro_replica
+   * - I_tune(b, v_t)
+     - Fitted centre current plus the steered current at -0.4 and +0.4 V, averaged over codes 0 and 7, straight between the three points
+     - same DC run
+   * - V_sw(I)
+     - vdd less the replica's low level, a straight line in I over every DC setting
+     - same DC run
+   * - C_d2c(f)
+     - Input capacitance of one converter input, 50 MHz to 2 GHz
+     - AC of cesro_d2c, en and en_d high, loaded by 12 fF
+   * - C_core
+     - Solved from the frequency of low band code 5 at tune 0
+     - one transient of cesro_osc with the extracted core
+   * - node capacitance of each ring node
+     - Sum of the extracted capacitors on the node
+     - the extracted core in the bench's netlist
+   * - gm/Id, w and l of the pair, loads, a tail unit and the tune leg
+     - Operating point of the delay cell at high band code 4, tune 0
+     - same DC run
+   * - A_Vt, A_beta
+     - ``sg13g2_lv_{nmos,pmos}_delvto_mm`` and ``factuo_mm`` in ``sg13g2_moslv_mismatch.lib`` of the PDK
+     - none
+
+The tail current leaves the delay cell through its vss pin, which carries nothing else at DC, while a source holds its inputs and outputs 0.24 V below vdd. Every setting is a fresh operating point with en high.
+
+Running the bench
+-----------------
+
+The bench is ``model`` in ``signoff/cesro.toml``. Run it at one corner with::
+
+    signoff sim signoff/cesro.toml model --corner tt
+
+It runs three ngspice decks in its run folder. ``dc.sp`` holds the 24 operating points and the converter's AC run, ``calibration.sp`` the one calibration transient, and ``checkpoints.sp`` the five transients that the model is judged on. Each transient starts disabled and stops once two windows of four periods agree within 0.1%, as ``benches/band_low.sp`` does. The transients factor their matrix with KLU, which ran the extracted core 2.3 times faster than the default solver with the same frequency, and take at most 80 ps a step. ngspice prints "Too many iterations without convergence" at the first pause of each run, and the run resumes normally. The phase noise module runs last.
+
+When the least overlap is negative the bench stops after printing it. The row has failed at that corner anyway, and the checkpoint and noise runs would cost about four CPU-minutes more, also in every corner of the planted fault's run. ``f_error_pct`` and ``pn_dbc_hz`` are then missing, so their rows fail too.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - ``overlap_mhz``
+     - Least of f(b, k, +0.4 V) - f(b, k+1, -0.4 V) over both bands and k = 0 to 6 (row code_overlap, at least 0)
+   * - ``f_error_pct``
+     - Largest of abs(f_model - f_transistors) / f_transistors at the checkpoints (row model_agreement, at most 5%)
+   * - ``code_433``, ``vt_433``, ``f_433_mhz``
+     - High band setting for 433 MHz, the code whose tune lands nearest 0 V, or the nearer end of the band when the model does not reach 433 MHz
+   * - ``spacing_sys_deg``
+     - Largest spacing error from the difference of the ring nodes' extracted capacitance
+   * - ``spacing_sigma_deg``
+     - Spacing sigma from the delay cells' mismatch
+   * - ``pn_dbc_hz``, ``pn_<source>_dbc_hz``
+     - Phase noise at 1 MHz offset at the 433 MHz setting, and its sources
+   * - ``unit_ua_<band>``, ``tune_centre_ua_<band>``, ``tune_span_ua_<band>``, ``dac_error_units_<band>``, ``core_cap_ff``, ``calibration_mhz``
+     - The fitted parameters
+
+The checkpoints are each band's code 0 at -0.4 V and code 7 at +0.4 V, and the 433 MHz setting. None of them is the calibration setting.
+
+Phase spacing
+-------------
+
+The delay of stage k scales with the capacitance of its output nodes p_k and n_k. Out k+1 follows out k by the delay of stage k+1 (mod 4), so a stage whose nodes carry ΔC_k more than the mean moves its two spacings by 45 ΔC_k / C_m degrees, where C_m is the whole node capacitance at the 433 MHz setting.
+
+The sigma adds three terms of each stage in quadrature. The tail current's error moves the whole delay, a load's current error moves one side's charge current, so half of its variance reaches the differential crossing, and the pair's offset moves the crossing by its share of the differential swing. Each device's current error is (gm/Id) A_Vt / sqrt(WL) and A_beta / sqrt(WL) in quadrature. A spacing's sigma is a stage's sigma times sqrt(3/4), because the period takes up the mean of the four stages.
+
+Note that both spacing figures are those of the delay cells alone. The converters and output buffers, which the page Phase spacing mismatch, section Results, finds to be the larger part, are left out, so the model's figures are lower bounds of the phase bench's.
+
+Results
+-------
+
+Every figure below comes from ``signoff sim signoff/cesro.toml model --corner CORNER --out build/signoff/model-CORNER`` on commit 8d8bff6, one corner at a time. The phase noise module was not on the branch yet, so a local stand-in answered its call, and the noise rows of these runs are not figures of the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - ``overlap_mhz``
+     - 12.66
+     - 4.82
+     - 5.55
+     - 21.79
+     - 17.78
+     - at least 0
+   * - least overlap at
+     - high 0 to 1
+     - high 0 to 1
+     - high 0 to 1
+     - high 0 to 1
+     - high 6 to 7
+     -
+   * - ``f_error_pct``
+     - 4.81
+     - 18.4
+     - 12.3
+     - 11.4
+     - 2.83
+     - at most 5
+   * - worst checkpoint
+     - high bottom
+     - low bottom
+     - high top
+     - low bottom
+     - high top
+     -
+   * - ``code_433``, ``vt_433`` (V)
+     - 4, 0.035
+     - 7, 0.4 (not reached)
+     - 7, 0.283
+     - 2, -0.126
+     - 3, -0.139
+     -
+   * - transistors at that setting (MHz)
+     - 452.0
+     - 462.7
+     - 490.9
+     - 430.6
+     - 433.2
+     -
+   * - ``spacing_sys_deg``
+     - 0.0145
+     - 0.0130
+     - 0.0140
+     - 0.0150
+     - 0.0132
+     -
+   * - ``spacing_sigma_deg``
+     - 0.41
+     - 0.32
+     - 0.46
+     - 0.50
+     - 0.35
+     -
+   * - ``core_cap_ff``
+     - 143.3
+     - 170.5
+     - 154.0
+     - 129.8
+     - 161.6
+     -
+
+Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and ff_hot only. At ss_hot its high band tops out at 423.9 MHz, so the band's top stands in for the 433 MHz setting, while the transistors reach 462.7 MHz there. The failure note "Model agreement missed at the slow and fast corners" describes what the model misses at the other corners.
+
+The spacing figures sit well below the phase bench's (0.21 to 0.43 degrees systematic, 0.57 to 0.92 degrees sigma), because the converters and buffers are left out. The systematic figure is also below the core's own bench (0.052 to 0.086 degrees), which the total node capacitance alone does not resolve.
+
+Each corner took 2.3 to 3.3 CPU-minutes when run alone (``python3 benches/cpu_minutes.py build/signoff/model-CORNER/spec``), the phase noise module not counted. The planted fault ``swapped_code_bits`` stops each corner after the calibration and gave an overlap of -23.5 to -27.8 MHz at the five corners, about one CPU-minute a corner.

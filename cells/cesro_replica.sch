@@ -142,6 +142,7 @@ C {sg13g2_pr/rppd.sym} -540 -200 0 0 {name=R1 value=6.22k w=1u l=23.8u model=rpp
 C {sg13g2_pr/sg13_lv_nmos.sym} -740 100 0 0 {name=M1 l=0.25u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -760 100 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -720 100 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -320 -140 0 1 {name=l14 lab=low}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 280 0 0 {name=MF[5:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -1100 280 0 0 {name=p4 lab=bus}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 380 0 0 {name=SF[5:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -14,13 +14,13 @@ Each delay cell's tail carries 6 + code unit legs on the bias bus and the tune l
 
 where :math:`e_c` is the measured error of code c in units, zero for an exact DAC.
 
-A ring of N cells whose load resistance is R_L and whose node capacitance is C_m runs at f = 1 / (2 N R_L C_m), as in Section II of "Low Power Low Jitter 0.18 CMOS Ring VCO Design with Strategy based on EKV3.0 Model". The replica holds the swing, so the Maneatis load gives R_L = V_sw / I and
+A ring of N cells whose load resistance is R_L and whose node capacitance is C_m runs at f = 1 / (2 N R_L C_m), as in Section II of "Low Power Low Jitter 0.18 CMOS Ring VCO Design with Strategy based on EKV3.0 Model". With a swing V_ring across the load, R_L = V_ring / I and
 
 .. math::
 
-   f = \frac{I}{2 N \, C_m(f) \, V_{sw}(I)}, \qquad C_m(f) = C_{core} + C_{d2c}(f)
+   f = \frac{I}{2 N \, C_m(f) \, V_{ring}(I)}, \qquad C_m(f) = C_{core}(b) + C_{d2c}(f), \qquad V_{ring}(I) = V_{sw}(I) \left(\frac{I}{I_{ref}}\right)^{g(b)}
 
-with N = 4. The converter on each ring node is a MIM capacitor into a self-biased inverter, whose Miller capacitance falls as the inverter loses gain with frequency, so its part of the node capacitance is taken at the ring's own frequency and f is solved for. With a single node capacitance the model missed the transistors by up to 10% at the band ends (failure note "Model frequency drifted with code").
+with N = 4 and I_ref = 300 uA. V_sw is the swing that the replica holds at DC. The ring does not reach it at speed, and its own amplitude follows the tail current differently in each band, so each band b has its own C_core and exponent g, solved from two oscillator runs of that band. The converter on each ring node is a MIM capacitor into a self-biased inverter, whose Miller capacitance falls as the inverter loses gain with frequency, so its part of the node capacitance is taken at the ring's own frequency and f is solved for. With a single node capacitance the model missed the transistors by up to 10% at the band ends (failure note "Model frequency drifted with code").
 
 Parameters
 ----------
@@ -44,14 +44,14 @@ Parameters
    * - C_d2c(f)
      - Input capacitance of one converter input, 50 MHz to 2 GHz
      - AC of cesro_d2c, en and en_d high, loaded by 12 fF
-   * - C_core
-     - Solved from the frequency of low band code 5 at tune 0
-     - one transient of cesro_osc with the extracted core
+   * - C_core(b), g(b)
+     - Solved from the frequencies of codes 0 and 7 at tune 0 in band b, so that both runs share one C_core
+     - two transients of cesro_osc with the extracted core in each band
    * - node capacitance of each ring node
      - Sum of the extracted capacitors on the node
      - the extracted core in the bench's netlist
    * - gm/Id, w and l of the pair, loads, a tail unit and the tune leg
-     - Operating point of the delay cell at high band code 4, tune 0
+     - Operating point of the delay cell at high band code 5, tune 0 (a tail unit from the code-1 leg)
      - same DC run
    * - A_Vt, A_beta
      - ``sg13g2_lv_{nmos,pmos}_delvto_mm`` and ``factuo_mm`` in ``sg13g2_moslv_mismatch.lib`` of the PDK
@@ -66,9 +66,9 @@ The bench is ``model`` in ``signoff/cesro.toml``. Run it at one corner with::
 
     signoff sim signoff/cesro.toml model --corner tt
 
-It runs three ngspice decks in its run folder. ``dc.sp`` holds the 24 operating points and the converter's AC run, ``calibration.sp`` the one calibration transient, and ``checkpoints.sp`` the five transients that the model is judged on. Each transient starts disabled and stops once two windows of four periods agree within 0.1%, as ``benches/band_low.sp`` does. The transients factor their matrix with KLU, which ran the extracted core 2.3 times faster than the default solver with the same frequency, and take at most 80 ps a step. ngspice prints "Too many iterations without convergence" at the first pause of each run, and the run resumes normally. The phase noise module runs last.
+It runs its ngspice decks in its run folder. ``dc.sp`` holds the 24 operating points and the converter's AC run, ``calibration_high.sp`` and ``calibration_low.sp`` the two calibration transients of each band, the phase noise module its own two runs at the 433 MHz setting, and ``checkpoints.sp`` the four band edges that the model is judged on. The frequency that the phase noise run measures at the 433 MHz setting is the fifth checkpoint. Each transient starts disabled and stops once two windows of four periods agree within 0.1%, as ``benches/band_low.sp`` does. The transients factor their matrix with KLU, which ran the extracted core 2.3 times faster than the default solver with the same frequency, and take at most 80 ps a step. ngspice prints "Too many iterations without convergence" at the first pause of each run, and the run resumes normally. The high band is calibrated first. When its least overlap is negative the bench stops after printing it, and likewise after the low band. The row has failed at that corner anyway, and the other runs would cost about four CPU-minutes more, also in every corner of the planted fault's run. ``f_error_pct`` and ``pn_dbc_hz`` are then missing, so their rows fail too.
 
-When the least overlap is negative the bench stops after printing it. The row has failed at that corner anyway, and the checkpoint and noise runs would cost about four CPU-minutes more, also in every corner of the planted fault's run. ``f_error_pct`` and ``pn_dbc_hz`` are then missing, so their rows fail too.
+The phase noise module measures at the model's 433 MHz setting, which the transistors miss by up to a few percent. The bench scales its figures to 433 MHz by 20 log10(433 MHz / f), because every source moves the frequency in proportion to the carrier.
 
 Figures
 -------
@@ -91,10 +91,10 @@ Figures
      - Spacing sigma from the delay cells' mismatch
    * - ``pn_dbc_hz``, ``pn_<source>_dbc_hz``
      - Phase noise at 1 MHz offset at the 433 MHz setting, and its sources
-   * - ``unit_ua_<band>``, ``tune_centre_ua_<band>``, ``tune_span_ua_<band>``, ``dac_error_units_<band>``, ``core_cap_ff``, ``calibration_mhz``
+   * - ``unit_ua_<band>``, ``tune_centre_ua_<band>``, ``tune_span_ua_<band>``, ``dac_error_units_<band>``, ``core_cap_<band>_ff``, ``swing_exponent_<band>``, ``calibration_<band>_<code>_mhz``
      - The fitted parameters
 
-The checkpoints are each band's code 0 at -0.4 V and code 7 at +0.4 V, and the 433 MHz setting. None of them is the calibration setting.
+The checkpoints are each band's code 0 at -0.4 V and code 7 at +0.4 V, and the 433 MHz setting. None of them is a calibration setting, though the band edges lie one tune range beyond them.
 
 Phase spacing
 -------------

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
+import cesro_noise  # noqa: E402
 import measure  # noqa: E402
 import node_caps  # noqa: E402
 
@@ -27,8 +28,11 @@ TUNE_POINTS = (-0.4, 0.0, 0.4)
 TUNE_CODES = (0, 7)
 TARGET_HZ = 433e6
 TARGET_BAND = 1
-CALIBRATION = {"rng": 0, "code": 5, "vt": 0.0}
-BIAS_CODE = 4
+CALIBRATIONS = tuple({"rng": band, "code": code, "vt": 0.0} for band in (0, 1) for code in (0, 7))
+REFERENCE_CURRENT = 300e-6
+EXPONENT_SPAN = 1.0
+CURVE_TUNES = np.linspace(-TUNE_RAIL, TUNE_RAIL, 9)
+BIAS_CODE = 5
 COMMON_MODE_DROP = 0.24
 D2C_SPAN_HZ = (50e6, 2e9)
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -36,12 +40,14 @@ MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
 RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 SPACING = 360.0 / (2 * CELLS)
 
-# Devices of one delay cell side that set its delay: instance, kind, role, count per cell
+# Devices of one delay cell side that set its delay: instance, kind, role, count per cell. A tail
+# unit's bias comes from the code-1 leg at code 5, because the always-on units are an instance
+# array whose bracketed names ngspice cannot probe.
 CELL_DEVICES = (
     ("xm1", "nmos", "pair", 2),
     ("xm3", "pmos", "load", 2),
     ("xm5", "pmos", "diode", 2),
-    ("xmf0", "nmos", "tail", 1),
+    ("xml10", "nmos", "tail", 1),
     ("xmt", "nmos", "tune", 1),
 )
 
@@ -156,50 +162,78 @@ def read_d2c(path):
 
 
 class Ring:
-    """f = I / (2 N C_m V_sw), with C_m = C_core + C_d2c(f)."""
+    """f = I / (2 N C_m V_ring(I)), with C_m = C_core(band) + C_d2c(f) and V_ring = V_sw(I) (I / I_ref)^g(band).
 
-    def __init__(self, tail, swing, d2c, core_cap=None):
+    The ring does not reach the replica's DC swing at speed, so its amplitude, and the charge that
+    each transition moves, follows the tail current by its own law in each band. C_core and g of
+    each band are solved from two runs of that band, at codes 0 and 7 with tune 0."""
+
+    def __init__(self, tail, swing, d2c, core_cap=None, exponent=None):
         self.tail = tail
         self.swing = swing
         self.d2c_freq, self.d2c_cap = d2c
-        self.core_cap = core_cap
+        self.core_cap = dict(core_cap or {})
+        self.exponent = dict(exponent or {})
 
     def converter_cap(self, freq):
         if not self.d2c_freq[0] <= freq <= self.d2c_freq[-1]:
             raise ModelError(f"{freq / 1e6:.4g} MHz outside the converter's AC run")
         return float(np.interp(math.log(freq), np.log(self.d2c_freq), self.d2c_cap))
 
-    def charge_rate(self, current):
-        """I / (2 N V_sw) in A/V, the frequency times the node capacitance."""
-        return current / (2 * CELLS * self.swing(current))
+    def ring_swing(self, current, band):
+        return self.swing(current) * (current / REFERENCE_CURRENT) ** self.exponent[band]
 
-    def calibrate(self, setting, measured_hz):
-        current = self.tail(setting["rng"], setting["code"], setting["vt"])
-        self.core_cap = self.charge_rate(current) / measured_hz - self.converter_cap(measured_hz)
-        if not self.core_cap > 0:
-            raise ModelError(f"calibration gives a core capacitance of {self.core_cap * 1e15:.3g} fF")
-        return self.core_cap
+    def calibrate(self, band, runs):
+        """C_core and g of one band from (setting, measured Hz) of two runs at different currents."""
+        if len(runs) != 2:
+            raise ModelError(f"{BAND_NAMES.get(band, band)} band: {len(runs)} calibration runs, expected 2")
+        points = []
+        for setting, measured_hz in runs:
+            if setting["rng"] != band or not measured_hz > 0:
+                raise ModelError(f"calibration run {setting} at {measured_hz} Hz for the {BAND_NAMES.get(band, band)} band")
+            current = self.tail(band, setting["code"], setting["vt"])
+            points.append((current, measured_hz, current / (2 * CELLS * measured_hz * self.swing(current))))
+        if abs(points[0][0] - points[1][0]) < 0.05 * max(points[0][0], points[1][0]):
+            raise ModelError(f"{BAND_NAMES.get(band, band)} band: calibration currents too close")
 
-    def frequency_of_current(self, current):
-        if self.core_cap is None:
-            raise ModelError("ring frequency asked before calibration")
-        rate = self.charge_rate(current)
+        # Each run gives C_m (I / I_ref)^g = I / (2 N f V_sw); both must share one C_core
+        def core(exponent, point):
+            current, freq, charge = point
+            return charge / (current / REFERENCE_CURRENT) ** exponent - self.converter_cap(freq)
 
-        # Solve f (C_core + C_d2c(f)) = I / (2 N V_sw) on the converter's span
+        mismatch = lambda exponent: core(exponent, points[0]) - core(exponent, points[1])  # noqa: E731
+        if mismatch(-EXPONENT_SPAN) * mismatch(EXPONENT_SPAN) > 0:
+            raise ModelError(f"{BAND_NAMES.get(band, band)} band: no swing exponent within +/-{EXPONENT_SPAN} fits "
+                             "the calibration runs")
+        exponent = brentq(mismatch, -EXPONENT_SPAN, EXPONENT_SPAN, xtol=1e-6)
+        cap = core(exponent, points[0])
+        if not cap > 0:
+            raise ModelError(f"calibration gives a core capacitance of {cap * 1e15:.3g} fF")
+        self.core_cap[band] = cap
+        self.exponent[band] = exponent
+        return cap, exponent
+
+    def frequency_of_current(self, current, band):
+        if band not in self.core_cap:
+            raise ModelError(f"ring frequency of the {BAND_NAMES.get(band, band)} band asked before calibration")
+        core_cap = self.core_cap[band]
+        rate = current / (2 * CELLS * self.ring_swing(current, band))
+
+        # Solve f (C_core + C_d2c(f)) = I / (2 N V_ring) on the converter's span
         low, high = self.d2c_freq[0], self.d2c_freq[-1]
-        balance = lambda freq: freq * (self.core_cap + self.converter_cap(freq)) - rate  # noqa: E731
+        balance = lambda freq: freq * (core_cap + self.converter_cap(freq)) - rate  # noqa: E731
         if balance(low) > 0 or balance(high) < 0:
             raise ModelError(f"tail current {current * 1e6:.4g} uA gives a frequency outside the AC run")
         return brentq(balance, low, high, xtol=1.0)
 
     def frequency(self, band, code, vt):
-        return self.frequency_of_current(self.tail(band, code, vt))
+        return self.frequency_of_current(self.tail(band, code, vt), band)
 
 
-def least_overlap(ring):
-    """Least overlap (Hz) of adjacent codes over both bands, with its band and lower code."""
+def least_overlap(ring, bands=BANDS):
+    """Least overlap (Hz) of adjacent codes over the bands, with its band and lower code."""
     worst = None
-    for band in BANDS:
+    for band in bands:
         for code in CODES[:-1]:
             top = ring.frequency(band, code, TUNE_RAIL)
             bottom = ring.frequency(band, code + 1, -TUNE_RAIL)
@@ -227,6 +261,23 @@ def pick_setting(ring, target=TARGET_HZ, band=TARGET_BAND):
     if target > ring.frequency(band, CODES[-1], TUNE_RAIL):
         return {"rng": band, "code": CODES[-1], "vt": TUNE_RAIL, "reached": False}
     raise ModelError(f"{target / 1e6:.4g} MHz falls in a gap between codes of the {BAND_NAMES[band]} band")
+
+
+def write_curves(ring, path):
+    """Model frequency of every code of both bands over the tune range, for the datasheet's plots."""
+    with open(path, "w") as handle:
+        handle.write("band,code,vt,f_mhz\n")
+        for band in BANDS:
+            for code in CODES:
+                for vt in CURVE_TUNES:
+                    handle.write(f"{band},{code},{vt:.3f},{ring.frequency(band, code, float(vt)) / 1e6:.5g}\n")
+
+
+def to_target_db(measured_hz, target=TARGET_HZ):
+    """Phase noise change from the measured carrier to the target at the same offset."""
+    if not measured_hz > 0:
+        raise ModelError(f"phase noise run at {measured_hz} Hz")
+    return 20 * math.log10(target / measured_hz)
 
 
 def checkpoints(setting_433):
@@ -537,23 +588,35 @@ def run(folder, root, header, netlist):
     print(f"swing_mv_at_200ua = {1e3 * swing(200e-6):.4g}")
     print(f"swing_mv_at_500ua = {1e3 * swing(500e-6):.4g}")
 
-    # Calibrate the core's node capacitance on one oscillator run
-    simulate(folder, "calibration.sp", transient_deck(root, header, netlist, [("calibration", CALIBRATION, 300e6)]))
-    calibration_hz = measured_frequency(os.path.join(folder, "calibration.dat"))
-    core_cap = ring.calibrate(CALIBRATION, calibration_hz)
-    print(f"calibration_mhz = {calibration_hz / 1e6:.5g}")
-    print(f"core_cap_ff = {core_cap * 1e15:.4g}")
+    # Calibrate each band's node capacitance and swing law on two oscillator runs, the target band first
+    for band in (TARGET_BAND, 1 - TARGET_BAND):
+        points = [point for point in CALIBRATIONS if point["rng"] == band]
+        names = [f"calibration_{BAND_NAMES[band]}_{point['code']}" for point in points]
+        settings = [(name, point, 150e6 if point["code"] == 0 else 300e6) for name, point in zip(names, points)]
+        simulate(folder, f"calibration_{BAND_NAMES[band]}.sp", transient_deck(root, header, netlist, settings))
+        runs = []
+        for name, point in zip(names, points):
+            calibration_hz = measured_frequency(os.path.join(folder, f"{name}.dat"))
+            runs.append((point, calibration_hz))
+            print(f"{name}_mhz = {calibration_hz / 1e6:.5g}")
+        core_cap, exponent = ring.calibrate(band, runs)
+        print(f"core_cap_{BAND_NAMES[band]}_ff = {core_cap * 1e15:.4g}")
+        print(f"swing_exponent_{BAND_NAMES[band]} = {exponent:.3g}")
+
+        # Stop at a gap between codes: code_overlap fails here anyway, and the other runs would cost
+        # about four CPU-minutes more, at every corner of a fault run too
+        overlap, gap_band, code = least_overlap(ring, bands=(band,))
+        if overlap < 0:
+            print(f"note: the {BAND_NAMES[gap_band]} band leaves a gap between codes {code} and {code + 1}, "
+                  "so the other band, the checkpoints and the phase noise are not run")
+            print(f"overlap_mhz = {overlap / 1e6:.4g}")
+            return
+    write_curves(ring, os.path.join(folder, "model_curves.csv"))
 
     # Predict the overlap of adjacent codes and the target setting
     overlap, band, code = least_overlap(ring)
     print(f"note: least overlap in the {BAND_NAMES[band]} band between codes {code} and {code + 1}")
     print(f"overlap_mhz = {overlap / 1e6:.4g}")
-
-    # Stop at a gap between codes: code_overlap fails here anyway, and the checkpoint and noise runs
-    # would cost about four CPU-minutes more, at every corner of a fault run too
-    if overlap < 0:
-        print("note: adjacent codes leave a gap, so the checkpoints and the phase noise are not run")
-        return
     setting = pick_setting(ring)
     if not setting["reached"]:
         print(f"note: the model's {BAND_NAMES[TARGET_BAND]} band does not reach {TARGET_HZ / 1e6:.4g} MHz, "
@@ -562,12 +625,28 @@ def run(folder, root, header, netlist):
     print(f"vt_433 = {setting['vt']:.4g}")
     print(f"f_433_mhz = {ring.frequency(setting['rng'], setting['code'], setting['vt']) / 1e6:.5g}")
 
+    # Phase noise at the target setting, whose run also gives the transistors' frequency there
+    noise = cesro_noise.estimate(folder, root, header, netlist,
+                                 {"rng": setting["rng"], "code": setting["code"], "vt": setting["vt"]})
+    for key in ("pn_dbc_hz", "f_hz", "sources"):
+        if key not in noise:
+            raise ModelError(f"phase noise result lacks {key}")
+    # Scale to 433 MHz: every source moves the frequency in proportion to it, so the phase noise at a
+    # fixed offset goes as the carrier squared
+    shift = to_target_db(float(noise["f_hz"]))
+    print(f"note: phase noise at {noise['f_hz'] / 1e6:.5g} MHz, an estimate from .noise, "
+          f"{shift:+.2f} dB to {TARGET_HZ / 1e6:.4g} MHz")
+    print(f"pn_dbc_hz = {float(noise['pn_dbc_hz']) + shift:.4g}")
+    for source, value in noise["sources"].items():
+        print(f"pn_{source}_dbc_hz = {float(value) + shift:.4g}")
+
     # Compare with the transistors at the band edges and the target setting
     points = checkpoints(setting)
     predicted = {name: ring.frequency(point["rng"], point["code"], point["vt"]) for name, point in points}
-    simulate(folder, "checkpoints.sp",
-             transient_deck(root, header, netlist, [(name, point, predicted[name]) for name, point in points]))
-    measured = {name: measured_frequency(os.path.join(folder, f"{name}.dat")) for name, _ in points}
+    edges = [(name, point, predicted[name]) for name, point in points if name != "target"]
+    simulate(folder, "checkpoints.sp", transient_deck(root, header, netlist, edges))
+    measured = {name: measured_frequency(os.path.join(folder, f"{name}.dat")) for name, _, _ in edges}
+    measured["target"] = float(noise["f_hz"])
     for name, _ in points:
         print(f"note: {name}: model {predicted[name] / 1e6:.2f} MHz, transistors {measured[name] / 1e6:.2f} MHz")
     error, where = worst_error(predicted, measured)
@@ -580,7 +659,7 @@ def run(folder, root, header, netlist):
         handle.write(core_subckt(netlist))
     caps = node_caps.node_caps(core_path, list(RING_NODES))
     target_hz = predicted["target"]
-    node_total = ring.core_cap + ring.converter_cap(target_hz)
+    node_total = ring.core_cap[TARGET_BAND] + ring.converter_cap(target_hz)
     systematic = spacing_errors(stage_delays(caps), node_total)
     print(f"spacing_sys_deg = {np.max(np.abs(systematic)):.3g}")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -596,21 +675,6 @@ def run(folder, root, header, netlist):
     print("note: spacing sigma of the delay cells alone, converters and buffers left out")
     print(f"spacing_sigma_deg = {spacing_sigma_deg(stage):.3g}")
 
-    # Phase noise at the target setting
-    try:
-        import cesro_noise
-    except ImportError as error:
-        raise ModelError(f"no phase noise module: {error}") from None
-    noise = cesro_noise.estimate(folder, root, header, netlist,
-                                 {"rng": setting["rng"], "code": setting["code"], "vt": setting["vt"]})
-    for key in ("pn_dbc_hz", "f_hz", "sources"):
-        if key not in noise:
-            raise ModelError(f"phase noise result lacks {key}")
-    print(f"note: phase noise base frequency {noise['f_hz'] / 1e6:.5g} MHz")
-    print(f"pn_dbc_hz = {float(noise['pn_dbc_hz']):.4g}")
-    for source, value in noise["sources"].items():
-        print(f"pn_{source}_dbc_hz = {float(value):.4g}")
-
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -621,7 +685,7 @@ def main():
         return 2
     try:
         run(folder, ROOT, header, netlist)
-    except (ModelError, measure.MeasureError, node_caps.NetlistError, OSError) as error:
+    except (ModelError, cesro_noise.NoiseError, measure.MeasureError, node_caps.NetlistError, OSError) as error:
         print(f"cesro_model.py: {error}", file=sys.stderr)
         return 1
     return 0

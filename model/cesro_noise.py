@@ -15,10 +15,12 @@ STAGES = 4
 CELL = "cell"
 NODES = bias_noise.NODES + (CELL,)
 STEPS = dict(bias_noise.STEPS_V, **{CELL: 20e-6})
-SETTLE_S = 60e-9
+SETTLE_S = 70e-9
 WINDOW_S = 10e-9
 SKIP_S = 2.5e-9
-MAX_STEP_S = 40e-12
+# Step at most 80 ps: against 40 ps it moved the frequency by 0.4% and the phase noise by 0.03 dB at
+# ss_hot, in 60% of the CPU time
+MAX_STEP_S = 80e-12
 COPIED = ("vbp", "bus", "vbt", "on0", "on1", "on2", "on4", "en_d")
 CONVERTER_LOAD_F = 12e-15
 LABEL = "phase noise"

@@ -52,10 +52,21 @@ def ring(folder, units=UNITS, extra=None):
     """A ring whose frequency is exactly I / (8 * 0.5 V * 100 fF): 2.5 MHz per uA."""
     rows = model.read_dc(write_dc(folder, units, extra))
     result = model.Ring(model.TailCurrent(rows), model.Swing(rows), model.read_d2c(write_d2c(folder)))
-    setting = model.CALIBRATION
-    current = tail_current(setting["rng"], setting["code"], setting["vt"], units, extra)
-    result.calibrate(setting, current / (2 * model.CELLS * SWING * NODE_CAP))
+    calibrate(result, lambda band, current: NODE_CAP, units, extra)
     return result
+
+
+def calibrate(result, node_cap, units=UNITS, extra=None, exponent=0.0):
+    """Feed each band's calibration runs of a ring with node_cap(band, current) and a swing law."""
+    for band in model.BANDS:
+        runs = []
+        for setting in model.CALIBRATIONS:
+            if setting["rng"] != band:
+                continue
+            current = tail_current(band, setting["code"], setting["vt"], units, extra)
+            swing = SWING * (current / model.REFERENCE_CURRENT) ** exponent
+            runs.append((setting, current / (2 * model.CELLS * swing * node_cap(band, current))))
+        result.calibrate(band, runs)
 
 
 # Tail current and frequency
@@ -75,7 +86,8 @@ def test_tail_current_of_known_dac(tmp_path):
 def test_frequency_of_known_ring(tmp_path):
     print("frequency: 2.5 MHz per uA, core capacitance 80 fF")
     result = ring(str(tmp_path))
-    assert result.core_cap == pytest.approx(NODE_CAP - CONVERTER_CAP, rel=1e-6)
+    assert result.core_cap[0] == pytest.approx(NODE_CAP - CONVERTER_CAP, rel=1e-6)
+    assert result.core_cap[1] == pytest.approx(NODE_CAP - CONVERTER_CAP, rel=1e-6)
     assert result.frequency(1, 0, 0.0) == pytest.approx(210 * 2.5e6, rel=1e-6)
     assert result.frequency(0, 7, 0.4) == pytest.approx(310 * 2.5e6, rel=1e-6)
     assert result.frequency(0, 0, -0.4) == pytest.approx(130 * 2.5e6, rel=1e-6)
@@ -317,3 +329,55 @@ def test_garbled_device_record(tmp_path):
     path.write_text("xm1 4.8e-05 2.5e-07 0.0002 0.0032\n")
     with pytest.raises(model.ModelError):
         model.read_devices(str(path))
+
+
+def test_each_band_keeps_its_own_calibration(tmp_path):
+    print("calibration: 100 fF in one band and 150 fF in the other, in both orders")
+    for small, large in ((0, 1), (1, 0)):
+        rows = model.read_dc(write_dc(str(tmp_path)))
+        result = model.Ring(model.TailCurrent(rows), model.Swing(rows), model.read_d2c(write_d2c(str(tmp_path))))
+        calibrate(result, lambda band, current: NODE_CAP if band == small else 1.5 * NODE_CAP)
+        assert result.frequency(small, 0, 0.0) == pytest.approx(tail_current(small, 0, 0.0) * 2.5e12, rel=1e-6)
+        assert result.frequency(large, 0, 0.0) == pytest.approx(tail_current(large, 0, 0.0) * 2.5e12 / 1.5, rel=1e-6)
+
+
+def test_swing_law_of_known_ring(tmp_path):
+    print("calibration: a ring whose swing grows as current to the power 0.3 is found, in both signs")
+    for exponent in (0.3, -0.3):
+        rows = model.read_dc(write_dc(str(tmp_path)))
+        result = model.Ring(model.TailCurrent(rows), model.Swing(rows), model.read_d2c(write_d2c(str(tmp_path))))
+        calibrate(result, lambda band, current: NODE_CAP, exponent=exponent)
+        assert result.exponent[1] == pytest.approx(exponent, abs=1e-4)
+        assert result.core_cap[1] == pytest.approx(NODE_CAP - CONVERTER_CAP, rel=1e-4)
+        current = tail_current(1, 3, 0.4)
+        expected = current / (8 * SWING * (current / model.REFERENCE_CURRENT) ** exponent * NODE_CAP)
+        assert result.frequency(1, 3, 0.4) == pytest.approx(expected, rel=1e-4)
+
+
+def test_uncalibrated_band_fails(tmp_path):
+    print("calibration: a band without its own runs gives no frequency")
+    rows = model.read_dc(write_dc(str(tmp_path)))
+    result = model.Ring(model.TailCurrent(rows), model.Swing(rows), model.read_d2c(write_d2c(str(tmp_path))))
+    runs = [(setting, tail_current(0, setting["code"], 0.0) * 2.5e12)
+            for setting in model.CALIBRATIONS if setting["rng"] == 0]
+    result.calibrate(0, runs)
+    with pytest.raises(model.ModelError):
+        result.frequency(1, 0, 0.0)
+
+
+def test_one_calibration_run_fails(tmp_path):
+    print("calibration: one run cannot give both the capacitance and the swing law")
+    rows = model.read_dc(write_dc(str(tmp_path)))
+    result = model.Ring(model.TailCurrent(rows), model.Swing(rows), model.read_d2c(write_d2c(str(tmp_path))))
+    setting = model.CALIBRATIONS[0]
+    with pytest.raises(model.ModelError):
+        result.calibrate(setting["rng"], [(setting, 300e6)])
+
+
+def test_phase_noise_scales_to_the_target():
+    print("phase noise: 866 MHz reads 6.02 dB lower at 433 MHz, 216.5 MHz 6.02 dB higher")
+    assert model.to_target_db(866e6) == pytest.approx(-6.0206, abs=1e-3)
+    assert model.to_target_db(216.5e6) == pytest.approx(6.0206, abs=1e-3)
+    assert model.to_target_db(433e6) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.to_target_db(0.0)

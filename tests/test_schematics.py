@@ -16,12 +16,13 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech"
 SUPPLIES = {"vdd", "vss"}
 
-# Nets that may carry labels besides the ports, because a wire would cross the drawing
+# Nets that may carry labels besides the ports, because a wire would cross the drawing or the model
+# probes them by name
 LONG_NETS = {
     "cesro_outbuf": set(),
     "cesro_tune": {"range_b", "en_b", "load_p", "load_n"},
     "cesro_delay": {"tail"},
-    "cesro_replica": {"mirror"},
+    "cesro_replica": {"mirror", "low"},
     "cesro_d2c": {"enb", "off", "settle", "settle_b"},
     "cesro_bias": {"iref_gate", "pgate", "range_b", "plate_b", "vbtail_raw"},
     "cesro_ctrl": {"en_n", "en_buf", "en_d_b", "switch_d6"},

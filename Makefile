@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists layout rules node-caps picture sim run unit forced-code test signoff bias-noise-corners mismatch clean
+.PHONY: all netlists layout rules node-caps picture plots sim run unit forced-code test signoff bias-noise-corners mismatch clean
 
 all: netlists layout
 
@@ -47,6 +47,13 @@ node-caps: $(LAYOUT) netlists
 # Redraw the picture of the core in doc/
 picture: $(LAYOUT)
 	$(KLAYOUT) -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/cesro_core.png
+
+# Draw the datasheet's plots from a sign-off run: RUN is its spec folder and NAME its commit, and MODEL
+# with MODEL_NAME may name other runs of the model bench
+RUN ?= build/signoff/cesro/spec
+NAME ?= $(shell git rev-parse --short HEAD)
+plots:
+	python3 doc/plots.py $(RUN) $(NAME) $(if $(MODEL),--model $(MODEL) --model-name $(MODEL_NAME))
 
 # Run one bench at one corner
 sim: netlists

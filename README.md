@@ -94,7 +94,7 @@ Move vtune slowly. The replica loop, whose filter keeps vbp quiet at 1 MHz, has 
 
 ## Use
 
-You need ngspice, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`, the project's sign-off tool. `signoff run` ends in one line: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
+You need ngspice, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`, the project's sign-off tool. `make plots` also needs matplotlib and ImageMagick's `convert`. `signoff run` ends in one line: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
 
 Run the whole VCO at typical, printing its frequency and the phase of each output after out0:
 
@@ -121,6 +121,7 @@ Longer runs are make targets outside CI, and each records its output under `doc/
 | `make crossings` | the shortest bench of each block at the crossed corners | `doc/records/crossings.txt`, `doc/crossings.rst` |
 | `make bias-noise-corners` | the bias noise bench at every corner | `doc/bias_noise_corners.txt` |
 | `make mismatch` | the spacing sigma by device group | `doc/mismatch.rst` |
+| `make plots RUN=... NAME=...` | the datasheet's plots from a sign-off run's spec folder | `doc/plots/*.png` |
 
 ## Layout of the project
 
@@ -129,8 +130,9 @@ Longer runs are make targets outside CI, and each records its output under `doc/
 | `cells/` | leaf schematics and symbols, drawn in xschem, with the reason for each size beside its device |
 | `spice/` | hand-written levels: cesro_core, cesro_osc, cesro_vco |
 | `layout/` | the ring core's layout script, its picture, and the scripts that measure the layout rules and the ring node wiring |
+| `model/` | the behavioural model and its command bench (`cesro_model.py`) and the phase noise estimate (`cesro_noise.py`) |
 | `benches/` | ngspice benches, their sources and `measure.py`, which turns each bench's waveforms into figures |
 | `sweeps/` | the long runs and the crossed corners, outside CI |
 | `signoff/` | the sign-off configurations of the VCO and of the drawn core, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the layout guide, the bias noise design, the mismatch breakdown, the crossings, the design review table and the design failure notes |
+| `doc/` | the datasheet and its plots (`doc/plots.py`), the model, the phase noise estimate, the layout guide, the bias noise design, the mismatch breakdown, the crossings, the design review table and the design failure notes |

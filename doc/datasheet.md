@@ -1,0 +1,115 @@
+# CESRO ring VCO
+
+CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. A four-stage differential ring gives eight CMOS outputs 45 degrees apart, so that the quadrature mixers can take their I and Q clocks straight from it. Two bands, an 8-step tail-current code and a differential fine-tune input cover 150 to 600 MHz at typical, and a replica-bias loop holds the swing of each delay cell while the current changes.
+
+## Block diagram
+
+```
+ iref, range ──► cesro_bias ── bus (vbn_raw, filtered) ───────┐
+                    ▲  └──── vref, vbtail                     │
+                    │ bypass, refill, plate                   ▼
+ en, code[2:0] ─► cesro_ctrl ── tail switches, en_d, hold ─► cesro_core: 4 x cesro_delay ─ p0..p3, n0..n3 ─► 4 x cesro_d2c ─► 8 x cesro_outbuf ─► out0..out7
+                                                     ▲ vbp            ▲ vbt
+                    cesro_replica (half cell + OTA) ─┘                │
+ vtune_p, vtune_n, range ─► cesro_tune ───────────────────────────────┘
+```
+
+Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased from vbp beside a diode-connected PMOS, with an rppd resistor across each load. The bias device is about four times the diode, so the loads are not the symmetric loads of Maneatis, in which both are equal; they keep the same principle, a low level of the swing that follows vbp, with more output conductance. The tail current is 6 + code units of the reference, scaled 2:3 by range, plus the fine-tune current that a degenerated split-tail pair steers into every tail. The replica half cell and its amplifier set vbp so that the low level of the swing sits at vref whatever the tail current. Four converters and two-inverter buffers turn the ring nodes into the eight CMOS outputs.
+
+![Delay cell](plots/cesro_delay.png)
+
+![Ring core layout](cesro_core.png)
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | single supply |
+| iref | input | 50 uA into the pin | reference current |
+| en | input | CMOS | 1 runs the ring; the bias, the replica and the tune stage run while iref flows |
+| range | input | CMOS | 0 low band, 1 high band |
+| code0, code1, code2 | input | CMOS | tail-current code, binary, code0 the least significant |
+| vtune_p, vtune_n | input | 0.6 V +/- 0.2 V each | fine tune, vtune = vtune_p - vtune_n in -0.4 to +0.4 V |
+| out0 to out7 | output | CMOS, 50 fF each | out k lags out0 by 45 k degrees |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 25 | 125 | C |
+| Reference current iref | | 50 | | uA |
+| Tune common mode (vtune_p + vtune_n) / 2 | | 0.6 | | V |
+| Differential tune vtune | -0.4 | | 0.4 | V |
+| Load on each output | | 50 | | fF |
+
+## Electrical characteristics
+
+Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model. The run "CI" is the clean-clone CI run of commit 6fcaa7b. The run "model runs" is `signoff sim signoff/cesro.toml model --corner CORNER` on commit 5c1bb91, one corner at a time, which simulates the same circuits with the ring core extracted. Phase noise, the largest figure, is missed at ss_cold and ff_cold; see the checks below.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Low band, bottom | code 0, vtune -0.4 V | 134.6 | 150.1 | 182.5 | MHz | extracted | CI |
+| Low band, top | code 7, vtune +0.4 V | 312.0 | 420.8 | 534.0 | MHz | extracted | CI |
+| High band, bottom | code 0, vtune -0.4 V | 171.6 | 224.6 | 283.2 | MHz | extracted | CI |
+| High band, top | code 7, vtune +0.4 V | 464.8 | 608.2 | 735.1 | MHz | extracted | CI |
+| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 42.4 | 64.8 to 66.7 | 95.6 | MHz/V | extracted | CI |
+| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 59.8 | 78.9 to 82.4 | 107.2 | MHz/V | extracted | CI |
+| Cell swing, single-ended | every code of both bands, tune 0 | 309.4 | 368.2 to 500.6 | 586.3 | mV | extracted | CI |
+| Phase spacing error, systematic | 433 MHz | | 0.21 | 0.43 | degree | extracted | CI |
+| Phase spacing error, sigma | 433 MHz, 20 mismatch samples at tt | | 0.57 to 0.92 | | degree | extracted | CI |
+| Start time | en to 90% of the final swing | 7.0 | 8.8 to 11.6 | 14.8 | ns | extracted | CI |
+| Replica loop phase margin | lowest and highest settings | 66.1 | 75.7 to 92.1 | | degree | extracted | CI |
+| Supply power | 450 MHz, 50 fF on each output | | 5.25 | | mW | extracted | CI |
+| Supply pushing | 433 MHz (high band code 4, vtune -0.2 V), vdd 1.14 to 1.26 V | | 227 | | MHz/V | extracted | `make pushing`, 4f91f43 |
+| Tune port current | vtune -0.4 to +0.4 V, into either pin | | 0.12 | 0.69 (ff_hot) | nA | schematic | `make tune-current`, 01d851b |
+| Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.168 | 1.309 | 1.411 | step | schematic | CI |
+| Overlap of adjacent codes | least over both bands, full tune range | 5.5 | 13.8 | FFHOT_OVERLAP_MAX | MHz | model | model runs |
+| Phase noise | 1 MHz offset, 433 MHz | | -98.0 | -97.8 | dBc/Hz | model (.noise estimate) | model runs |
+| Model against transistors | largest error at the band edges and 433 MHz | | 4.0 | 10.6 | % | model | model runs |
+
+## Enable and range sequencing
+
+Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. The outputs stay low while en is low and for about 34 ns after it rises, until en_d. The ring reaches 90% of its final swing within 15 ns of en at every corner, the frequency has settled about 30 ns after en_d, and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
+
+| Event | Requirement |
+|---|---|
+| Range change | en low for at least 500 ns, range stable throughout, so that the bias bus follows within 0.5 mV |
+| Code change | with en low; a code change while the ring runs settles through the bus filter |
+| en low pulse | down to 10 ns; the outputs stay low until en_d and then come up in phase order |
+| Tune | move vtune slowly; see below |
+
+The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 5 to 120 kHz. A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V, so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
+
+## Typical curves
+
+The plots are drawn by `make plots` (`doc/plots.py`) from the CI run and the model runs named above. Each caption names its run.
+
+![Frequency against code and tune](plots/frequency.png)
+
+Frequency against code and tune in both bands at the five corners. The lines are the model and the points the extracted transistors: every code at tune 0 from the swing bench and the band edges from the band benches.
+
+![Cell swing against code](plots/swing.png)
+
+Least single-ended swing of the eight ring nodes at every code of both bands, tune 0.
+
+![Phase noise by source](plots/phase_noise.png)
+
+Phase noise at 1 MHz offset from 433 MHz at tt, each source alone, from the model bench's `.noise` estimate (`doc/phase_noise.rst`). The flicker noise of the cells' own bias PMOS loads leads.
+
+![The eight outputs at 433 MHz](plots/outputs.png)
+
+The eight outputs at 433.2 MHz (tt, high band code 4, vtune -0.203 V), each loaded by 50 fF.
+
+## Checks
+
+The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, and the drawn core's (`signoff/cesro_core.toml`) in SIGNOFF PASS, with zero DRC errors and an LVS match. Every row of the specification is met at every corner except those below, which stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Figure | Why it is open |
+|---|---|---|---|
+| kvco_high | 40 to 100 MHz/V | 107.2 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
+| phase_noise | at most -98 dBc/Hz | -97.8 dBc/Hz at ss_cold, -97.9 at ff_cold | the flicker noise of the cells' bias PMOS loads |
+| model_agreement | at most 5% | 9.6% at ss_hot, 10.6% at ss_cold | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
+| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -99.1 to -97.8 dBc/Hz | printed, gates nothing |
+
+The band tops keep 3.3% (high band) and 4.0% (low band) beyond their limits at ss_hot, short of the 5% that the layout was to absorb. The tune response is slow (see the sequencing above).

@@ -14,9 +14,11 @@ T {Replica-biased loads, not symmetric loads.
 The replica loop sets the low level at vref,
 R1 and R2 carry the linear part, and the
 clamp diodes stay small for ff_hot.
-M3, M4: bias devices on vbp, 2.4 times
-the first area at L 0.2, longer loads
-lose the swing at high code 7
+M3, M4: bias devices on vbp, 13 um by 0.32 um,
+flicker noise 3 dB below 11 um by 0.2 um.
+Wider loads lose the swing at ff_cold, high
+code 5, narrower ones the high band top at
+ss_hot, where vbp falls to 0.11 V at 11 by 0.35
 M5, M6: clamp diodes, they conduct near
 the low level, 19% of the smallest tail
 at ss_hot
@@ -150,8 +152,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M1 l=0.25u w=48u ng=8 m=1 mode
 C {lab_pin.sym} -80 100 0 1 {name=l1 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 1 {name=M2 l=0.25u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 1 {name=M4 l=0.2u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=M3 l=0.2u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 1 {name=M4 l=0.32u w=13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=M3 l=0.32u w=13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 1 {name=M6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -340 -200 0 0 {name=R2 value=6.22k w=1u l=23.8u model=rppd body=vss spiceprefix=X b=0 m=1}

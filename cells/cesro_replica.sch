@@ -136,7 +136,7 @@ N 920 -70 920 120 {lab=vbp}
 C {iopin.sym} -1120 -300 0 1 {name=p12 lab=vdd}
 C {iopin.sym} -1120 460 0 1 {name=p13 lab=vss}
 C {ipin.sym} -840 -200 0 0 {name=p3 lab=vbpr}
-C {sg13g2_pr/sg13_lv_pmos.sym} -740 -200 0 0 {name=M3 l=0.2u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -200 0 0 {name=M3 l=0.32u w=13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 -200 0 0 {name=M5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -540 -200 0 0 {name=R1 value=6.22k w=1u l=23.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -740 100 0 0 {name=M1 l=0.25u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

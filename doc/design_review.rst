@@ -188,7 +188,7 @@ One reader who had no part in the first circuit worked through its netlists, ben
 Loads of the delay cell
 -----------------------
 
-Each load of the delay cell is a bias PMOS on vbp (11 um by 0.2 um), a clamp diode of about a quarter of its W/L (4 um by 0.3 um) and an rppd R_L of 6.2 kohm across the two. These are replica-biased loads, and they are kept as drawn rather than made into the symmetric loads of Maneatis. A symmetric load sets the low level of the swing at vbp. Here the replica loop sets it at vref, and R_L carries the linear part of the load current, so an equal diode would add current but no regulation. The diode is kept small because the load current at the low level must stay below the smallest tail current at ff_hot (R6).
+Each load of the delay cell is a bias PMOS on vbp (13 um by 0.32 um), a clamp diode of about a third of its W/L (4 um by 0.3 um) and an rppd R_L of 6.2 kohm across the two. These are replica-biased loads, and they are kept as drawn rather than made into the symmetric loads of Maneatis. A symmetric load sets the low level of the swing at vbp. Here the replica loop sets it at vref, and R_L carries the linear part of the load current, so an equal diode would add current but no regulation. The diode is kept small because the load current at the low level must stay below the smallest tail current at ff_hot (R6).
 
 The table gives the current of each device with 0.62 V across it, from ``signoff sim sweeps/sweeps.toml load_diode --corner CORNER --samples 0`` on commit a55f541.
 
@@ -223,3 +223,5 @@ The table gives the current of each device with 0.62 V across it, from ``signoff
 With the larger diode the replica loop loses the low level at its lowest setting (low band, code 0, tune -0.4 V) at ff_hot. With ``sweeps/symmetric_load.patch`` applied to the replica and the netlists rebuilt, ``signoff sim signoff/cesro.toml replica --corner ff_hot`` on a55f541 puts vbp at 1.216 V, 0.17 mV inside the amplifier's limit, and the loop gain there never reaches unity. Without the patch the same run gives 0.896 V and 403 mV of margin. A symmetric load therefore fails the replica's own checks before the swing matters, and the swing bench was not run with it.
 
 The supply pushing at 433 MHz (tt), in MHz/V, is to be entered here from its own run.
+
+The bias devices were 11 um by 0.2 um until their flicker noise was found to lead the phase noise at every corner, and the table above was measured with them. At 13 um by 0.32 um their flicker noise is about 3 dB lower at the same current. A longer load of the same W/L adds less output conductance and costs swing at ff_cold, and a narrower one leaves vbp too close to vss at ss_hot, high code 7, where the high band top then falls below 450 MHz. The three sizes that were tried and their figures are kept in the record "Attempts at the flicker noise of the ring loads". ``sweeps/symmetric_load.patch`` still gives the replica's diode the earlier size of the bias device (11 um by 0.2 um).

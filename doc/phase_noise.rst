@@ -188,6 +188,48 @@ The ring's own devices add about 8 dB to the bias terms at tt. The largest singl
 
 The estimate took 1.4 CPU minutes at tt, 1.5 at ss_cold and ff_hot, 1.6 at ff_cold and 2.4 at ss_hot, almost all of it in the sensitivity transient (150 ns of the whole VCO). These runs shared the machine with more jobs than it has cores, which inflates CPU time, and a second run at ss_hot gave the same figures in 3.1 CPU minutes. With the transient's step limited to 80 ps instead of 40 ps, ss_hot took 1.5 CPU minutes, its frequency moved by 0.4% and its total by 0.03 dB.
 
+The loads are now 13 um by 0.32 um. With them, ``estimate`` called the same way with the extracted core of that circuit gives the figures below, and the row phase_noise is met at every corner. The stretch row is still missed. The record "Attempts at the flicker noise of the ring loads" keeps every run, the other sources and the two sizes that were tried before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, vtune
+     - Frequency
+     - Total
+     - ring_loads
+     - ring_white
+   * - tt
+     - 4, -0.25 V
+     - 432.4 MHz
+     - -99.5
+     - -104.4
+     - -104.5
+   * - ss_hot
+     - 6, +0.25 V
+     - 429.9 MHz
+     - -100.9
+     - -105.2
+     - -104.8
+   * - ss_cold
+     - 5, -0.01 V
+     - 434.6 MHz
+     - -98.4
+     - -102.7
+     - -105.8
+   * - ff_cold
+     - 2, -0.15 V
+     - 434.5 MHz
+     - -99.0
+     - -104.6
+     - -104.4
+   * - ff_hot
+     - 3, -0.09 V
+     - 432.9 MHz
+     - -100.5
+     - -106.7
+     - -103.1
+
 Supply pushing and tune port current
 ------------------------------------
 

@@ -17,8 +17,8 @@
 *.iopin vss
 XM1 outn inp tail vss sg13_lv_nmos w=48u l=0.25u ng=8 m=1
 XM2 outp inn tail vss sg13_lv_nmos w=48u l=0.25u ng=8 m=1
-XM3 outp vbp vdd vdd sg13_lv_pmos w=11u l=0.2u ng=2 m=1
-XM4 outn vbp vdd vdd sg13_lv_pmos w=11u l=0.2u ng=2 m=1
+XM3 outp vbp vdd vdd sg13_lv_pmos w=13u l=0.32u ng=2 m=1
+XM4 outn vbp vdd vdd sg13_lv_pmos w=13u l=0.32u ng=2 m=1
 XM5 outp outp vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XM6 outn outn vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XR1 vdd outp vss rppd w=1u l=23.8u m=1 b=0

@@ -14,7 +14,7 @@
 *.iopin vdd
 *.iopin vss
 XM1 low vdd tail vss sg13_lv_nmos w=48u l=0.25u ng=8 m=1
-XM3 low vbpr vdd vdd sg13_lv_pmos w=11u l=0.2u ng=2 m=1
+XM3 low vbpr vdd vdd sg13_lv_pmos w=13u l=0.32u ng=2 m=1
 XM5 low low vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XR1 vdd low vss rppd w=1u l=23.8u m=1 b=0
 XMF0 tail bus sf0 vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1

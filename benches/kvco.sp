@@ -51,11 +51,17 @@ foreach rng 0 1
           meas tran probe_first when ring=0 rise=1 from=$&from
           meas tran probe_second when ring=0 rise=2 from=$&from
           let from = tnow - 9.5 * (probe_second - probe_first)
-          meas tran settle_first when ring=0 rise=1 from=$&from
-          meas tran settle_fifth when ring=0 rise=5 from=$&from
-          meas tran settle_ninth when ring=0 rise=9 from=$&from
-          let pa = settle_fifth - settle_first
-          let pb = settle_ninth - settle_fifth
+
+          * count a window that reaches back into the start-up as unsettled, since it may hold too few edges
+          let pa = 1
+          let pb = 2
+          if from > 40e-9
+            meas tran settle_first when ring=0 rise=1 from=$&from
+            meas tran settle_fifth when ring=0 rise=5 from=$&from
+            meas tran settle_ninth when ring=0 rise=9 from=$&from
+            let pa = settle_fifth - settle_first
+            let pb = settle_ninth - settle_fifth
+          end
           if abs(pa - pb) < 0.001 * pb
             set settled = 1
           else

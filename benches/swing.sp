@@ -42,25 +42,29 @@ foreach rng 0 1
         meas tran probe_first when ring=0 rise=1 from=$&from
         meas tran probe_second when ring=0 rise=2 from=$&from
         let from = tnow - 7.5 * (probe_second - probe_first)
-        meas tran swing_first when ring=0 rise=1 from=$&from
-        meas tran swing_fourth when ring=0 rise=4 from=$&from
-        meas tran swing_seventh when ring=0 rise=7 from=$&from
-        let pa = (swing_fourth - swing_first) / 3
-        let pb = (swing_seventh - swing_fourth) / 3
-        let wa = tnow - 6 * pb
-        let wb = tnow - 3 * pb
-        if abs(pa - pb) < 0.001 * pb
-          set settled = 1
-        end
-        foreach node p0 p1 p2 p3 n0 n1 n2 n3
-          meas tran top_a max v(xdut.$node) from=$&wa to=$&wb
-          meas tran bottom_a min v(xdut.$node) from=$&wa to=$&wb
-          meas tran top_b max v(xdut.$node) from=$&wb to=$&tnow
-          meas tran bottom_b min v(xdut.$node) from=$&wb to=$&tnow
-          let span_a = top_a - bottom_a
-          let span_b = top_b - bottom_b
-          if abs(span_a - span_b) > 0.005 * span_b
-            set settled = 0
+
+        * count a window that reaches back into the start-up as unsettled, since it may hold too few edges
+        if from > 40e-9
+          meas tran swing_first when ring=0 rise=1 from=$&from
+          meas tran swing_fourth when ring=0 rise=4 from=$&from
+          meas tran swing_seventh when ring=0 rise=7 from=$&from
+          let pa = (swing_fourth - swing_first) / 3
+          let pb = (swing_seventh - swing_fourth) / 3
+          let wa = tnow - 6 * pb
+          let wb = tnow - 3 * pb
+          if abs(pa - pb) < 0.001 * pb
+            set settled = 1
+          end
+          foreach node p0 p1 p2 p3 n0 n1 n2 n3
+            meas tran top_a max v(xdut.$node) from=$&wa to=$&wb
+            meas tran bottom_a min v(xdut.$node) from=$&wa to=$&wb
+            meas tran top_b max v(xdut.$node) from=$&wb to=$&tnow
+            meas tran bottom_b min v(xdut.$node) from=$&wb to=$&tnow
+            let span_a = top_a - bottom_a
+            let span_b = top_b - bottom_b
+            if abs(span_a - span_b) > 0.005 * span_b
+              set settled = 0
+            end
           end
         end
         if $settled < 1

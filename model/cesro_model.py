@@ -474,7 +474,9 @@ def dc_deck(root, header, netlist, device_code):
 
 
 def settle_loop(name, tlast):
-    """Run one setting from a disabled start and stop once two windows of four periods agree."""
+    """Run one setting from a disabled start and stop once two windows of four periods agree.
+
+    A window that reaches back into the start-up counts as unsettled, since it may hold too few edges."""
     return [
         "reset", "delete all", "save xdut.p0 xdut.n0",
         f"let tlast = {tlast:.4g}", "let tcheck = tlast - 25n", "stop when time = $&tcheck",
@@ -488,11 +490,15 @@ def settle_loop(name, tlast):
         "    meas tran probe_first when ring=0 rise=1 from=$&from",
         "    meas tran probe_second when ring=0 rise=2 from=$&from",
         "    let from = tnow - 9.5 * (probe_second - probe_first)",
-        "    meas tran settle_first when ring=0 rise=1 from=$&from",
-        "    meas tran settle_fifth when ring=0 rise=5 from=$&from",
-        "    meas tran settle_ninth when ring=0 rise=9 from=$&from",
-        "    let pa = settle_fifth - settle_first",
-        "    let pb = settle_ninth - settle_fifth",
+        "    let pa = 1",
+        "    let pb = 2",
+        "    if from > 40e-9",
+        "      meas tran settle_first when ring=0 rise=1 from=$&from",
+        "      meas tran settle_fifth when ring=0 rise=5 from=$&from",
+        "      meas tran settle_ninth when ring=0 rise=9 from=$&from",
+        "      let pa = settle_fifth - settle_first",
+        "      let pb = settle_ninth - settle_fifth",
+        "    end",
         "    if abs(pa - pb) < 0.001 * pb",
         "      set settled = 1",
         "    else",

@@ -83,7 +83,7 @@ Each row must give outp and outn the same number of tracks, and inp and inn like
 
 ## Results
 
-The figures below come from `signoff run signoff/cesro_core.toml -j 2` on commit a10cf3b (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps`, and the rules, which come from `make rules`, both on the same commit.
+The figures below come from `signoff run signoff/cesro_core.toml -j 2` on commit a10cf3b (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps`, and the rules, which come from `make rules`, both on the same commit. The delay cell then had loads of 11 um by 0.2 um. With the loads of 13 um by 0.32 um the same run on commit df74a0f also ended in SIGNOFF PASS, with core_spacing at most 0.107 degrees, the core is 72.4 um by 164.2 um (11890 um2), and `make node-caps` on commit 24d806b gives 30.86, 30.89, 30.84, 30.93, 30.95, 30.92, 30.88 and 30.69 fF on p0 to p3 and n0 to n3, 0.84% apart.
 
 | Check | Result | Wall time |
 |---|---|---|

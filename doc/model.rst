@@ -108,11 +108,11 @@ Note that both spacing figures are those of the delay cells alone. The converter
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/cesro.toml model --corner CORNER --out build/signoff/model-CORNER`` on commit 8d8bff6, one corner at a time. The phase noise module was not on the branch yet, so a local stand-in answered its call, and the noise rows of these runs are not figures of the circuit.
+Every figure below comes from the model bench in the clean-clone CI run of commit a3f3639, with the ring loads of 13 um by 0.32 um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure
      - tt
@@ -122,11 +122,11 @@ Every figure below comes from ``signoff sim signoff/cesro.toml model --corner CO
      - ff_hot
      - Limit
    * - ``overlap_mhz``
-     - 12.66
-     - 4.82
-     - 5.55
-     - 21.79
-     - 17.78
+     - 13.58
+     - 5.34
+     - 6.56
+     - 20.71
+     - 15.58
      - at least 0
    * - least overlap at
      - high 0 to 1
@@ -136,57 +136,93 @@ Every figure below comes from ``signoff sim signoff/cesro.toml model --corner CO
      - high 6 to 7
      -
    * - ``f_error_pct``
+     - 3.81
+     - 10.2
+     - 12.0
+     - 4.0
+     - 2.52
+     - at most 5
+   * - worst checkpoint
+     - low bottom
+     - low bottom
+     - low bottom
+     - target
+     - target
+     -
+   * - ``code_433``, ``vt_433`` (V)
+     - 4, -0.073
+     - 7, -0.037
+     - 6, 0.090
+     - 2, -0.003
+     - 3, 0.059
+     -
+   * - transistors at that setting (MHz)
+     - 446.2
+     - 446.3
+     - 486.0
+     - 451.0
+     - 444.2
+     -
+   * - ``pn_dbc_hz``, scaled to 433 MHz
+     - -99.7
+     - -101.1
+     - -99.35
+     - -99.29
+     - -100.7
+     - at most -98
+   * - ``spacing_sys_deg``
+     - 0.014
+     - 0.013
+     - 0.014
+     - 0.015
+     - 0.013
+     -
+   * - ``spacing_sigma_deg``
+     - 0.38
+     - 0.28
+     - 0.42
+     - 0.47
+     - 0.32
+     -
+   * - ``core_cap_high_ff``, ``swing_exponent_high``
+     - 144.4, -0.089
+     - 167.6, -0.119
+     - 150.5, -0.227
+     - 132.8, 0.027
+     - 163.2, 0.061
+     -
+
+Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and the fast corners. At the slow corners it misses the low band's bottom by 10 to 12%, and at ss_cold its 433 MHz setting runs at 486 MHz, so the phase noise there is scaled by 1.0 dB. The bench took 32.8 CPU minutes at the five corners in that run, the phase noise module included.
+
+Three forms of the model were tried, the first two with the earlier loads of 11 um by 0.2 um (``signoff sim signoff/cesro.toml model --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Form, commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - One C_core from low band code 5, replica swing, 8d8bff6
      - 4.81
      - 18.4
      - 12.3
      - 11.4
      - 2.83
-     - at most 5
-   * - worst checkpoint
-     - high bottom
-     - low bottom
-     - high top
-     - low bottom
-     - high top
+   * - One C_core in each band from code 4, replica swing
+     - 9.41
+     - 19.4
      -
-   * - ``code_433``, ``vt_433`` (V)
-     - 4, 0.035
-     - 7, 0.4 (not reached)
-     - 7, 0.283
-     - 2, -0.126
-     - 3, -0.139
      -
-   * - transistors at that setting (MHz)
-     - 452.0
-     - 462.7
-     - 490.9
-     - 430.6
-     - 433.2
      -
-   * - ``spacing_sys_deg``
-     - 0.0145
-     - 0.0130
-     - 0.0140
-     - 0.0150
-     - 0.0132
-     -
-   * - ``spacing_sigma_deg``
-     - 0.41
-     - 0.32
-     - 0.46
-     - 0.50
-     - 0.35
-     -
-   * - ``core_cap_ff``
-     - 143.3
-     - 170.5
-     - 154.0
-     - 129.8
-     - 161.6
-     -
+   * - C_core and swing law in each band from codes 0 and 7, 5c1bb91
+     - 4.02
+     - 9.56
+     - 10.6
+     - 3.09
+     - 1.78
 
-Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and ff_hot only. At ss_hot its high band tops out at 423.9 MHz, so the band's top stands in for the 433 MHz setting, while the transistors reach 462.7 MHz there. The failure note "Model agreement missed at the slow and fast corners" describes what the model misses at the other corners.
-
-The spacing figures sit well below the phase bench's (0.21 to 0.43 degrees systematic, 0.57 to 0.92 degrees sigma), because the converters and buffers are left out. The systematic figure is also below the core's own bench (0.052 to 0.086 degrees), which the total node capacitance alone does not resolve.
-
-Each corner took 2.3 to 3.3 CPU-minutes when run alone (``python3 benches/cpu_minutes.py build/signoff/model-CORNER/spec``), the phase noise module not counted. The planted fault ``swapped_code_bits`` stops each corner after the calibration and gave an overlap of -23.5 to -27.8 MHz at the five corners, about one CPU-minute a corner.
+The second form was run at tt and ss_hot only, because it was worse than the first at both. The row model_agreement stands in ``signoff/pending``. The spacing figures sit well below the phase bench's (0.31 to 0.72 degrees systematic, 0.57 to 0.81 degrees sigma), because the converters and buffers are left out.

@@ -198,8 +198,17 @@ def plot_schematic(cell, out):
         if not os.path.isfile(svg):
             raise PlotError(f"xschem wrote no drawing of {cell}")
         path = os.path.join(out, f"{cell}.png")
-        subprocess.run(["convert", "-font", "DejaVu-Sans", "-density", "90", "-background", "white", "-flatten",
-                        svg, path], check=True, capture_output=True, timeout=120)
+        if os.path.exists(path):
+            os.remove(path)
+
+        # Take the picture despite a non-zero status: ImageMagick's own SVG reader gives up on the
+        # deepest groups of xschem's drawing with a warning and still renders the schematic
+        result = subprocess.run(["convert", "-font", "DejaVu-Sans", "-density", "90", "-background", "white",
+                                 "-flatten", svg, path], capture_output=True, text=True, timeout=120)
+        if not os.path.isfile(path) or os.path.getsize(path) == 0:
+            raise PlotError(f"convert wrote no picture of {cell}: {result.stderr.strip()}")
+        if result.returncode != 0:
+            print(f"plots: convert: {result.stderr.strip()}", flush=True)
     print(f"plots: wrote {path}", flush=True)
 
 

@@ -14,7 +14,7 @@ CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG
  vtune_p, vtune_n, range ─► cesro_tune ───────────────────────────────┘
 ```
 
-Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased from vbp beside a diode-connected PMOS, with an rppd resistor across each load. The bias device is about four times the diode, so the loads are not the symmetric loads of Maneatis, in which both are equal; they keep the same principle, a low level of the swing that follows vbp, with more output conductance. The tail current is 6 + code units of the reference, scaled 2:3 by range, plus the fine-tune current that a degenerated split-tail pair steers into every tail. The replica half cell and its amplifier set vbp so that the low level of the swing sits at vref whatever the tail current. Four converters and two-inverter buffers turn the ring nodes into the eight CMOS outputs.
+Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased from vbp beside a diode-connected PMOS, with an rppd resistor across each load. The bias device has about three times the W/L of the diode, so the loads are not the symmetric loads of Maneatis, in which both are equal. The replica sets the low level of the swing at vref, and the resistor carries the linear part of the load current (see D8 in the design review). The tail current is 6 + code units of the reference, scaled 2:3 by range, plus the fine-tune current that a degenerated split-tail pair steers into every tail. The replica half cell and its amplifier set vbp so that the low level of the swing sits at vref whatever the tail current. Four converters and two-inverter buffers turn the ring nodes into the eight CMOS outputs.
 
 ![Delay cell](plots/cesro_delay.png)
 
@@ -45,28 +45,30 @@ Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased fro
 
 ## Electrical characteristics
 
-Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model. The run "CI" is the clean-clone CI run of commit 6fcaa7b. The run "model runs" is `signoff sim signoff/cesro.toml model --corner CORNER` on commit 5c1bb91, one corner at a time, which simulates the same circuits with the ring core extracted. Phase noise, the largest figure, is missed at ss_cold and ff_cold; see the checks below.
+Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit a3f3639.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Low band, bottom | code 0, vtune -0.4 V | 134.6 | 150.1 | 182.5 | MHz | extracted | CI |
-| Low band, top | code 7, vtune +0.4 V | 312.0 | 420.8 | 534.0 | MHz | extracted | CI |
-| High band, bottom | code 0, vtune -0.4 V | 171.6 | 224.6 | 283.2 | MHz | extracted | CI |
-| High band, top | code 7, vtune +0.4 V | 464.8 | 608.2 | 735.1 | MHz | extracted | CI |
-| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 42.4 | 64.8 to 66.7 | 95.6 | MHz/V | extracted | CI |
-| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 59.8 | 78.9 to 82.4 | 107.2 | MHz/V | extracted | CI |
-| Cell swing, single-ended | every code of both bands, tune 0 | 309.4 | 368.2 to 500.6 | 586.3 | mV | extracted | CI |
-| Phase spacing error, systematic | 433 MHz | | 0.21 | 0.43 | degree | extracted | CI |
-| Phase spacing error, sigma | 433 MHz, 20 mismatch samples at tt | | 0.57 to 0.92 | | degree | extracted | CI |
-| Start time | en to 90% of the final swing | 7.0 | 8.8 to 11.6 | 14.8 | ns | extracted | CI |
-| Replica loop phase margin | lowest and highest settings | 66.1 | 75.7 to 92.1 | | degree | extracted | CI |
-| Supply power | 450 MHz, 50 fF on each output | | 5.25 | | mW | extracted | CI |
-| Supply pushing | 433 MHz (high band code 4, vtune -0.2 V), vdd 1.14 to 1.26 V | | 227 | | MHz/V | extracted | `make pushing`, 4f91f43 |
+| Low band, bottom | code 0, vtune -0.4 V | 133.3 | 148.2 | 181.2 | MHz | extracted | CI |
+| Low band, top | code 7, vtune +0.4 V | 310.1 | 424.5 | 535.6 | MHz | extracted | CI |
+| High band, bottom | code 0, vtune -0.4 V | 169.7 | 225.3 | 287.3 | MHz | extracted | CI |
+| High band, top | code 7, vtune +0.4 V | 454.7 | 599.1 | 717.5 | MHz | extracted | CI |
+| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 42.6 | 67.5 to 68.9 | 98.3 | MHz/V | extracted | CI |
+| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 58.9 | 75.5 | 101.2 | MHz/V | extracted | CI |
+| Cell swing, single-ended | every code of both bands, tune 0 | 307.1 | 365.3 to 500.0 | 591.6 | mV | extracted | CI |
+| Phase spacing error, systematic | 433 MHz | | 0.31 | 0.72 | degree | extracted | CI |
+| Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.57 to 0.81 | | degree | extracted | CI, 19 samples |
+| Start time | en to 90% of the final swing | 7.2 | 9.0 to 11.5 | 14.8 | ns | extracted | CI |
+| Replica loop phase margin | lowest and highest settings | 69.1 | 77.9 to 92.5 | | degree | extracted | CI |
+| Supply power | 450 MHz, 50 fF on each output | | 5.24 | | mW | extracted | CI |
+| Overlap of adjacent codes | least over both bands, full tune range | 5.3 | 13.6 | 20.7 | MHz | model | CI |
+| Phase noise | 1 MHz offset, 433 MHz | -101.1 | -99.7 | -99.3 | dBc/Hz | model (.noise estimate) | CI |
+| Model against transistors | largest error at the band edges and 433 MHz | 2.5 | 3.8 | 12.0 | % | model | CI |
+| Supply pushing | 433 MHz (high band code 4, vtune -0.2 V), vdd 1.14 to 1.26 V | | 227 | | MHz/V | extracted | `make pushing`, 4f91f43, earlier loads |
 | Tune port current | vtune -0.4 to +0.4 V, into either pin | | 0.12 | 0.69 (ff_hot) | nA | schematic | `make tune-current`, 01d851b |
 | Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.168 | 1.309 | 1.411 | step | schematic | CI |
-| Overlap of adjacent codes | least over both bands, full tune range | 5.5 | 13.8 | FFHOT_OVERLAP_MAX | MHz | model | model runs |
-| Phase noise | 1 MHz offset, 433 MHz | | -98.0 | -97.8 | dBc/Hz | model (.noise estimate) | model runs |
-| Model against transistors | largest error at the band edges and 433 MHz | | 4.0 | 10.6 | % | model | model runs |
+
+The fine-tune gain of the high band at tt has one value, because the run of code 3 at -50 mV stopped before the reader's windows agreed. The pushing was measured with the earlier loads of 11 um by 0.2 um.
 
 ## Enable and range sequencing
 
@@ -83,7 +85,7 @@ The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies a
 
 ## Typical curves
 
-The plots are drawn by `make plots` (`doc/plots.py`) from the CI run and the model runs named above. Each caption names its run.
+The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit a3f3639.
 
 ![Frequency against code and tune](plots/frequency.png)
 
@@ -95,11 +97,11 @@ Least single-ended swing of the eight ring nodes at every code of both bands, tu
 
 ![Phase noise by source](plots/phase_noise.png)
 
-Phase noise at 1 MHz offset from 433 MHz at tt, each source alone, from the model bench's `.noise` estimate (`doc/phase_noise.rst`). The flicker noise of the cells' own bias PMOS loads leads.
+Phase noise at 1 MHz offset from 433 MHz at tt, each source alone, from the model bench's `.noise` estimate (`doc/phase_noise.rst`). The ring's own white noise and the flicker noise of the cells' bias PMOS loads lead.
 
 ![The eight outputs at 433 MHz](plots/outputs.png)
 
-The eight outputs at 433.2 MHz (tt, high band code 4, vtune -0.203 V), each loaded by 50 fF.
+The eight outputs at 433 MHz (tt, high band code 4, from the phase bench's search), each loaded by 50 fF.
 
 ## Checks
 
@@ -107,9 +109,9 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 
 | Row | Limit | Figure | Why it is open |
 |---|---|---|---|
-| kvco_high | 40 to 100 MHz/V | 107.2 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
-| phase_noise | at most -98 dBc/Hz | -97.8 dBc/Hz at ss_cold, -97.9 at ff_cold | the flicker noise of the cells' bias PMOS loads |
-| model_agreement | at most 5% | 9.6% at ss_hot, 10.6% at ss_cold | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
-| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -99.1 to -97.8 dBc/Hz | printed, gates nothing |
+| kvco_high | 40 to 100 MHz/V | 101.2 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
+| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.57 to 0.81 degrees over 19 samples | one mismatch sample's frequency search ended 2.1% from 433 MHz, so it gave no spacing |
+| model_agreement | at most 5% | 12.0% at ss_cold, 10.2% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
+| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -101.1 to -99.3 dBc/Hz | printed, gates nothing |
 
-The band tops keep 3.3% (high band) and 4.0% (low band) beyond their limits at ss_hot, short of the 5% that the layout was to absorb. The tune response is slow (see the sequencing above).
+The band tops keep 1.0% (high band) and 3.4% (low band) beyond their limits at ss_hot, and the high band bottom 4.2% at ff_cold, short of the 5% that the layout was to absorb. The tune response is slow (see the sequencing above).

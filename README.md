@@ -61,7 +61,7 @@ CPU minutes of each bench in the clean-clone run of commit 4ea4338 (the same cir
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| core (`signoff/cesro_core.toml`) | 5 | 3.9 |
+| core (`signoff/cesro_core.toml`) | 5 | 4.5 |
 | band_high | 5 | 10.3 |
 | band_low | 5 | 11.3 |
 | bias_dc | 5 | 6.6 |
@@ -77,7 +77,7 @@ CPU minutes of each bench in the clean-clone run of commit 4ea4338 (the same cir
 | start | 5 | 10.9 |
 | swing | 5 | 40.6 |
 | tune_dc | 5 | 2.1 |
-| all | 92 | 273.7 |
+| all | 92 | 274.3 |
 
 The whole CI, build and tests included, took 290.8 CPU minutes of user time (`time`) in that run and 289.0 in the run on a3f3639, against the budget of 200, and stands in `signoff/pending`. The model bench adds 33 CPU minutes, and every other bench ran 20 to 50% longer than in the run on ab0a6db (166.0 CPU minutes of user time with the earlier loads and no model), which the circuit change alone does not explain. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 

@@ -58,29 +58,34 @@ class ModelError(Exception):
 
 # Tail current
 
-def read_dc(path):
-    """Rows of band, code, tune, tail current (A) and replica low level (V) from the DC run."""
+def text_rows(path):
+    """Line number, fields and text of each non-empty line of a run's text output."""
     if not os.path.isfile(path):
         raise ModelError(f"{path}: missing")
-    rows = {}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
-            if not fields:
-                continue
-            try:
-                if len(fields) != 6:
-                    raise ValueError
-                band, code = int(fields[0]), int(fields[1])
-                vt, current, low, vdd = (float(field) for field in fields[2:])
-            except ValueError:
-                raise ModelError(f"{path}:{number}: unparsed line: {line.strip()}") from None
-            if band not in BANDS or code not in CODES or not all(map(math.isfinite, (vt, current, low, vdd))):
-                raise ModelError(f"{path}:{number}: unparsed line: {line.strip()}")
-            key = (band, code, round(vt, 3))
-            if key in rows:
-                raise ModelError(f"{path}:{number}: band {band} code {code} tune {vt} V twice")
-            rows[key] = {"current": current, "swing": vdd - low}
+            if fields:
+                yield number, fields, line.strip()
+
+
+def read_dc(path):
+    """Rows of band, code, tune, tail current (A) and replica low level (V) from the DC run."""
+    rows = {}
+    for number, fields, line in text_rows(path):
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            band, code = int(fields[0]), int(fields[1])
+            vt, current, low, vdd = (float(field) for field in fields[2:])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed line: {line}") from None
+        if band not in BANDS or code not in CODES or not all(map(math.isfinite, (vt, current, low, vdd))):
+            raise ModelError(f"{path}:{number}: unparsed line: {line}")
+        key = (band, code, round(vt, 3))
+        if key in rows:
+            raise ModelError(f"{path}:{number}: band {band} code {code} tune {vt} V twice")
+        rows[key] = {"current": current, "swing": vdd - low}
     return rows
 
 
@@ -392,23 +397,17 @@ def spacing_sigma_deg(stage_sigma):
 
 def read_devices(path):
     """Operating points of the delay cell's devices: name, w, l, id, gm per line."""
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: missing")
     known = {name: (kind, role, count) for name, kind, role, count in CELL_DEVICES}
     devices = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                if len(fields) != 5 or fields[0] not in known:
-                    raise ValueError
-                w, l, current, gm = (abs(float(field)) for field in fields[1:])
-            except ValueError:
-                raise ModelError(f"{path}:{number}: unparsed line: {line.strip()}") from None
-            kind, role, _ = known[fields[0]]
-            devices.append({"name": fields[0], "kind": kind, "role": role, "w": w, "l": l, "id": current, "gm": gm})
+    for number, fields, line in text_rows(path):
+        try:
+            if len(fields) != 5 or fields[0] not in known:
+                raise ValueError
+            w, l, current, gm = (abs(float(field)) for field in fields[1:])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed line: {line}") from None
+        kind, role, _ = known[fields[0]]
+        devices.append({"name": fields[0], "kind": kind, "role": role, "w": w, "l": l, "id": current, "gm": gm})
     if len(devices) != len(CELL_DEVICES):
         raise ModelError(f"{path}: {len(devices)} devices, expected {len(CELL_DEVICES)}")
     return devices

@@ -95,7 +95,7 @@ The whole CI, build and tests included, took 290.8 CPU minutes of user time (`ti
 
 ## Sequencing
 
-Set range and code while en is low. The outputs stay low while en is low and for about 34 ns after it rises (until en_d). The frequency has settled about 30 ns after en_d, and the phase spacing settles with the converters' bias over the next tens of nanoseconds (at ss_cold, 0.29 degrees 35 ns after the frequency has settled, 0.10 degrees after 60 ns). Keep en low for at least 500 ns after a range change, so that the filtered bias bus follows. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
+Set range and code while en is low. The outputs stay low while en is low and for about 34 ns after it rises (until en_d). The frequency has settled about 30 ns after en_d, and the phase spacing settles with the converters' bias over the next tens of nanoseconds (at ss_cold, with the earlier loads on an earlier commit, 0.29 degrees 35 ns after the frequency had settled and 0.10 degrees after 60 ns). Keep en low for at least 500 ns after a range change, so that the filtered bias bus follows. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
 
 Move vtune slowly. The replica loop, whose filter keeps vbp quiet at 1 MHz, has its unity gain at 5 to 120 kHz, so the frequency follows a tune step fully only after some microseconds, and within the first 40 ns it moves the wrong way (see `signoff/pending`). Every bench therefore starts each setting from a disabled ring.
 

@@ -18,12 +18,12 @@ foreach side 0 1
   if $side = 0
     alterparam code = 0
     alterparam vt = -0.4
-    let tlast = 115n
+    let tlast = 107n
     set file = f_min.dat
   else
     alterparam code = 7
     alterparam vt = 0.4
-    let tlast = 85n
+    let tlast = 77n
     set file = f_max.dat
   end
   reset
@@ -51,7 +51,7 @@ foreach side 0 1
       * count a window that reaches back into the start-up as unsettled, since it may hold too few edges
       let pa = 1
       let pb = 2
-      if from > 40e-9
+      if from > 32e-9
         meas tran settle_first when ring=0 rise=1 from=$&from
         meas tran settle_fifth when ring=0 rise=5 from=$&from
         meas tran settle_ninth when ring=0 rise=9 from=$&from

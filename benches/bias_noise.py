@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 OFFSET_HZ = 1e6
-SETTLE_S = 70e-9
+SETTLE_S = 62e-9
 WINDOW_S = 15e-9
 SKIP_S = 3e-9
 NODES = ("vbp", "bus", "vbt")

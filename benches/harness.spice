@@ -2,7 +2,7 @@
 
 * code bits from the deck's code
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
-.param ten=10n tedge=100p rsrc=1k
+.param ten=2n tedge=100p rsrc=1k
 
 * supply
 vsupply vdd 0 {vdd}

@@ -7,7 +7,7 @@ CESRO fine-tune gain: codes 3 and 4 of each band, tune -50 mV and +50 mV, each f
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 95n 0 40p
+.tran 20p 87n 0 40p
 
 .control
 set num_threads=1
@@ -36,7 +36,7 @@ foreach rng 0 1
       save xdut.p0 xdut.n0 vtune_p vtune_n
 
       * pause first 25 ns before the longest run needed, 10 ns shorter in the high band
-      let tlast = (95 - 10 * $rng) * 1n
+      let tlast = (87 - 10 * $rng) * 1n
       let tcheck = tlast - 25n
       stop when time = $&tcheck
       tran 20p $&tlast 0 40p
@@ -52,13 +52,20 @@ foreach rng 0 1
           meas tran probe_second when ring=0 rise=2 from=$&from
           let from = tnow - 9.5 * (probe_second - probe_first)
 
+          * Time the rises of p0 at its mid level over the last quarter of the run, as the reader does:
+          * the differential crossings settle before the common mode, so they can agree where p0 does not.
+          let quarter = 0.75 * tnow
+          meas tran p0_top max v(xdut.p0) from=$&quarter to=$&tnow
+          meas tran p0_bottom min v(xdut.p0) from=$&quarter to=$&tnow
+          let level = 0.5 * (p0_top + p0_bottom)
+
           * count a window that reaches back into the start-up as unsettled, since it may hold too few edges
           let pa = 1
           let pb = 2
-          if from > 40e-9
-            meas tran settle_first when ring=0 rise=1 from=$&from
-            meas tran settle_fifth when ring=0 rise=5 from=$&from
-            meas tran settle_ninth when ring=0 rise=9 from=$&from
+          if from > 32e-9
+            meas tran settle_first when v(xdut.p0)=$&level rise=1 from=$&from
+            meas tran settle_fifth when v(xdut.p0)=$&level rise=5 from=$&from
+            meas tran settle_ninth when v(xdut.p0)=$&level rise=9 from=$&from
             let pa = settle_fifth - settle_first
             let pb = settle_ninth - settle_fifth
           end

@@ -440,7 +440,7 @@ def bench_bias_dc(folder):
     emit("bus_error_mv", 1e3 * abs(worst[2] - worst[3]))
 
 
-def bench_range_change(folder, run=100e-9):
+def bench_range_change(folder, run=70e-9):
     """The bus when en rises after each range change, against vbn_raw settled late in the enabled run that follows."""
     path = os.path.join(folder, "range_change.dat")
     table = load(path)
@@ -486,7 +486,7 @@ def bench_sweep(folder, tunes=(-0.4, 0.0, 0.4)):
         note(f"{14 - len(overlaps)} code pairs have no settled frequency, so no least overlap")
 
 
-def bench_settle(folder, early=(60e-9, 100e-9)):
+def bench_settle(folder, early=(52e-9, 92e-9)):
     """Frequency over an early window against the frequency at the end of a long run."""
     path = os.path.join(folder, "settle.dat")
     table = load(path)

@@ -7,7 +7,7 @@ CESRO supply pushing: high band code 4, tune -0.2 V, at vdd 1.14 V and 1.26 V, e
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 100n 0 40p
+.tran 20p 92n 0 40p
 
 .control
 set num_threads=1
@@ -21,7 +21,7 @@ set index = 0
 foreach supply 1.14 1.26
   alterparam vdd = $supply
   reset
-  tran 20p 100n 0 40p
+  tran 20p 92n 0 40p
   let p0 = v(xdut.p0)
   let supply = v(vdd)
   set file = pushing_{$index}.dat

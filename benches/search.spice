@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 set ratio = 1.28
-set tfirst = 65n
+set tfirst = 57n
 set textra = 15n
 set tafter = 35n
 

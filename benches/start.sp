@@ -1,4 +1,4 @@
-CESRO start-up: low band code 0 and high band code 7, en rising at 10 ns
+CESRO start-up: low band code 0 and high band code 7, en rising at 2 ns
 .param code=0 rng=0 vt=0
 .include $ROOT/spice/cesro_core.spice
 .include $ROOT/spice/cesro_osc.spice
@@ -7,7 +7,7 @@ CESRO start-up: low band code 0 and high band code 7, en rising at 10 ns
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 125n 0 40p
+.tran 20p 117n 0 40p
 
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ destroy all
 alterparam rng = 1
 alterparam code = 7
 reset
-tran 20p 90n 0 40p
+tran 20p 82n 0 40p
 let p0 = v(xdut.p0)
 let n0 = v(xdut.n0)
 let bus = v(xdut.bus)

@@ -7,7 +7,7 @@ CESRO cell swing: every code of both bands at tune 0, each from a disabled start
 
 xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 cesro_osc
 
-.tran 20p 105n 0 80p
+.tran 20p 97n 0 80p
 
 .control
 set num_threads=1
@@ -26,7 +26,7 @@ foreach rng 0 1
 
     * Pause first 25 ns before the longest run that the code can need, longest at the low band's
     * bottom. A step of at most 80 ps moves the swing by under 0.3% against 40 ps.
-    let tlast = (105 - 10 * $rng - (3.3 - 0.3 * $rng) * $c) * 1n
+    let tlast = (97 - 10 * $rng - (3.3 - 0.3 * $rng) * $c) * 1n
     let tcheck = tlast - 25n
     stop when time = $&tcheck
     tran 20p $&tlast 0 80p
@@ -44,7 +44,7 @@ foreach rng 0 1
         let from = tnow - 7.5 * (probe_second - probe_first)
 
         * count a window that reaches back into the start-up as unsettled, since it may hold too few edges
-        if from > 40e-9
+        if from > 32e-9
           meas tran swing_first when ring=0 rise=1 from=$&from
           meas tran swing_fourth when ring=0 rise=4 from=$&from
           meas tran swing_seventh when ring=0 rise=7 from=$&from

@@ -491,7 +491,7 @@ def settle_loop(name, tlast):
         "    let from = tnow - 9.5 * (probe_second - probe_first)",
         "    let pa = 1",
         "    let pb = 2",
-        "    if from > 40e-9",
+        "    if from > 32e-9",
         "      meas tran settle_first when ring=0 rise=1 from=$&from",
         "      meas tran settle_fifth when ring=0 rise=5 from=$&from",
         "      meas tran settle_ninth when ring=0 rise=9 from=$&from",
@@ -519,8 +519,8 @@ def settle_loop(name, tlast):
 
 
 def run_length(expected_hz):
-    """Longest run a setting can need: 115 ns at 150 MHz, 81 ns at 600 MHz."""
-    return 70e-9 + 6.5e-6 / (expected_hz / 1e6)
+    """Longest run a setting can need: 105 ns at 150 MHz, 73 ns at 600 MHz."""
+    return 62e-9 + 6.5e-6 / (expected_hz / 1e6)
 
 
 def transient_deck(root, header, netlist, settings):

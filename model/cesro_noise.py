@@ -15,7 +15,7 @@ STAGES = 4
 CELL = "cell"
 NODES = bias_noise.NODES + (CELL,)
 STEPS = dict(bias_noise.STEPS_V, **{CELL: 20e-6})
-SETTLE_S = 70e-9
+SETTLE_S = 62e-9
 WINDOW_S = 10e-9
 SKIP_S = 2.5e-9
 # Step at most 80 ps: against 40 ps it moved the frequency by 0.4% and the phase noise by 0.03 dB at

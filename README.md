@@ -122,7 +122,7 @@ Longer runs are make targets outside CI, and each records its output under `doc/
 | Target | Runs | Record |
 |---|---|---|
 | `make sweep` | every code of both bands at tune -0.4 V, 0 and +0.4 V, each from a disabled start, with the least overlap of adjacent codes | `doc/records/sweep-CORNER.txt` |
-| `make settle` | high band code 4 for 3 us, the frequency at 60 to 100 ns against the end | `doc/records/settle-CORNER.txt` |
+| `make settle` | high band code 4 for 3 us, the frequency at 52 to 92 ns (50 to 90 ns after en) against the end | `doc/records/settle-CORNER.txt` |
 | `make pushing` | high band code 4 at tune -0.2 V (433 MHz) and vdd 1.14 V and 1.26 V, each from a disabled start, at tt, with the pushing in MHz/V | `doc/records/pushing-tt.txt` |
 | `make tune-current` | the current into vtune_p and vtune_n at vtune -0.4 V, 0 and +0.4 V, from a DC run at tt and ff_hot | `doc/records/tune_current-tt.txt`, `doc/records/tune_current-ff_hot.txt` |
 | `make crossings` | the shortest bench of each block at the crossed corners | `doc/records/crossings.txt`, `doc/crossings.rst` |

@@ -22,10 +22,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 set target = 433e6
-set saves = ( out0 out1 out2 out3 out4 out5 out6 out7 vdd xdut.xosc.p0 xdut.xosc.n0 )
+set saves = ( out0 out1 out2 out3 out4 out5 out6 out7 vdd xdut.xosc.p0 xdut.xosc.n0 xdut.xosc.en_d )
 save $saves
 set ringp = xdut.xosc.p0
 set ringn = xdut.xosc.n0
+set delayed = xdut.xosc.en_d
 .endc
 .include $ROOT/benches/search.spice
 .control

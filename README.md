@@ -53,7 +53,7 @@ Outside CI, `make sweep` on commit d0aab19 gives a least overlap of adjacent cod
 
 The core's configuration ended in SIGNOFF PASS (zero DRC errors, LVS match, core_spacing), and `make node-caps` gives 30.69 to 30.95 fF of extracted wiring on the eight ring nodes, 0.84% apart. The VCO's configuration ends in SIGNOFF OPEN, with kvco_high, the phase sigma rows and model_agreement open.
 
-The phase bench measures its spacing 35 ns after its frequency search has settled. At ss_cold the spacing is then still settling with the converters' bias, so the systematic figures are upper bounds.
+The phase bench measures its spacing at the end of the run that its frequency search keeps, 105 ns after en. At ss_cold the spacing is then still settling with the converters' bias, and its figure there moves by some tenths of a degree with the search's pauses (failure note "Phase spacing at ss_cold moved by the search's pauses").
 
 ### Simulation time
 

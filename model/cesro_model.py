@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -34,6 +35,9 @@ EXPONENT_SPAN = 1.0
 CURVE_TUNES = np.linspace(-TUNE_RAIL, TUNE_RAIL, 9)
 BIAS_CODE = 5
 COMMON_MODE_DROP = 0.24
+TUNE_MID = 0.6
+CODE_BITS = 3
+RAIL_LINE = "let rail = @vsupply[dc]"
 D2C_SPAN_HZ = (50e6, 2e9)
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
@@ -435,6 +439,22 @@ def device_probe(name, kind):
     return f"@n.xcell.{name}.nsg13_lv_{kind}"
 
 
+def setting_lines(setting, pwl):
+    """Set the harness sources to one setting, as the harness derives them from rng, code and vt.
+
+    Altering the sources takes the place of alterparam, whose reset parses the whole netlist again
+    for every setting. pwl is set for the transient harness, whose code and tune sources are PWL."""
+    def alter(source, value):
+        return f"alter @{source}[pwl] = [ 0 {value} 1 {value} ]" if pwl else f"alter {source} dc = {value}"
+
+    lines = [f"let level = {setting['rng']} * rail", "alter vrange dc = $&level"]
+    for bit in range(CODE_BITS):
+        lines += [f"let level = {(setting['code'] >> bit) & 1} * rail", alter(f"vcode{bit}", "$&level")]
+    lines.append(alter("vtunep", f"{TUNE_MID + setting['vt'] / 2:.6g}"))
+    lines.append(alter("vtunen", f"{TUNE_MID - setting['vt'] / 2:.6g}"))
+    return lines
+
+
 def dc_deck(root, header, netlist, device_code):
     """Tail current, replica low level, cell operating points and the converter's input admittance."""
     lines = ["CESRO model: tail current, replica swing and converter input"] + includes(root, header, netlist)
@@ -452,12 +472,13 @@ def dc_deck(root, header, netlist, device_code):
               "xd2c inp_dc cm outp outn en en_d vdd 0 cesro_d2c",
               "cloadp outp 0 12f", "cloadn outn 0 12f",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    lines.append(RAIL_LINE)
     for band in BANDS:
-        lines.append(f"alterparam rng = {band}")
         for code in CODES:
             tunes = TUNE_POINTS if code in TUNE_CODES else (0.0,)
             for vt in tunes:
-                lines += [f"alterparam code = {code}", f"alterparam vt = {vt}", "reset", "op",
+                lines += setting_lines({"rng": band, "code": code, "vt": vt}, pwl=False)
+                lines += ["op",
                           "let current = i(vsink)", "let low = v(xreplica.low)", "let supply = v(vdd)",
                           f'echo "{band} {code} {vt} $&current $&low $&supply" >> dc.txt']
                 if band == TARGET_BAND and code == device_code and vt == 0.0:
@@ -477,7 +498,7 @@ def settle_loop(name, tlast):
 
     A window that reaches back into the start-up counts as unsettled, since it may hold too few edges."""
     return [
-        "reset", "delete all", "save xdut.p0 xdut.n0",
+        "delete all", "save xdut.p0 xdut.n0",
         f"let tlast = {tlast:.4g}", "let tcheck = tlast - 25n", "stop when time = $&tcheck",
         "tran 20p $&tlast 0 80p",
         "set settled = 0",
@@ -533,9 +554,9 @@ def transient_deck(root, header, netlist, settings):
               "* with the same frequency. A step of at most 80 ps moved the frequency by 0.12% against 40 ps.",
               ".options klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    lines.append(RAIL_LINE)
     for name, setting, expected_hz in settings:
-        lines += [f"alterparam rng = {setting['rng']}", f"alterparam code = {setting['code']}",
-                  f"alterparam vt = {setting['vt']}"]
+        lines += setting_lines(setting, pwl=True)
         lines += settle_loop(name, run_length(expected_hz))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -546,8 +567,11 @@ def simulate(folder, deck, text):
         handle.write(text)
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     print(f"model: run {deck}", flush=True)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"model: {deck} took {used:.1f} CPU seconds", flush=True)
     text = open(log).read()
     if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise ModelError(f"{deck} failed, see {log}")

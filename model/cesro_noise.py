@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 
 import numpy as np
@@ -270,6 +271,13 @@ def breakdown(bias_record, stage_record, stage_scale, white_dbc):
 
 # Runs
 
+def simulate(folder, deck, text):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    bias_noise.simulate(folder, deck, text, LABEL)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"{LABEL}: {deck} took {used:.1f} CPU seconds", flush=True)
+
+
 def estimate(folder, root, header, netlist, setting):
     """Phase noise at 1 MHz from the carrier at one setting, with each source alone, estimated from .noise."""
     osc = open(os.path.join(root, "spice", "cesro_osc.spice")).read()
@@ -284,7 +292,7 @@ def estimate(folder, root, header, netlist, setting):
           f"analysis and its devices are silent in transient", flush=True)
 
     # Measure the frequency's sensitivities in the running ring
-    bias_noise.simulate(folder, "sensitivity.sp", sensitivity_deck(root, header, netlist, setting), LABEL)
+    simulate(folder, "sensitivity.sp", sensitivity_deck(root, header, netlist, setting))
     time, p0, n0 = bias_noise.load_wave(os.path.join(folder, "ring.dat"), ("p0", "n0"))
     freqs = bias_noise.window_frequencies(time, p0 - n0, len(NODES), SETTLE_S, WINDOW_S, SKIP_S)
     frequency, weights = bias_noise.sensitivities(freqs, NODES, STEPS)
@@ -295,8 +303,7 @@ def estimate(folder, root, header, netlist, setting):
         + f", {CELL} {weights[CELL] / 1e12:.3g} MHz/uA", flush=True)
 
     # Run the static copy: impedance and three noise records
-    bias_noise.simulate(folder, "noise.sp", noise_deck(root, header, netlist, setting, weights, frequency, wiring),
-                        LABEL)
+    simulate(folder, "noise.sp", noise_deck(root, header, netlist, setting, weights, frequency, wiring))
     impedance = read_impedance(os.path.join(folder, "impedance.txt"), (OFFSET_HZ, frequency))
     own, other = impedance[OFFSET_HZ]
     scale = abs(stage_weight(weights[CELL], own + other)) * math.sqrt(STAGES)

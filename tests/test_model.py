@@ -257,6 +257,47 @@ def test_missing_checkpoint_waveform(tmp_path):
         model.measured_frequency(str(tmp_path / "target.dat"))
 
 
+# Deck settings
+
+def altered(lines):
+    """Value each source gets from setting_lines, with the rail at 1.2 V."""
+    values = {}
+    level = None
+    for line in lines:
+        fields = line.split()
+        if fields[0] == "let":
+            level = float(fields[3]) * VDD
+            continue
+        source = fields[1].lstrip("@").split("[")[0]
+        value = fields[-1] if fields[2] == "dc" else fields[5]
+        values[source] = level if value == "$&level" else float(value)
+    return values
+
+
+@pytest.mark.parametrize("pwl", [False, True])
+def test_setting_lines_of_known_setting(pwl):
+    print("settings: high band code 5 at -0.2 V sets range, bits 0 and 2 and the tune pair")
+    values = altered(model.setting_lines({"rng": 1, "code": 5, "vt": -0.2}, pwl))
+    assert values == pytest.approx({"vrange": VDD, "vcode0": VDD, "vcode1": 0.0, "vcode2": VDD,
+                                    "vtunep": 0.5, "vtunen": 0.7})
+    print("settings: low band code 6 at +0.4 V, the other bits and the other sign")
+    values = altered(model.setting_lines({"rng": 0, "code": 6, "vt": 0.4}, pwl))
+    assert values == pytest.approx({"vrange": 0.0, "vcode0": 0.0, "vcode1": VDD, "vcode2": VDD,
+                                    "vtunep": 0.8, "vtunen": 0.4})
+
+
+@pytest.mark.parametrize("harness", ["harness.spice", "harness_dc.spice"])
+def test_harness_derives_sources_as_the_deck_does(harness):
+    print(f"settings: {harness} derives range, code bits and tune as setting_lines assumes")
+    text = open(os.path.join(model.ROOT, "benches", harness)).read()
+    expected = {"vrange": "{rng*vdd}", "vcode0": "{b0*vdd}", "vcode1": "{b1*vdd}", "vcode2": "{b2*vdd}",
+                "vtunep": f"{{{model.TUNE_MID:g}+vt/2}}", "vtunen": f"{{{model.TUNE_MID:g}-vt/2}}"}
+    for source, value in expected.items():
+        line = next(line for line in text.splitlines() if line.startswith(source + " "))
+        assert value in line, line
+    assert ".param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}" in text
+
+
 # Phase spacing
 
 def test_spacing_of_one_heavy_stage():

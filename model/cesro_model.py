@@ -494,9 +494,10 @@ def dc_deck(root, header, netlist, device_code):
 
 
 def settle_loop(name, tlast):
-    """Run one setting from a disabled start and stop once two windows of four periods agree.
+    """Run one setting from a disabled start and stop once the reader's two windows of four periods agree.
 
-    A window that reaches back into the start-up counts as unsettled, since it may hold too few edges."""
+    The deck judges the last nine rising crossings of p0 - n0 at 0 V, those that measured_frequency()
+    reads. A window that reaches back into the start-up counts as unsettled, since it may hold too few edges."""
     return [
         "delete all", "save xdut.p0 xdut.n0",
         f"let tlast = {tlast:.4g}", "let tcheck = tlast - 25n", "stop when time = $&tcheck",
@@ -506,16 +507,18 @@ def settle_loop(name, tlast):
         "  if $settled < 1",
         "    let ring = v(xdut.p0) - v(xdut.n0)",
         "    let tnow = time[length(time) - 1]",
-        "    let from = tnow - 20n",
-        "    meas tran probe_first when ring=0 rise=1 from=$&from",
-        "    meas tran probe_second when ring=0 rise=2 from=$&from",
-        "    let from = tnow - 9.5 * (probe_second - probe_first)",
+        "    meas tran settle_ninth when ring=0 rise=last",
+        "    let before = settle_ninth - 1p",
+        "    meas tran settle_eighth when ring=0 rise=last to=$&before",
+        "    let period = settle_ninth - settle_eighth",
         "    let pa = 1",
         "    let pb = 2",
-        "    if from > 32e-9",
-        "      meas tran settle_first when ring=0 rise=1 from=$&from",
-        "      meas tran settle_fifth when ring=0 rise=5 from=$&from",
-        "      meas tran settle_ninth when ring=0 rise=9 from=$&from",
+        "    if settle_ninth - 8.5 * period > 32e-9",
+        "      * step back to the reader's fifth and first crossings (a miscount leaves the windows a period apart)",
+        "      let before = settle_ninth - 3.5 * period",
+        "      meas tran settle_fifth when ring=0 rise=last to=$&before",
+        "      let before = settle_fifth - 3.5 * period",
+        "      meas tran settle_first when ring=0 rise=last to=$&before",
         "      let pa = settle_fifth - settle_first",
         "      let pb = settle_ninth - settle_fifth",
         "    end",

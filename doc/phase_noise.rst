@@ -30,7 +30,7 @@ Method
 Sensitivities
 ~~~~~~~~~~~~~
 
-One transient of ``cesro_osc`` with the extracted core starts from a disabled ring at the setting and, from 70 ns on, steps four inputs in turn, each up and then down for 10 ns: the core's vbp, bus and vbt inputs through bench sources (3, 3 and 10 mV), and a current of 20 uA into both outputs of the first cell (p0 and n0). The frequency over each window, less its first 2.5 ns, gives df/dV of each bias node and df/di of the first cell's output current. The ring must hold its frequency within 0.1% between the windows before and after the steps. The swing of p0 is taken over the last window.
+One transient of ``cesro_osc`` with the extracted core starts from a disabled ring at the setting and, from 62 ns on, steps four inputs in turn, each up and then down for 10 ns: the core's vbp, bus and vbt inputs through bench sources in series with them (3, 3 and 10 mV), and a current of 20 uA into both outputs of the first cell (p0 and n0). The bias nodes keep the ring's load, so each gives back a few percent of its step while the core's gates take their charge, and df/dV is taken against the step that the run finds at the core's side of each source. The frequency over each window, less its first 2.5 ns, gives df/dV of each bias node and df/di of the first cell's output current. Sources that drove the core from copies of the nodes left the ring's coupling off vbp, and at ss_cold the ring then ran 10.8% faster than ``cesro_osc`` (failure note "Phase noise run faster than the oscillator at ss_cold"). The ring must hold its frequency within 0.1% between the windows before and after the steps. The swing of p0 is taken over the last window.
 
 Noise runs
 ~~~~~~~~~~

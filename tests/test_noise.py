@@ -98,6 +98,45 @@ def test_sensitivities_of_a_known_ring(weights):
     assert cesro_noise.swing(time, p0, time[-1] - 5e-9, time[-1]) == pytest.approx(SWING, rel=1e-3)
 
 
+def stepped_inputs(reach, step=10e-12):
+    """Core-side bias inputs that follow the step schedule, each reaching the core by its own fraction, with ripple."""
+    stop = cesro_noise.SETTLE_S + (2 * len(cesro_noise.NODES) + 1) * cesro_noise.WINDOW_S
+    time = np.arange(0, stop, step)
+    inputs = {}
+    for order, node in enumerate(bias_noise.NODES):
+        rise = cesro_noise.SETTLE_S + 2 * order * cesro_noise.WINDOW_S
+        shift = reach[node] * cesro_noise.STEPS[node]
+        value = 0.5 + 0.5e-3 * np.sin(2 * math.pi * 2 * F0 * time)
+        value[(time >= rise) & (time < rise + cesro_noise.WINDOW_S)] += shift
+        value[(time >= rise + cesro_noise.WINDOW_S) & (time < rise + 2 * cesro_noise.WINDOW_S)] -= shift
+        inputs[node] = value
+    return time, inputs
+
+
+def test_applied_steps_of_known_inputs():
+    print("steps at the core: vbp whole, bus at 80% and vbt at 90% of their shifts")
+    reach = {"vbp": 1.0, "bus": 0.8, "vbt": 0.9}
+    time, inputs = stepped_inputs(reach)
+    steps = cesro_noise.applied_steps(time, inputs)
+    for node in bias_noise.NODES:
+        assert steps[node] == pytest.approx(reach[node] * cesro_noise.STEPS[node], rel=0.02)
+
+
+@pytest.mark.parametrize("reach", [-1.0, 0.0, 2.0])
+def test_applied_steps_refuse_a_wrong_step(reach):
+    print("steps at the core: a step of the wrong sign, none or twice the shift fails")
+    time, inputs = stepped_inputs({"vbp": 1.0, "bus": reach, "vbt": 1.0})
+    with pytest.raises(cesro_noise.NoiseError, match="bus step"):
+        cesro_noise.applied_steps(time, inputs)
+
+
+def test_applied_steps_need_samples():
+    time, inputs = stepped_inputs({"vbp": 1.0, "bus": 1.0, "vbt": 1.0})
+    short = time < cesro_noise.SETTLE_S + 3 * cesro_noise.WINDOW_S
+    with pytest.raises(cesro_noise.NoiseError, match="no samples of bus"):
+        cesro_noise.applied_steps(time[short], {node: value[short] for node, value in inputs.items()})
+
+
 def test_drifting_ring_is_refused():
     time, p0, n0 = stepped_ring({"vbp": -3e9, "bus": -3e9, "vbt": -0.3e9, "cell": 1e11}, drift=0.005)
     freqs = bias_noise.window_frequencies(time, p0 - n0, len(cesro_noise.NODES), cesro_noise.SETTLE_S,
@@ -139,6 +178,14 @@ def test_decks_follow_the_oscillator():
     assert lines[0].endswith("shift_vbp shift_bus shift_vbt shift_cell")
     assert "bshift_cell_p 0 p0 i=v(shift_cell)" in lines and "bshift_cell_n 0 n0 i=v(shift_cell)" in lines
     assert lines[-1] == ".ends cesro_osc_shift"
+
+    print("each bias shift sits in series with the core's input, its plus side on the core")
+    for node in ("vbp", "bus", "vbt"):
+        assert f"eshift_{node} {node}_core {node} shift_{node} 0 1" in lines
+        assert sum(f" {node}_core " in f" {line} " for line in lines) == 2
+    core = next(line for line in lines if line.endswith(" cesro_core"))
+    assert " vbp_core bus_core vbt_core " in core
+    assert not any(line.startswith(("bshift_vbp", "bshift_bus", "bshift_vbt")) for line in lines)
 
     print("the lone stages sit on quiet copies only, so the bias noise is counted once")
     deck = cesro_noise.noise_deck("/root", "h", "c", {"rng": 1, "code": 4, "vt": 0}, {"vbp": 1, "bus": 1, "vbt": 1},

@@ -66,9 +66,47 @@ The bench is ``model`` in ``signoff/cesro.toml``. Run it at one corner with::
 
     signoff sim signoff/cesro.toml model --corner tt
 
-It runs its ngspice decks in its run folder. ``dc.sp`` holds the 24 operating points and the converter's AC run, ``calibration_high.sp`` and ``calibration_low.sp`` the two calibration transients of each band, the phase noise module its own two runs at the 433 MHz setting, and ``checkpoints.sp`` the four band edges that the model is judged on. The frequency that the phase noise run measures at the 433 MHz setting is the fifth checkpoint. Each transient starts disabled and stops once two windows of four periods agree within 0.1%, as ``benches/band_low.sp`` does. The transients factor their matrix with KLU, which ran the extracted core 2.3 times faster than the default solver with the same frequency, and take at most 80 ps a step. ngspice prints "Too many iterations without convergence" at the first pause of each run, and the run resumes normally. The high band is calibrated first. When its least overlap is negative the bench stops after printing it, and likewise after the low band. The row has failed at that corner anyway, and the other runs would cost about four CPU-minutes more, also in every corner of the planted fault's run. ``f_error_pct`` and ``pn_dbc_hz`` are then missing, so their rows fail too.
+It runs its ngspice decks in its run folder. ``dc.sp`` holds the 24 operating points and the converter's AC run, ``calibration_high.sp`` and ``calibration_low.sp`` the two calibration transients of each band, the phase noise module its own two runs at the 433 MHz setting, and ``checkpoints.sp`` the four band edges that the model is judged on. The frequency that the phase noise run measures at the 433 MHz setting is the fifth checkpoint. Each deck moves from one setting to the next by altering the bench sources (vrange, the three code bits and the tune pair) as the harness derives them from rng, code and vt, because alterparam needs a reset, which parses the whole netlist again for every setting. Each transient starts disabled, pauses first 25 ns before the longest run its setting can need and then every 5 ns, and stops once the last two windows of four periods of p0 - n0, the windows that the bench reads, agree within 0.1%. A window that starts before 32 ns counts as unsettled. Earlier pauses were tried and let runs stop on windows across en_d (failure note "Earlier pauses stopped model transients across en_d"). The transients factor their matrix with KLU, which ran the extracted core 2.3 times faster than the default solver with the same frequency, and take at most 80 ps a step. ngspice prints "Too many iterations without convergence" at the first pause of each run, and the run resumes normally. The high band is calibrated first. When its least overlap is negative the bench stops after printing it, and likewise after the low band. The row has failed at that corner anyway, and the other runs would cost about four CPU-minutes more, also in every corner of the planted fault's run. ``f_error_pct`` and ``pn_dbc_hz`` are then missing, so their rows fail too.
 
 The phase noise module measures at the model's 433 MHz setting, which the transistors miss by up to a few percent. The bench scales its figures to 433 MHz by 20 log10(433 MHz / f), because every source moves the frequency in proportion to the carrier.
+
+CPU time
+--------
+
+Each deck prints its CPU seconds when it ends. The table gives them at tt before and after the decks altered their sources in place, judged the transients on the reader's windows and put the phase noise run's shifts in series with the core. Both columns come from two runs side by side, one core each (``signoff sim signoff/cesro.toml model --corner tt`` on commits e18d70d and a5f8e57), on a machine whose other cores ran other jobs. The same deck varied by up to 15% from run to run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Deck
+     - e18d70d (s)
+     - a5f8e57 (s)
+   * - ``dc.sp``
+     - 36.4
+     - 22.4
+   * - ``calibration_high.sp``
+     - 50.6
+     - 43.2
+   * - ``calibration_low.sp``
+     - 43.6
+     - 39.4
+   * - ``sensitivity.sp``
+     - 55.5
+     - 61.4
+   * - ``noise.sp``
+     - 6.8
+     - 7.5
+   * - ``checkpoints.sp``
+     - 84.3
+     - 75.4
+   * - whole command, user time
+     - 291.4
+     - 264.8
+
+``dc.sp`` gains most, because each of its 24 settings carried a reparse of about 0.4 s besides its operating point of about 0.7 s. Each transient saves a reparse of about 1 s. The planted code fault, which runs ``dc.sp`` and ``calibration_high.sp`` only, gains about a quarter. The sensitivity deck is unchanged at tt (52.4 and 55.7 s before, 51.4 and 56.6 s after, the same decks run again side by side) and at ss_cold (51.0 and 49.4 s), while at ss_hot it fell from 71.8 to 41.4 s with the shifts in series.
+
+The transients stop within 2% of the earliest simulated time that keeps their frequency, as the failure note "Earlier pauses stopped model transients across en_d" shows. Every one of them spends about 45 ns on the start-up and en_d, and then at least eight periods on the two windows. The sensitivity run's windows are as short as its reader allows. Each spends 2.5 ns while the ring follows its step, about one period, and then needs three rising crossings, which the remaining 7.5 ns hold down to 400 MHz. The sensitivity waveform of the tt run on e18d70d, read over windows cut to 7.5 ns, gave every df/dV within 1.4% of the full windows, inside the 2.3% between its rising and its falling crossings, but at 446 MHz a window that short can hold only two crossings, which the reader refuses. Fewer windows would step the nodes together, and any such design with fewer than eight steps mixes each df/dV with the interaction of two others. ``dc.sp`` keeps its 24 settings, because the model takes its own error from every code, and the tune steps at codes 0 and 7 differ by up to 2.3% (tt). Its AC run costs little beside the operating points.
 
 Figures
 -------
@@ -225,4 +263,6 @@ Three forms of the model were tried, the first two with the earlier loads of 11 
      - 3.09
      - 1.78
 
-The second form was run at tt and ss_hot only, because it was worse than the first at both. The row model_agreement stands in ``signoff/pending``. The spacing figures sit well below the phase bench's (0.31 to 0.72 degrees systematic, 0.57 to 0.81 degrees sigma), because the converters and buffers are left out.
+The second form was run at tt and ss_hot only, because it was worse than the first at both. The row model_agreement stands in ``signoff/pending``. A swing law from the ring's own amplitude in the calibration runs, evaluated on the waveforms of the runs on commit e18d70d, missed the checkpoints by 7 to 14% at tt, ss_cold and ff_cold (failure note "Model agreement missed at the slow and fast corners").
+
+The 433 MHz setting's transistor frequency at the slow corners came from a phase noise run that drove the core from copies of its bias nodes. With its shifts in series with the core (commit a5f8e57), the setting runs at 438.8 MHz at ss_cold and 432.9 MHz at ss_hot, against 486.0 and 446.3 MHz before (``signoff sim signoff/cesro.toml model --corner CORNER`` on commits e18d70d and a5f8e57), within 1.4% of the model's 433 MHz. ``f_error_pct`` stays at 12.0 and 10.2, set by the low band's bottom, and ``pn_dbc_hz`` moves from -99.31 to -99.09 dBc/Hz at ss_cold and stays at -101.1 at ss_hot. The spacing figures sit well below the phase bench's (0.31 to 0.72 degrees systematic, 0.57 to 0.81 degrees sigma), because the converters and buffers are left out.

@@ -10,10 +10,18 @@ xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 
 .control
 set num_threads=1
 foreach rng 0 1
-  alterparam rng = $rng
   foreach c 0 1 2 3 4 5 6 7
-    alterparam code = $c
-    reset
+    * Set range and code on the bench sources, since alterparam needs a reset, which parses the
+    * whole netlist again
+    let rail = @vsupply[dc]
+    let level = $rng * rail
+    alter vrange dc = $&level
+    let level = ($c - 2 * floor($c / 2)) * rail
+    alter vcode0 dc = $&level
+    let level = (floor($c / 2) - 2 * floor($c / 4)) * rail
+    alter vcode1 dc = $&level
+    let level = floor($c / 4) * rail
+    alter vcode2 dc = $&level
     op
     let bus = v(xdut.bus)
     let vbn_raw = v(xdut.vbn_raw)

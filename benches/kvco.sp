@@ -20,16 +20,22 @@ option numdgt=7
 foreach rng 0 1
   foreach c 3 4
     foreach side 0 1
-      alterparam rng = $rng
-      alterparam code = $c
-
-      * Take the tune from a list: alterparam does not evaluate an expression
-      if $side = 0
-        alterparam vt = -0.05
-      else
-        alterparam vt = 0.05
-      end
-      reset
+      * Set range, code and tune on the bench sources, since alterparam needs a reset, which parses
+      * the whole netlist again
+      let rail = @vsupply[dc]
+      let level = $rng * rail
+      alter vrange dc = $&level
+      let level = ($c - 2 * floor($c / 2)) * rail
+      alter @vcode0[pwl] = [ 0 $&level 1 $&level ]
+      let level = (floor($c / 2) - 2 * floor($c / 4)) * rail
+      alter @vcode1[pwl] = [ 0 $&level 1 $&level ]
+      let level = floor($c / 4) * rail
+      alter @vcode2[pwl] = [ 0 $&level 1 $&level ]
+      let tune = 0.1 * $side - 0.05
+      let level = 0.6 + tune / 2
+      alter @vtunep[pwl] = [ 0 $&level 1 $&level ]
+      let level = 0.6 - tune / 2
+      alter @vtunen[pwl] = [ 0 $&level 1 $&level ]
 
       * clear the last run's pauses, which also clears the save list
       delete all

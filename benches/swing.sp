@@ -16,9 +16,17 @@ set wr_vecnames
 option numdgt=7
 foreach rng 0 1
   foreach c 0 1 2 3 4 5 6 7
-    alterparam rng = $rng
-    alterparam code = $c
-    reset
+    * Set range and code on the bench sources, since alterparam needs a reset, which parses the
+    * whole netlist again
+    let rail = @vsupply[dc]
+    let level = $rng * rail
+    alter vrange dc = $&level
+    let level = ($c - 2 * floor($c / 2)) * rail
+    alter @vcode0[pwl] = [ 0 $&level 1 $&level ]
+    let level = (floor($c / 2) - 2 * floor($c / 4)) * rail
+    alter @vcode1[pwl] = [ 0 $&level 1 $&level ]
+    let level = floor($c / 4) * rail
+    alter @vcode2[pwl] = [ 0 $&level 1 $&level ]
 
     * clear the last code's pauses, which also clears the save list
     delete all

@@ -16,7 +16,8 @@ set tsettle = 6n
 set tend = 107n
 
 * start at high band code 4, tune 0
-alterparam rng = 1
+let rail = @vsupply[dc]
+alter vrange dc = $&rail
 set code_value = 4
 set vt_value = 0
 set done = 0
@@ -28,9 +29,20 @@ repeat 3
   if $done < 1
     let run = $run + 1
     set run = "$&run"
-    alterparam code = $code_value
-    alterparam vt = $vt_value
-    reset
+    * Set code and tune on the bench sources, since alterparam needs a reset, which parses the whole
+    * netlist again
+    let rail = @vsupply[dc]
+    let setting = $code_value
+    let level = (setting - 2 * floor(setting / 2)) * rail
+    alter @vcode0[pwl] = [ 0 $&level 1 $&level ]
+    let level = (floor(setting / 2) - 2 * floor(setting / 4)) * rail
+    alter @vcode1[pwl] = [ 0 $&level 1 $&level ]
+    let level = floor(setting / 4) * rail
+    alter @vcode2[pwl] = [ 0 $&level 1 $&level ]
+    let level = 0.6 + $vt_value / 2
+    alter @vtunep[pwl] = [ 0 $&level 1 $&level ]
+    let level = 0.6 - $vt_value / 2
+    alter @vtunen[pwl] = [ 0 $&level 1 $&level ]
 
     * clear the last run's pauses, which also clears the save list
     delete all

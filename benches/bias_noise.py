@@ -62,7 +62,10 @@ def core_instance(body, model="cesro_core"):
 
 
 def shifted_osc(osc_text, core_text):
-    """cesro_osc with the core's vbp, bus and vbt inputs each shifted by its own bench source."""
+    """cesro_osc with a shift in series with each of the core's bias inputs.
+
+    The shifts sit in series, so the bias nodes still carry the ring's load. A copy of each node that drives
+    the core from its voltage leaves the ring's coupling off vbp, and at ss_cold it ran 10.8% faster."""
     ports, body = subckt(osc_text, "cesro_osc")
     core_ports, _ = subckt(core_text, "cesro_core")
     line = core_instance(body)
@@ -73,8 +76,8 @@ def shifted_osc(osc_text, core_text):
     sources = []
     for node in NODES:
         net = nets[core_ports.index(node)]
-        nets[core_ports.index(node)] = f"{net}_core"
-        sources.append(f"bshift_{node} {net}_core 0 v=v({net})+v(shift_{node})")
+        nets[core_ports.index(node)] = f"{node}_core"
+        sources.append(f"eshift_{node} {node}_core {net} shift_{node} 0 1")
     out = [".subckt cesro_osc_shift " + " ".join(ports + [f"shift_{node}" for node in NODES])]
     out += [" ".join([name] + nets + [model]) if entry == line else entry for entry in body]
     out += sources + [".ends cesro_osc_shift"]
@@ -136,8 +139,11 @@ def sensitivity_deck(root, header, netlist):
     lines += ["xdut vdd 0 iref en range code0 code1 code2 vtune_p vtune_n c0 c1 c2 c3 c4 c5 c6 c7 "
               + " ".join(f"shift_{node}" for node in NODES) + " cesro_osc_shift",
               f".tran 20p {stop:.4g} 0 20p", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8", "save xdut.p0 xdut.n0", "run",
-              "let diff = v(xdut.p0) - v(xdut.n0)", "wrdata sensitivity.dat diff", ".endc", ".end"]
+              "set wr_vecnames", "option numdgt=8",
+              "save xdut.p0 xdut.n0 " + " ".join(f"xdut.{node}_core" for node in NODES), "run",
+              "let diff = v(xdut.p0) - v(xdut.n0)"]
+    lines += [f"let {node} = v(xdut.{node}_core)" for node in NODES]
+    lines += ["wrdata sensitivity.dat diff " + " ".join(NODES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -191,6 +197,27 @@ def window_frequencies(time, diff, count=len(NODES), settle=SETTLE_S, window=WIN
             raise NoiseError(f"window {start * 1e9:.0f} to {end * 1e9:.0f} ns holds {len(inside)} edges")
         result.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return np.array(result)
+
+
+def applied_steps(time, inputs, settle=SETTLE_S, window=WINDOW_S, skip=SKIP_S, nominal=STEPS_V):
+    """Step of each bias input as the core saw it: half its mean's rise from the down window to the up window.
+
+    The shifts sit in series with the bias nodes, so a node gives part of its step back while the core
+    draws or returns charge, and df/dV is taken against the step that reached the core."""
+    steps = {}
+    for order, node in enumerate(NODES):
+        means = []
+        for start in (settle + 2 * order * window, settle + (2 * order + 1) * window):
+            inside = (time >= start + skip) & (time <= start + window)
+            if inside.sum() < 10:
+                raise NoiseError(f"no samples of {node} from {start * 1e9:.0f} ns")
+            span = time[inside][-1] - time[inside][0]
+            means.append(np.trapezoid(inputs[node][inside], time[inside]) / span)
+        steps[node] = 0.5 * (means[0] - means[1])
+        if not 0.5 < steps[node] / nominal[node] < 1.5:
+            raise NoiseError(f"{node} step reached the core as {1e3 * steps[node]:.3g} mV "
+                             f"against {1e3 * nominal[node]:.3g} mV")
+    return steps
 
 
 def sensitivities(freqs, nodes=NODES, steps=STEPS_V):
@@ -335,8 +362,11 @@ def run(folder, root, header, netlist):
 
     # Measure the frequency's sensitivity to each bias input of the core
     simulate(folder, "sensitivity.sp", sensitivity_deck(root, header, netlist))
-    time, diff = load_wave(os.path.join(folder, "sensitivity.dat"))
-    base, weights = sensitivities(window_frequencies(time, diff))
+    time, diff, *inputs = load_wave(os.path.join(folder, "sensitivity.dat"), ("diff",) + NODES)
+    steps = applied_steps(time, dict(zip(NODES, inputs)))
+    print("bias noise: steps at the core " + ", ".join(f"{node} {1e3 * steps[node]:.3g} mV" for node in NODES),
+          flush=True)
+    base, weights = sensitivities(window_frequencies(time, diff), NODES, steps)
     print(f"f_mhz = {base / 1e6:.5g}")
     for node in NODES:
         print(f"s_{node}_ghz_v = {weights[node] / 1e9:.4g}")

@@ -40,27 +40,11 @@ CONVERTER_INSTANCE = "xconv0"
 # Deck text
 
 def ring_shift_osc(osc_text, core_text):
-    """cesro_osc with a shift in series with each of the core's bias inputs and a current into the first cell's outputs.
-
-    The shifts sit in series, so the bias nodes still carry the ring's load. A copy of each node that drives
-    the core from its voltage leaves the ring's coupling off vbp, and at ss_cold it ran 10.8% faster."""
-    ports, body = bias_noise.subckt(osc_text, "cesro_osc")
-    core_ports, _ = bias_noise.subckt(core_text, "cesro_core")
-    line = bias_noise.core_instance(body)
-    name, nets, model = bias_noise.instance_nets(line)
-    if len(nets) != len(core_ports):
-        raise NoiseError(f"{name} has {len(nets)} nets, cesro_core has {len(core_ports)} ports")
-    nets = list(nets)
-    sources = []
-    for node in bias_noise.NODES:
-        net = nets[core_ports.index(node)]
-        nets[core_ports.index(node)] = f"{node}_core"
-        sources.append(f"eshift_{node} {node}_core {net} shift_{node} 0 1")
-    sources += [f"bshift_{CELL}_p 0 p0 i=v(shift_{CELL})", f"bshift_{CELL}_n 0 n0 i=v(shift_{CELL})"]
-    out = [".subckt cesro_osc_shift " + " ".join(ports + [f"shift_{node}" for node in NODES])]
-    out += [" ".join([name] + nets + [model]) if entry == line else entry for entry in body]
-    out += sources + [".ends cesro_osc_shift"]
-    return "\n".join(out) + "\n"
+    """The bias shift copy of cesro_osc with one more source, a current into both outputs of the first cell."""
+    lines = bias_noise.shifted_osc(osc_text, core_text).splitlines()
+    lines[0] += f" shift_{CELL}"
+    lines[-1:-1] = [f"bshift_{CELL}_p 0 p0 i=v(shift_{CELL})", f"bshift_{CELL}_n 0 n0 i=v(shift_{CELL})"]
+    return "\n".join(lines) + "\n"
 
 
 def sensitivity_deck(root, header, netlist, setting):
@@ -192,25 +176,8 @@ def swing(time, value, start, end):
     return float(value[window].max() - value[window].min())
 
 
-def applied_steps(time, inputs, settle=SETTLE_S, window=WINDOW_S, skip=SKIP_S, nominal=STEPS):
-    """Step of each bias input as the core saw it: half its mean's rise from the down window to the up window.
-
-    The shifts sit in series with the bias nodes, so a node gives part of its step back while the core
-    draws or returns charge, and df/dV is taken against the step that reached the core."""
-    steps = {}
-    for order, node in enumerate(bias_noise.NODES):
-        means = []
-        for start in (settle + 2 * order * window, settle + (2 * order + 1) * window):
-            inside = (time >= start + skip) & (time <= start + window)
-            if inside.sum() < 10:
-                raise NoiseError(f"no samples of {node} from {start * 1e9:.0f} ns")
-            span = time[inside][-1] - time[inside][0]
-            means.append(np.trapezoid(inputs[node][inside], time[inside]) / span)
-        steps[node] = 0.5 * (means[0] - means[1])
-        if not 0.5 < steps[node] / nominal[node] < 1.5:
-            raise NoiseError(f"{node} step reached the core as {1e3 * steps[node]:.3g} mV "
-                             f"against {1e3 * nominal[node]:.3g} mV")
-    return steps
+def applied_steps(time, inputs):
+    return bias_noise.applied_steps(time, inputs, SETTLE_S, WINDOW_S, SKIP_S)
 
 
 # Conversions

@@ -143,7 +143,7 @@ def test_decks_follow_the_oscillator():
     core = open(os.path.join(ROOT, "spice", "cesro_core.spice")).read()
     shifted = bias_noise.shifted_osc(osc, core)
     for node in bias_noise.NODES:
-        assert f"v({node})+v(shift_{node})" in shifted
+        assert f"eshift_{node} {node}_core {node} shift_{node} 0 1" in shifted
         assert f"{node}_core" in shifted.split("xcore")[1].split("\n")[0]
     static = bias_noise.static_osc(osc, core)
     assert "cesro_d2c" not in static and "cesro_core" not in static

@@ -15,9 +15,12 @@ T {R1: 4 kohm, about 0.2 V across the cascodes
 M1, M3: wide cascodes, low Vgs
 M2: iref diode, twelve 1u fingers
 M4: 1:1 copy of iref
-M5, M6: one twelfth, Isw about 4.2 uA
-R2: 149 kohm, 0.62 V at 4.2 uA,
+M5, M6: copies of M1, M2, so the swing current
+is iref and matches as well as M2 does
+R2: 12.3 kohm, 0.62 V at iref,
 as wide as the load resistors
+R3: 136 kohm into M26, pole at 55 kHz,
+carries only the gate leakage of M26
 M26: 17 pF to vdd, inverted at 0.62 V} -120 380 0 0 0.2 0.2 {}
 T {M7: 25 fingers at 2 uA, long for
 output resistance
@@ -58,14 +61,15 @@ N 220 30 220 90 {lab=pgate_mid}
 N 220 150 220 300 {lab=vss}
 N 220 120 240 120 {lab=vss}
 N 240 120 240 300 {lab=vss}
-N 420 -220 420 -30 {lab=vref}
+N 420 -220 420 -30 {lab=vref_raw}
 N 420 30 420 90 {lab=vref_mid}
 N 420 150 420 300 {lab=vss}
 N 420 120 440 120 {lab=vss}
 N 440 120 440 300 {lab=vss}
 N 420 -280 420 -420 {lab=vdd}
-N 420 -160 640 -160 {lab=vref}
-N 540 -160 540 -220 {lab=vref}
+N 420 -100 450 -100 {lab=vref_raw}
+N 510 -100 640 -100 {lab=vref}
+N 540 -100 540 -220 {lab=vref}
 N 580 -250 580 -420 {lab=vdd}
 N 580 -190 600 -190 {lab=vdd}
 N 600 -190 600 -420 {lab=vdd}
@@ -161,14 +165,15 @@ C {lab_pin.sym} 220 0 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 220 -80 0 1 {name=l6 lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=M4 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 120 0 0 {name=l7 lab=iref_gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=iref}
 C {lab_pin.sym} 420 0 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M6 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=l10 lab=iref_gate}
-C {sg13g2_pr/rppd.sym} 420 -250 0 0 {name=R2 value=149k w=1u l=143u model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 420 -250 0 0 {name=R2 value=12.3k w=1u l=47.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 -100 3 0 {name=R3 value=136k w=1u l=131u model=rppd body=vss spiceprefix=X b=3 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -220 0 0 {name=M26 l=10u w=170u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {opin.sym} 640 -160 0 0 {name=p8 lab=vref}
+C {opin.sym} 640 -100 0 0 {name=p8 lab=vref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -300 0 0 {name=M7 l=2u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -200 0 1 {name=l11 lab=pgate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -300 0 0 {name=M8 l=2u w=144u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -12,6 +12,8 @@ The tails' turn-on charge must not come from the filter capacitor. From en to en
 
 The replica, the tune stage and the bias run whatever en does, so vbp, vbt and the bus are at their running values when the ring starts. vbp is filtered inside the replica loop: a 10 Mohm rhigh between the amplifier and the one vbp node that the replica and the cells share, and 20 pF of MIM from that node to vdd. The gate leakage of all loads then drops across the resistor alike and the loop removes it. The filter sets the loop's dominant pole, so the loop's unity gain lies at 5 to 120 kHz over settings and corners, and the replica's own noise reaches vbp only through the loop gain left at 1 MHz (0.03 at typical). From en low until en_d a transmission gate shorts the resistor and the loop runs at 18 to 70 MHz. vbtail, which biases the tune tails and the amplifier's tail, passes a 2 Mohm rhigh onto 5 pF of MIM.
 
+vref, the level to which the loop holds the low level of the swing, is vdd less the drop of iref across 12.3 kohm of rppd, as wide as the load resistors, so these carry the same current at the low level at every resistor corner. The branch's current sink is a copy of the input diode and its cascode, twelve fingers each, so its mismatch is that of two 12 um2 devices. vref reaches the amplifier through 136 kohm of rppd onto about 20 pF, most of it a PMOS capacitor, a pole at 55 kHz, which keeps the sink's current noise off vref at 1 MHz. The capacitor's gate leakage (9 nA at tt, up to 69 nA at ff_hot with wcs resistors) flows through both resistors and lifts vref by 1.3 to 11 mV, which the band and swing figures include. The record "vref spread by the mismatch of its mirror" gives the sizes' reasons and figures.
+
 The loads are 13 um by 0.32 um, 4.6 times the area of the first loads. Their length and width sit between two limits. A longer load of the same W/L adds less output conductance, so the ring settles less at high code and the swing at ff_cold falls toward 300 mV. A narrower load needs vbp close to vss at ss_hot, high code 7, and the high band top then falls below 450 MHz. With these loads the bench gives -2.65 GHz/V on vbp and -2.92 GHz/V on the bus at typical (452.9 MHz), as recorded in "Attempts at the flicker noise of the ring loads".
 
 Estimate

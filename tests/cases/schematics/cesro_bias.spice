@@ -1,4 +1,4 @@
-* cesro_bias as typed out by the draw scripts of commit ab0a6db and netlisted by make netlists
+* cesro_bias as typed out by the draw scripts of commit ab0a6db and netlisted by make netlists, its vref branch redrawn on top of commit e18d70d
 **.subckt cesro_bias iref range bypass refill plate vbn_raw bus vref vbtail vdd vss
 *.ipin iref
 *.ipin range
@@ -16,8 +16,8 @@ XM1 iref_gate iref iref_mid vss sg13_lv_nmos w=24u l=0.5u ng=12 m=1
 XM2 iref_mid iref_gate vss vss sg13_lv_nmos w=12u l=1u ng=12 m=1
 XM3 pgate iref pgate_mid vss sg13_lv_nmos w=24u l=0.5u ng=12 m=1
 XM4 pgate_mid iref_gate vss vss sg13_lv_nmos w=12u l=1u ng=12 m=1
-XM5 vref iref vref_mid vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XM6 vref_mid iref_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM5 vref_raw iref vref_mid vss sg13_lv_nmos w=24u l=0.5u ng=12 m=1
+XM6 vref_mid iref_gate vss vss sg13_lv_nmos w=12u l=1u ng=12 m=1
 XM7 pgate pgate vdd vdd sg13_lv_pmos w=50u l=2u ng=25 m=1
 XM8 vbn_raw pgate vdd vdd sg13_lv_pmos w=144u l=2u ng=72 m=1
 XM9 vbtail_raw pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=5 m=1
@@ -50,7 +50,8 @@ XMTAIL vbtail_raw vbtail_raw vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 XRTAIL vbtail_raw vbtail vss rhigh w=0.5u l=168.5u m=1 b=3
 XCTAIL0 vbtail vss cap_cmim w=40.8u l=40.8u m=1
 XCTAIL1 vbtail vss cap_cmim w=40.8u l=40.8u m=1
-XR2 vdd vref vss rppd w=1u l=143u m=1 b=3
+XR2 vdd vref_raw vss rppd w=1u l=47.73u m=1 b=0
+XR3 vref_raw vref vss rppd w=1u l=131u m=1 b=3
 XM26 vdd vref vdd vdd sg13_lv_pmos w=170u l=10u ng=17 m=1
 **.ends
 .end

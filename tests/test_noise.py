@@ -249,7 +249,7 @@ def test_record_that_does_not_add_up_fails():
 
 
 @pytest.mark.parametrize("label, group", [
-    ("xbias.xrbus", "bus_resistor"), ("xbias.xm5", "vref"), ("xbias.xr2", "vref"), ("xbias.xm8", "bus"),
+    ("xbias.xrbus", "bus_resistor"), ("xbias.xm5", "vref"), ("xbias.xr2", "vref"), ("xbias.xr3", "vref"), ("xbias.xm8", "bus"),
     ("xbias.xmplate", "bus"), ("xbias.xrtail", "vbtail"), ("xreplica.xm3", "vbp_replica"),
     ("xreplica.xrf", "vbp_replica"), ("xtune.xm5", "tune"), ("xctrl.xm23", "control"),
     ("xstage0.xm3", "ring_loads"), ("xstage0.xr2", "ring_loads"), ("xstage1.xm1", "ring_pair"),

@@ -23,7 +23,7 @@ cload5 out5 0 50f
 cload6 out6 0 50f
 cload7 out7 0 50f
 
-.tran 20p 145n 0 40p
+.tran 20p 162n 0 40p
 
 .control
 set num_threads=1

@@ -74,8 +74,10 @@ repeat 3
           let ring = v($ringp) - v($ringn)
           let above = ring gt 0
           let up = above[1,$&last] - above[0,$&before]
-          let rises = mean((up gt 0.5) * (time[1,$&last] gt from)) * last
-          if rises > 4.5
+          * Count a rise only when the sample before it lies after from, and wait for one rise more
+          * than the windows need, so that a rise on the edge of from is never counted
+          let rises = mean((up gt 0.5) * (time[0,$&before] gt from)) * last
+          if rises > 5.5
             meas tran search_first when ring=0 rise=1 from=$&from
             meas tran search_third when ring=0 rise=3 from=$&from
             meas tran search_fifth when ring=0 rise=5 from=$&from
@@ -88,8 +90,8 @@ repeat 3
               let tlater = tnow + $tstep
             end
           else
-            * step by the missing rises at the shortest period, so as not to pass the fifth
-            let tlater = tnow + (5 - rises) * $tshortest
+            * step by the missing rises at the shortest period, so as not to pass the sixth
+            let tlater = tnow + (6 - rises) * $tshortest
           end
         end
         if $settled < 1

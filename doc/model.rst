@@ -146,7 +146,7 @@ Note that both spacing figures are those of the delay cells alone. The converter
 Results
 -------
 
-Every figure below comes from the model bench in the clean-clone CI run of commit a3f3639, with the ring loads of 13 um by 0.32 um.
+Every figure below comes from the model bench in the clean-clone CI run of commit 058a442, with the ring loads of 13 um by 0.32 um.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +161,10 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - Limit
    * - ``overlap_mhz``
      - 13.58
-     - 5.34
-     - 6.56
+     - 5.35
+     - 6.57
      - 20.71
-     - 15.58
+     - 15.57
      - at least 0
    * - least overlap at
      - high 0 to 1
@@ -174,11 +174,11 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - high 6 to 7
      -
    * - ``f_error_pct``
-     - 3.81
+     - 3.80
      - 10.2
      - 12.0
-     - 4.0
-     - 2.52
+     - 4.04
+     - 2.56
      - at most 5
    * - worst checkpoint
      - low bottom
@@ -188,24 +188,24 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - target
      -
    * - ``code_433``, ``vt_433`` (V)
-     - 4, -0.073
-     - 7, -0.037
-     - 6, 0.090
-     - 2, -0.003
-     - 3, 0.059
+     - 4, -0.074
+     - 7, -0.051
+     - 6, 0.087
+     - 2, 0.004
+     - 3, 0.057
      -
    * - transistors at that setting (MHz)
-     - 446.2
-     - 446.3
-     - 486.0
-     - 451.0
-     - 444.2
+     - 446.4
+     - 433.0
+     - 439.0
+     - 451.2
+     - 444.4
      -
    * - ``pn_dbc_hz``, scaled to 433 MHz
      - -99.7
      - -101.1
-     - -99.35
-     - -99.29
+     - -99.1
+     - -99.4
      - -100.7
      - at most -98
    * - ``spacing_sys_deg``
@@ -223,14 +223,14 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - 0.32
      -
    * - ``core_cap_high_ff``, ``swing_exponent_high``
-     - 144.4, -0.089
-     - 167.6, -0.119
-     - 150.5, -0.227
-     - 132.8, 0.027
+     - 144.3, -0.089
+     - 167.4, -0.119
+     - 150.4, -0.226
+     - 132.9, 0.025
      - 163.2, 0.061
      -
 
-Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and the fast corners. At the slow corners it misses the low band's bottom by 10 to 12%, and at ss_cold its 433 MHz setting runs at 486 MHz, so the phase noise there is scaled by 1.0 dB. The bench took 32.8 CPU minutes at the five corners in that run, the phase noise module included.
+Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and the fast corners. At the slow corners it misses the low band's bottom by 10 to 12%. The bench took 25.0 CPU minutes at the five corners in that run, the phase noise module included.
 
 Three forms of the model were tried, the first two with the earlier loads of 11 um by 0.2 um (``signoff sim signoff/cesro.toml model --corner CORNER``):
 
@@ -265,4 +265,4 @@ Three forms of the model were tried, the first two with the earlier loads of 11 
 
 The second form was run at tt and ss_hot only, because it was worse than the first at both. The row model_agreement stands in ``signoff/pending``. A swing law from the ring's own amplitude in the calibration runs, evaluated on the waveforms of the runs on commit e18d70d, missed the checkpoints by 7 to 14% at tt, ss_cold and ff_cold (failure note "Model agreement missed at the slow and fast corners").
 
-The 433 MHz setting's transistor frequency at the slow corners came from a phase noise run that drove the core from copies of its bias nodes. With its shifts in series with the core (commit a5f8e57), the setting runs at 438.8 MHz at ss_cold and 432.9 MHz at ss_hot, against 486.0 and 446.3 MHz before (``signoff sim signoff/cesro.toml model --corner CORNER`` on commits e18d70d and a5f8e57), within 1.4% of the model's 433 MHz. ``f_error_pct`` stays at 12.0 and 10.2, set by the low band's bottom, and ``pn_dbc_hz`` moves from -99.31 to -99.09 dBc/Hz at ss_cold and stays at -101.1 at ss_hot. The spacing figures sit well below the phase bench's (0.31 to 0.72 degrees systematic, 0.57 to 0.81 degrees sigma), because the converters and buffers are left out.
+The 433 MHz setting's transistor frequency at the slow corners came from a phase noise run that drove the core from copies of its bias nodes. With its shifts in series with the core (commit a5f8e57), the setting runs at 438.8 MHz at ss_cold and 432.9 MHz at ss_hot, against 486.0 and 446.3 MHz before (``signoff sim signoff/cesro.toml model --corner CORNER`` on commits e18d70d and a5f8e57), within 1.4% of the model's 433 MHz. ``f_error_pct`` stays at 12.0 and 10.2, set by the low band's bottom, and ``pn_dbc_hz`` moves from -99.31 to -99.09 dBc/Hz at ss_cold and stays at -101.1 at ss_hot. The spacing figures sit well below the phase bench's (0.04 to 0.32 degrees systematic, 0.56 to 0.93 degrees sigma, in the clean-clone CI run of commit 058a442), because the converters and buffers are left out.

@@ -18,68 +18,70 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit a3f3639, on 8 cores (42.3 minutes of wall time), with the ring loads of 13 um by 0.32 um. That run ended in SIGNOFF FAIL only because the phase sigma rows, short of one mismatch sample, were not yet listed in `signoff/pending`. The clean-clone run on commit 4ea4338, which lists them and changes nothing else that CI runs, gave the same figures and passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN). The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 058a442, on 8 cores, with the ring loads of 13 um by 0.32 um. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 29.1 minutes of wall time and 188.3 CPU minutes of user time. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|
-| function_typical, function | 8 outputs | 8 outputs, 453.0 MHz at high band code 4, tune 0 | 8 at every corner | met | extracted core |
-| low_band_bottom | at most 200 MHz | 148.2 MHz | 181.2 MHz at ff_hot, 9.4% inside the limit | met | extracted core |
-| low_band_top | at least 300 MHz | 424.5 MHz | 310.1 MHz at ss_hot, 3.4% beyond the limit | met, margin under 5% | extracted core |
-| high_band_bottom | at most 300 MHz | 225.3 MHz | 287.3 MHz at ff_cold, 4.2% inside the limit | met, margin under 5% | extracted core |
-| high_band_top | at least 450 MHz | 599.1 MHz | 454.7 MHz at ss_hot, 1.0% beyond the limit | met, margin under 5% | extracted core |
+| function_typical, function | 8 outputs | 8 outputs, 452.9 MHz at high band code 4, tune 0 | 8 at every corner | met | extracted core |
+| low_band_bottom | at most 200 MHz | 148.3 MHz | 181.3 MHz at ff_hot, 9.4% inside the limit | met | extracted core |
+| low_band_top | at least 300 MHz | 424.6 MHz | 310.8 MHz at ss_hot, 3.6% beyond the limit | met, margin under 5% | extracted core |
+| high_band_bottom | at most 300 MHz | 225.3 MHz | 286.7 MHz at ff_cold, 4.4% inside the limit | met, margin under 5% | extracted core |
+| high_band_top | at least 450 MHz | 599.2 MHz | 455.6 MHz at ss_hot, 1.2% beyond the limit | met, margin under 5% | extracted core |
 | code_overlap | at least 0 MHz | 13.6 MHz | 5.3 MHz at ss_hot | met | model |
-| kvco_low | 40 to 100 MHz/V | 67.5 to 68.9 MHz/V | 42.6 at ss_hot, 98.3 at ff_cold | met | extracted core |
-| kvco_high | 40 to 100 MHz/V | 75.5 MHz/V (code 4; code 3 gave no figure) | 101.2 at ff_cold, 58.9 at ss_hot | missed at ff_cold, listed | extracted core |
-| swing_min | at least 300 mV | 365.3 mV | 307.1 mV at ff_cold | met | extracted core |
-| swing_max | at most 700 mV | 500.0 mV | 591.6 mV at ss_cold | met | extracted core |
-| phase_systematic | at most 1 degree | 0.31 degrees (code 4, vtune -0.244 V, 433.4 MHz) | 0.72 degrees at ss_cold | met | extracted core |
-| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.57 to 0.81 degrees over 19 of the 20 samples | the samples run at tt | one sample gave no spacing, listed | extracted core |
-| replica_pm | at least 55 degrees | 77.9 to 92.5 degrees | 69.1 degrees at ff_cold | met | extracted core |
+| kvco_low | 40 to 100 MHz/V | 67.5 to 69.0 MHz/V | 42.8 at ss_hot, 98.0 at ff_cold | met | extracted core |
+| kvco_high | 40 to 100 MHz/V | 75.7 to 81.0 MHz/V | 101.4 at ff_cold, 59.0 at ss_hot | missed at ff_cold, listed | extracted core |
+| swing_min | at least 300 mV | 365.5 mV | 307.3 mV at ff_cold | met | extracted core |
+| swing_max | at most 700 mV | 499.8 mV | 591.5 mV at ss_cold | met | extracted core |
+| phase_systematic | at most 1 degree | 0.27 degrees (code 4, vtune -0.238 V, 433.9 MHz) | 0.32 degrees at ss_cold | met | extracted core |
+| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.56 to 0.93 degrees over the 20 samples | the samples run at tt | met | extracted core |
+| replica_pm | at least 55 degrees | 77.9 to 92.5 degrees | 69.2 degrees at ff_cold | met | extracted core |
 | start_time | at most 100 ns | 9.0 to 11.5 ns | 14.8 ns at ss_cold | met | extracted core |
-| power | at most 6 mW | 5.24 mW at 449.7 MHz (code 4, tune 0) | run at tt only | met | extracted core |
-| phase_noise | at most -98 dBc/Hz | -99.7 dBc/Hz | -99.3 dBc/Hz at ff_cold | met | model, .noise estimate |
-| phase_noise_stretch | at most -104 dBc/Hz, stretch | -99.7 dBc/Hz | -99.3 dBc/Hz at ff_cold | missed, gates nothing | model, .noise estimate |
+| power | at most 6 mW | 5.32 mW at 453.0 MHz (code 4, tune 0) | run at tt only | met | extracted core |
+| phase_noise | at most -98 dBc/Hz | -99.7 dBc/Hz | -99.1 dBc/Hz at ss_cold | met | model, .noise estimate |
+| phase_noise_stretch | at most -104 dBc/Hz, stretch | -99.7 dBc/Hz | -99.1 dBc/Hz at ss_cold | missed, gates nothing | model, .noise estimate |
 | model_agreement | at most 5% | 3.8% | 12.0% at ss_cold, 10.2% at ss_hot | missed, listed | model against extracted core |
 | vbn_hold (own row) | at most 0.5 mV | 0.092 mV | 0.295 mV at ff_hot | met | extracted core |
 | range_settle (own row) | at most 0.5 mV | 0.011 mV | 0.020 mV at ss_hot | met | extracted core |
 | en_pulse (own row) | 8 outputs | 8 | 8 at every corner | met | extracted core |
-| bias_noise (own row) | at most -104 dBc/Hz | -106.5 dBc/Hz | run at tt only, see `doc/bias_noise.rst` | met | both |
+| bias_noise (own row) | at most -104 dBc/Hz | -106.6 dBc/Hz | run at tt only, see `doc/bias_noise.rst` | met | both |
 | tune_span (own row) | at least 1.15 high-band steps | 1.309 | 1.168 at ss_hot | met | schematic |
 | core_spacing (own row, `signoff/cesro_core.toml`) | at most 1 degree | 0.085 degrees | 0.107 degrees at ss_cold | met | extracted core alone |
+
+The power run keeps the first run of its frequency search, which lands within 0.7% of 450 MHz, so the figure is taken at 453.0 MHz and overstates the power at 450 MHz slightly.
 
 The planted faults are caught: small_filter_cap by replica_pm, swapped_code_bits (the control block's on1 and on2 outputs swapped) by code_overlap, and uncrossed_ring by LVS. The model, its equations and its three forms are described in `doc/model.rst`, and the phase noise estimate with its breakdown by source in `doc/phase_noise.rst`.
 
 Outside CI, `make sweep` on commit d0aab19 gives a least overlap of adjacent codes of 12.72 MHz at tt on the transistors (high band codes 6 and 7), and `doc/crossings.rst` records the crossed corners, where the tune span misses at ff_hot_wcs. Both were run with the earlier loads of 11 um by 0.2 um.
 
-The core's configuration ended in SIGNOFF PASS (zero DRC errors, LVS match, core_spacing), and `make node-caps` gives 30.69 to 30.95 fF of extracted wiring on the eight ring nodes, 0.84% apart. The VCO's configuration ends in SIGNOFF OPEN, with kvco_high, the phase sigma rows and model_agreement open.
+The core's configuration ended in SIGNOFF PASS (zero DRC errors, LVS match, core_spacing), and `make node-caps` gives 30.69 to 30.95 fF of extracted wiring on the eight ring nodes, 0.84% apart. The VCO's configuration ends in SIGNOFF OPEN, with kvco_high and model_agreement open.
 
 The phase bench measures its spacing at the end of the run that its frequency search keeps, 105 ns after en. At ss_cold the spacing is then still settling with the converters' bias, and its figure there moves by some tenths of a degree with the search's pauses (failure note "Phase spacing at ss_cold moved by the search's pauses").
 
 ### Simulation time
 
-CPU minutes of each bench in the clean-clone run of commit 4ea4338 (the same circuits and benches as a3f3639), from the start of each run's log to its last file, one ngspice thread a run. That run passed (cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 43.4 minutes of wall time on 8 cores. The planted faults' runs and the forced-code case are not counted.
+CPU minutes of each bench in the same clean-clone run of commit 058a442, from the start of each run's log to its last file, one ngspice thread a run. The planted faults' runs (small_filter_cap 4.8, swapped_code_bits 8.1) and the forced-code case are not counted.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| core (`signoff/cesro_core.toml`) | 5 | 4.5 |
-| band_high | 5 | 10.3 |
-| band_low | 5 | 11.3 |
-| bias_dc | 5 | 6.6 |
-| bias_noise | 1 | 3.0 |
-| en_pulse | 5 | 10.0 |
-| function | 5 | 9.0 |
-| kvco | 5 | 29.1 |
-| model | 5 | 33.2 |
-| phase | 25 | 84.1 |
-| power | 1 | 2.4 |
-| range_change | 5 | 13.5 |
-| replica | 5 | 3.7 |
-| start | 5 | 10.9 |
-| swing | 5 | 40.6 |
-| tune_dc | 5 | 2.1 |
-| all | 92 | 274.3 |
+| core (`signoff/cesro_core.toml`) | 5 | 3.8 |
+| band_high | 5 | 6.0 |
+| band_low | 5 | 6.9 |
+| bias_dc | 5 | 3.1 |
+| bias_noise | 1 | 2.2 |
+| en_pulse | 5 | 7.9 |
+| function | 5 | 4.9 |
+| kvco | 5 | 21.9 |
+| model | 5 | 25.0 |
+| phase | 25 | 44.5 |
+| power | 1 | 1.3 |
+| range_change | 5 | 6.6 |
+| replica | 5 | 3.3 |
+| start | 5 | 7.8 |
+| swing | 5 | 28.8 |
+| tune_dc | 5 | 1.5 |
+| all | 92 | 175.4 |
 
-The whole CI, build and tests included, took 290.8 CPU minutes of user time (`time`) in that run and 289.0 in the run on a3f3639, against the budget of 200, and stands in `signoff/pending`. The model bench adds 33 CPU minutes, and every other bench ran 20 to 50% longer than in the run on ab0a6db (166.0 CPU minutes of user time with the earlier loads and no model), which the circuit change alone does not explain. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
+The whole CI, build and tests included, took 188.3 CPU minutes of user time (`time`) in that run, against the budget of 200. The clean-clone run on commit 8d76a42, whose search and en_pulse run were mended on the next commit, took 169.0 CPU minutes for nearly the same work, so the host's other load moves these figures by about 10%. Against the run on commit 4ea4338 (290.8 CPU minutes), en now rises 2 ns into each run instead of 10 ns, the frequency search judges a dropped run from 6 ns after en_d and aims after a code change from its last run alone, the vref branch's smaller mismatch lets most mismatch samples land on their second run (20 of the 25 phase runs took two search runs, the other five three), the benches and the model set each setting on the bench sources instead of re-reading the netlist, and the kvco runs stop on the reader's own crossings. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 
 ## Ports
 

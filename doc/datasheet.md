@@ -45,30 +45,30 @@ Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased fro
 
 ## Electrical characteristics
 
-Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit a3f3639.
+Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit 058a442.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Low band, bottom | code 0, vtune -0.4 V | 133.3 | 148.2 | 181.2 | MHz | extracted | CI |
-| Low band, top | code 7, vtune +0.4 V | 310.1 | 424.5 | 535.6 | MHz | extracted | CI |
-| High band, bottom | code 0, vtune -0.4 V | 169.7 | 225.3 | 287.3 | MHz | extracted | CI |
-| High band, top | code 7, vtune +0.4 V | 454.7 | 599.1 | 717.5 | MHz | extracted | CI |
-| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 42.6 | 67.5 to 68.9 | 98.3 | MHz/V | extracted | CI |
-| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 58.9 | 75.5 | 101.2 | MHz/V | extracted | CI |
-| Cell swing, single-ended | every code of both bands, tune 0 | 307.1 | 365.3 to 500.0 | 591.6 | mV | extracted | CI |
-| Phase spacing error, systematic | 433 MHz | | 0.31 | 0.72 | degree | extracted | CI |
-| Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.57 to 0.81 | | degree | extracted | CI, 19 samples |
+| Low band, bottom | code 0, vtune -0.4 V | 133.3 | 148.3 | 181.3 | MHz | extracted | CI |
+| Low band, top | code 7, vtune +0.4 V | 310.8 | 424.6 | 534.9 | MHz | extracted | CI |
+| High band, bottom | code 0, vtune -0.4 V | 169.8 | 225.3 | 286.7 | MHz | extracted | CI |
+| High band, top | code 7, vtune +0.4 V | 455.6 | 599.2 | 717.0 | MHz | extracted | CI |
+| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 42.8 | 67.5 to 69.0 | 98.0 | MHz/V | extracted | CI |
+| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 59.0 | 75.7 to 81.0 | 101.4 | MHz/V | extracted | CI |
+| Cell swing, single-ended | every code of both bands, tune 0 | 307.3 | 365.5 to 499.8 | 591.5 | mV | extracted | CI |
+| Phase spacing error, systematic | 433 MHz | 0.04 | 0.27 | 0.32 | degree | extracted | CI |
+| Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.56 to 0.93 | | degree | extracted | CI, 20 samples |
 | Start time | en to 90% of the final swing | 7.2 | 9.0 to 11.5 | 14.8 | ns | extracted | CI |
-| Replica loop phase margin | lowest and highest settings | 69.1 | 77.9 to 92.5 | | degree | extracted | CI |
-| Supply power | 450 MHz, 50 fF on each output | | 5.24 | | mW | extracted | CI |
+| Replica loop phase margin | lowest and highest settings | 69.2 | 77.9 to 92.5 | | degree | extracted | CI |
+| Supply power | 450 MHz (453.0 MHz in the run), 50 fF on each output | | 5.32 | | mW | extracted | CI |
 | Overlap of adjacent codes | least over both bands, full tune range | 5.3 | 13.6 | 20.7 | MHz | model | CI |
-| Phase noise | 1 MHz offset, 433 MHz | -101.1 | -99.7 | -99.3 | dBc/Hz | model (.noise estimate) | CI |
-| Model against transistors | largest error at the band edges and 433 MHz | 2.5 | 3.8 | 12.0 | % | model | CI |
+| Phase noise | 1 MHz offset, 433 MHz | -101.1 | -99.7 | -99.1 | dBc/Hz | model (.noise estimate) | CI |
+| Model against transistors | largest error at the band edges and 433 MHz | 2.6 | 3.8 | 12.0 | % | model | CI |
 | Supply pushing | 433 MHz (high band code 4, vtune -0.2 V), vdd 1.14 to 1.26 V | | 227 | | MHz/V | extracted | `make pushing`, 4f91f43, earlier loads |
 | Tune port current | vtune -0.4 to +0.4 V, into either pin | | 0.12 | 0.69 (ff_hot) | nA | schematic | `make tune-current`, 01d851b |
 | Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.168 | 1.309 | 1.411 | step | schematic | CI |
 
-The fine-tune gain of the high band at tt has one value, because the run of code 3 at -50 mV stopped before the reader's windows agreed. The pushing was measured with the earlier loads of 11 um by 0.2 um.
+The pushing was measured with the earlier loads of 11 um by 0.2 um.
 
 ## Enable and range sequencing
 
@@ -85,7 +85,7 @@ The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies a
 
 ## Typical curves
 
-The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit a3f3639.
+The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit 058a442.
 
 ![Frequency against code and tune](plots/frequency.png)
 
@@ -109,9 +109,8 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 
 | Row | Limit | Figure | Why it is open |
 |---|---|---|---|
-| kvco_high | 40 to 100 MHz/V | 101.2 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
-| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.57 to 0.81 degrees over 19 samples | one mismatch sample's frequency search ended 2.1% from 433 MHz, so it gave no spacing |
+| kvco_high | 40 to 100 MHz/V | 101.4 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
 | model_agreement | at most 5% | 12.0% at ss_cold, 10.2% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
-| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -101.1 to -99.3 dBc/Hz | printed, gates nothing |
+| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -101.1 to -99.1 dBc/Hz | printed, gates nothing |
 
-The band tops keep 1.0% (high band) and 3.4% (low band) beyond their limits at ss_hot, and the high band bottom 4.2% at ff_cold, short of the 5% that the layout was to absorb. The tune response is slow (see the sequencing above).
+The band tops keep 1.2% (high band) and 3.6% (low band) beyond their limits at ss_hot, and the high band bottom 4.4% at ff_cold, short of the 5% that the layout was to absorb. The tune response is slow (see the sequencing above).

@@ -45,7 +45,7 @@ The table comes from ``signoff sim signoff/cesro.toml bias_noise --corner tt`` o
      - 0.29
      - -133.6
 
-The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners``, recorded in ``doc/bias_noise_corners.txt`` on commit d0aab19, at the same setting, so their frequencies differ. ff_cold misses the limit by 0.3 dB at 557.5 MHz, where code 4 runs well above 433 MHz and the sensitivities are higher, and stands in ``signoff/pending``.
+The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners``, recorded in ``doc/bias_noise_corners.txt`` on commit 058a442, at the same setting, so their frequencies differ. Every corner meets the limit, ff_cold by 1.5 dB at 557.0 MHz, where code 4 runs well above 433 MHz and the sensitivities are higher. On commit d0aab19 ff_cold missed it at -103.7 dBc/Hz, when the bench still drove the core from copies of its bias nodes, which took the ring's load off vbp and raised the vbp sensitivity there from -3.1 to -4.0 GHz/V (failure note "Phase noise run faster than the oscillator at ss_cold").
 
 .. list-table::
    :header-rows: 1
@@ -55,25 +55,25 @@ The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners com
      - Bias terms
      - Largest device
    * - tt
-     - 450.2 MHz
-     - -106.0 dBc/Hz
+     - 453.3 MHz
+     - -106.6 dBc/Hz
      - tune stage PMOS load, drain thermal
    * - ss_hot
-     - 347.0 MHz
-     - -111.7 dBc/Hz
+     - 339.0 MHz
+     - -112.5 dBc/Hz
      - tune stage PMOS load, drain thermal
    * - ss_cold
-     - 375.7 MHz
-     - -106.0 dBc/Hz
+     - 353.4 MHz
+     - -106.3 dBc/Hz
      - bus plate switch, drain thermal
    * - ff_cold
-     - 557.5 MHz
-     - -103.7 dBc/Hz
-     - replica load, flicker
+     - 557.0 MHz
+     - -105.5 dBc/Hz
+     - bus filter resistor, body
    * - ff_hot
-     - 491.5 MHz
-     - -107.2 dBc/Hz
-     - replica load, flicker
+     - 482.2 MHz
+     - -110.4 dBc/Hz
+     - tune stage PMOS load, drain thermal
 
 What it leaves out
 ------------------

@@ -81,7 +81,7 @@ CPU minutes of each bench in the same clean-clone run of commit 058a442, from th
 | tune_dc | 5 | 1.5 |
 | all | 92 | 175.4 |
 
-The whole CI, build and tests included, took 188.3 CPU minutes of user time (`time`) in that run, against the budget of 200. The clean-clone run on commit 8d76a42, whose search and en_pulse run were mended on the next commit, took 169.0 CPU minutes for nearly the same work, so the host's other load moves these figures by about 10%. Against the run on commit 4ea4338 (290.8 CPU minutes), en now rises 2 ns into each run instead of 10 ns, the frequency search judges a dropped run from 6 ns after en_d and aims after a code change from its last run alone, the vref branch's smaller mismatch lets most mismatch samples land on their second run (20 of the 25 phase runs took two search runs, the other five three), the benches and the model set each setting on the bench sources instead of re-reading the netlist, and the kvco runs stop on the reader's own crossings. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
+The whole CI, build and tests included, took 188.3 CPU minutes of user time (`time`) in that run, against the budget of 200. A second clean-clone run on commit 7b54fec, which changes only documents and pending rows without a colon, gave the same values in every row, passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 27.7 minutes of wall time and took 180.7 CPU minutes of user time, 169.8 of them in its benches (phase 41.5, swing 27.1, model 24.0, kvco 21.6). The clean-clone run on commit 8d76a42, whose search and en_pulse run were mended on the next commit, took 169.0 CPU minutes for nearly the same work, so the host's other load moves these figures by about 10%. Against the run on commit 4ea4338 (290.8 CPU minutes), en now rises 2 ns into each run instead of 10 ns, the frequency search judges a dropped run from 6 ns after en_d and aims after a code change from its last run alone, the vref branch's smaller mismatch lets most mismatch samples land on their second run (20 of the 25 phase runs took two search runs, the other five three), the benches and the model set each setting on the bench sources instead of re-reading the netlist, and the kvco runs stop on the reader's own crossings. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 
 ## Ports
 

@@ -129,6 +129,8 @@ Figures
      - Spacing sigma from the delay cells' mismatch
    * - ``pn_dbc_hz``, ``pn_<source>_dbc_hz``
      - Phase noise at 1 MHz offset at the 433 MHz setting, and its sources
+   * - ``isf_gamma_node``, ``isf_gamma_dc``, ``isf_gamma_differential``, ``isf_gamma_common``, ``isf_node_ff``, ``isf_swing_mv``
+     - The ISF of p0 measured at the 433 MHz setting (rms, DC term, the differential one and the common-mode one without its DC term), with the node capacitance and swing that set q_max
    * - ``unit_ua_<band>``, ``tune_centre_ua_<band>``, ``tune_span_ua_<band>``, ``dac_error_units_<band>``, ``core_cap_<band>_ff``, ``swing_exponent_<band>``, ``calibration_<band>_<code>_mhz``
      - The fitted parameters
 

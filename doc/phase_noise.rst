@@ -1,7 +1,7 @@
 Phase noise
 ===========
 
-The phase noise of CESRO at 1 MHz from a 433 MHz carrier comes from two kinds of source. The bias nodes that all four cells share (vbp, the bus and vbt) carry the noise of the bias block, the replica loop and the tune stage into every cell at once, and each cell's own load, pair and tail devices move the delay of that cell alone. Both kinds are slow at 1 MHz, so they turn into frequency noise through the ring's frequency sensitivity. The white noise of each ring node near the carrier adds a third part, through the ring's impulse sensitivity function.
+The phase noise of CESRO at 1 MHz from a 433 MHz carrier comes from two kinds of source. The bias nodes that all four cells share (vbp, the bus and vbt) carry the noise of the bias block, the replica loop and the tune stage into every cell at once, and each cell's own load, pair and tail devices move the delay of that cell alone. Both kinds are slow at 1 MHz, so they turn into frequency noise through the ring's frequency sensitivity. The white noise of each cell near the carrier adds a third part, through the impulse sensitivity function (ISF) of the ring, which the estimate measures on the running oscillator.
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient run, so the figure is an estimate from ``.noise`` at the static operating point, weighted by sensitivities taken from a transient of the whole VCO.
 
@@ -22,7 +22,7 @@ The estimate is the function ``estimate(folder, root, header, netlist, setting)`
    * - ``sources``
      - each source alone, dBc/Hz, by the names in the table of sources below
 
-You can also call it from a command bench of your own while you work. The function prints its progress, the sensitivities, the node capacitance and swing, each source and the largest device of each noise record. A failed simulation, a missing or garbled record or waveform, a ring that has not settled, or device shares that do not add up to their record's total raise ``NoiseError``. It runs two ngspice jobs, one thread each.
+You can also call it from a command bench of your own while you work. The function prints its progress, the sensitivities, the measured ISF with the node capacitance and swing that scale it, each source and the largest device of each noise record. A failed simulation, a missing or garbled record or waveform, a ring that has not settled, pulses that do not cover the cycle, or device shares that do not add up to their record's total raise ``NoiseError``. It runs two ngspice jobs, one thread each.
 
 Method
 ------
@@ -32,12 +32,21 @@ Sensitivities
 
 One transient of ``cesro_osc`` with the extracted core starts from a disabled ring at the setting and, from 62 ns on, steps four inputs in turn, each up and then down for 10 ns: the core's vbp, bus and vbt inputs through bench sources in series with them (3, 3 and 10 mV), and a current of 20 uA into both outputs of the first cell (p0 and n0). The bias nodes keep the ring's load, so each gives back a few percent of its step while the core's gates take their charge, and df/dV is taken against the step that the run finds at the core's side of each source. The frequency over each window, less its first 2.5 ns, gives df/dV of each bias node and df/di of the first cell's output current. Sources that drove the core from copies of the nodes left the ring's coupling off vbp, and at ss_cold the ring then ran 10.8% faster than ``cesro_osc`` (failure note "Phase noise run faster than the oscillator at ss_cold"). The ring must hold its frequency within 0.1% between the windows before and after the steps. The swing of p0 is taken over the last window.
 
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+The same run goes on to measure the ISF of p0, as "Jitter and Phase Noise in Ring Oscillators" (A. Hajimiri, S. Limotyrakis and T. H. Lee, IEEE Journal of Solid-State Circuits, 1999) defines it: the phase step that a small charge into the node causes, over that charge, at each phase of the cycle. At the end of the step windows the run pauses, measures the period over the last four rising crossings of p0 - n0 and then places eight pairs of charge pulses into p0. Each pair is a pulse of +10 fC and, 3 periods later, one of -10 fC, both triangles 160 ps wide at the base. Each pair is placed from the last rising crossing before it, 3 periods on and 1/8 of a period later in the cycle than the pair before, by altering the pulse source while the run is paused, so that the pairs spread over the cycle whatever the frequency.
+
+Every crossing of p0 - n0 over the pulses is then fitted at once with a period, a quadratic drift, an offset between rising and falling crossings and one time step at each pulse. Crossings within 1.25 periods after a pulse are left out, while the amplitude recovers. The charge of each pulse is integrated from the current that the run saved. Half the difference of a pair's two phase steps over its charge leaves out the part of the step that grows with the charge squared. Times the node's charge swing q_max = C_node V_pp, as the paper normalises it, it is one sample of the node's ISF at the pair's phase. C_node is the capacitance of p0 in the lone stage below, and V_pp the peak-to-peak swing of p0. The fit must leave the crossings within 2 ps rms, and the pairs must leave no gap of more than 0.2 of a period.
+
+The other output of a cell is the same node half a period later, so a charge into p and out of n sees the node's ISF less itself half a period on (the differential ISF), and a charge into both sees the sum (the common-mode ISF). The estimate takes both from the eight samples, interpolated around the cycle, and uses the rms of each over the cycle, the common-mode one without its DC term. The differential ISF has no DC term, because its two halves cancel.
+
 Noise runs
 ~~~~~~~~~~
 
 One ngspice run then holds two static circuits. The first is the static copy of the oscillator that the bias noise bench uses (bias, control, replica, tune stage and four cells with their inputs at vdd - 0.3 V). The second is one lone stage of the ring: a cell with its inputs at the same level, the next cell on its outputs, a converter and the extracted wiring of p0 and n0. The lone stage sits on copies of vbp, bus, vbt, en_d and the control lines that pass through a 1 kohm, 1 F filter, so it sees their operating point without their noise. Every device is then counted once: the bias devices through the bias nodes only, the ring devices through their own outputs.
 
-The run gives the stage's output impedance for 1 A into p0s at 1 MHz and at the carrier, and three noise records:
+The run gives the stage's output impedance for 1 A into p0s at 1 MHz and at the carrier, and four noise records:
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +60,11 @@ The run gives the stage's output impedance for 1 A into p0s at 1 MHz and at the 
    * - ``noise_stage.raw``
      - v(p0s) + v(n0s) of the lone stage
      - 1 MHz
-   * - ``noise_node.raw``
-     - v(p0s)
+   * - ``noise_differential.raw``
+     - v(p0s) - v(n0s)
+     - the carrier
+   * - ``noise_common.raw``
+     - v(p0s) + v(n0s)
      - the carrier
 
 Conversions
@@ -64,11 +76,11 @@ A current into one output of a cell moves the frequency by half of what the same
 
 The phase noise of a frequency noise S_f at offset f_m is S_f^2 / (2 f_m^2).
 
-The white part follows "Jitter and Phase Noise in Ring Oscillators" (A. Hajimiri, S. Limotyrakis and T. H. Lee, IEEE Journal of Solid-State Circuits, 1999)::
+The white part follows the same paper. A cell's noise reaches its two outputs partly in antiphase (the pair's noise current leaves one output as it enters the other) and partly alike (the tail's), so each part is taken with its own ISF::
 
-    L(f_m) = Gamma_rms^2 * sum(i_n^2) / (2 q_max^2 (2 pi f_m)^2)
+    L(f_m) = N (Gamma_d^2 i_d^2 + Gamma_c^2 i_c^2) / (2 q_max^2 (2 pi f_m)^2)
 
-with Gamma_rms = sqrt(2 pi^2 / 3) / N^1.5 for N = 4 stages, the sum over the 2N ring nodes, and q_max = C_node V_swing. Each node's noise current i_n is the noise of v(p0s) at the carrier over the magnitude of the node's own impedance there, C_node is the imaginary part of the node's admittance at the carrier over 2 pi f, and V_swing is the peak-to-peak swing of p0 in the transient.
+for N = 4 cells, with Gamma_d and Gamma_c the rms of the differential ISF and of the common-mode ISF without its DC term. i_d^2 is the density of the cell's short-circuit noise current into p and out of n, the noise of v(p0s) - v(n0s) at the carrier over the magnitude of 2 (Z_pp - Z_np), and i_c^2 that of the current into both outputs alike, the noise of v(p0s) + v(n0s) over 2 ``|Z_pp + Z_np|``, where Z_pp and Z_np are v(p0s) and v(n0s) for 1 A into p0s. The common-mode part at the offset, the DC term of its ISF, is the stage record above. The charge swing q_max scales the ISF and divides it out again, so it only sets the scale in which the ISF is printed.
 
 The bias terms, the ring devices at 1 MHz and the white part are independent and add in power.
 
@@ -91,7 +103,7 @@ Each device of the noise records belongs to one source. Within a source the devi
    * - ``ring_other``
      - the cells' hold devices and node capacitors
    * - ``ring_white``
-     - every ring node's white noise near the carrier, through the impulse sensitivity function
+     - every cell's white noise near the carrier, through the measured ISF
    * - ``converter``
      - the converter on the lone stage's outputs
    * - ``bus``
@@ -240,4 +252,4 @@ Supply pushing and tune port current
 What it leaves out
 ------------------
 
-The estimate is small-signal at the static operating point of one cell at its crossing, with the sensitivities of one setting. The converters' buffers, the output buffers and the supply are left out. Because each cell's devices are counted once through the bias nodes and once through their own outputs, a device that does both is added in power rather than coherently, which matters only for the cells' share of the bias nodes (below -130 dBc/Hz). Gamma_rms includes the DC term of the impulse sensitivity function, so white noise at the offset is counted in both the 1 MHz part and the white part, which the symmetric cells keep small.
+The estimate is small-signal at the static operating point of one cell at its crossing, with the sensitivities of one setting. The cell's noise near the carrier is taken at the balanced point for the whole cycle, which overstates the pair's noise while it is switched. The converters' buffers, the output buffers and the supply are left out. Because each cell's devices are counted once through the bias nodes and once through their own outputs, a device that does both is added in power rather than coherently, which matters only for the cells' share of the bias nodes (below -130 dBc/Hz).

@@ -660,7 +660,7 @@ def run(folder, root, header, netlist):
     # Phase noise at the target setting, whose run also gives the transistors' frequency there
     noise = cesro_noise.estimate(folder, root, header, netlist,
                                  {"rng": setting["rng"], "code": setting["code"], "vt": setting["vt"]})
-    for key in ("pn_dbc_hz", "f_hz", "sources"):
+    for key in ("pn_dbc_hz", "f_hz", "sources", "isf"):
         if key not in noise:
             raise ModelError(f"phase noise result lacks {key}")
     # Scale to 433 MHz: every source moves the frequency in proportion to it, so the phase noise at a
@@ -671,6 +671,8 @@ def run(folder, root, header, netlist):
     print(f"pn_dbc_hz = {float(noise['pn_dbc_hz']) + shift:.4g}")
     for source, value in noise["sources"].items():
         print(f"pn_{source}_dbc_hz = {float(value) + shift:.4g}")
+    for name, value in noise["isf"].items():
+        print(f"isf_{name} = {float(value):.4g}")
 
     # Compare with the transistors at the band edges and the target setting
     points = checkpoints(setting)

@@ -49,28 +49,176 @@ def record(devices):
     return total, dict(devices), {key: "flicker" for key in devices}
 
 
-# White node noise through the ISF
+# Impulse sensitivity
 
-def test_gamma_of_a_four_stage_ring():
-    print("Gamma_rms of four stages is sqrt(2 pi^2 / 3) / 8")
-    assert cesro_noise.gamma_rms(4) == pytest.approx(0.32063, rel=1e-4)
-    assert cesro_noise.gamma_rms(8) == pytest.approx(0.11336, rel=1e-4)
+PERIOD = 1 / F0
+CHARGE_SWING = 140e-15
+TRUE_ISF = {"dc": 0.2, "first": 0.55, "second": 0.1, "third": 0.08}
+
+
+def true_isf(phase, sign=1.0):
+    """A node ISF with a DC term, odd harmonics that the cell's other node sees inverted, and an even one."""
+    return sign * (TRUE_ISF["dc"] + TRUE_ISF["first"] * np.sin(2 * math.pi * phase + 0.3)
+                   + TRUE_ISF["second"] * np.cos(4 * math.pi * phase)
+                   + TRUE_ISF["third"] * np.sin(6 * math.pi * phase))
+
+
+def pulsed_ring(isf=true_isf, charge=cesro_noise.ISF_CHARGE, drift=2e-4, wobble=0.0, schedule_period=None,
+                curvature=0.0, drop_last=False, same_sign=False, step=4e-12):
+    """p0 - n0 and the pulse current of a ring whose phase steps at each pulse by isf(x) q / q_max, x being the
+    ring's own phase at the pulse, plus curvature times (q / q_max)^2, which does not change sign with q.
+
+    The pairs are placed as the deck places them, each from the last rising crossing before it, on the
+    period measured before the first. The ring drifts by a frequency offset and a quadratic term, and each
+    step settles with a time constant of a fifth of a period. wobble adds a slow phase wander of that
+    amplitude in radians, as a ring that has not settled would show."""
+    offsets = cesro_noise.pair_offsets()
+    used = PERIOD / (1 + drift) if schedule_period is None else schedule_period
+    stop_first = 10e-9
+    stop = stop_first + (len(offsets) * 7 + 2) * PERIOD
+    time = np.arange(0, stop, step)
+    phase = 2 * math.pi * time / PERIOD * (1 + drift) + 2 * math.pi * drift * 20 * (time / stop) ** 2
+    phase += wobble * np.sin(2 * math.pi * time / (2.3 * PERIOD))
+    width = cesro_noise.ISF_HALF_WIDTH
+    peak = charge / width
+    current = np.zeros_like(time)
+
+    def last_rise(moment):
+        turns = math.floor(np.interp(moment, time, phase) / (2 * math.pi))
+        return float(np.interp(2 * math.pi * turns, phase, time))
+
+    centres = []
+    pause = stop_first
+    for index, (plus, minus) in enumerate(offsets):
+        reference = last_rise(pause)
+        for offset, sign in ((plus, 1), (minus, 1 if same_sign else -1)):
+            if drop_last and index == len(offsets) - 1 and sign < 0:
+                continue
+            centre = reference + offset * used
+            x = (np.interp(centre, time, phase) / (2 * math.pi)) % 1
+            jump = isf(x) * sign * charge / CHARGE_SWING + curvature * (charge / CHARGE_SWING) ** 2
+            after = time > centre
+            phase[after] += jump * (1 - np.exp(-(time[after] - centre) / (0.2 * PERIOD)))
+            current += sign * peak * np.clip(1 - np.abs(time - centre) / width, 0, None)
+            centres.append(centre)
+        wait = cesro_noise.ISF_PAUSE if index < len(offsets) - 1 else cesro_noise.ISF_TAIL
+        pause = reference + (minus + wait) * used
+    keep = time < pause
+    return time[keep], np.sin(phase[keep]), current[keep], centres
 
 
 def test_isf_of_a_known_ring():
-    print("8 nodes of 1e-22 A^2/Hz, 300 fF and 0.5 V: -103.35 dBc/Hz at 1 MHz")
-    value = cesro_noise.isf_phase_noise(1e-22, 8, 300e-15, 0.5)
-    assert value == pytest.approx(-103.345, abs=0.01)
-    assert cesro_noise.isf_phase_noise(2e-22, 8, 300e-15, 0.5) - value == pytest.approx(3.01, abs=0.01)
-    assert cesro_noise.isf_phase_noise(1e-22, 8, 600e-15, 0.5) - value == pytest.approx(-6.02, abs=0.01)
-    assert cesro_noise.isf_phase_noise(1e-22, 8, 300e-15, 0.5, offset=2e6) - value == pytest.approx(-6.02, abs=0.01)
+    print("ISF of a node with DC 0.2, a first harmonic of 0.55, a second of 0.1 and a third of 0.08")
+    time, diff, current, _ = pulsed_ring()
+    found = cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    odd = math.sqrt(2 * (TRUE_ISF["first"] ** 2 + TRUE_ISF["third"] ** 2))
+    node = math.sqrt(TRUE_ISF["dc"] ** 2 + sum(TRUE_ISF[key] ** 2 for key in ("first", "second", "third")) / 2)
+    assert found["period"] == pytest.approx(PERIOD * (1 - 2e-4), rel=1e-3)
+    assert found["gamma_node"] == pytest.approx(node, rel=0.02)
+    assert found["gamma_dc"] == pytest.approx(TRUE_ISF["dc"], rel=0.03)
+    assert found["gamma_differential"] == pytest.approx(odd, rel=0.02)
+    assert found["gamma_common"] == pytest.approx(math.sqrt(2) * TRUE_ISF["second"], rel=0.05)
+
+    print("each sample lies on the ISF at its phase from the rising crossing, with its sign")
+    assert np.allclose(found["node"], true_isf(found["phases"]), atol=0.02)
+    assert min(found["phases"][0], 1 - found["phases"][0]) < 0.01
 
 
-@pytest.mark.parametrize("density, capacitance", [(0.0, 300e-15), (-1e-22, 300e-15), (1e-22, 0.0),
-                                                  (float("nan"), 300e-15)])
-def test_isf_refuses_bad_inputs(density, capacitance):
+def test_isf_leaves_out_the_square_of_the_charge():
+    print("a phase step that also grows with the charge squared gives the same ISF from each pair")
+    time, diff, current, _ = pulsed_ring(curvature=5.0)
+    found = cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    assert np.allclose(found["node"], true_isf(found["phases"]), atol=0.02)
+    assert found["gamma_dc"] == pytest.approx(TRUE_ISF["dc"], rel=0.03)
+
+
+def test_isf_of_an_inverted_ring():
+    print("an ISF of the opposite sign comes back with its DC term negative and the same magnitudes")
+    time, diff, current, _ = pulsed_ring(isf=lambda x: true_isf(x, -1.0))
+    found = cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    assert found["gamma_dc"] == pytest.approx(-TRUE_ISF["dc"], rel=0.03)
+    assert np.allclose(found["node"], true_isf(found["phases"], -1.0), atol=0.02)
+
+
+def test_isf_follows_the_saved_charge():
+    print("pulses of twice the charge step the phase twice as far and give the same ISF")
+    time, diff, current, _ = pulsed_ring(charge=2 * cesro_noise.ISF_CHARGE)
+    doubled = cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    print("a node of twice the charge swing gives twice the ISF from the same steps")
+    time, diff, current, _ = pulsed_ring()
+    single = cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    swung = cesro_noise.impulse_sensitivity(time, diff, current, 2 * CHARGE_SWING, 5e-9)
+    assert doubled["gamma_node"] == pytest.approx(single["gamma_node"], rel=0.02)
+    assert swung["gamma_node"] == pytest.approx(2 * single["gamma_node"], rel=1e-9)
+
+
+def test_isf_needs_every_pulse():
+    print("a pulse too few, two of one sign in a row, or a pulse cut off at the end fail")
+    time, diff, current, _ = pulsed_ring(drop_last=True)
+    with pytest.raises(cesro_noise.NoiseError, match="15 charge pulses"):
+        cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    time, diff, current, _ = pulsed_ring(same_sign=True)
+    with pytest.raises(cesro_noise.NoiseError, match="alternate in sign"):
+        cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    time, diff, current, centres = pulsed_ring()
+    cut = time < centres[-1]
+    with pytest.raises(cesro_noise.NoiseError, match="runs off"):
+        cesro_noise.impulse_sensitivity(time[cut], diff[cut], current[cut], CHARGE_SWING, 5e-9)
+
+
+def test_isf_refuses_an_unsettled_or_misplaced_run():
+    print("crossings that wander by 5 ps, pulses placed on a period 12% off, or a glitch of two crossings fail")
+    print("pulses placed on a period 1% off still spread over the cycle and give the ISF")
+    time, diff, current, _ = pulsed_ring(schedule_period=1.01 * PERIOD)
+    found = cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    assert found["gamma_differential"] == pytest.approx(math.sqrt(2 * (TRUE_ISF["first"] ** 2 + TRUE_ISF["third"] ** 2)),
+                                                        rel=0.03)
+    time, diff, current, _ = pulsed_ring(wobble=2 * math.pi * 5e-12 / PERIOD)
+    with pytest.raises(cesro_noise.NoiseError, match="not settled"):
+        cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    time, diff, current, _ = pulsed_ring(schedule_period=1.12 * PERIOD)
+    with pytest.raises(cesro_noise.NoiseError, match="without a sample|apart in phase|settled crossings"):
+        cesro_noise.impulse_sensitivity(time, diff, current, CHARGE_SWING, 5e-9)
+    time, diff, current, _ = pulsed_ring()
+    garbled = diff.copy()
+    garbled[len(garbled) // 2:len(garbled) // 2 + 3] = [0.5, -0.5, 0.5]
+    with pytest.raises(cesro_noise.NoiseError, match="not evenly spaced"):
+        cesro_noise.impulse_sensitivity(time, garbled, current, CHARGE_SWING, 5e-9)
+
+
+def test_pulse_lines_follow_the_schedule():
+    print("eight pairs of triangles of +10 fC and 3 periods later -10 fC, each 1/8 of a period later in the cycle")
+    offsets = cesro_noise.pair_offsets()
+    assert len(offsets) == 8 and offsets[0] == (3.0, 6.0)
+    assert offsets[3][0] - offsets[2][0] == pytest.approx(0.125) and offsets[3][1] - offsets[3][0] == 3
+    lines = cesro_noise.pulse_lines(152e-9)
+    assert lines[0] == "stop when time = 1.52e-07" and lines[-1] == "resume"
+    assert lines.count("resume") == 8 and lines.count("alter @vshift_isf[pwl] = pulse") == 8
+    assert lines.count("meas tran isf_ref when ring=0 rise=last") == 8
+    peak = cesro_noise.ISF_CHARGE / cesro_noise.ISF_HALF_WIDTH
+    levels = [float(line.split("=")[1]) for line in lines if line.startswith("let pulse[") and "isf_ref" not in line]
+    assert levels[:8] == [0.0, 0.0, 0.0, pytest.approx(peak), 0.0, 0.0, pytest.approx(-peak), 0.0]
+    assert sum("isf_ref + 3 * period" in line for line in lines) == 3
+    assert sum("isf_ref + 6.875 * period" in line for line in lines) == 3
+
+
+def test_white_noise_of_known_cells():
+    print("4 cells of 1e-23 A^2/Hz through a differential ISF of 1 with 100 fC: -102.95 dBc/Hz at 1 MHz")
+    value = cesro_noise.white_phase_noise(1.0, 1e-23, 0.0, 5e-23, 100e-15)
+    assert value == pytest.approx(-102.95, abs=0.01)
+    assert cesro_noise.white_phase_noise(2.0, 1e-23, 0.0, 5e-23, 100e-15) - value == pytest.approx(6.02, abs=0.01)
+    assert cesro_noise.white_phase_noise(1.0, 1e-23, 1.0, 1e-23, 100e-15) - value == pytest.approx(3.01, abs=0.01)
+    assert cesro_noise.white_phase_noise(1.0, 1e-23, 0.0, 0.0, 200e-15) - value == pytest.approx(-6.02, abs=0.01)
+    assert cesro_noise.white_phase_noise(1.0, 1e-23, 0.0, 0.0, 100e-15, offset=2e6) - value \
+        == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("terms", [(1.0, 0.0, 0.1, 1e-23, 1e-13), (1.0, -1e-23, 0.1, 1e-23, 1e-13),
+                                   (1.0, 1e-23, 0.1, 1e-23, 0.0), (float("nan"), 1e-23, 0.1, 1e-23, 1e-13),
+                                   (1.0, 1e-23, -0.1, 1e-23, 1e-13)])
+def test_white_noise_refuses_bad_inputs(terms):
     with pytest.raises(cesro_noise.NoiseError):
-        cesro_noise.isf_phase_noise(density, 8, capacitance, 0.5)
+        cesro_noise.white_phase_noise(*terms)
 
 
 def test_node_capacitance_from_its_impedance():
@@ -170,13 +318,14 @@ def test_bias_weights_keep_their_signs():
 # Decks
 
 def test_decks_follow_the_oscillator():
-    print("the shift copy injects the same current into both outputs of the first cell")
+    print("the shift copy injects the same current into both outputs of the first cell, and pulses into p0 alone")
     osc = open(os.path.join(ROOT, "spice", "cesro_osc.spice")).read()
     core = open(os.path.join(ROOT, "spice", "cesro_core.spice")).read()
     shifted = cesro_noise.ring_shift_osc(osc, core)
     lines = shifted.splitlines()
-    assert lines[0].endswith("shift_vbp shift_bus shift_vbt shift_cell")
+    assert lines[0].endswith("shift_vbp shift_bus shift_vbt shift_cell shift_isf")
     assert "bshift_cell_p 0 p0 i=v(shift_cell)" in lines and "bshift_cell_n 0 n0 i=v(shift_cell)" in lines
+    assert [line for line in lines if "shift_isf)" in line] == ["bshift_isf 0 p0 i=v(shift_isf)"]
     assert lines[-1] == ".ends cesro_osc_shift"
 
     print("each bias shift sits in series with the core's input, its plus side on the core")
@@ -193,7 +342,8 @@ def test_decks_follow_the_oscillator():
     stages = [line for line in deck.splitlines() if line.startswith(("xstage", "xconv"))]
     assert len(stages) == 3
     assert not any("xdut" in line or " vbp " in line or " bus " in line for line in stages)
-    assert deck.count("setplot previous") == 3
+    assert deck.count("setplot previous") == 4
+    assert "noise v(diff) vin dec 1 4.33e+08 4.33e+09 1" in deck and "noise v(stage) vin dec 1 4.33e+08" in deck
     assert "ac lin 1 1e+06 1e+06" in deck and "ac lin 1 4.33e+08 4.33e+08" in deck
 
 

@@ -131,4 +131,12 @@ repeat 8
     end
   end
 end
+
+* Run one settling time more on the final bias, because the search stops on two-period windows and the
+* post judges two windows of four periods
+let tnow = time[length(time) - 1]
+let tlater = tnow + settle_time
+delete all
+stop when time > $&tlater
+resume
 .endc

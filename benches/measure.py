@@ -205,7 +205,8 @@ def loop_margins(freq, gain):
     return ugf, 180.0 + math.degrees(at_ugf)
 
 
-def emit(name, value, fmt="{:.4g}"):
+def emit(name, value, fmt="{:.6g}"):
+    # Print six digits, because four rounded a kvco of 100.04 MHz/V to its limit of 100
     print(f"{name} = {fmt.format(value)}")
 
 

@@ -46,16 +46,20 @@ foreach rng 0 1
       if $settled < 1
         let ring = v(xdut.p0) - v(xdut.n0)
         let tnow = time[length(time) - 1]
-        let from = tnow - 20n
-        meas tran probe_first when ring=0 rise=1 from=$&from
-        meas tran probe_second when ring=0 rise=2 from=$&from
-        let from = tnow - 7.5 * (probe_second - probe_first)
+
+        * Count the rises back from the last one, so that a ring still slowing down cannot leave a
+        * window forward from an estimated start short of its seventh rise
+        meas tran swing_seventh when ring=0 rise=last
+        let before = swing_seventh - 1p
+        meas tran swing_sixth when ring=0 rise=last to=$&before
+        let period = swing_seventh - swing_sixth
 
         * count a window that reaches back into the start-up as unsettled, since it may hold too few edges
-        if from > 32e-9
-          meas tran swing_first when ring=0 rise=1 from=$&from
-          meas tran swing_fourth when ring=0 rise=4 from=$&from
-          meas tran swing_seventh when ring=0 rise=7 from=$&from
+        if swing_seventh - 6.5 * period > 32e-9
+          let before = swing_seventh - 2.5 * period
+          meas tran swing_fourth when ring=0 rise=last to=$&before
+          let before = swing_fourth - 2.5 * period
+          meas tran swing_first when ring=0 rise=last to=$&before
           let pa = (swing_fourth - swing_first) / 3
           let pb = (swing_seventh - swing_fourth) / 3
           let wa = tnow - 6 * pb

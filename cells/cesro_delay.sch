@@ -14,25 +14,26 @@ T {Replica-biased loads, not symmetric loads.
 The replica loop sets the low level at vref,
 R1 and R2 carry the linear part, and the
 clamp diodes stay small for ff_hot.
-M3, M4: bias devices on vbp, 13 um by 0.32 um,
-flicker noise 3 dB below 11 um by 0.2 um.
-Wider loads lose the swing at ff_cold, high
-code 5, narrower ones the high band top at
-ss_hot, where vbp falls to 0.11 V at 11 by 0.35
+Every device is 1.5 times the cell of 48 um
+pairs, for 1.8 dB less ring noise in 5.3 mW
+M3, M4: bias devices on vbp, 29.25 um by 0.48 um,
+three fingers of the replica's one, long for
+2.3 dB less flicker noise than 1.5 times
+13 um by 0.32 um, and vbp higher at ss_hot
 M5, M6: clamp diodes, they conduct near
-the low level, 19% of the smallest tail
-at ss_hot
-R1, R2: 6.2 kohm, carry Vsw/R_L of about
-100 uA at every corner} 620 -340 0 0 0.2 0.2 {}
+the low level, three of the replica's 2 um
+R1, R2: 4.13 kohm, carry Vsw/R_L of about
+150 uA at every corner} 620 -340 0 0 0.2 0.2 {}
 T {M7, M8: weak, unbalance n0 while en is low
-M9, M10: 168 fF, with 31 fF of drawn wiring
+M9, M10: 260 fF, with the drawn wiring
 they centre the bands over the corners} 620 20 0 0 0.2 0.2 {}
-T {Unit legs on the bus, each with its own
-source switch, so the leg ratios stay exact
-(9 mV across a switch at 36 uA)
-MT: copy of the vbt diode
+T {Unit legs on the bus, three fingers of the
+bias diode's 2 um, each with its own source
+switch, so the leg ratios stay exact
+(9 mV across a switch at 54 uA)
+MT: 1.5 times the vbt diode's copy
 ST: source switch of the tune leg,
-5 mV at 46 uA} 620 260 0 0 0.2 0.2 {}
+5 mV at 69 uA} 620 260 0 0 0.2 0.2 {}
 N -600 -300 560 -300 {lab=vdd}
 N -600 460 560 460 {lab=vss}
 N -80 -230 -80 -300 {lab=vdd}
@@ -148,32 +149,32 @@ C {ipin.sym} 580 100 2 0 {name=p12 lab=hold_p}
 C {ipin.sym} -580 100 0 0 {name=p13 lab=hold_n}
 C {iopin.sym} -600 -300 0 1 {name=p14 lab=vdd}
 C {iopin.sym} -600 460 0 1 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M1 l=0.25u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M1 l=0.25u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 100 0 1 {name=l1 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 1 {name=M2 l=0.25u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 1 {name=M2 l=0.25u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 1 {name=M4 l=0.32u w=13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=M3 l=0.32u w=13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 1 {name=M6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -340 -200 0 0 {name=R2 value=6.22k w=1u l=23.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 340 -200 0 0 {name=R1 value=6.22k w=1u l=23.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 1 {name=M4 l=0.48u w=29.25u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=M3 l=0.48u w=29.25u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 1 {name=M6 l=0.3u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M5 l=0.3u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -340 -200 0 0 {name=R2 value=4.13k w=1u l=15.87u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 -200 0 0 {name=R1 value=4.13k w=1u l=15.87u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 100 0 0 {name=M8 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 1 {name=M7 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 100 0 0 {name=M10 l=2u w=6.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 100 0 1 {name=M9 l=2u w=6.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 280 0 0 {name=MF[5:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 380 0 0 {name=SF[5:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 280 0 0 {name=ML10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 100 0 0 {name=M10 l=2u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 100 0 1 {name=M9 l=2u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 280 0 0 {name=MF[5:0] l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 380 0 0 {name=SF[5:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 280 0 0 {name=ML10 l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 280 0 0 {name=l3 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 380 0 0 {name=SL10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 0 {name=ML2[1:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 380 0 0 {name=SL10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 0 {name=ML2[1:0] l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 280 0 0 {name=l4 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 380 0 0 {name=SL2[1:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 280 0 0 {name=ML4[3:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 380 0 0 {name=SL2[1:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 280 0 0 {name=ML4[3:0] l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 280 0 0 {name=l5 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 380 0 0 {name=SL4[3:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 280 0 0 {name=MT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=ST l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 380 0 0 {name=SL4[3:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 280 0 0 {name=MT l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=ST l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 380 0 0 {name=l6 lab=on0}
 C {lab_wire.sym} 0 190 0 0 {name=l7 lab=tail}

@@ -9,15 +9,22 @@ T {Replica half cell} -840 -380 0 0 0.3 0.3 {}
 T {Amplifier} -280 -380 0 0 0.3 0.3 {}
 T {vbp filter} 400 -380 0 0 0.3 0.3 {}
 T {Tail legs as in the delay cell} -1060 500 0 0 0.3 0.3 {}
-T {M1, M3, M5, R1 and the legs copy one side of a delay cell.
+T {M1, M3, M5, R1 and the legs copy one side of a delay cell at a third
+of its width, finger for finger, with R1 three times as long.
 M1 sits at vdd, so the whole tail flows into low.} -840 -460 0 0 0.2 0.2 {}
 T {The unit and tune switches are held on, so the replica runs whatever en does
-and vbp is ready when the ring starts.} -1060 540 0 0 0.2 0.2 {}
-T {A1, A2: gm 2 mS at 140 uA, long for Vgs,
-the tail keeps 46 mV at ss_cold
+and vbp is ready when the ring starts.
+RB, CB: the legs see the bus through 10 us, so the dip of the bus
+when the ring's tails switch on does not reach vbp, which the slow
+loop would hold off its settled value for microseconds.
+CB: 1 pF, so that RB's noise at 1 MHz stays off vbp} -1060 540 0 0 0.2 0.2 {}
+T {Half the current of the first amplifier: the filter inside
+the loop keeps its noise off vbp at 1 MHz.
+A1, A2: gm 1.1 mS at 65 uA, long for Vgs,
+the tail keeps 48 mV at ss_cold
 A3 to A6: wide for the output range
 A7, A8: wide, vbp reaches 0.14 V
-A9: 28 copies of the vbtail device} -280 520 0 0 0.2 0.2 {}
+A9: 13 copies of the vbtail device} -280 520 0 0 0.2 0.2 {}
 T {The filter sits inside the loop, so gate leakage
 drops across RF alike for every load.
 RF: 10 Mohm, loop unity gain 5 to 120 kHz,
@@ -49,7 +56,12 @@ N -1040 410 -1040 460 {lab=vss}
 N -1040 280 -1020 280 {lab=vss}
 N -1040 380 -1020 380 {lab=vss}
 N -1020 280 -1020 460 {lab=vss}
-N -1080 280 -1100 280 {lab=bus}
+N -1080 280 -1100 280 {lab=rbus}
+N -1100 280 -1140 280 {lab=rbus}
+N -1140 280 -1180 280 {lab=rbus}
+N -1140 250 -1140 280 {lab=rbus}
+N -1180 190 -1140 190 {lab=bus}
+N -1180 340 -1180 360 {lab=vss}
 N -1080 380 -1100 380 {lab=vdd}
 N -880 250 -880 220 {lab=tail}
 N -880 310 -880 350 {}
@@ -57,7 +69,7 @@ N -880 410 -880 460 {lab=vss}
 N -880 280 -860 280 {lab=vss}
 N -880 380 -860 380 {lab=vss}
 N -860 280 -860 460 {lab=vss}
-N -920 280 -940 280 {lab=bus}
+N -920 280 -940 280 {lab=rbus}
 N -920 380 -940 380 {lab=g1}
 N -720 250 -720 220 {lab=tail}
 N -720 310 -720 350 {}
@@ -65,7 +77,7 @@ N -720 410 -720 460 {lab=vss}
 N -720 280 -700 280 {lab=vss}
 N -720 380 -700 380 {lab=vss}
 N -700 280 -700 460 {lab=vss}
-N -760 280 -780 280 {lab=bus}
+N -760 280 -780 280 {lab=rbus}
 N -760 380 -780 380 {lab=g2}
 N -560 250 -560 220 {lab=tail}
 N -560 310 -560 350 {}
@@ -73,7 +85,7 @@ N -560 410 -560 460 {lab=vss}
 N -560 280 -540 280 {lab=vss}
 N -560 380 -540 380 {lab=vss}
 N -540 280 -540 460 {lab=vss}
-N -600 280 -620 280 {lab=bus}
+N -600 280 -620 280 {lab=rbus}
 N -600 380 -620 380 {lab=g4}
 N -400 250 -400 220 {lab=tail}
 N -400 310 -400 350 {}
@@ -136,48 +148,52 @@ N 920 -70 920 120 {lab=vbp}
 C {iopin.sym} -1120 -300 0 1 {name=p12 lab=vdd}
 C {iopin.sym} -1120 460 0 1 {name=p13 lab=vss}
 C {ipin.sym} -840 -200 0 0 {name=p3 lab=vbpr}
-C {sg13g2_pr/sg13_lv_pmos.sym} -740 -200 0 0 {name=M3 l=0.32u w=13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -640 -200 0 0 {name=M5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -540 -200 0 0 {name=R1 value=6.22k w=1u l=23.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 100 0 0 {name=M1 l=0.25u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -200 0 0 {name=M3 l=0.48u w=9.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -640 -200 0 0 {name=M5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -540 -200 0 0 {name=R1 value=12.4k w=1u l=47.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 100 0 0 {name=M1 l=0.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -760 100 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -720 100 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -320 -140 0 1 {name=l14 lab=low}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1060 280 0 0 {name=MF[5:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {ipin.sym} -1100 280 0 0 {name=p4 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1060 380 0 0 {name=SF[5:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1060 280 0 0 {name=MF[5:0] l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} -1180 190 0 0 {name=p4 lab=bus}
+C {sg13g2_pr/rhigh.sym} -1140 220 0 0 {name=RB value=10M w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {sg13g2_pr/cap_cmim.sym} -1180 310 0 0 {name=CB model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} -1180 360 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -1100 280 0 0 {name=l21 lab=rbus}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1060 380 0 0 {name=SF[5:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1100 380 0 0 {name=l3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 280 0 0 {name=ML10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -940 280 0 0 {name=l4 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 380 0 0 {name=SL10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 280 0 0 {name=ML10 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -940 280 0 0 {name=l4 lab=rbus}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 380 0 0 {name=SL10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -940 380 0 0 {name=p6 lab=g1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 280 0 0 {name=ML2[1:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 280 0 0 {name=l5 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} -740 380 0 0 {name=SL2[1:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 280 0 0 {name=ML2[1:0] l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 280 0 0 {name=l5 lab=rbus}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 380 0 0 {name=SL2[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -780 380 0 0 {name=p7 lab=g2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 280 0 0 {name=ML4[3:0] l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -620 280 0 0 {name=l6 lab=bus}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 380 0 0 {name=SL4[3:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 280 0 0 {name=ML4[3:0] l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -620 280 0 0 {name=l6 lab=rbus}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 380 0 0 {name=SL4[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -620 380 0 0 {name=p8 lab=g4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 280 0 0 {name=MT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 280 0 0 {name=MT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -460 280 0 0 {name=p5 lab=vbt}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 380 0 0 {name=ST l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 380 0 0 {name=ST l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 380 0 0 {name=l7 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -200 0 0 {name=A3 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 100 0 0 {name=A1 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -200 0 0 {name=A3 l=0.3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 100 0 0 {name=A1 l=0.75u w=42u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -200 0 1 {name=A4 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 100 0 1 {name=A2 l=0.75u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -200 0 1 {name=A4 l=0.3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 100 0 1 {name=A2 l=0.75u w=42u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 100 0 0 {name=l9 lab=vss}
 C {ipin.sym} 40 100 2 0 {name=p1 lab=vref}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 220 0 0 {name=A9 l=1u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 220 0 0 {name=A9 l=1u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -300 220 0 0 {name=p11 lab=vbtail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=A6 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=A7 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=A5 l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=A6 l=0.3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=A7 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=A5 l=0.3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=mirror}
 C {lab_pin.sym} -280 -200 0 0 {name=l11 lab=mirror}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=A8 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=A8 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 40 0 0 {name=RF value=10M w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 40 0 0 {name=BN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} 560 40 0 0 {name=p9 lab=fast}

@@ -89,14 +89,14 @@ class Resistors:
 # the only row that the inputs reach, comes last
 ROWS = [
     Row("tail bottom", "nmos", ["dummy", "MF0", "SF0", "SL40", "ML40", "ML20", "SL20", "SF1", "MF1", "ML10", "SL10",
-                                "ML41", "SL41", "SF2", "MF2", "dummy"]),
+                                "ML41", "SL41", "SF2", "MF2", "dummy"], fingers=3),
     Row("tail top", "nmos", ["dummy", "MF3", "SF3", "SL42", "ML42", "MT", "ST", "MF4", "SF4", "SL21", "ML21",
-                             "ML43", "SL43", "SF5", "MF5", "dummy"], gap_below=0.4),
-    Row("loads", "pmos", ["dummy", "M3", "M5", "M6", "M4", "dummy"], lower=["outp", "outn"], gap_below=1.0),
+                             "ML43", "SL43", "SF5", "MF5", "dummy"], fingers=3, gap_below=0.4),
+    Row("loads", "pmos", ["dummy", "M3", "M5", "M6", "M4", "dummy"], fingers=3, lower=["outp", "outn"], gap_below=1.0),
     Resistors("resistors", lower="R2", upper="R1", gap_below=0.4),
     Row("capacitors", "nmos", ["M9", "M7", "M8", "M10"], fingers=4, lower=["outp", "outn"],
         upper=["outp", "outn", "hold_p", "hold_n"], gap_below=0.4),
-    Row("pair", "nmos", ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"],
+    Row("pair", "nmos", ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"],
         lower=["outn", "outp", "", "tail"], upper=["inn", "inp", "inp", "inn"]),
 ]
 
@@ -432,6 +432,13 @@ def place_row(drawing, row, devices, tie, ports, ring):
         else:
             # Flip a unit when that lets it share its first column with the one before
             end_x, end_net, _ = previous.columns()[-1]
+
+            # Tie a dummy after a device to the column it shares once that device's flip is known,
+            # because a device of odd fingers ends on its drain when flipped one way and its source
+            # the other
+            if unit.device is None:
+                unit.gate = end_net
+                unit.nets = [end_net, end_net]
             if unit.nets[0] != end_net and unit.nets[-1] == end_net:
                 unit.flip = True
             same = previous.width == unit.width

@@ -22,7 +22,7 @@ LONG_NETS = {
     "cesro_outbuf": set(),
     "cesro_tune": {"range_b", "en_b", "load_p", "load_n"},
     "cesro_delay": {"tail"},
-    "cesro_replica": {"mirror", "low"},
+    "cesro_replica": {"mirror", "low", "rbus"},
     "cesro_d2c": {"enb", "off", "settle", "settle_b"},
     "cesro_bias": {"iref_gate", "pgate", "range_b", "plate_b", "vbtail_raw"},
     "cesro_ctrl": {"en_n", "en_buf", "en_d_b", "switch_d6"},

@@ -25,7 +25,7 @@ set run = 0
 set f_last = 0
 set u_last = 0
 set code_last = -1
-repeat 3
+repeat 4
   if $done < 1
     let run = $run + 1
     set run = "$&run"
@@ -109,14 +109,14 @@ repeat 3
     let unow = 6 + $code_value + $ratio * (0.5 + $vt_value / 0.8)
     echo search run $run: code $code_value vtune $vt_value V gives $&fnow Hz
 
-    * Keep a run within 0.7% of the target, or the third whatever it gives. Its windows lie within
+    * Keep a run within 0.7% of the target, or the fourth whatever it gives. Its windows lie within
     * 0.13% of the frequency at the end of the run at every corner, which leaves the reader's 1%.
     if abs(fnow - $target) < 0.007 * $target
       set keep = 1
     else
       set keep = 0
     end
-    if $run > 2
+    if $run > 3
       set keep = 1
     end
     if $settled < 1

@@ -61,7 +61,7 @@ First review
    * - R8
      - About 293 transient runs put CI at 46 to 155 minutes on 8 cores.
      - high
-     - Benches that need no output buffers use cesro_osc, settings are stepped inside one run, the phase search takes three runs, runs last at most 150 ns.
+     - Benches that need no output buffers use cesro_osc, settings are stepped inside one run, the phase search takes at most four runs, runs last at most 150 ns.
      - The wall time of each bench at tt is kept in the README's results table.
      - now
 
@@ -133,7 +133,7 @@ One reader who had no part in the first circuit worked through its netlists, ben
    * - D2
      - A clean-clone CI run took 89 minutes on 8 cores and 612 CPU-minutes of simulation.
      - high
-     - Trapezoidal integration at reltol 1e-3 (3.7 times faster on the whole VCO, 0.02% in frequency, under 0.01 degree in spacing), en raised 2 ns into each run, a frequency search that judges a dropped run from 6 ns after en_d, keeps a run within 0.7% of the target and takes at most three, runs cut to the settling that each bench needs (the swing, kvco and band benches pause each run once two windows agree within half the reader's tolerance, on the crossings that the reader takes, and the swing steps at 80 ps), the code sweep, the 3 us run and the crossings as make targets.
+     - Trapezoidal integration at reltol 1e-3 (3.7 times faster on the whole VCO, 0.02% in frequency, under 0.01 degree in spacing), en raised 2 ns into each run, a frequency search that judges a dropped run from 6 ns after en_d, keeps a run within 0.7% of the target and takes at most four, runs cut to the settling that each bench needs (the swing, kvco and band benches pause each run once two windows agree within half the reader's tolerance, on the crossings that the reader takes, and the swing steps at 80 ps), the code sweep, the 3 us run and the crossings as make targets.
      - The README keeps each bench's CPU minutes and CI's wall time from one clean-clone run.
      - now
    * - D3
@@ -194,9 +194,9 @@ One reader who had no part in the first circuit worked through its netlists, ben
 Loads of the delay cell
 -----------------------
 
-Each load of the delay cell is a bias PMOS on vbp (13 um by 0.32 um), a clamp diode of about a third of its W/L (4 um by 0.3 um) and an rppd R_L of 6.2 kohm across the two. These are replica-biased loads, and they are kept as drawn rather than made into the symmetric loads of Maneatis. A symmetric load sets the low level of the swing at vbp. Here the replica loop sets it at vref, and R_L carries the linear part of the load current, so an equal diode would add current but no regulation. The diode is kept small because the load current at the low level must stay below the smallest tail current at ff_hot (R6).
+Each load of the delay cell is a bias PMOS on vbp (29.25 um by 0.48 um in three fingers), a clamp diode of about a third of its W/L (6 um by 0.3 um in three fingers) and an rppd R_L of 4.13 kohm across the two. These are replica-biased loads, and they are kept as drawn rather than made into the symmetric loads of Maneatis. A symmetric load sets the low level of the swing at vbp. Here the replica loop sets it at vref, and R_L carries the linear part of the load current, so an equal diode would add current but no regulation. The diode is kept small because the load current at the low level must stay below the smallest tail current at ff_hot (R6).
 
-The table gives the current of each device with 0.62 V across it, from ``signoff sim sweeps/sweeps.toml load_diode --corner CORNER --samples 0`` on commit a55f541.
+The table gives the current of each device with 0.62 V across it, from ``signoff sim sweeps/sweeps.toml load_diode --corner CORNER --samples 0`` on commit a55f541, with the earlier cell of 2/3 the width (a bias PMOS of 11 um by 0.2 um, the diode of 4 um and R_L of 6.2 kohm).
 
 .. list-table::
    :header-rows: 1

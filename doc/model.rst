@@ -148,7 +148,7 @@ Note that both spacing figures are those of the delay cells alone. The converter
 Results
 -------
 
-Every figure below comes from the model bench in the clean-clone CI run of commit 058a442, with the ring loads of 13 um by 0.32 um.
+Every figure below comes from the model bench in the clean-clone CI run of commit cd39173.
 
 .. list-table::
    :header-rows: 1
@@ -162,11 +162,11 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - ff_hot
      - Limit
    * - ``overlap_mhz``
-     - 13.58
-     - 5.35
-     - 6.57
-     - 20.71
-     - 15.57
+     - 13
+     - 5.207
+     - 6.939
+     - 20.12
+     - 14.95
      - at least 0
    * - least overlap at
      - high 0 to 1
@@ -176,11 +176,11 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - high 6 to 7
      -
    * - ``f_error_pct``
-     - 3.80
-     - 10.2
-     - 12.0
-     - 4.04
-     - 2.56
+     - 3.93
+     - 10
+     - 11.1
+     - 4.5
+     - 2.78
      - at most 5
    * - worst checkpoint
      - low bottom
@@ -190,49 +190,56 @@ Every figure below comes from the model bench in the clean-clone CI run of commi
      - target
      -
    * - ``code_433``, ``vt_433`` (V)
-     - 4, -0.074
-     - 7, -0.051
-     - 6, 0.087
-     - 2, 0.004
-     - 3, 0.057
+     - 4, 0.049
+     - 7, -0.137
+     - 5, 0.241
+     - 2, 0.087
+     - 3, 0.200
      -
    * - transistors at that setting (MHz)
-     - 446.4
-     - 433.0
-     - 439.0
-     - 451.2
-     - 444.4
+     - 447.01
+     - 433.04
+     - 437.21
+     - 453.39
+     - 445.39
      -
    * - ``pn_dbc_hz``, scaled to 433 MHz
-     - -99.7
-     - -101.1
-     - -99.1
-     - -99.4
-     - -100.7
+     - -99.34
+     - -100.8
+     - -98.62
+     - -98.72
+     - -100.4
      - at most -98
+   * - ``isf_gamma_node``, ``isf_gamma_differential``
+     - 0.5869, 1.092
+     - 0.5358, 1.021
+     - 0.6932, 1.258
+     - 0.5996, 1.12
+     - 0.4809, 0.9257
+     -
    * - ``spacing_sys_deg``
-     - 0.014
-     - 0.013
-     - 0.014
-     - 0.015
-     - 0.013
+     - 0.00773
+     - 0.00727
+     - 0.00759
+     - 0.00828
+     - 0.00754
      -
    * - ``spacing_sigma_deg``
-     - 0.38
-     - 0.28
-     - 0.42
-     - 0.47
-     - 0.32
+     - 0.3
+     - 0.219
+     - 0.343
+     - 0.379
+     - 0.251
      -
    * - ``core_cap_high_ff``, ``swing_exponent_high``
-     - 144.3, -0.089
-     - 167.4, -0.119
-     - 150.4, -0.226
-     - 132.9, 0.025
-     - 163.2, 0.061
+     - 260.8, -0.108
+     - 285.7, -0.121
+     - 270, -0.298
+     - 232.8, -0.000503
+     - 267.9, 0.0611
      -
 
-Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and the fast corners. At the slow corners it misses the low band's bottom by 10 to 12%. The bench took 25.0 CPU minutes at the five corners in that run, the phase noise module included.
+Adjacent codes overlap at every corner, least in the high band. The model agrees with the transistors within 5% at tt and the fast corners. At the slow corners it misses the low band's bottom by 10 to 11%. The bench took 51.0 CPU minutes at the five corners in that run, the phase noise module included.
 
 Three forms of the model were tried, the first two with the earlier loads of 11 um by 0.2 um (``signoff sim signoff/cesro.toml model --corner CORNER``):
 
@@ -267,4 +274,4 @@ Three forms of the model were tried, the first two with the earlier loads of 11 
 
 The second form was run at tt and ss_hot only, because it was worse than the first at both. The row model_agreement stands in ``signoff/pending``. A swing law from the ring's own amplitude in the calibration runs, evaluated on the waveforms of the runs on commit e18d70d, missed the checkpoints by 7 to 14% at tt, ss_cold and ff_cold (failure note "Model agreement missed at the slow and fast corners").
 
-The 433 MHz setting's transistor frequency at the slow corners came from a phase noise run that drove the core from copies of its bias nodes. With its shifts in series with the core (commit a5f8e57), the setting runs at 438.8 MHz at ss_cold and 432.9 MHz at ss_hot, against 486.0 and 446.3 MHz before (``signoff sim signoff/cesro.toml model --corner CORNER`` on commits e18d70d and a5f8e57), within 1.4% of the model's 433 MHz. ``f_error_pct`` stays at 12.0 and 10.2, set by the low band's bottom, and ``pn_dbc_hz`` moves from -99.31 to -99.09 dBc/Hz at ss_cold and stays at -101.1 at ss_hot. The spacing figures sit well below the phase bench's (0.04 to 0.32 degrees systematic, 0.56 to 0.93 degrees sigma, in the clean-clone CI run of commit 058a442), because the converters and buffers are left out.
+The 433 MHz setting's transistor frequency at the slow corners came from a phase noise run that drove the core from copies of its bias nodes. With its shifts in series with the core (commit a5f8e57), the setting runs at 438.8 MHz at ss_cold and 432.9 MHz at ss_hot, against 486.0 and 446.3 MHz before (``signoff sim signoff/cesro.toml model --corner CORNER`` on commits e18d70d and a5f8e57), within 1.4% of the model's 433 MHz. ``f_error_pct`` stays at 12.0 and 10.2, set by the low band's bottom, and ``pn_dbc_hz`` moves from -99.31 to -99.09 dBc/Hz at ss_cold and stays at -101.1 at ss_hot. The spacing figures sit well below the phase bench's (0.05 to 0.23 degrees systematic, 0.56 to 0.74 degrees sigma, in the clean-clone CI run of commit cd39173), because the converters and buffers are left out.

@@ -111,7 +111,7 @@ Each device of the noise records belongs to one source. Within a source the devi
    * - ``bus_resistor``
      - the bus filter resistor (0.5 Mohm rppd)
    * - ``vbp_replica``
-     - the replica half cell, its amplifier and the vbp filter resistor, through the closed replica loop
+     - the replica side, its amplifier and the vbp filter resistor, through the closed replica loop
    * - ``vref``
      - the vref resistor, its capacitor and its current sink, through the replica loop
    * - ``vbtail``
@@ -124,123 +124,91 @@ Each device of the noise records belongs to one source. Within a source the devi
 Results
 -------
 
-The figures below come from ``estimate`` on commit 01d851b, called by a command bench with the cells of the bias_noise bench (``signoff sim CONFIG BENCH --corner CORNER``, one corner at a time), in the high band at the code and tune voltage in the table, which were picked to run near 433 MHz. Each source is given alone in dBc/Hz at 1 MHz. The sources not in the table are below -125 dBc/Hz at every corner.
+The figures below come from the model bench in the clean-clone CI run of commit cd39173, at the 433 MHz setting that the model picked at each corner (high band, the code and tune voltage in the table). The frequency is that of the transistors at that setting, and the row phase_noise takes the total scaled to 433 MHz at the same offset (20 log of the frequency ratio). Each source is given alone in dBc/Hz at 1 MHz. The sources not in the table are below -125 dBc/Hz at every corner.
 
 .. list-table::
    :header-rows: 1
+
+The row phase_noise (at most -98 dBc/Hz) is met at every corner, by 0.62 dB at ss_cold and 0.72 dB at ff_cold, and the stretch row (-104 dBc/Hz) is missed at every corner. The ring's white noise leads at every corner, 1.0 to 2.7 dB below the total, and the slow noise of the loads, the tail legs and the tune stage follows 8.6 to 14.2 dB below the total. At every corner the largest device through a cell's own outputs is the flicker noise of a bias PMOS load (29.25 um by 0.48 um, xm4), and the largest through the bias nodes is the current noise of the tune stage's xm5 (tt, ff_hot, ff_cold) or of the bias block's plate device (ss_hot, ss_cold).
+
+The white term comes from the ISF that the run measured on p0, with the node capacitance and swing that scale it, and each cell's short-circuit noise current at the carrier:
 
    * - Corner
      - Code, vtune
      - Frequency
      - Total
-     - ring_loads
+     - At 433 MHz
      - ring_white
+     - ring_loads
      - ring_tail
      - tune
      - bus
      - bus_resistor
      - vbp_replica
    * - tt
-     - 4, -0.2 V
-     - 433.3 MHz
-     - -98.1
-     - -101.2
-     - -104.3
-     - -107.2
-     - -108.9
-     - -114.5
-     - -114.3
+     - 4, +0.049 V
+     - 447.01 MHz
+     - -99.1
+     - -99.34
+     - -101.1
+     - -108.7
+     - -109.4
+     - -109.2
      - -115.1
+     - -114.9
+     - -116.9
    * - ss_hot
-     - 6, +0.28 V
-     - 434.0 MHz
-     - -98.9
-     - -101.6
-     - -104.4
-     - -109.3
+     - 7, -0.137 V
+     - 433.04 MHz
+     - -100.8
+     - -100.8
+     - -102.2
+     - -110.3
      - -112.5
-     - -116.0
-     - -118.9
-     - -119.7
+     - -115.0
+     - -117.1
+     - -119.9
+     - -123.1
    * - ss_cold
-     - 5, +0.27 V
-     - 441.8 MHz
-     - -97.2
-     - -99.8
-     - -105.6
-     - -105.6
-     - -107.3
-     - -111.5
+     - 5, +0.241 V
+     - 437.21 MHz
+     - -98.5
+     - -98.62
+     - -101.2
+     - -107.1
+     - -107.4
+     - -108.5
+     - -111.9
+     - -113.4
+     - -118.5
+   * - ff_cold
+     - 2, +0.087 V
+     - 453.39 MHz
+     - -98.3
+     - -98.72
+     - -100.6
+     - -108.7
+     - -108.7
+     - -107.2
+     - -115.5
      - -113.1
-     - -117.2
-   * - ff_cold
-     - 2, -0.12 V
-     - 431.4 MHz
-     - -97.8
-     - -101.6
-     - -104.3
-     - -106.6
-     - -106.8
-     - -115.2
-     - -112.7
-     - -110.7
+     - -111.6
    * - ff_hot
-     - 3, -0.11 V
-     - 436.2 MHz
-     - -98.7
-     - -102.7
-     - -102.6
-     - -109.7
+     - 3, +0.200 V
+     - 445.39 MHz
+     - -100.2
+     - -100.4
+     - -101.2
      - -111.7
-     - -118.6
-     - -117.7
-     - -112.0
+     - -113.6
+     - -114.1
+     - -121.9
+     - -121.0
+     - -115.2
 
-The ring's own devices add about 8 dB to the bias terms at tt. The largest single device at every corner is the flicker noise of a cell's bias PMOS load (11 um by 0.2 um), so the row phase_noise (at most -98 dBc/Hz) is missed at ss_cold and ff_cold, and the stretch row (-104 dBc/Hz) at every corner. The loads' df/di of 0.37 to 0.59 MHz/uA and the bias nodes' df/dV agree with each other through the loads' transconductance (at tt, -3.11 GHz/V on vbp over four cells of two loads at 0.485 MHz/uA, half each, is 1.6 mS a load).
+The node's ISF is 1.5 to 2.2 times the closed form for four stages (0.32) and has a DC term of 0.12 to 0.27, and the differential ISF is 1.8 to 1.9 times the node's, because a cell's pair and loads move its two outputs in antiphase. C_node is the carrier admittance of p0 in the lone stage, 41.7 fF of it the extracted wiring.
 
-The estimate took 1.4 CPU minutes at tt, 1.5 at ss_cold and ff_hot, 1.6 at ff_cold and 2.4 at ss_hot, almost all of it in the sensitivity transient (150 ns of the whole VCO). These runs shared the machine with more jobs than it has cores, which inflates CPU time, and a second run at ss_hot gave the same figures in 3.1 CPU minutes. With the transient's step limited to 80 ps instead of 40 ps, ss_hot took 1.5 CPU minutes, its frequency moved by 0.4% and its total by 0.03 dB.
-
-The loads are now 13 um by 0.32 um. With them, ``estimate`` called the same way with the extracted core of that circuit gives the figures below, and the row phase_noise is met at every corner. The stretch row is still missed. The record "Attempts at the flicker noise of the ring loads" keeps every run, the other sources and the two sizes that were tried before.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code, vtune
-     - Frequency
-     - Total
-     - ring_loads
-     - ring_white
-   * - tt
-     - 4, -0.25 V
-     - 432.4 MHz
-     - -99.5
-     - -104.4
-     - -104.5
-   * - ss_hot
-     - 6, +0.25 V
-     - 429.9 MHz
-     - -100.9
-     - -105.2
-     - -104.8
-   * - ss_cold
-     - 5, -0.01 V
-     - 434.6 MHz
-     - -98.4
-     - -102.7
-     - -105.8
-   * - ff_cold
-     - 2, -0.15 V
-     - 434.5 MHz
-     - -99.0
-     - -104.6
-     - -104.4
-   * - ff_hot
-     - 3, -0.09 V
-     - 432.9 MHz
-     - -100.5
-     - -106.7
-     - -103.1
+In that run the sensitivity transient, which runs the steps and then the charge pulses on the whole VCO, took 182 to 255 CPU seconds a corner (216.9 at tt), most of the estimate's time.
 
 Supply pushing and tune port current
 ------------------------------------

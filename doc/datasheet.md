@@ -10,11 +10,11 @@ CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG
                     │ bypass, refill, plate                   ▼
  en, code[2:0] ─► cesro_ctrl ── tail switches, en_d, hold ─► cesro_core: 4 x cesro_delay ─ p0..p3, n0..n3 ─► 4 x cesro_d2c ─► 8 x cesro_outbuf ─► out0..out7
                                                      ▲ vbp            ▲ vbt
-                    cesro_replica (half cell + OTA) ─┘                │
+                    cesro_replica (1/3 side + OTA) ──┘                │
  vtune_p, vtune_n, range ─► cesro_tune ───────────────────────────────┘
 ```
 
-Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased from vbp beside a diode-connected PMOS, with an rppd resistor across each load. The bias device has about three times the W/L of the diode, so the loads are not the symmetric loads of Maneatis, in which both are equal. The replica sets the low level of the swing at vref, and the resistor carries the linear part of the load current (see D8 in the design review). The tail current is 6 + code units of the reference, scaled 2:3 by range, plus the fine-tune current that a degenerated split-tail pair steers into every tail. The replica half cell and its amplifier set vbp so that the low level of the swing sits at vref whatever the tail current. Four converters and two-inverter buffers turn the ring nodes into the eight CMOS outputs.
+Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased from vbp beside a diode-connected PMOS, with an rppd resistor across each load. The bias device has about three times the W/L of the diode, so the loads are not the symmetric loads of Maneatis, in which both are equal. The replica sets the low level of the swing at vref, and the resistor carries the linear part of the load current (see D8 in the design review). The tail current is 6 + code units of the reference, scaled 2:3 by range, plus the fine-tune current that a degenerated split-tail pair steers into every tail. The replica, a third of one cell side, and its amplifier set vbp so that the low level of the swing sits at vref whatever the tail current. Four converters and two-inverter buffers turn the ring nodes into the eight CMOS outputs.
 
 ![Delay cell](plots/cesro_delay.png)
 
@@ -45,34 +45,34 @@ Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased fro
 
 ## Electrical characteristics
 
-Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit 058a442.
+Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit cd39173.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Low band, bottom | code 0, vtune -0.4 V | 133.3 | 148.3 | 181.3 | MHz | extracted | CI |
-| Low band, top | code 7, vtune +0.4 V | 310.8 | 424.6 | 534.9 | MHz | extracted | CI |
-| High band, bottom | code 0, vtune -0.4 V | 169.8 | 225.3 | 286.7 | MHz | extracted | CI |
-| High band, top | code 7, vtune +0.4 V | 455.6 | 599.2 | 717.0 | MHz | extracted | CI |
-| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 42.8 | 67.5 to 69.0 | 98.0 | MHz/V | extracted | CI |
-| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 59.0 | 75.7 to 81.0 | 101.4 | MHz/V | extracted | CI |
-| Cell swing, single-ended | every code of both bands, tune 0 | 307.3 | 365.5 to 499.8 | 591.5 | mV | extracted | CI |
-| Phase spacing error, systematic | 433 MHz | 0.04 | 0.27 | 0.32 | degree | extracted | CI |
-| Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.56 to 0.93 | | degree | extracted | CI, 20 samples |
-| Start time | en to 90% of the final swing | 7.2 | 9.0 to 11.5 | 14.8 | ns | extracted | CI |
-| Replica loop phase margin | lowest and highest settings | 69.2 | 77.9 to 92.5 | | degree | extracted | CI |
-| Supply power | 450 MHz (453.0 MHz in the run), 50 fF on each output | | 5.32 | | mW | extracted | CI |
-| Overlap of adjacent codes | least over both bands, full tune range | 5.3 | 13.6 | 20.7 | MHz | model | CI |
-| Phase noise | 1 MHz offset, 433 MHz | -101.1 | -99.7 | -99.1 | dBc/Hz | model (.noise estimate) | CI |
-| Model against transistors | largest error at the band edges and 433 MHz | 2.6 | 3.8 | 12.0 | % | model | CI |
+| Low band, bottom | code 0, vtune -0.4 V | 134.5 | 150.8 | 183.2 | MHz | extracted | CI |
+| Low band, top | code 7, vtune +0.4 V | 314.9 | 418.0 | 527.7 | MHz | extracted | CI |
+| High band, bottom | code 0, vtune -0.4 V | 180.2 | 223.3 | 282.3 | MHz | extracted | CI |
+| High band, top | code 7, vtune +0.4 V | 459.2 | 586.7 | 702.2 | MHz | extracted | CI |
+| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 41.2 | 65.1 to 67.3 | 97.4 | MHz/V | extracted | CI |
+| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 56.2 | 74.9 to 80.1 | 100.66 | MHz/V | extracted | CI |
+| Cell swing, single-ended | every code of both bands, tune 0 | 312.5 | 372.5 to 509.4 | 587.3 | mV | extracted | CI |
+| Phase spacing error, systematic | 433 MHz | 0.05 | 0.05 | 0.23 | degree | extracted | CI |
+| Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.56 to 0.74 | | degree | extracted | CI, 20 samples |
+| Start time | en to 90% of the final swing | 9.9 | 11.3 to 18.1 | 38.4 | ns | extracted | CI |
+| Replica loop phase margin | lowest and highest settings | 80.4 | 85.1 to 91.4 | | degree | extracted | CI |
+| Supply power | 450 MHz (449.6 MHz in the run), 50 fF on each output | | 5.76 | | mW | extracted | CI |
+| Overlap of adjacent codes | least over both bands, full tune range | 5.2 | 13.0 | 20.1 | MHz | model | CI |
+| Phase noise | 1 MHz offset, 433 MHz | -100.8 | -99.3 | -98.6 | dBc/Hz | model (.noise estimate) | CI |
+| Model against transistors | largest error at the band edges and 433 MHz | 2.8 | 3.9 | 11.1 | % | model | CI |
 | Supply pushing | 433 MHz (high band code 4, vtune -0.2 V), vdd 1.14 to 1.26 V | | 227 | | MHz/V | extracted | `make pushing`, 4f91f43, earlier loads |
 | Tune port current | vtune -0.4 to +0.4 V, into either pin | | 0.12 | 0.69 (ff_hot) | nA | schematic | `make tune-current`, 01d851b |
-| Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.168 | 1.309 | 1.411 | step | schematic | CI |
+| Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.165 | 1.307 | 1.410 | step | schematic | CI |
 
 The pushing was measured with the earlier loads of 11 um by 0.2 um.
 
 ## Enable and range sequencing
 
-Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. The outputs stay low while en is low and for about 34 ns after it rises, until en_d. The ring reaches 90% of its final swing within 15 ns of en at every corner, the frequency has settled about 30 ns after en_d, and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
+Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. The outputs stay low while en is low and for about 34 ns after it rises, until en_d. The ring reaches 90% of its final swing within 39 ns of en at every corner (38.4 ns at ss_hot in high band code 7, where the swing grows while the bias bus recovers from its dip at enable), the frequency has settled about 30 ns after en_d, and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
 
 | Event | Requirement |
 |---|---|
@@ -81,11 +81,11 @@ Set range and code while en is low, and drive en through a source that settles w
 | en low pulse | down to 10 ns; the outputs stay low until en_d and then come up in phase order |
 | Tune | move vtune slowly; see below |
 
-The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 5 to 120 kHz. A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V, so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
+The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 2.8 to 45 kHz over the replica bench's settings and corners (2.8 kHz at ss_hot, low band code 0, vtune -0.4 V). A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V, so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
 
 ## Typical curves
 
-The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit 058a442.
+The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit cd39173.
 
 ![Frequency against code and tune](plots/frequency.png)
 
@@ -109,8 +109,8 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 
 | Row | Limit | Figure | Why it is open |
 |---|---|---|---|
-| kvco_high | 40 to 100 MHz/V | 101.4 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
-| model_agreement | at most 5% | 12.0% at ss_cold, 10.2% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
-| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -101.1 to -99.1 dBc/Hz | printed, gates nothing |
+| kvco_high | 40 to 100 MHz/V | 100.66 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
+| model_agreement | at most 5% | 11.1% at ss_cold, 10.0% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
+| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -100.8 to -98.6 dBc/Hz | printed, gates nothing |
 
-The band tops keep 1.2% (high band) and 3.6% (low band) beyond their limits at ss_hot, and the high band bottom 4.4% at ff_cold, short of the 5% that the layout was to absorb. The tune response is slow (see the sequencing above).
+The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI took 340.8 CPU minutes against its budget of 200 (see the README). The tune response is slow (see the sequencing above).

@@ -15,7 +15,7 @@ The ring core (cesro_core) is drawn by `layout/cesro_core.py` with KLayout and t
 
 Stage k drives p_k and n_k, so every node runs from a cell below the channel to a cell above it (PLACES in the script). The mirror keeps the order of the devices along the row, so gates and current run the same way in all four cells.
 
-The channel holds the eight nodes in pairs, each node beside its complement and a ground shield beside every pair, at a pitch of 2 um. From the bottom the pairs are p0 and n0, p2 and n2, p1 and n1, n3 and p3 (CHANNEL in the script). All eight tracks are 42.1 um long and the channel is 26 um high. The lower row drops its ring ports on Metal3 from its top edge up to their tracks and the upper row drops its own down to theirs, so the two drops of a node add up to the height of the channel whatever its track. The upper row is shifted 8.4 um to the right so that its drops pass beside those of the lower row. The four drops of one cell run side by side, and a node gains coupling along the shorter of two neighbouring drops, so the order of the pairs is the one that evens this out. The shields run out to the guard ring on both sides.
+The channel holds the eight nodes in pairs, each node beside its complement and a ground shield beside every pair, at a pitch of 2 um. From the bottom the pairs are p0 and n0, p2 and n2, p1 and n1, n3 and p3 (CHANNEL in the script). All eight tracks are 50.2 um long and the channel is 26 um high. The lower row drops its ring ports on Metal3 from its top edge up to their tracks and the upper row drops its own down to theirs, so the two drops of a node add up to the height of the channel whatever its track. The upper row is shifted 8.4 um to the right so that its drops pass beside those of the lower row. The four drops of one cell run side by side, and a node gains coupling along the shorter of two neighbouring drops, so the order of the pairs is the one that evens this out. The shields run out to the guard ring on both sides.
 
 The shared lines (vbp, bus, vbt, the leg switch lines on0, on1, on2 and on4, and vdd) run to both edges of each cell, so the two cells of a row join them by abutment, and a Metal3 riser at the left of the core joins each line of the lower row to the same line of the upper row. Ground tracks run out to the guard ring on both sides of both rows, and a ptap1 guard ring tied to vss surrounds the core. hold_p and hold_n leave each cell at its outer edge, where Metal4 jumpers tie them to vss, except hold_n of cell 0, which is the core's hold port.
 
@@ -29,12 +29,12 @@ The script takes every device, its nets and its size from the delay cell's netli
 |---|---|---|
 | tail bottom | MF0 to MF2, ML10, ML20, ML40, ML41, each with its source switch | pairs abutted back to back, a dummy at each end |
 | tail top | MF3 to MF5, ML21, ML42, ML43, MT, each with its source switch | as the bottom row, turned about the middle of the two, a dummy at each end |
-| loads | M3, M5, M6 and M4 | loads outside the diodes, mirrored about the middle, a dummy at each end, in the NWell |
+| loads | M3, M5, M6 and M4 | loads outside the diodes, one unit of three fingers each, mirrored about the middle, a dummy at each end, in the NWell |
 | resistors | R2 below R1 | lying along the row, wired down and up |
 | capacitors | M9, M7, M8 and M10 | one unit of four fingers for each capacitor, the hold devices between them |
-| pair | M1 and M2 | ABBA ABBA in units of two fingers, a dummy at each end |
+| pair | M1 and M2 | ABBA ABBA ABBA in units of two fingers, a dummy at each end |
 
-Each tail unit is abutted to its own source switch (MF0 to SF0, ML40 to SL40, and so on), and two such pairs share the vss column of their switches, so every unit sits at the outer end of a diffusion of two pairs with its switch on the inside. ML10 and MT each form a pair of their own, and ST is placed beside MT in a diffusion of its own because its finger is twice as wide. The top tail row repeats the bottom one turned about the middle of the two rows, with MT in place of ML10, so the fixed legs, leg 4 and leg 2 each have their centroid within 0.25 um of the middle of the tail array. ML10 and MT are single units, which no arrangement can centre, and they sit on opposite sides of the middle, 2.5 um (ML10) and 3.4 um (MT) from it.
+Each tail unit is abutted to its own source switch (MF0 to SF0, ML40 to SL40, and so on), and two such pairs share the vss column of their switches, so every unit sits at the outer end of a diffusion of two pairs with its switch on the inside. ML10 and MT each form a pair of their own, and ST is placed beside MT in a diffusion of its own because its finger is twice as wide. The top tail row repeats the bottom one turned about the middle of the two rows, with MT in place of ML10, so that the fixed legs, leg 4 and leg 2 each have units on both sides of the middle of the tail array. ML10 and MT are single units, which no arrangement can centre, and they sit on opposite sides of the middle.
 
 The pair is the top row because the inputs reach no other row, so their spines leave the cell at once. Every NMOS row has a substrate tie (ptap1) along its lower edge and every PMOS row a well tie (ntap1). A dummy takes the size of its neighbour and all of its terminals sit on the column that it shares, so LVS drops it.
 
@@ -71,44 +71,44 @@ You need KLayout with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which
 
 The core bench (`benches/core.sp`) drives cesro_core alone from bench sources: the bus through 3 kohm, vbt 30 mV below the bus through 5 kohm, vbp through 1 kohm, and the leg switch lines (on0, on1, on2, on4) and hold through 1 kohm, with the switch lines at their enabled levels for high band code 4 (on0 and on4 at vdd, on1 and on2 at vss). Each ring node carries a converter input, a 96 fF MIM into an inverter that an rhigh resistor biases at its trip point, followed by a second inverter, and for 20 ns after enable a switch shorts each inverter's gate to its output, as the converter does until en_d. The bench starts with the bus and vbt at vss and hold high and raises them at 10 ns. It uses trapezoidal integration at reltol 1e-3 with a 40 ps step, as the benches of the whole VCO do.
 
-Because no replica sets vbp, `benches/core_search.spice` sets vbp and the bus for 433 MHz and a cell swing of 0.45 V, the swing that the replica holds in the VCO, within one run. The run pauses at 55 ns and waits, 5 ns at a time and at most four times, until two windows of two periods of p0 against n0 agree within 0.2%. It then takes the frequency over four periods and the swing of p0 over the last 8 ns, takes a Newton step on the bus and the vbp drop, moves both sources with a 100 ps edge and runs on for 32 ns. The search starts from the bias found at tt (bus 0.476 V, drop 0.772 V), and the first step uses the slopes found there (-2800 and 2900 MHz/V, 7.7 and -3.7 V/V, for the bus and the drop), and every later step corrects them from the last one (Broyden). A step moves the bus by at most 30 mV and the drop by at most 50 mV. The search ends within 0.2% of 433 MHz and 5 mV of 0.45 V, or after seven steps, and the bench writes the whole run. Note that ngspice missed a pause on `stop when time = t` in this bench, so the search pauses on `time > t` and deletes each pause before it sets the next.
+Because no replica sets vbp, `benches/core_search.spice` sets vbp and the bus for 433 MHz and a cell swing of 0.45 V, the swing that the replica holds in the VCO, within one run. The run pauses at 55 ns and waits, 5 ns at a time and at most four times, until two windows of two periods of p0 against n0 agree within 0.2%. It then takes the frequency over four periods and the swing of p0 over the last 8 ns, takes a Newton step on the bus and the vbp drop, moves both sources with a 100 ps edge and runs on for 32 ns. The search starts from the bias found at tt with an earlier cell (bus 0.476 V, drop 0.772 V, where the present cell needs 0.474 V and 0.792 V), and the first step uses the slopes found there (-2800 and 2900 MHz/V, 7.7 and -3.7 V/V, for the bus and the drop), and every later step corrects them from the last one (Broyden). A step moves the bus by at most 30 mV and the drop by at most 50 mV. The search ends within 0.2% of 433 MHz and 5 mV of 0.45 V, or after seven steps, and the bench writes the whole run. Note that ngspice missed a pause on `stop when time = t` in this bench, so the search pauses on `time > t` and deletes each pause before it sets the next.
 
 `benches/core_phase.py` takes the rising zero crossing of each node against its complement over the last eight periods of the run and prints the spacing of every node after the one before against 45 degrees (err0_deg to err7_deg) and the worst of them (err_max_deg, the row core_spacing, at most 1 degree at every corner). It prints no spacing when the frequency has not settled, when it lies more than 1% from 433 MHz, or when the least swing of the eight nodes lies more than 3% from 450 mV. `tests/test_core_search.py` runs the search on a behavioural ring of known slopes (`tests/cases/core_search_plant.sp`) and checks that it finds the bias that gives 433 MHz and 0.45 V.
 
 ## Changing the delay cell
 
-When the delay cell changes, you edit the floor plan (ROWS) and, if new nets need their own place, the spine order (SPINES), then run `make layout` and `make node-caps`. The script refuses a floor plan that places a device that the cell does not have, or that does not place every finger of every device exactly once. A name in a row stands for one unit of that device with the row's fingers per unit (two by default, or one where the device has an odd finger count), so a device of eight fingers is named four times. Units of equal finger width that share a net on their facing columns abut in one diffusion, and a unit with one finger is mirrored when that lets it abut. A net that joins two abutted devices and nothing else stays in their shared column and gets no track. New ports of the cell are found from `spice/cesro_core.spice`: a port on the same net in all four cells becomes a shared line, a port on a ring node drops into the channel, and any other port leaves the cell at its outer edge.
+When the delay cell changes, you edit the floor plan (ROWS) and, if new nets need their own place, the spine order (SPINES), then run `make layout` and `make node-caps`. The script refuses a floor plan that places a device that the cell does not have, or that does not place every finger of every device exactly once. A name in a row stands for one unit of that device with the row's fingers per unit (two by default, three in the tail and load rows), or with one finger where the device's finger count is not a multiple of the row's, so a device of twelve fingers in a row of two is named six times. Units of equal finger width that share a net on their facing columns abut in one diffusion, and a unit with one finger is mirrored when that lets it abut. A net that joins two abutted devices and nothing else stays in their shared column and gets no track. New ports of the cell are found from `spice/cesro_core.spice`: a port on the same net in all four cells becomes a shared line, a port on a ring node drops into the channel, and any other port leaves the cell at its outer edge.
 
 Each row must give outp and outn the same number of tracks, and inp and inn likewise, or the script stops. The balance between the two halves of a pair comes from the band orders, so after a change you should reorder the bands of the rows that moved until `make node-caps` shows the eight nodes within about 1%. The search starts from the bias and the slopes of this cell at tt, so a cell that moves them far may need more of its seven steps.
 
 ## Results
 
-The figures below come from `signoff run signoff/cesro_core.toml -j 2` on commit a10cf3b (SIGNOFF PASS), on 8 cores shared with other runs, except the node capacitances, which come from `make node-caps`, and the rules, which come from `make rules`, both on the same commit. The delay cell then had loads of 11 um by 0.2 um. With the loads of 13 um by 0.32 um the same run on commit df74a0f also ended in SIGNOFF PASS, with core_spacing at most 0.107 degrees, the core is 72.4 um by 164.2 um (11890 um2), and `make node-caps` on commit 24d806b gives 30.86, 30.89, 30.84, 30.93, 30.95, 30.92, 30.88 and 30.69 fF on p0 to p3 and n0 to n3, 0.84% apart.
+The figures below come from the clean-clone CI run of commit cd39173: `signoff run signoff/cesro_core.toml` (SIGNOFF PASS), `make rules` and `make node-caps`, all in that run, on 8 cores shared with its other jobs.
 
 | Check | Result | Wall time |
 |---|---|---|
-| DRC, kit's KLayout deck, one thread | 0 errors | 14 s |
+| DRC, kit's KLayout deck, one thread | 0 errors | 12 s |
 | LVS, Magic and netgen | match, 160 devices and 18 ports | 2 s |
-| Extraction, capacitance only | 917 fF of wiring in all | 2 s |
-| Area of cesro_core | 11760 um2 (72.4 um by 162.4 um) | |
+| Extraction, capacitance only | 1187 fF of wiring in all | 2 s |
+| Area of cesro_core | 15822 um2 (88.61 um by 178.56 um) | |
 | LU.b, `make rules` | farthest N+ Activ 9.9 um from a tie | |
 | Wide-metal spacing, `make rules` | no neighbour closer than the rule beside any wide line | |
-| Planted fault (uncrossed ring) | caught by LVS | 5 s |
+| Planted fault (uncrossed ring) | caught by LVS | 9 s |
 
 | Ring node | p0 | p1 | p2 | p3 | n0 | n1 | n2 | n3 |
 |---|---|---|---|---|---|---|---|---|
-| Wiring capacitance (fF) | 30.72 | 30.75 | 30.69 | 30.78 | 30.82 | 30.80 | 30.75 | 30.56 |
+| Wiring capacitance (fF) | 41.71 | 41.77 | 41.72 | 41.87 | 41.50 | 41.48 | 41.44 | 41.20 |
 
-The eight nodes agree within 0.84%, against 2%. The core with the earlier cell, whose leg switches sat in the gates, carried 30.08 to 30.44 fF a node in an area of 12517 um2 (commit 81b7baf), and the first drawn core, with all four cells in one row and the nodes on tracks across the whole row, carried 75.5 to 75.9 fF a node (commit 15218c1).
+The eight nodes agree within 1.64%, against 2%. The extracted core holds 448 devices, a transistor for each finger and dummy and the eight resistors, against the 160 devices that LVS compares.
 
 | Corner | Frequency (MHz) | Least swing (mV) | Worst spacing error (deg) | Search steps | Bench wall time |
 |---|---|---|---|---|---|
-| tt | 433.4 | 447.8 | 0.132 | 0 | 16 s |
-| ss_hot | 433.1 | 449.0 | 0.076 | 4 | 51 s |
-| ss_cold | 433.3 | 448.8 | 0.099 | 6 | 63 s |
-| ff_cold | 432.8 | 450.2 | 0.074 | 2 | 36 s |
-| ff_hot | 433.0 | 449.2 | 0.059 | 5 | 52 s |
+| tt | 433.2 | 448.8 | 0.085 | 3 | 96 s |
+| ss_hot | 431.8 | 452.6 | 0.077 | 2 | 74 s |
+| ss_cold | 433.3 | 449.4 | 0.108 | 5 | 148 s |
+| ff_cold | 432.4 | 450.7 | 0.087 | 3 | 111 s |
+| ff_hot | 433.4 | 448.7 | 0.059 | 5 | 135 s |
 
-Each run is one ngspice process on one thread, so its wall time is close to its CPU time. The five corners take 3.6 CPU minutes in all (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec`). The row core_spacing (at most 1 degree) holds at every corner. Note that ss_cold takes six of the seven steps, because its bus lies 74 mV above the start and a step moves the bus by at most 30 mV.
+Each run is one ngspice process on one thread, so its wall time is close to its CPU time. The five corners take 9.4 CPU minutes in all (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec`). The row core_spacing (at most 1 degree) holds at every corner. ss_cold and ff_hot take five of the seven steps, because their buses lie 71 mV above and 74 mV below the start and a step moves the bus by at most 30 mV.
 
-The whole VCO at tt with this extracted core, `signoff sim signoff/cesro.toml function --corner tt --samples 0` on commit fbb798d, runs at 437.5 MHz at high band code 4 and tune 0 with all eight outputs in phase order (45.04 to 315 degrees after out0), in 1.3 minutes. The core with the earlier cell ran at 430.9 MHz in the same bench (commit b09f9c7).
+In the same CI run the function bench of the whole VCO at tt with this extracted core runs at 444.1 MHz at high band code 4 and tune 0 with all eight outputs in phase order (45.08 to 314.94 degrees after out0).

@@ -1,6 +1,6 @@
 # CESRO ring VCO
 
-CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. A four-stage differential ring gives eight CMOS outputs 45 degrees apart, so that the quadrature mixers can take their I and Q clocks straight from it. Two bands, an 8-step tail-current code and a differential fine-tune input cover 150 to 600 MHz at typical, and a replica-bias loop holds the swing of each delay cell while the current changes.
+CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. A four-stage differential ring gives eight CMOS outputs 45 degrees apart, so that the quadrature mixers can take their I and Q clocks straight from it. Two bands, an 8-step tail-current code and a differential fine-tune input cover 151 to 587 MHz at typical (the CI run of the electrical characteristics), and a replica-bias loop holds the swing of each delay cell while the current changes.
 
 ## Block diagram
 
@@ -72,7 +72,7 @@ The pushing was measured with the earlier loads of 11 um by 0.2 um.
 
 ## Enable and range sequencing
 
-Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. The outputs stay low while en is low and for about 34 ns after it rises, until en_d. The ring reaches 90% of its final swing within 39 ns of en at every corner (38.4 ns at ss_hot in high band code 7, where the swing grows while the bias bus recovers from its dip at enable), the frequency has settled about 30 ns after en_d, and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
+Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt), and the ring reaches 90% of its final swing within 39 ns of en at every corner (38.4 ns at ss_hot in high band code 7, where the swing grows while the bias bus recovers from its dip at enable), both from the start bench in the CI run. The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, earlier loads: at 50 to 90 ns after en within 0.07% of its value at 3 us, tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
 
 | Event | Requirement |
 |---|---|
@@ -81,7 +81,7 @@ Set range and code while en is low, and drive en through a source that settles w
 | en low pulse | down to 10 ns; the outputs stay low until en_d and then come up in phase order |
 | Tune | move vtune slowly; see below |
 
-The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 2.8 to 45 kHz over the replica bench's settings and corners (2.8 kHz at ss_hot, low band code 0, vtune -0.4 V). A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V, so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
+The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 2.8 to 45 kHz over the replica bench's settings and corners (2.8 kHz at ss_hot, low band code 0, vtune -0.4 V), in the replica bench of the CI run. A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt, from the kvco deck of commit 2720a67, which stepped the tune inside each run, with an earlier tune stage). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V (`make pushing` on commit 4f91f43, earlier loads), so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
 
 ## Typical curves
 
@@ -113,4 +113,4 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 | model_agreement | at most 5% | 11.1% at ss_cold, 10.0% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
 | phase_noise_stretch | at most -104 dBc/Hz (stretch) | -100.8 to -98.6 dBc/Hz | printed, gates nothing |
 
-The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI took 340.8 CPU minutes against its budget of 200 (see the README). The tune response is slow (see the sequencing above).
+The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI took 291.7 CPU minutes in the clean-clone run of commit f0360a4 against its budget of 200 (see the README). The tune response is slow (see the sequencing above).

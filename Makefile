@@ -116,10 +116,10 @@ record = mkdir -p doc/records build/sweeps && \
 
 .PHONY: sweep settle pushing tune-current crossings
 
-sweep: netlists
+sweep: netlists layout
 	$(call record,sweep,$(CORNER))
 
-settle: netlists
+settle: netlists layout
 	$(call record,settle,$(CORNER))
 
 # Datasheet figures: the supply pushing at typical, the tune port current at typical and fast hot

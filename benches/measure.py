@@ -20,6 +20,10 @@ SWING_MIN = 0.3
 TUNE_STEP_MIN = 0.01
 KVCO_CENTRE = 0.1
 BUS_SETTLE = 5e-9
+# Tune ends of the swing bench, by band and code: +0.4 V where the code sweep puts the least swing,
+# -0.4 V where it puts the greatest
+SWING_TUNE_HIGH = {0: (7,), 1: (4, 5, 6, 7)}
+SWING_TUNE_LOW = {0: (0,)}
 BUS_SPAN = 40e-9
 
 
@@ -277,25 +281,63 @@ def bench_kvco(folder):
             emit(f"kvco_{name}_mhz_v", (f_high - f_low) / 1e6 / (high - low))
 
 
-def bench_swing(folder):
-    """Least and greatest cell swing over every code of both bands, each run from a disabled start."""
+def held_tune(table, path, tune):
+    """Refuse a run whose differential tune was not held at the asked value."""
+    held = float(np.median(column(table, "vtune", path)))
+    if abs(held - tune) > TUNE_STEP_MIN:
+        raise MeasureError(f"{path}: tune {held:.3f} V, expected {tune} V")
+
+
+def ring_swings(table, path, f, cycles=SWING_CYCLES):
+    """Settled swing of each of the eight ring nodes, or None when one still moves."""
+    time = column(table, "time", path)
     every = []
-    for band in (0, 1):
-        for code in range(8):
-            path = os.path.join(folder, f"swing_{band}_{code}.dat")
-            table = load(path)
-            time = column(table, "time", path)
-            f = cell_frequency(table, path, cycles=SWING_CYCLES)
-            if f is None:
-                return
-            for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
-                value = swing(time, column(table, node, path), 1.0 / f, SWING_CYCLES)
-                if value is None:
-                    note(f"{path}: swing of {node} not settled")
-                    return
-                every.append(value)
-    emit("min_mv", 1e3 * min(every))
-    emit("max_mv", 1e3 * max(every))
+    for node in [f"p{k}" for k in range(4)] + [f"n{k}" for k in range(4)]:
+        value = swing(time, column(table, node, path), 1.0 / f, cycles)
+        if value is None:
+            note(f"{path}: swing of {node} not settled")
+            return None
+        every.append(value)
+    return every
+
+
+def swing_runs():
+    """Band, code and tune of each swing run: every code at tune 0, and the tune ends where the swing is
+    least or greatest."""
+    runs = [(band, code, 0.0) for band in (0, 1) for code in range(8)]
+    for band, codes in SWING_TUNE_HIGH.items():
+        runs += [(band, code, TUNE_RAIL) for code in codes]
+    for band, codes in SWING_TUNE_LOW.items():
+        runs += [(band, code, -TUNE_RAIL) for code in codes]
+    return runs
+
+
+def swing_file(band, code, tune):
+    """Run file by band, code and tune, 0 for -0.4 V, 1 for 0 and 2 for +0.4 V, as the deck names it."""
+    return f"swing_{band}_{code}_{int(round(tune / TUNE_RAIL)) + 1}.dat"
+
+
+def bench_swing(folder):
+    """Least and greatest cell swing over every code of both bands at tune 0 and over the tune ends at the
+    codes where the swing is least or greatest, each run from a disabled start."""
+    spans = {}
+    for band, code, tune in swing_runs():
+        path = os.path.join(folder, swing_file(band, code, tune))
+        table = load(path)
+        held_tune(table, path, tune)
+        f = cell_frequency(table, path, cycles=SWING_CYCLES)
+        if f is None:
+            return
+        every = ring_swings(table, path, f)
+        if every is None:
+            return
+        spans[band, code, tune] = (min(every), max(every))
+    least = min(spans, key=lambda key: spans[key][0])
+    most = max(spans, key=lambda key: spans[key][1])
+    emit("min_mv", 1e3 * spans[least][0])
+    emit("max_mv", 1e3 * spans[most][1])
+    note(f"least swing at band {least[0]} code {least[1]} tune {least[2]:+.1f} V, "
+         f"greatest at band {most[0]} code {most[1]} tune {most[2]:+.1f} V")
 
 
 def bench_phase(folder, name="phase", target=PHASE_TARGET_MHZ):
@@ -459,21 +501,35 @@ def bench_range_change(folder, run=70e-9):
 
 
 def bench_sweep(folder, tunes=(-0.4, 0.0, 0.4)):
-    """Frequency at every code and tune point of both bands, each run from a disabled start, and the least
-    overlap of adjacent codes."""
+    """Frequency and least and greatest node swing at every code and tune point of both bands, each run
+    from a disabled start, and the least overlap of adjacent codes."""
     grid = {}
+    spans = {}
     for band, name in enumerate(("low", "high")):
         for code in range(8):
             for index, tune in enumerate(tunes):
                 path = os.path.join(folder, f"sweep_{band}_{code}_{index}.dat")
                 table = load(path)
-                held = float(np.median(column(table, "vtune", path)))
-                if abs(held - tune) > TUNE_STEP_MIN:
-                    raise MeasureError(f"{path}: tune {held:.3f} V, expected {tune} V")
+                held_tune(table, path, tune)
                 f = cell_frequency(table, path)
-                if f is not None:
-                    grid[band, code, index] = f
-                    emit(f"f_{name}_{code}_{index}_mhz", f / 1e6)
+                if f is None:
+                    continue
+                grid[band, code, index] = f
+                emit(f"f_{name}_{code}_{index}_mhz", f / 1e6)
+                every = ring_swings(table, path, f)
+                if every is not None:
+                    spans[band, code, index] = (min(every), max(every))
+                    emit(f"swing_min_{name}_{code}_{index}_mv", 1e3 * min(every))
+                    emit(f"swing_max_{name}_{code}_{index}_mv", 1e3 * max(every))
+    if len(spans) == 16 * len(tunes):
+        least = min(spans, key=lambda key: spans[key][0])
+        most = max(spans, key=lambda key: spans[key][1])
+        emit("swing_min_mv", 1e3 * spans[least][0])
+        emit("swing_max_mv", 1e3 * spans[most][1])
+        note(f"least swing at band {least[0]} code {least[1]} tune {tunes[least[2]]:+.1f} V, "
+             f"greatest at band {most[0]} code {most[1]} tune {tunes[most[2]]:+.1f} V")
+    else:
+        note(f"{16 * len(tunes) - len(spans)} runs have no settled swing, so no least or greatest")
     overlaps = []
     for band, name in enumerate(("low", "high")):
         for code in range(7):

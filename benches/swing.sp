@@ -1,4 +1,4 @@
-CESRO cell swing: every code of both bands at tune 0, each from a disabled start
+CESRO cell swing: every code of both bands at tune 0 and the tune ends at the extreme codes, each from a disabled start
 .param code=0 rng=0 vt=0
 .include $ROOT/spice/cesro_core.spice
 .include $ROOT/spice/cesro_osc.spice
@@ -14,9 +14,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-foreach rng 0 1
-  foreach c 0 1 2 3 4 5 6 7
-    * Set range and code on the bench sources, since alterparam needs a reset, which parses the
+* Name each run by band, code and tune (0 for -0.4 V, 1 for 0 and 2 for +0.4 V): every code at
+* tune 0, then the tune ends where the code sweep puts the least and the greatest swing
+set runs = ( 001 011 021 031 041 051 061 071 101 111 121 131 141 151 161 171 000 072 142 152 162 172 )
+
+foreach run $runs
+    let rng = floor($run / 100)
+    let c = floor($run / 10) - 10 * rng
+    let end = $run - 10 * floor($run / 10)
+    let v = 0.4 * (end - 1)
+    set rng = "$&rng"
+    set c = "$&c"
+    set end = "$&end"
+    set v = "$&v"
+
+    * Set range, code and tune on the bench sources, since alterparam needs a reset, which parses the
     * whole netlist again
     let rail = @vsupply[dc]
     let level = $rng * rail
@@ -27,14 +39,18 @@ foreach rng 0 1
     alter @vcode1[pwl] = [ 0 $&level 1 $&level ]
     let level = floor($c / 4) * rail
     alter @vcode2[pwl] = [ 0 $&level 1 $&level ]
+    let level = 0.6 + 0.5 * $v
+    alter @vtunep[pwl] = [ 0 $&level 1 $&level ]
+    let level = 0.6 - 0.5 * $v
+    alter @vtunen[pwl] = [ 0 $&level 1 $&level ]
 
-    * clear the last code's pauses, which also clears the save list
+    * clear the last run's pauses, which also clears the save list
     delete all
-    save xdut.p0 xdut.p1 xdut.p2 xdut.p3 xdut.n0 xdut.n1 xdut.n2 xdut.n3
+    save xdut.p0 xdut.p1 xdut.p2 xdut.p3 xdut.n0 xdut.n1 xdut.n2 xdut.n3 vtune_p vtune_n
 
-    * Pause first 25 ns before the longest run that the code can need, longest at the low band's
-    * bottom. A step of at most 80 ps moves the swing by under 0.3% against 40 ps.
-    let tlast = (97 - 10 * $rng - (3.3 - 0.3 * $rng) * $c) * 1n
+    * Pause first 25 ns before the longest run that the setting can need, longest at the low band's
+    * bottom and the -0.4 V end. A step of at most 80 ps moves the swing by under 0.3% against 40 ps.
+    let tlast = (97 - 10 * $rng - (3.3 - 0.3 * $rng) * $c - 25 * $v) * 1n
     let tcheck = tlast - 25n
     stop when time = $&tcheck
     tran 20p $&tlast 0 80p
@@ -100,10 +116,10 @@ foreach rng 0 1
     let n1 = v(xdut.n1)
     let n2 = v(xdut.n2)
     let n3 = v(xdut.n3)
-    set file = swing_{$rng}_{$c}.dat
-    wrdata $file p0 p1 p2 p3 n0 n1 n2 n3
+    let vtune = v(vtune_p) - v(vtune_n)
+    set file = swing_{$rng}_{$c}_{$end}.dat
+    wrdata $file p0 p1 p2 p3 n0 n1 n2 n3 vtune
     destroy all
-  end
 end
 .endc
 .end

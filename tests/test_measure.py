@@ -420,21 +420,41 @@ def test_kvco_refuses_a_missing_run(tmp_path):
         measure.bench_kvco(str(tmp_path))
 
 
-def write_swing(folder, swings):
+def write_swing(folder, swings, held=None):
+    """Every run of the swing bench, at 0.45 V unless swings names its band, code and tune."""
     time = np.linspace(0, 95e-9, 19001)
-    for band in (0, 1):
-        for code in range(8):
-            swing = swings.get((band, code), 0.45)
-            table = {"time": time}
-            for k in range(4):
-                table[f"p{k}"] = ring_node(time - k * 0.25e-9, 433e6, swing)
-                table[f"n{k}"] = ring_node(time - k * 0.25e-9 - 1.155e-9, 433e6, swing)
-            write_table(folder / f"swing_{band}_{code}.dat", table)
+    for band, code, tune in measure.swing_runs():
+        swing = swings.get((band, code, tune), 0.45)
+        table = {"time": time}
+        for k in range(4):
+            table[f"p{k}"] = ring_node(time - k * 0.25e-9, 433e6, swing)
+            table[f"n{k}"] = ring_node(time - k * 0.25e-9 - 1.155e-9, 433e6, swing)
+        table["vtune"] = np.full_like(time, tune if held is None else held)
+        write_table(folder / measure.swing_file(band, code, tune), table)
 
 
-@pytest.mark.parametrize("small,large", [((0, 2), (1, 7)), ((1, 7), (0, 2))])
+def test_swing_runs_hold_every_code_at_tune_0_and_both_tune_ends():
+    runs = measure.swing_runs()
+    assert all((band, code, 0.0) in runs for band in (0, 1) for code in range(8))
+    assert any(tune == 0.4 for _, _, tune in runs) and any(tune == -0.4 for _, _, tune in runs)
+    assert len(set(measure.swing_file(*run) for run in runs)) == len(runs)
+
+
+def test_swing_deck_runs_what_the_reader_reads():
+    print("the runs listed in benches/swing.sp against the reader's runs")
+    with open(os.path.join(HERE, "..", "benches", "swing.sp")) as handle:
+        line = next(text for text in handle if text.startswith("set runs = ("))
+    words = line.split("(")[1].split(")")[0].split()
+    listed = {(int(word) // 100, int(word) // 10 % 10, 0.4 * (int(word) % 10 - 1)) for word in words}
+    assert {(band, code, round(tune, 3)) for band, code, tune in listed} == \
+        {(band, code, round(tune, 3)) for band, code, tune in measure.swing_runs()}
+
+
+@pytest.mark.parametrize("small,large", [((0, 7, 0.4), (0, 0, -0.4)), ((0, 0, -0.4), (0, 7, 0.4)),
+                                         ((1, 2, 0.0), (0, 3, 0.0)), ((1, 5, 0.4), (1, 0, 0.0))])
 def test_swing_takes_least_and_greatest_over_settings(tmp_path, capsys, small, large):
-    print("swings of 0.32 and 0.61 V on two settings among 0.45 V")
+    print(f"swings of 0.32 V at {small} and 0.61 V at {large} among 0.45 V")
+    assert small in measure.swing_runs() and large in measure.swing_runs()
     write_swing(tmp_path, {small: 0.32, large: 0.61})
     measure.bench_swing(str(tmp_path))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -447,10 +467,25 @@ def test_swing_refuses_a_missing_setting(tmp_path):
         measure.bench_swing(str(tmp_path))
 
 
+def test_swing_refuses_a_missing_tune_end(tmp_path):
+    print("the +0.4 V run at low band code 7 is missing")
+    write_swing(tmp_path, {})
+    os.remove(tmp_path / measure.swing_file(0, 7, 0.4))
+    with pytest.raises(measure.MeasureError, match="swing_0_7_2.dat: missing"):
+        measure.bench_swing(str(tmp_path))
+
+
+def test_swing_refuses_a_run_at_the_wrong_tune(tmp_path):
+    print("every run held at tune 0 fails on the first tune end")
+    write_swing(tmp_path, {}, held=0.0)
+    with pytest.raises(measure.MeasureError, match="expected"):
+        measure.bench_swing(str(tmp_path))
+
+
 def test_swing_not_settled_gives_no_figure(tmp_path, capsys):
     print("a swing still growing by 10% over the record gives no figure")
     write_swing(tmp_path, {})
-    path = tmp_path / "swing_1_3.dat"
+    path = tmp_path / measure.swing_file(1, 3, 0.0)
     table = measure.load(str(path))
     table["p2"] = 1.2 + (table["p2"] - 1.2) * (1 + 2.0 * table["time"] / 95e-9)
     write_table(path, table)
@@ -493,20 +528,26 @@ SWEEP_TIME = np.linspace(0, 100e-9, 20001)
 SWEEP_TUNES = (-0.4, 0.0, 0.4)
 
 
-def sweep_record(frequency, tune):
-    """Ring node at one frequency and the tune held during the run."""
-    return {"time": SWEEP_TIME, "p0": 0.975 + 0.225 * np.sin(2 * math.pi * frequency * SWEEP_TIME),
-            "vtune": np.full_like(SWEEP_TIME, tune)}
+def sweep_record(frequency, tune, swing=0.45):
+    """Eight ring nodes at one frequency and swing, and the tune held during the run."""
+    table = {"time": SWEEP_TIME}
+    for k in range(4):
+        table[f"p{k}"] = ring_node(SWEEP_TIME - k * 0.125 / frequency, frequency, swing)
+        table[f"n{k}"] = ring_node(SWEEP_TIME - (k * 0.125 + 0.5) / frequency, frequency, swing)
+    table["vtune"] = np.full_like(SWEEP_TIME, tune)
+    return table
 
 
-def write_sweep(folder, gap_at, tunes=SWEEP_TUNES):
+def write_sweep(folder, gap_at, tunes=SWEEP_TUNES, swings=None):
     for band in (0, 1):
         for code in range(8):
             base = 200e6 + 60e6 * band + 20e6 * code
             if (band, code) > gap_at:
                 base += 90e6
             for index, tune in enumerate(tunes):
-                write_table(folder / f"sweep_{band}_{code}_{index}.dat", sweep_record(base + 50e6 * index, tune))
+                swing = (swings or {}).get((band, code, index), 0.45)
+                write_table(folder / f"sweep_{band}_{code}_{index}.dat",
+                            sweep_record(base + 50e6 * index, tune, swing))
 
 
 @pytest.mark.parametrize("gap_at", [(0, 2), (1, 5)])
@@ -518,6 +559,19 @@ def test_sweep_finds_the_least_overlap(tmp_path, capsys, gap_at):
     assert float(figures["overlap_min_mhz"]) == pytest.approx(-10.0, abs=0.3)
     assert float(figures["f_low_0_0_mhz"]) == pytest.approx(200.0, rel=1e-3)
     assert float(figures["f_high_7_2_mhz"]) == pytest.approx(200 + 60 + 140 + 90 + 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("small,large", [((0, 7, 2), (1, 0, 0)), ((1, 0, 0), (0, 7, 2))])
+def test_sweep_takes_least_and_greatest_swing(tmp_path, capsys, small, large):
+    print(f"swings of 0.29 V at {small} and 0.64 V at {large} among 0.45 V")
+    write_sweep(tmp_path, (1, 7), swings={small: 0.29, large: 0.64})
+    measure.bench_sweep(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["swing_min_mv"]) == pytest.approx(290, rel=2e-3)
+    assert float(figures["swing_max_mv"]) == pytest.approx(640, rel=2e-3)
+    band, code, index = small
+    name = ("low", "high")[band]
+    assert float(figures[f"swing_min_{name}_{code}_{index}_mv"]) == pytest.approx(290, rel=2e-3)
 
 
 def test_sweep_refuses_a_run_at_the_wrong_tune(tmp_path):

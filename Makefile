@@ -102,6 +102,7 @@ clean:
 # Long runs and crossings outside CI, each recorded under doc/records with its commit
 SWEEPS := sweeps/sweeps.toml
 CROSSING_CORNERS := ff_hot_lowv ff_hot_wcs ff_cold_wcs ss_hot_bcs ss_cold_bcs
+JOBS ?= 4
 CROSSING_BENCHES := function band_low band_high replica bias_dc tune_dc start en_pulse swing
 comma := ,
 empty :=
@@ -132,6 +133,6 @@ tune-current: netlists
 
 crossings: netlists layout
 	mkdir -p doc/records build/sweeps
-	{ echo "# signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j 4, commit $$(git rev-parse --short HEAD)"; \
-	  signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j 4 --out build/sweeps/crossings 2>&1; } \
+	{ echo "# signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j $(JOBS), commit $$(git rev-parse --short HEAD)"; \
+	  signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j $(JOBS) --out build/sweeps/crossings 2>&1; } \
 	| tee doc/records/crossings.txt

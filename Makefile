@@ -103,6 +103,7 @@ clean:
 SWEEPS := sweeps/sweeps.toml
 CROSSING_CORNERS := ff_hot_lowv ff_hot_wcs ff_cold_wcs ss_hot_bcs ss_cold_bcs
 JOBS ?= 4
+CROSSINGS_RECORD ?= crossings
 CROSSING_BENCHES := function band_low band_high replica bias_dc tune_dc start en_pulse swing
 comma := ,
 empty :=
@@ -134,5 +135,5 @@ tune-current: netlists
 crossings: netlists layout
 	mkdir -p doc/records build/sweeps
 	{ echo "# signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j $(JOBS), commit $$(git rev-parse --short HEAD)"; \
-	  signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j $(JOBS) --out build/sweeps/crossings 2>&1; } \
-	| tee doc/records/crossings.txt
+	  signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j $(JOBS) --out build/sweeps/$(CROSSINGS_RECORD) 2>&1; } \
+	| tee doc/records/$(CROSSINGS_RECORD).txt

@@ -49,8 +49,10 @@ foreach run $runs
     save xdut.p0 xdut.p1 xdut.p2 xdut.p3 xdut.n0 xdut.n1 xdut.n2 xdut.n3 vtune_p vtune_n
 
     * Pause first 25 ns before the longest run that the setting can need, longest at the low band's
-    * bottom and the -0.4 V end. A step of at most 80 ps moves the swing by under 0.3% against 40 ps.
-    let tlast = (97 - 10 * $rng - (3.3 - 0.3 * $rng) * $c - 25 * $v) * 1n
+    * bottom, and 10 ns longer at the -0.4 V end. The +0.4 V end gets no less time than tune 0, since
+    * the high codes start slowest at ss_hot. A step of at most 80 ps moves the swing by under 0.3%
+    * against 40 ps.
+    let tlast = (97 - 10 * $rng - (3.3 - 0.3 * $rng) * $c - 12.5 * ($v - abs($v))) * 1n
     let tcheck = tlast - 25n
     stop when time = $&tcheck
     tran 20p $&tlast 0 80p

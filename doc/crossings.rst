@@ -42,7 +42,7 @@ Slow and cold transistors with slow passives (ss, 1.08 V, -40 C, wcs) are the si
 Results
 -------
 
-The table comes from ``make crossings`` on commit d0aab19 (``signoff sim sweeps/sweeps.toml ... --samples 0 -j 4``). It gives the worst figure over the five crossed corners and the corner where it falls.
+The table comes from ``make crossings JOBS=8`` on commit b6697a4 (``doc/records/crossings.txt``), except the swing, which comes from ``make crossings CROSSING_BENCHES=swing CROSSINGS_RECORD=crossings-swing`` on commit 8554034 (``doc/records/crossings-swing.txt``), whose swing bench runs its tune ends as long as its runs at tune 0. The circuit is the same in both. The table gives the worst figure over the five crossed corners and the corner where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -53,39 +53,43 @@ The table comes from ``make crossings`` on commit d0aab19 (``signoff sim sweeps/
      - Status
    * - function
      - 8 outputs
-     - 8 at every crossed corner, 337.4 to 526.5 MHz at high band code 4, tune 0
-     - met
+     - 8 at ff_hot_lowv, ss_hot_bcs and ss_cold_bcs (429.9 to 517.3 MHz at high band code 4, tune 0), no figure at ff_hot_wcs and ff_cold_wcs
+     - not measured at two corners, listed in ``signoff/pending``
    * - low_band_bottom
      - at most 200 MHz
-     - 176.1 MHz at ff_hot_wcs
+     - 182.1 MHz at ff_hot_wcs
      - met
    * - low_band_top
      - at least 300 MHz
-     - 313.2 MHz at ff_hot_wcs
+     - 314.1 MHz at ff_hot_wcs
      - met
    * - high_band_bottom
      - at most 300 MHz
-     - 278.1 MHz at ss_cold_bcs
+     - 271.5 MHz at ss_cold_bcs
      - met
    * - high_band_top
      - at least 450 MHz
-     - 459.8 MHz at ff_hot_wcs
-     - met
-   * - swing_min, swing_max
-     - 300 to 700 mV
-     - 306 mV at ss_cold_bcs, 580.6 mV at ff_cold_wcs
+     - 449.96 MHz at ff_hot_wcs
+     - missed, listed in ``signoff/pending``
+   * - swing_min
+     - at least 300 mV
+     - 299.886 mV at ss_cold_bcs, high band code 5, tune 0
+     - missed, listed in ``signoff/pending``
+   * - swing_max
+     - at most 700 mV
+     - 591.8 mV at ff_cold_wcs, low band code 1, tune 0
      - met
    * - replica_pm
      - at least 55 degrees
-     - 67.6 degrees at ss_cold_bcs
+     - 79.8 degrees at ss_cold_bcs
      - met
    * - start_time
      - at most 100 ns
-     - 14.2 ns at ss_hot_bcs
+     - 28.8 ns at ss_hot_bcs
      - met
    * - vbn_hold
      - at most 0.5 mV
-     - 0.382 mV at ff_hot_wcs
+     - 0.494 mV at ff_hot_wcs
      - met
    * - en_pulse
      - 8 outputs
@@ -93,14 +97,52 @@ The table comes from ``make crossings`` on commit d0aab19 (``signoff sim sweeps/
      - met
    * - tune_span
      - at least 1.15 high-band steps
-     - 1.122 at ff_hot_wcs
+     - 1.121 at ff_hot_wcs
      - missed, listed in ``signoff/pending``
 
-Every block works at every crossed corner. The tune span misses at ff_hot_wcs, where the slow resistors of the degeneration meet the high current of the fast unit legs (38.3 uA), so one high-band step takes more of the span. The replica keeps vbp 55 mV inside its amplifier's range there, the least of the crossed corners. The kvco and phase benches were not run at the crossed corners.
+Every block works at every crossed corner, and four cases stand in ``signoff/pending``. The least swing falls at ss_cold_bcs, where the bcs resistors lower the swing target and the slow, cold transistors leave the ring furthest below it at the high codes. The high band there stays within 2 mV of its least from code 4 to code 6, at tune 0 and at +0.4 V, and the code sweep, whose runs are longer, reads 0.7 mV more at the same setting. At ff_hot_wcs the slow passives lower the whole high band, so its top falls 0.04 MHz short. The same corner gives the least tune span, where the slow resistors of the degeneration meet the high current of the fast unit legs (57.7 uA), and keeps vbp 21 mV inside its amplifier's range, the least of the crossed corners. At ff_hot_wcs and ff_cold_wcs the function bench's frequency still moves at the end of its 85 ns run, so it counts no outputs, although all eight toggle in phase order there. The kvco and phase benches were not run at the crossed corners.
 
 Long runs
 ---------
 
 ``make settle`` on commit d0aab19 runs high band code 4 at tune 0 for 3 us at tt (``doc/records/settle-tt.txt``). The frequency between 60 and 100 ns is 449.9 MHz against 449.5 MHz at the end, 0.07% apart, so the short benches read a settled frequency.
 
-``make sweep`` on commit d0aab19 runs every code of both bands at tune -0.4 V, 0 and +0.4 V at tt, each point from a disabled start (``doc/records/sweep-tt.txt``). Adjacent codes overlap by 18.7 to 22.9 MHz in the low band and by 12.7 to 15.2 MHz in the high band. The least overlap, 12.72 MHz, lies between high band codes 6 and 7. The sweep was not run at the other corners; the row code_overlap is judged from the model.
+``make sweep CORNER=...`` runs every code of both bands at tune -0.4 V, 0 and +0.4 V, each point from a disabled start, and reads the frequency and the swing of each of the eight ring nodes (``doc/records/sweep-CORNER.txt``). It was run at the seven corners below, on commit ba35968 with the sweep deck and reader of commit fcfae77, and at no other corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least swing
+     - Greatest swing
+     - Least overlap of adjacent codes
+   * - tt
+     - 372.4 mV, high band code 6, +0.4 V
+     - 509.3 mV, low band code 0, tune 0
+     - 12.05 MHz
+   * - ss_hot
+     - 466.1 mV, high band code 7, +0.4 V
+     - 569.2 mV, low band code 1, +0.4 V
+     - 5.72 MHz
+   * - ss_cold
+     - 399.6 mV, high band code 7, +0.4 V
+     - 587.1 mV, low band code 1, tune 0
+     - 7.57 MHz
+   * - ff_cold
+     - 311.9 mV, high band code 4, +0.4 V
+     - 443.4 mV, low band code 0, -0.4 V
+     - 16.89 MHz
+   * - ff_hot
+     - 350.8 mV, high band code 4, +0.4 V
+     - 432.9 mV, low band code 0, -0.4 V
+     - 13.12 MHz
+   * - ss_cold_bcs
+     - 300.6 mV, high band code 4, +0.4 V
+     - 424.7 mV, low band code 0, -0.4 V
+     - 12.63 MHz
+   * - ff_hot_lowv
+     - 366.4 mV, high band code 5, +0.4 V
+     - 437.9 mV, low band code 1, -0.4 V
+     - 10.56 MHz
+
+Within each band the swing falls as the tail current rises, so its least lies at the +0.4 V end: at low band code 7, and in the high band at code 4 to 7, where it flattens at the fast corners. Its greatest lies at low band code 0 at -0.4 V, or at the slow corners between codes 0 and 2, below which the swing falls again. The swing bench therefore runs +0.4 V at low band code 7 and high band codes 4 to 7 and -0.4 V at low band code 0 besides every code at tune 0. Where the greatest swing lies between those settings, at ss_hot and ff_hot_lowv, the bench's runs come within 1 mV of it. The row code_overlap is judged from the model, which gives 5.2 MHz at ss_hot.

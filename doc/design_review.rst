@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of CESRO was reviewed before any design work by readers who had no part in it and who were given only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review gave R1 to R8, a second reading gave C1 to C5, and a reading of the first circuit gave D1 to D9. D10 was found while D9 was being fixed, and D11 in a later check of the phase noise estimate. The table keeps each finding, how the design answers it, and the test or run that covers it. The column "Covered" says whether that test exists now or comes with a later part.
+The plan of CESRO was reviewed before any design work by readers who had no part in it and who were given only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review gave R1 to R8, a second reading gave C1 to C5, and a reading of the first circuit gave D1 to D9. D10 was found while D9 was being fixed, D11 in a later check of the phase noise estimate, and D12 in a run of the crossed corners at the tune ends. The table keeps each finding, how the design answers it, and the test or run that covers it. The column "Covered" says whether that test exists now or comes with a later part.
 
 First review
 ------------
@@ -190,6 +190,12 @@ One reader who had no part in the first circuit worked through its netlists, ben
      - ISF measured on the oscillator. Cells 1.5 times wider.
      - Model bench, every corner.
      - now
+   * - D12
+     - The swing bench ran tune 0 only. At ss_cold_bcs, +0.4 V, the earlier cell swung 295.1 mV.
+     - medium
+     - The bench runs the tune ends at its extreme codes.
+     - ``swing``, ``make sweep``, ``make crossings``
+     - now, case listed
 
 Loads of the delay cell
 -----------------------

@@ -137,22 +137,18 @@ def plot_frequency(run, model_run, out, caption):
 
 def plot_swing(run, out, caption):
     figure, axis = plt.subplots(figsize=SIZE)
-    ends = [run_setting for run_setting in measure.swing_runs() if run_setting[2] != 0.0]
     for corner in CORNERS:
         for band, marker in ((0, "o-"), (1, "s--")):
             least = [1e3 * min(swing_run(run, corner, band, code)[1]) for code in range(8)]
             axis.plot(range(8), least, marker, color=COLOURS[corner], ms=3, lw=0.8,
                       label=f"{corner} {BANDS[band]}")
-        for band, code, tune in ends:
-            axis.plot(code + tune / 0.8, 1e3 * min(swing_run(run, corner, band, code, tune)[1]),
-                      "^" if tune > 0 else "v", color=COLOURS[corner], ms=4, fillstyle="none")
     axis.axhline(300, color="grey", lw=0.8)
     axis.axhline(700, color="grey", lw=0.8)
-    axis.set_xlabel("code + vtune / 0.8 V")
+    axis.set_xlabel("code (tune 0)")
     axis.set_ylabel("least cell swing (mV)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=6, ncol=2)
-    save(figure, out, "swing.png", caption + "; lines tune 0, triangles the tune ends")
+    save(figure, out, "swing.png", caption)
 
 
 def plot_outputs(run, out, caption):

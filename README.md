@@ -18,7 +18,7 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit cd39173, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 51.7 minutes of wall time and 340.8 CPU minutes of user time. A later clean-clone run on commit f0360a4, which changes only documents, plots and pending rows, gave the same value in every row and passed in 43.9 minutes of wall time and 291.7 CPU minutes of user time. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
+Every figure below except the two swing rows comes from one clean-clone run of `.ci/run` with an empty HOME on commit cd39173, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 51.7 minutes of wall time and 340.8 CPU minutes of user time. A later clean-clone run on commit f0360a4, which changes only documents, plots and pending rows, gave the same value in every row and passed in 43.9 minutes of wall time and 291.7 CPU minutes of user time. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The swing rows come from the swing bench of commit 8554034 on the same circuit, run at each corner with `signoff sim signoff/cesro.toml swing --corner CORNER`, because the bench now also runs the tune ends at the codes where the swing is least and greatest. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | code_overlap | at least 0 MHz | 13.0 MHz | 5.2 MHz at ss_hot | met | model |
 | kvco_low | 40 to 100 MHz/V | 65.1 to 67.3 MHz/V | 41.2 at ss_hot, 97.4 at ff_cold | met | extracted core |
 | kvco_high | 40 to 100 MHz/V | 74.9 to 80.1 MHz/V | 100.66 at ff_cold, 56.2 at ss_hot | missed at ff_cold, listed | extracted core |
-| swing_min | at least 300 mV | 372.5 mV | 312.5 mV at ff_cold | met | extracted core |
-| swing_max | at most 700 mV | 509.4 mV | 587.3 mV at ss_cold | met | extracted core |
+| swing_min | at least 300 mV | 371.6 mV | 311.5 mV at ff_cold, high band code 4, +0.4 V | met | extracted core |
+| swing_max | at most 700 mV | 509.4 mV | 587.3 mV at ss_cold, low band code 1, tune 0 | met | extracted core |
 | phase_systematic | at most 1 degree | 0.05 degrees (code 4, vtune -0.137 V, 433.6 MHz) | 0.23 degrees at ff_hot | met | extracted core |
 | phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.56 to 0.74 degrees over the 20 samples | the samples run at tt | met | extracted core |
 | replica_pm | at least 55 degrees | 85.1 to 91.4 degrees | 80.4 degrees at ff_cold | met | extracted core |
@@ -51,7 +51,7 @@ The power run keeps the first run of its frequency search that lands within 0.7%
 
 The planted faults are caught: small_filter_cap by replica_pm (44.4 degrees at ff_cold), swapped_code_bits (the control block's on1 and on2 outputs swapped) by code_overlap (-37.5 MHz at ss_cold), and uncrossed_ring by LVS. The model, its equations and its three forms are described in `doc/model.rst`, and the phase noise estimate with its breakdown by source and the measured ISF in `doc/phase_noise.rst`.
 
-Outside CI, `make sweep` on commit d0aab19 gives a least overlap of adjacent codes of 12.72 MHz at tt on the transistors (high band codes 6 and 7), and `doc/crossings.rst` records the crossed corners, where the tune span misses at ff_hot_wcs. Both were run with the earlier loads of 11 um by 0.2 um.
+Outside CI, `make sweep` at seven corners, on commit ba35968 with the sweep deck of commit fcfae77, gives a least overlap of adjacent codes on the transistors of 5.72 MHz at ss_hot to 16.89 MHz at ff_cold (12.05 MHz at tt) and the swing over the whole tune range. `doc/crossings.rst` gives both and the crossed corners, where the tune span and the high band top miss at ff_hot_wcs, the swing misses by 0.1 mV at ss_cold_bcs, and the function bench gives no figure at ff_hot_wcs and ff_cold_wcs. All four stand in `signoff/pending`.
 
 The core's configuration ended in SIGNOFF PASS (zero DRC errors, LVS match, core_spacing), and `make node-caps` gives 41.20 to 41.87 fF of extracted wiring on the eight ring nodes, 1.64% apart. The VCO's configuration ends in SIGNOFF OPEN, with kvco_high and model_agreement open.
 
@@ -80,6 +80,8 @@ CPU minutes of each bench in the clean-clone run of commit f0360a4 (`HOME=$(mkte
 | swing | 5 | 38.3 |
 | tune_dc | 5 | 2.3 |
 | all | 92 | 275.3 |
+
+Since that run the swing bench also runs six tune ends a corner, 22 runs against 16. At tt it took 13.4 CPU minutes on commit fcfae77 (`signoff sim signoff/cesro.toml swing --corner tt` under `time`, beside seven other runs on the host).
 
 The whole CI, build and tests included, took 291.7 CPU minutes of user time (`time`) and 43.9 minutes of wall time in that run, and 340.8 and 51.7 in the run of commit cd39173 on the same circuit, against the budget of 200 CPU minutes, so it stands in `signoff/pending` as ci_budget. Two causes add up. The host ran slower than in the run of commit 058a442, which took 188.3 CPU minutes: the swing bench of commit 5b884ed, the circuit before the wider delay cell, took 9.8 CPU minutes at tt on this host (`signoff sim signoff/cesro.toml swing --corner tt`, side by side with the same run of commit cd39173, which took 10.9), against 5.8 a corner in the run of 058a442. And the wider delay cell is drawn in more fingers: each finger of the extracted core is a transistor of its own, 448 devices in the core against 336 before, and ngspice spends 86% of a run of the whole VCO in evaluating its devices (117.7 of 137.0 s in the function deck at tt of commit d69ed7b, the same circuit, run by hand with `rusage`). The same deck with the schematic's core, one instance per device, took 62.6 CPU seconds against 105.2 with the extracted core, side by side. The tail legs keep three fingers of the bias diodes' 2 um, which sets the ratio of every mirror, so their fingers cannot be merged. KLU factoring cut that deck by 7%, with the same crossings, and the swing deck at tt by 4%, and is used only in the model's transients. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 

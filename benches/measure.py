@@ -20,11 +20,11 @@ SWING_MIN = 0.3
 TUNE_STEP_MIN = 0.01
 KVCO_CENTRE = 0.1
 BUS_SETTLE = 5e-9
+BUS_SPAN = 40e-9
 # Tune ends of the swing bench, by band and code: +0.4 V where the code sweep puts the least swing,
 # -0.4 V where it puts the greatest
 SWING_TUNE_HIGH = {0: (7,), 1: (4, 5, 6, 7)}
 SWING_TUNE_LOW = {0: (0,)}
-BUS_SPAN = 40e-9
 
 
 class MeasureError(Exception):
@@ -317,6 +317,16 @@ def swing_file(band, code, tune):
     return f"swing_{band}_{code}_{int(round(tune / TUNE_RAIL)) + 1}.dat"
 
 
+def emit_swing_extremes(spans, least_name, most_name):
+    """Print the least and the greatest node swing over settings keyed by band, code and tune, and where."""
+    least = min(spans, key=lambda key: spans[key][0])
+    most = max(spans, key=lambda key: spans[key][1])
+    emit(least_name, 1e3 * spans[least][0])
+    emit(most_name, 1e3 * spans[most][1])
+    note(f"least swing at band {least[0]} code {least[1]} tune {least[2]:+.1f} V, "
+         f"greatest at band {most[0]} code {most[1]} tune {most[2]:+.1f} V")
+
+
 def bench_swing(folder):
     """Least and greatest cell swing over every code of both bands at tune 0 and over the tune ends at the
     codes where the swing is least or greatest, each run from a disabled start."""
@@ -332,12 +342,7 @@ def bench_swing(folder):
         if every is None:
             return
         spans[band, code, tune] = (min(every), max(every))
-    least = min(spans, key=lambda key: spans[key][0])
-    most = max(spans, key=lambda key: spans[key][1])
-    emit("min_mv", 1e3 * spans[least][0])
-    emit("max_mv", 1e3 * spans[most][1])
-    note(f"least swing at band {least[0]} code {least[1]} tune {least[2]:+.1f} V, "
-         f"greatest at band {most[0]} code {most[1]} tune {most[2]:+.1f} V")
+    emit_swing_extremes(spans, "min_mv", "max_mv")
 
 
 def bench_phase(folder, name="phase", target=PHASE_TARGET_MHZ):
@@ -518,16 +523,11 @@ def bench_sweep(folder, tunes=(-0.4, 0.0, 0.4)):
                 emit(f"f_{name}_{code}_{index}_mhz", f / 1e6)
                 every = ring_swings(table, path, f)
                 if every is not None:
-                    spans[band, code, index] = (min(every), max(every))
+                    spans[band, code, tune] = (min(every), max(every))
                     emit(f"swing_min_{name}_{code}_{index}_mv", 1e3 * min(every))
                     emit(f"swing_max_{name}_{code}_{index}_mv", 1e3 * max(every))
     if len(spans) == 16 * len(tunes):
-        least = min(spans, key=lambda key: spans[key][0])
-        most = max(spans, key=lambda key: spans[key][1])
-        emit("swing_min_mv", 1e3 * spans[least][0])
-        emit("swing_max_mv", 1e3 * spans[most][1])
-        note(f"least swing at band {least[0]} code {least[1]} tune {tunes[least[2]]:+.1f} V, "
-             f"greatest at band {most[0]} code {most[1]} tune {tunes[most[2]]:+.1f} V")
+        emit_swing_extremes(spans, "swing_min_mv", "swing_max_mv")
     else:
         note(f"{16 * len(tunes) - len(spans)} runs have no settled swing, so no least or greatest")
     overlaps = []

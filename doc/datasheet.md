@@ -45,7 +45,7 @@ Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased fro
 
 ## Electrical characteristics
 
-Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit cd39173. The swing comes from the swing bench of commit 8554034 at each corner (`signoff sim signoff/cesro.toml swing --corner CORNER`), which also runs +0.4 V at low band code 7 and high band codes 4 to 7 and -0.4 V at low band code 0, on the same circuit.
+Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit cd39173. The swing comes from the clean-clone CI run of commit 55a2bda, on the same circuit, whose swing bench also runs +0.4 V at low band code 7 and high band codes 4 to 7 and -0.4 V at low band code 0.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C),
 | High band, top | code 7, vtune +0.4 V | 459.2 | 586.7 | 702.2 | MHz | extracted | CI |
 | Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 41.2 | 65.1 to 67.3 | 97.4 | MHz/V | extracted | CI |
 | Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 56.2 | 74.9 to 80.1 | 100.66 | MHz/V | extracted | CI |
-| Cell swing, single-ended | every code of both bands at tune 0, and the tune ends at the codes of least and greatest swing | 311.5 | 371.6 to 509.4 | 587.3 | mV | extracted | swing bench, 8554034 |
+| Cell swing, single-ended | every code of both bands at tune 0, and the tune ends at the codes of least and greatest swing | 311.5 | 371.6 to 509.4 | 587.3 | mV | extracted | CI, 55a2bda |
 | Phase spacing error, systematic | 433 MHz | 0.05 | 0.05 | 0.23 | degree | extracted | CI |
 | Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.56 to 0.74 | | degree | extracted | CI, 20 samples |
 | Start time | en to 90% of the final swing | 9.9 | 11.3 to 18.1 | 38.4 | ns | extracted | CI |

@@ -18,7 +18,7 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 55a2bda, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 49.6 minutes of wall time and 320.6 CPU minutes of user time. Every row but the two swing rows had the same value in the clean-clone run of commit cd39173, the same circuit, whose swing bench ran tune 0 alone. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 55a2bda, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 49.6 minutes of wall time and 320.6 CPU minutes of user time. A later clean-clone run on commit b6c7272, which changes only documents, pending rows and the code that prints the swing extremes, gave the same value in every row and passed in 50.2 minutes of wall time and 327.8 CPU minutes of user time, 309.6 of them in its benches (swing 59.6). Every row but the two swing rows had the same value in the clean-clone run of commit cd39173, the same circuit, whose swing bench ran tune 0 alone. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|

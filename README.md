@@ -32,8 +32,8 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | kvco_high | 40 to 100 MHz/V | 74.9 to 80.1 MHz/V | 100.66 at ff_cold, 56.2 at ss_hot | missed at ff_cold, listed | extracted core |
 | swing_min | at least 300 mV | 371.6 mV | 311.5 mV at ff_cold, high band code 4, +0.4 V | met | extracted core |
 | swing_max | at most 700 mV | 509.4 mV | 587.3 mV at ss_cold, low band code 1, tune 0 | met | extracted core |
-| phase_systematic | at most 1 degree | 0.05 degrees (code 4, vtune -0.137 V, 433.6 MHz) | 0.23 degrees at ff_hot | met | extracted core |
-| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.56 to 0.74 degrees over the 20 samples | the samples run at tt | met | extracted core |
+| phase_systematic | at most 1 degree | 0.05 degrees (code 4, vtune -0.137 V, 433.6 MHz, rising edges at vdd/2) | 0.23 degrees at ff_hot | met | extracted core |
+| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.56 to 0.74 degrees over the 20 samples, rising edges at vdd/2 | the samples run at tt | met | extracted core |
 | replica_pm | at least 55 degrees | 85.1 to 91.4 degrees | 80.4 degrees at ff_cold | met | extracted core |
 | start_time | at most 100 ns | 11.3 to 18.1 ns | 38.4 ns at ss_hot | met | extracted core |
 | power | at most 6 mW | 5.76 mW at 449.6 MHz (code 4, vtune +0.070 V) | run at tt only | met | extracted core |
@@ -90,7 +90,7 @@ The whole CI, build and tests included, took 320.6 CPU minutes of user time (`ti
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | single supply |
-| iref | input | 50 uA into the pin | reference current |
+| iref | input | 50 uA into the pin | reference current, every figure taken from a source of 50 uA exactly (1 Mohm and 0.5 pF beside it to vdd), no other value run |
 | en | input | CMOS | 1 runs the ring; the bias, the replica and the tune stage run while iref flows |
 | range | input | CMOS | 0 low band, 1 high band |
 | code0, code1, code2 | input | CMOS | tail-current code, binary |
@@ -98,6 +98,8 @@ The whole CI, build and tests included, took 320.6 CPU minutes of user time (`ti
 | out0 to out7 | output | CMOS, 50 fF each | out k lags out0 by 45 k degrees |
 
 ## Sequencing
+
+Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low the bias settles through the filters on vbtail (2 Mohm onto 5 pF) and ahead of the replica's tail legs (10 Mohm onto 1 pF), whose time constants reach about 18 us at ss_cold, and 150 us is more than eight of them (a bound from the time constants, not from a power-up run). With en high through power-up the ring fails to start for microseconds, because the bus then charges through its 0.5 Mohm filter onto 30 pF and vbp settles through the slow replica loop, and it then runs off its set frequency until the bias settles. The bias, the replica and the tune stage run whenever iref flows, so once the bias has settled after power-up, vbp, vbt and the bus are at their running levels before en rises.
 
 Set range and code while en is low. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt, from the start bench of the clean-clone CI run of commit cd39173). The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, with the earlier loads, gives the frequency at 50 to 90 ns after en within 0.07% of its value at 3 us at tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds (failure note "Phase spacing at ss_cold moved by the search's pauses"). Keep en low for at least 500 ns after a range change, so that the filtered bias bus follows. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
 

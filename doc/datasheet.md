@@ -25,7 +25,7 @@ Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased fro
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | single supply |
-| iref | input | 50 uA into the pin | reference current |
+| iref | input | 50 uA into the pin | reference current, every figure taken from a 50 uA source exactly |
 | en | input | CMOS | 1 runs the ring; the bias, the replica and the tune stage run while iref flows |
 | range | input | CMOS | 0 low band, 1 high band |
 | code0, code1, code2 | input | CMOS | tail-current code, binary, code0 the least significant |
@@ -38,10 +38,12 @@ Each delay cell is an NMOS source-coupled pair whose loads are a PMOS biased fro
 |---|---|---|---|---|
 | Supply vdd | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 25 | 125 | C |
-| Reference current iref | | 50 | | uA |
+| Reference current iref, every figure from a source of exactly this value | | 50 | | uA |
 | Tune common mode (vtune_p + vtune_n) / 2 | | 0.6 | | V |
 | Differential tune vtune | -0.4 | | 0.4 | V |
 | Load on each output | | 50 | | fF |
+
+Every figure of this datasheet is taken with iref from a source of 50 uA exactly, which the benches place beside 1 Mohm and 0.5 pF to vdd as its output impedance, and no other reference current has been run. The frequency follows iref, and the high band top keeps only 2.1% beyond its limit at ss_hot (CI), so a reference a few percent low can lose a band edge.
 
 ## Electrical characteristics
 
@@ -56,8 +58,8 @@ Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C),
 | Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 41.2 | 65.1 to 67.3 | 97.4 | MHz/V | extracted | CI |
 | Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 56.2 | 74.9 to 80.1 | 100.66 | MHz/V | extracted | CI |
 | Cell swing, single-ended | every code of both bands at tune 0, and the tune ends at the codes of least and greatest swing | 311.5 | 371.6 to 509.4 | 587.3 | mV | extracted | CI, 55a2bda |
-| Phase spacing error, systematic | 433 MHz | 0.05 | 0.05 | 0.23 | degree | extracted | CI |
-| Phase spacing error, sigma | 433 MHz, mismatch samples at tt | | 0.56 to 0.74 | | degree | extracted | CI, 20 samples |
+| Phase spacing error, systematic | 433 MHz, rising edges at vdd/2 | 0.05 | 0.05 | 0.23 | degree | extracted | CI |
+| Phase spacing error, sigma | 433 MHz, rising edges at vdd/2, mismatch samples at tt | | 0.56 to 0.74 | | degree | extracted | CI, 20 samples |
 | Start time | en to 90% of the final swing | 9.9 | 11.3 to 18.1 | 38.4 | ns | extracted | CI |
 | Replica loop phase margin | lowest and highest settings | 80.4 | 85.1 to 91.4 | | degree | extracted | CI |
 | Supply power | 450 MHz (449.6 MHz in the run), 50 fF on each output | | 5.76 | | mW | extracted | CI |
@@ -68,14 +70,19 @@ Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C),
 | Tune port current | vtune -0.4 to +0.4 V, into either pin | | 0.12 | 0.69 (ff_hot) | nA | schematic | `make tune-current`, 01d851b |
 | Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.165 | 1.307 | 1.410 | step | schematic | CI |
 
-The pushing was measured with the earlier loads of 11 um by 0.2 um.
+The pushing was measured with the earlier loads of 11 um by 0.2 um. The phase rows read the rising edges of the outputs at vdd/2, and their falling edges are not characterised.
 
 ## Enable and range sequencing
 
-Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt), and the ring reaches 90% of its final swing within 39 ns of en at every corner (38.4 ns at ss_hot in high band code 7, where the swing grows while the bias bus recovers from its dip at enable), both from the start bench in the CI run. The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, earlier loads: at 50 to 90 ns after en within 0.07% of its value at 3 us, tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
+Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low, the refill switch bypasses the bus filter and a transmission gate shorts the replica loop's filter, so the bias settles through the two filters that stay in: 2 Mohm of rhigh onto 5 pF on vbtail, which biases the tune stage and the replica's amplifier, and 10 Mohm of rhigh onto 1 pF ahead of the replica's tail legs. Each has a time constant of about 11 us at typical and up to about 18 us at ss_cold, from the kit's wcs sheet resistance of rhigh (1700 against 1360 ohm/sq), its -2300 ppm/K and the wcs MIM (+10%), with some tenths of a pF of gate capacitance added. 150 us is more than eight of these time constants, which bring each node within 0.04% of its step. This bound comes from the time constants alone, and no power-up run has been made.
+
+With en high while vdd and iref come up, the ring fails to start for microseconds. The refill switch is then open, so the bus charges only through its 0.5 Mohm filter onto 30 pF and the tail gates, a time constant of more than 15 us, and vbp settles through the slow replica loop, whose unity gain goes down to 2.8 kHz (a time constant of about 57 us). The ring then starts off its set frequency and swing and reaches them only as the bias settles. If en was high through power-up, take it low and raise it again once the time above has passed.
+
+Once the bias has settled after power-up, the bias, the replica and the tune stage run whenever iref flows, so vbp, vbt and the bias bus are at their running levels before en rises. Set range and code while en is low, and drive en through a source that settles within a few nanoseconds. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt), and the ring reaches 90% of its final swing within 39 ns of en at every corner (38.4 ns at ss_hot in high band code 7, where the swing grows while the bias bus recovers from its dip at enable), both from the start bench in the CI run. The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, earlier loads: at 50 to 90 ns after en within 0.07% of its value at 3 us, tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds.
 
 | Event | Requirement |
 |---|---|
+| Power-up | en low while vdd and iref come up and for at least 150 us after both are at their final values |
 | Range change | en low for at least 500 ns, range stable throughout, so that the bias bus follows within 0.5 mV |
 | Code change | with en low; a code change while the ring runs settles through the bus filter |
 | en low pulse | down to 10 ns; the outputs stay low until en_d and then come up in phase order |
@@ -113,4 +120,4 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 | model_agreement | at most 5% | 11.1% at ss_cold, 10.0% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
 | phase_noise_stretch | at most -104 dBc/Hz (stretch) | -100.8 to -98.6 dBc/Hz | printed, gates nothing |
 
-The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI took 291.7 CPU minutes in the clean-clone run of commit f0360a4 against its budget of 200 (see the README). The tune response is slow (see the sequencing above).
+The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI runs over its budget of 200 CPU minutes (see the README). The tune response is slow (see the sequencing above).

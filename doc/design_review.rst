@@ -134,7 +134,7 @@ One reader who had no part in the first circuit worked through its netlists, ben
      - A clean-clone CI run took 89 minutes on 8 cores and 612 CPU-minutes of simulation.
      - high
      - Trapezoidal integration at reltol 1e-3 (3.7 times faster on the whole VCO, 0.02% in frequency, under 0.01 degree in spacing), en raised 2 ns into each run, a frequency search that judges a dropped run from 6 ns after en_d, keeps a run within 0.7% of the target and takes at most four, runs cut to the settling that each bench needs (the swing, kvco and band benches pause each run once two windows agree within half the reader's tolerance, on the crossings that the reader takes, and the swing steps at 80 ps), the code sweep, the 3 us run and the crossings as make targets.
-     - The README keeps each bench's CPU minutes and CI's wall time from one clean-clone run.
+     - The README keeps each bench's CPU minutes and CI's wall time from clean-clone runs.
      - now
    * - D3
      - An en-low pulse shorter than the en_d delay never opened the converters' settle window, so all eight outputs went high together.

@@ -120,4 +120,4 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 | model_agreement | at most 5% | 11.1% at ss_cold, 10.0% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
 | phase_noise_stretch | at most -104 dBc/Hz (stretch) | -100.8 to -98.6 dBc/Hz | printed, gates nothing |
 
-The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI runs over its budget of 200 CPU minutes (see the README). The tune response is slow (see the sequencing above).
+The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI stays within its budget of 200 CPU minutes only on a fast host (see the README). The tune response is slow (see the sequencing above).

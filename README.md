@@ -18,7 +18,7 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 55a2bda, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 49.6 minutes of wall time and 320.6 CPU minutes of user time. A later clean-clone run on commit b6c7272, which changes only documents, pending rows and the code that prints the swing extremes, gave the same value in every row and passed in 50.2 minutes of wall time and 327.8 CPU minutes of user time, 309.6 of them in its benches (swing 59.6), and so did the clean-clone run on commit 8b5be9e, which changes only documents and pending rows, in 29.6 minutes and 191.8 CPU minutes on a faster host (see the simulation time below). Every row but the two swing rows had the same value in the clean-clone run of commit cd39173, the same circuit, whose swing bench ran tune 0 alone. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 55a2bda, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 49.6 minutes of wall time and 320.6 CPU minutes of user time. A later clean-clone run on commit b6c7272, which changes only documents, pending rows and the code that prints the swing extremes, gave the same value in every row and passed in 50.2 minutes of wall time and 327.8 CPU minutes of user time, 309.6 of them in its benches (swing 59.6), and so did the clean-clone runs on commits 8b5be9e and 9cc6bea, which change only documents and pending rows, in 29.6 and 27.2 minutes and 191.8 and 175.9 CPU minutes on a faster host (see the simulation time below). Every row but the two swing rows had the same value in the clean-clone run of commit cd39173, the same circuit, whose swing bench ran tune 0 alone. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|
@@ -59,31 +59,31 @@ The phase bench measures its spacing at the end of the run that its frequency se
 
 ### Simulation time
 
-CPU minutes of each bench in the clean-clone runs of commits 55a2bda and 8b5be9e, on the same circuit (`HOME=$(mktemp -d) bash .ci/run` under `time`, on 8 cores), from the start of each run's log to its last file, one ngspice thread a run. The planted faults' runs and the forced-code case are not counted.
+CPU minutes of each bench in the clean-clone runs of commits 55a2bda and 9cc6bea, on the same circuit (`HOME=$(mktemp -d) bash .ci/run` under `time`, on 8 cores), from the start of each run's log to its last file, one ngspice thread a run. The planted faults' runs and the forced-code case are not counted.
 
-| Bench | Runs | CPU minutes, 55a2bda | CPU minutes, 8b5be9e |
+| Bench | Runs | CPU minutes, 55a2bda | CPU minutes, 9cc6bea |
 |---|---|---|---|
-| core (`signoff/cesro_core.toml`) | 5 | 7.5 | 4.3 |
-| band_high | 5 | 9.0 | 6.6 |
-| band_low | 5 | 9.8 | 6.7 |
-| bias_dc | 5 | 5.3 | 3.0 |
-| bias_noise | 1 | 3.9 | 2.0 |
-| en_pulse | 5 | 13.0 | 7.3 |
-| function | 5 | 7.3 | 4.4 |
-| kvco | 5 | 35.3 | 22.6 |
-| model | 5 | 42.3 | 29.0 |
-| phase | 25 | 69.9 | 40.5 |
-| power | 1 | 2.9 | 1.5 |
-| range_change | 5 | 11.6 | 6.2 |
-| replica | 5 | 4.7 | 3.0 |
-| start | 5 | 12.5 | 7.3 |
-| swing | 5 | 66.0 | 35.3 |
-| tune_dc | 5 | 2.2 | 1.4 |
-| all | 92 | 303.0 | 181.3 |
+| core (`signoff/cesro_core.toml`) | 5 | 7.5 | 4.0 |
+| band_high | 5 | 9.0 | 5.2 |
+| band_low | 5 | 9.8 | 5.8 |
+| bias_dc | 5 | 5.3 | 2.7 |
+| bias_noise | 1 | 3.9 | 1.9 |
+| en_pulse | 5 | 13.0 | 6.9 |
+| function | 5 | 7.3 | 4.2 |
+| kvco | 5 | 35.3 | 20.6 |
+| model | 5 | 42.3 | 26.3 |
+| phase | 25 | 69.9 | 35.9 |
+| power | 1 | 2.9 | 1.3 |
+| range_change | 5 | 11.6 | 6.0 |
+| replica | 5 | 4.7 | 2.7 |
+| start | 5 | 12.5 | 6.5 |
+| swing | 5 | 66.0 | 34.4 |
+| tune_dc | 5 | 2.2 | 1.3 |
+| all | 92 | 303.0 | 165.8 |
 
 The swing bench runs 22 settings a corner, every code at tune 0 and six tune ends, and took 38.3 CPU minutes with its 16 runs at tune 0 in the clean-clone run of commit f0360a4.
 
-The whole CI, build and tests included, took 320.6 CPU minutes of user time (`time`) and 49.6 minutes of wall time in the run of commit 55a2bda, and 340.8 and 51.7 in the run of commit cd39173 on the same circuit with the shorter swing bench, against the budget of 200 CPU minutes. The run of commit 8b5be9e, which changes only documents, took 191.8 CPU minutes and 29.6 minutes of wall time on the same host, with every bench 1.4 to 2 times faster, so the budget holds only while the host runs at that speed, and CI stands in `signoff/pending` as ci_budget. Two causes add up in the slower runs. The host ran slower than in the run of commit 058a442, which took 188.3 CPU minutes: the swing bench of commit 5b884ed, the circuit before the wider delay cell, took 9.8 CPU minutes at tt on this host (`signoff sim signoff/cesro.toml swing --corner tt`, side by side with the same run of commit cd39173, which took 10.9), against 5.8 a corner in the run of 058a442. And the wider delay cell is drawn in more fingers: each finger of the extracted core is a transistor of its own, 448 devices in the core against 336 before, and ngspice spends 86% of a run of the whole VCO in evaluating its devices (117.7 of 137.0 s in the function deck at tt of commit d69ed7b, the same circuit, run by hand with `rusage`). The same deck with the schematic's core, one instance per device, took 62.6 CPU seconds against 105.2 with the extracted core, side by side. The tail legs keep three fingers of the bias diodes' 2 um, which sets the ratio of every mirror, so their fingers cannot be merged. KLU factoring cut that deck by 7%, with the same crossings, and the swing deck at tt by 4%, and is used only in the model's transients. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
+The whole CI, build and tests included, took 320.6 CPU minutes of user time (`time`) and 49.6 minutes of wall time in the run of commit 55a2bda, and 340.8 and 51.7 in the run of commit cd39173 on the same circuit with the shorter swing bench, against the budget of 200 CPU minutes. The runs of commits 8b5be9e and 9cc6bea, which change only documents and pending rows, took 191.8 and 175.9 CPU minutes and 29.6 and 27.2 minutes of wall time on the same host, 181.3 and 165.8 of them in their benches, with every bench 1.4 to 2.2 times faster than in the run of 55a2bda. CI now fits its budget, but only while the host runs at that speed. Two causes add up in the slower runs. The host ran slower than in the run of commit 058a442, which took 188.3 CPU minutes: the swing bench of commit 5b884ed, the circuit before the wider delay cell, took 9.8 CPU minutes at tt on this host (`signoff sim signoff/cesro.toml swing --corner tt`, side by side with the same run of commit cd39173, which took 10.9), against 5.8 a corner in the run of 058a442. And the wider delay cell is drawn in more fingers: each finger of the extracted core is a transistor of its own, 448 devices in the core against 336 before, and ngspice spends 86% of a run of the whole VCO in evaluating its devices (117.7 of 137.0 s in the function deck at tt of commit d69ed7b, the same circuit, run by hand with `rusage`). The same deck with the schematic's core, one instance per device, took 62.6 CPU seconds against 105.2 with the extracted core, side by side. The tail legs keep three fingers of the bias diodes' 2 um, which sets the ratio of every mirror, so their fingers cannot be merged. KLU factoring cut that deck by 7%, with the same crossings, and the swing deck at tt by 4%, and is used only in the model's transients. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 
 ## Ports
 

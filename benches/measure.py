@@ -21,6 +21,9 @@ TUNE_STEP_MIN = 0.01
 KVCO_CENTRE = 0.1
 BUS_SETTLE = 5e-9
 BUS_SPAN = 40e-9
+START_SHARE = 0.9
+# Runs of the range enable bench: band before en, band after it, code and tune, as the deck names them
+RANGE_ENABLE_RUNS = ((0, 1, 0, -TUNE_RAIL), (1, 0, 7, TUNE_RAIL))
 # Tune ends of the swing bench, by band and code: +0.4 V where the code sweep puts the least swing,
 # -0.4 V where it puts the greatest
 SWING_TUNE_HIGH = {0: (7,), 1: (4, 5, 6, 7)}
@@ -181,6 +184,20 @@ def start_time(time, diff, t_enable, least=SWING_MIN):
     after = time >= t_enable
     reached = np.nonzero(after & (np.abs(diff) >= 0.9 * final))[0]
     return time[reached[0]] - t_enable
+
+
+def final_amplitude(time, diff, t_enable):
+    """Greatest |diff| over the last fifth of the record after enable."""
+    late = time >= time[-1] - 0.2 * (time[-1] - t_enable)
+    return float(np.abs(diff[late]).max())
+
+
+def reach_time(time, diff, t_enable, target):
+    """Time from enable to the first sample of |diff| at or above target, or None when it never gets there."""
+    reached = np.nonzero((time >= t_enable) & (np.abs(diff) >= target))[0]
+    if not len(reached):
+        return None
+    return float(time[reached[0]] - t_enable)
 
 
 def level_shift(time, value, t_before, t_after, span):
@@ -505,6 +522,71 @@ def bench_range_change(folder, run=70e-9):
     emit("bus_error_mv", 1e3 * max(errors))
 
 
+def range_enable_file(old, new, code, tune):
+    """Run file by band before and after en, code and tune end, 0 for -0.4 V and 2 for +0.4 V."""
+    return f"range_enable_{old}{new}{code}{int(round(tune / TUNE_RAIL)) + 1}.dat"
+
+
+def single_enable(table, path):
+    """Time of the one rise of en at vdd/2."""
+    time = column(table, "time", path)
+    vdd = float(np.median(column(table, "vdd", path)))
+    rises = crossings(time, column(table, "en", path), 0.5 * vdd, "rise")
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: {len(rises)} rising edges of en, expected 1")
+    return float(rises[0])
+
+
+def bench_range_enable(folder):
+    """Swing, start time and vbp at en after a range change with en low for 500 ns, against an enable from a
+    settled bias at the new range."""
+    for old, new, code, tune in RANGE_ENABLE_RUNS:
+        setting = f"band {new} code {code} tune {tune:+.1f} V"
+        reference_path = os.path.join(folder, range_enable_file(new, new, code, tune))
+        reference = load(reference_path)
+        path = os.path.join(folder, range_enable_file(old, new, code, tune))
+        table = load(path)
+        times = {}
+        for name, record, where in (("reference", reference, reference_path), ("run", table, path)):
+            held_tune(record, where, tune)
+            vdd = float(np.median(column(record, "vdd", where)))
+            held = float(column(record, "range", where)[-1])
+            if abs(held - new * vdd) > 0.1 * vdd:
+                raise MeasureError(f"{where}: range at {held:.3f} V at the end, expected band {new}")
+            times[name] = single_enable(record, where)
+
+        # Settled swing of the reference, and the run's own swing and frequency
+        reference_time = column(reference, "time", reference_path)
+        reference_diff = column(reference, "p0", reference_path) - column(reference, "n0", reference_path)
+        settled = final_amplitude(reference_time, reference_diff, times["reference"])
+        f = cell_frequency(table, path, cycles=SWING_CYCLES)
+        f_reference = cell_frequency(reference, reference_path, cycles=SWING_CYCLES)
+        if f is None or f_reference is None:
+            return
+        every = ring_swings(table, path, f)
+        if every is None:
+            return
+        note(f"band {old} to {new}, {setting}: {f / 1e6:.1f} MHz after the change against "
+             f"{f_reference / 1e6:.1f} MHz from a settled bias")
+        emit("swing_mv", 1e3 * min(every))
+        emit("swing_mv", 1e3 * max(every))
+
+        # Start time against 90% of the settled amplitude of p0 - n0
+        time = column(table, "time", path)
+        diff = column(table, "p0", path) - column(table, "n0", path)
+        start = reach_time(time, diff, times["run"], START_SHARE * settled)
+        if start is None:
+            start = float(time[-1] - times["run"])
+            note(f"band {old} to {new}: |p0 - n0| never reaches {START_SHARE:.0%} of the settled "
+                 f"{1e3 * settled:.0f} mV; printed as the {1e9 * start:.0f} ns that the run lasts after en")
+        emit("t_start_ns", 1e9 * start)
+
+        # vbp at en against its value at en from a settled bias
+        vbp = float(np.interp(times["run"], time, column(table, "vbp", path)))
+        vbp_settled = float(np.interp(times["reference"], reference_time, column(reference, "vbp", reference_path)))
+        emit("vbp_error_mv", 1e3 * (vbp - vbp_settled))
+
+
 def bench_sweep(folder, tunes=(-0.4, 0.0, 0.4)):
     """Frequency and least and greatest node swing at every code and tune point of both bands, each run
     from a disabled start, and the least overlap of adjacent codes."""
@@ -570,6 +652,7 @@ BENCHES = {
     "replica": bench_replica,
     "bias_dc": bench_bias_dc,
     "range_change": bench_range_change,
+    "range_enable": bench_range_enable,
     "sweep": bench_sweep,
     "settle": bench_settle,
 }

@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -520,6 +521,116 @@ def test_range_change_needs_three_enables(tmp_path):
     write_table(tmp_path / "range_change.dat", record)
     with pytest.raises(measure.MeasureError, match="1 rising edges"):
         measure.bench_range_change(str(tmp_path))
+
+
+# Enable after a range change
+
+def enable_record(t_enable, swing, rise, vbp, band, tune, freq=300e6, after=150e-9):
+    """Eight ring nodes whose swing grows linearly from en to its final value over rise, vbp held."""
+    time = np.arange(0, t_enable + after, 50e-12)
+    grown = swing * np.clip((time - t_enable) / rise, 0, 1)
+    table = {"time": time}
+    for k in range(4):
+        phase = 2 * math.pi * (freq * time - k / 8)
+        table[f"p{k}"] = VDD - grown / 2 + grown / 2 * np.sin(phase)
+        table[f"n{k}"] = VDD - grown / 2 - grown / 2 * np.sin(phase)
+    table["vbp"] = np.full_like(time, vbp)
+    table["en"] = np.where(time > t_enable, VDD, 0.0)
+    table["range"] = np.where(time > 100e-9, band * VDD, (1 - band) * VDD) if t_enable > 100e-9 \
+        else np.full_like(time, band * VDD)
+    table["vtune"] = np.full_like(time, tune)
+    table["vdd"] = np.full_like(time, VDD)
+    return table
+
+
+def write_range_enable(folder, runs):
+    """runs maps the new band to the swing, rise time and vbp after the change; references settle at
+    0.45 V within 20 ns with vbp at 0.6 V."""
+    for old, new, code, tune in measure.RANGE_ENABLE_RUNS:
+        swing, rise, vbp = runs[new]
+        write_table(folder / measure.range_enable_file(new, new, code, tune),
+                    enable_record(2e-9, 0.45, 20e-9, 0.6, new, tune))
+        write_table(folder / measure.range_enable_file(old, new, code, tune),
+                    enable_record(600e-9, swing, rise, vbp, new, tune))
+
+
+def range_enable_figures(folder, capsys):
+    measure.bench_range_enable(str(folder))
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_range_enable_files_match_the_deck():
+    print("run names as the deck writes them: bands, code and tune end")
+    assert measure.range_enable_file(0, 1, 0, -0.4) == "range_enable_0100.dat"
+    assert measure.range_enable_file(1, 0, 7, 0.4) == "range_enable_1072.dat"
+    deck = open(os.path.join(HERE, "..", "benches", "range_enable.sp")).read()
+    assert "set runs = ( 0100 1072 1100 0072 )" in deck
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_range_enable_reads_swing_start_and_vbp(tmp_path, capsys, slow):
+    print("one band change starts in 40 ns at 0.5 V, the other in 10 ns at 0.42 V, in both orders")
+    runs = {slow: (0.5, 40e-9, 0.612), 1 - slow: (0.42, 10e-9, 0.591)}
+    write_range_enable(tmp_path, runs)
+    found = range_enable_figures(tmp_path, capsys)
+    order = [new for _, new, _, _ in measure.RANGE_ENABLE_RUNS]
+    swings = found["swing_mv"]
+    assert swings[0::2] == pytest.approx([1e3 * runs[new][0] for new in order], rel=0.005)
+    assert swings[1::2] == pytest.approx([1e3 * runs[new][0] for new in order], rel=0.005)
+    # |p0 - n0| reaches 0.9 of the reference's 0.45 V at 0.405 V over the final swing of the rise, within a period
+    expected = [0.9 * 0.45 / runs[new][0] * runs[new][1] * 1e9 for new in order]
+    for start, want in zip(found["t_start_ns"], expected):
+        assert want - 0.1 <= start <= want + 3.4
+    assert found["vbp_error_mv"] == pytest.approx([1e3 * (runs[new][2] - 0.6) for new in order], abs=1e-6)
+
+
+def test_range_enable_prints_a_start_never_reached_as_the_run_length(tmp_path, capsys):
+    print("a ring that stays at 0.2 V never reaches 90% of the settled 0.45 V")
+    write_range_enable(tmp_path, {0: (0.2, 10e-9, 0.62), 1: (0.45, 20e-9, 0.6)})
+    measure.bench_range_enable(str(tmp_path))
+    out = capsys.readouterr().out
+    starts = [float(line.split(" = ")[1]) for line in out.splitlines() if line.startswith("t_start_ns")]
+    assert starts[measure.RANGE_ENABLE_RUNS.index((1, 0, 7, 0.4))] == pytest.approx(150.0, abs=0.1)
+    assert "never reaches" in out
+
+
+def test_range_enable_refuses_a_missing_run(tmp_path):
+    write_range_enable(tmp_path, {0: (0.45, 20e-9, 0.6), 1: (0.45, 20e-9, 0.6)})
+    os.remove(tmp_path / measure.range_enable_file(0, 1, 0, -0.4))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_range_enable(str(tmp_path))
+
+
+def test_range_enable_refuses_a_second_enable(tmp_path):
+    write_range_enable(tmp_path, {0: (0.45, 20e-9, 0.6), 1: (0.45, 20e-9, 0.6)})
+    path = tmp_path / measure.range_enable_file(1, 0, 7, 0.4)
+    table = measure.load(str(path))
+    table["en"] = np.where((table["time"] > 300e-9) & (table["time"] < 310e-9), VDD, table["en"])
+    write_table(path, table)
+    with pytest.raises(measure.MeasureError, match="2 rising edges"):
+        measure.bench_range_enable(str(tmp_path))
+
+
+def test_range_enable_refuses_a_run_left_at_the_old_band(tmp_path):
+    write_range_enable(tmp_path, {0: (0.45, 20e-9, 0.6), 1: (0.45, 20e-9, 0.6)})
+    path = tmp_path / measure.range_enable_file(0, 1, 0, -0.4)
+    table = measure.load(str(path))
+    table["range"] = np.zeros_like(table["time"])
+    write_table(path, table)
+    with pytest.raises(measure.MeasureError, match="expected band 1"):
+        measure.bench_range_enable(str(tmp_path))
+
+
+def test_range_enable_refuses_a_garbled_run(tmp_path):
+    write_range_enable(tmp_path, {0: (0.45, 20e-9, 0.6), 1: (0.45, 20e-9, 0.6)})
+    shutil.copy(os.path.join(CASES, "garbled.dat"), tmp_path / measure.range_enable_file(1, 0, 7, 0.4))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_range_enable(str(tmp_path))
 
 
 # Code sweep and long settling run

@@ -116,13 +116,17 @@ record = mkdir -p doc/records build/sweeps && \
 	  cat build/sweeps/$(1)-$(2)/spec/$(1)/$(2)/post.log; } \
 	| tee doc/records/$(1)-$(2).txt
 
-.PHONY: sweep settle pushing tune-current crossings
+.PHONY: sweep settle power-up pushing tune-current crossings
 
 sweep: netlists layout
 	$(call record,sweep,$(CORNER))
 
 settle: netlists layout
 	$(call record,settle,$(CORNER))
+
+# Power-up with en low: the wait until vbp, the bus and vbt settle
+power-up: netlists layout
+	$(call record,power_up,$(CORNER))
 
 # Datasheet figures: the supply pushing at typical, the tune port current at typical and fast hot
 pushing: netlists layout

@@ -22,6 +22,8 @@ KVCO_CENTRE = 0.1
 BUS_SETTLE = 5e-9
 BUS_SPAN = 40e-9
 START_SHARE = 0.9
+POWER_UP_TOLERANCE = 0.5e-3
+POWER_UP_LINES = ("vbp", "bus", "vbt")
 # Runs of the range enable bench: band before en, band after it, code and tune, as the deck names them
 RANGE_ENABLE_RUNS = ((0, 1, 0, -TUNE_RAIL), (1, 0, 7, TUNE_RAIL))
 # Tune ends of the swing bench, by band and code: +0.4 V where the code sweep puts the least swing,
@@ -587,6 +589,42 @@ def bench_range_enable(folder):
         emit("vbp_error_mv", 1e3 * (vbp - vbp_settled))
 
 
+def settle_time(time, value, start, tolerance=POWER_UP_TOLERANCE, path="data"):
+    """Time after start from which value stays within tolerance of its mean over the last 5% of the record.
+
+    A record whose last quarter still moves by more than half the tolerance is refused."""
+    final = float(value[time >= time[-1] - 0.05 * (time[-1] - start)].mean())
+    late = time >= time[-1] - 0.25 * (time[-1] - start)
+    if np.abs(value[late] - final).max() > 0.5 * tolerance:
+        raise MeasureError(f"{path}: still moving by more than {0.5e3 * tolerance:.2f} mV in its last quarter")
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > tolerance))[0]
+    if not len(outside):
+        return 0.0
+    return float(time[outside[-1] + 1] - start) if outside[-1] + 1 < len(time) else float(time[-1] - start)
+
+
+def bench_power_up(folder, settings=(0, 1)):
+    """Time after vdd reaches its final value until vbp, the bus and vbt stay within 0.5 mV, with en low."""
+    waits = []
+    for setting in settings:
+        path = os.path.join(folder, f"power_up_{setting}.dat")
+        table = load(path)
+        time = column(table, "time", path)
+        vdd = column(table, "vdd", path)
+        final = float(vdd[-1])
+        up = np.nonzero(vdd >= 0.999 * final)[0]
+        if not len(up) or final < 0.5:
+            raise MeasureError(f"{path}: vdd never comes up")
+        start = float(time[up[0]])
+        for line in POWER_UP_LINES:
+            wait = settle_time(time, column(table, line, path), start, path=path)
+            note(f"setting {setting}: {line} within {1e3 * POWER_UP_TOLERANCE:.1f} mV {1e6 * wait:.1f} us after vdd")
+            waits.append((wait, setting, line))
+    worst = max(waits)
+    note(f"last: {worst[2]} at setting {worst[1]}")
+    emit("wait_us", 1e6 * worst[0])
+
+
 def bench_sweep(folder, tunes=(-0.4, 0.0, 0.4)):
     """Frequency and least and greatest node swing at every code and tune point of both bands, each run
     from a disabled start, and the least overlap of adjacent codes."""
@@ -653,6 +691,7 @@ BENCHES = {
     "bias_dc": bench_bias_dc,
     "range_change": bench_range_change,
     "range_enable": bench_range_enable,
+    "power_up": bench_power_up,
     "sweep": bench_sweep,
     "settle": bench_settle,
 }

@@ -14,10 +14,19 @@ of its width, finger for finger, with R1 three times as long.
 M1 sits at vdd, so the whole tail flows into low.} -840 -460 0 0 0.2 0.2 {}
 T {The unit and tune switches are held on, so the replica runs whatever en does
 and vbp is ready when the ring starts.
-RB, CB: the legs see the bus through 10 us, so the dip of the bus
+RB, CB: with en high the legs see the bus through 10 us, so the dip of the bus
 when the ring's tails switch on does not reach vbp, which the slow
 loop would hold off its settled value for microseconds.
 CB: 1 pF, so that RB's noise at 1 MHz stays off vbp} -1060 540 0 0 0.2 0.2 {}
+T {Leg filter bypass} -1560 120 0 0 0.3 0.3 {}
+T {SB: shorts RB while en is low, so the legs follow
+a range change as the bus does; hold falls as en rises,
+3 ns before the ring's tails switch on.
+Long for its lower threshold, so that the legs
+follow within 500 ns at ss_cold
+DB: half of SB on the inverted hold, takes back
+the charge that SB leaves on CB as it opens
+HP, HN: minimum inverter} -1560 530 0 0 0.2 0.2 {}
 T {Half the current of the first amplifier: the filter inside
 the loop keeps its noise off vbp at 1 MHz.
 A1, A2: gm 1.1 mS at 65 uA, long for Vgs,
@@ -59,8 +68,28 @@ N -1020 280 -1020 460 {lab=vss}
 N -1080 280 -1100 280 {lab=rbus}
 N -1100 280 -1140 280 {lab=rbus}
 N -1140 280 -1180 280 {lab=rbus}
+N -1180 280 -1260 280 {lab=rbus}
+N -1260 280 -1300 280 {lab=rbus}
+N -1300 250 -1300 280 {lab=rbus}
+N -1300 280 -1300 360 {lab=rbus}
+N -1300 420 -1260 420 {lab=rbus}
+N -1260 420 -1260 280 {lab=rbus}
+N -1300 220 -1280 220 {lab=vss}
+N -1300 390 -1280 390 {lab=vss}
+N -1560 220 -1480 220 {lab=hold}
+N -1480 220 -1340 220 {lab=hold}
+N -1480 220 -1480 340 {lab=hold}
+N -1480 340 -1480 440 {lab=hold}
+N -1440 370 -1440 390 {}
+N -1440 390 -1440 410 {}
+N -1440 390 -1340 390 {}
+N -1440 310 -1440 290 {lab=vdd}
+N -1440 340 -1420 340 {lab=vdd}
+N -1440 470 -1440 490 {lab=vss}
+N -1440 440 -1420 440 {lab=vss}
 N -1140 250 -1140 280 {lab=rbus}
-N -1180 190 -1140 190 {lab=bus}
+N -1560 190 -1300 190 {lab=bus}
+N -1300 190 -1140 190 {lab=bus}
 N -1180 340 -1180 360 {lab=vss}
 N -1080 380 -1100 380 {lab=vdd}
 N -880 250 -880 220 {lab=tail}
@@ -156,7 +185,7 @@ C {lab_pin.sym} -760 100 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -720 100 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -320 -140 0 1 {name=l14 lab=low}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 280 0 0 {name=MF[5:0] l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {ipin.sym} -1180 190 0 0 {name=p4 lab=bus}
+C {ipin.sym} -1560 190 0 0 {name=p4 lab=bus}
 C {sg13g2_pr/rhigh.sym} -1140 220 0 0 {name=RB value=10M w=0.5u l=168.5u model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/cap_cmim.sym} -1180 310 0 0 {name=CB model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} -1180 360 0 0 {name=l20 lab=vss}
@@ -203,3 +232,14 @@ C {ipin.sym} 760 40 0 0 {name=p10 lab=fast_b}
 C {lab_pin.sym} 800 40 0 1 {name=l13 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 920 -100 0 0 {name=CF[3:0] model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {opin.sym} 1000 120 0 0 {name=p2 lab=vbp}
+C {ipin.sym} -1560 220 0 0 {name=p14 lab=hold}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 220 0 0 {name=SB l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 220 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1320 390 0 0 {name=DB l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 390 0 1 {name=l31 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1460 340 0 0 {name=HP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1440 290 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} -1420 340 0 1 {name=l33 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1460 440 0 0 {name=HN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1440 490 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} -1420 440 0 1 {name=l35 lab=vss}

@@ -633,6 +633,50 @@ def test_range_enable_refuses_a_garbled_run(tmp_path):
         measure.bench_range_enable(str(tmp_path))
 
 
+# Power-up
+
+def power_up_record(taus, amplitude=0.05, end=400e-6):
+    """vdd ramps in 100 ns; each bias line settles exponentially from 50 mV off with its own time constant."""
+    time = np.concatenate([np.linspace(0, 100e-9, 101), np.linspace(101e-9, end, 40000)])
+    table = {"time": time, "vdd": VDD * np.clip(time / 100e-9, 0, 1)}
+    for line, level in zip(measure.POWER_UP_LINES, (0.6, 0.45, 0.2)):
+        table[line] = level + amplitude * np.exp(-np.clip(time - 100e-9, 0, None) / taus.get(line, 5e-6))
+    return table
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_power_up_takes_the_slowest_line_of_either_setting(tmp_path, capsys, slow):
+    print("vbt at one setting settles in 10 us, every other line in 5 us: wait 10 us ln(100)")
+    write_table(tmp_path / f"power_up_{slow}.dat", power_up_record({"vbt": 10e-6}))
+    write_table(tmp_path / f"power_up_{1 - slow}.dat", power_up_record({"vbp": 2e-6}))
+    measure.bench_power_up(str(tmp_path))
+    out = capsys.readouterr().out
+    assert float(out.split("wait_us = ")[1].split()[0]) == pytest.approx(10 * math.log(100), rel=0.01)
+    assert f"last: vbt at setting {slow}" in out
+
+
+def test_power_up_refuses_a_line_still_moving(tmp_path):
+    write_table(tmp_path / "power_up_0.dat", power_up_record({"bus": 200e-6}))
+    write_table(tmp_path / "power_up_1.dat", power_up_record({}))
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.bench_power_up(str(tmp_path))
+
+
+def test_power_up_refuses_a_supply_that_never_comes_up(tmp_path):
+    record = power_up_record({})
+    record["vdd"] = np.zeros_like(record["time"])
+    write_table(tmp_path / "power_up_0.dat", record)
+    write_table(tmp_path / "power_up_1.dat", power_up_record({}))
+    with pytest.raises(measure.MeasureError, match="never comes up"):
+        measure.bench_power_up(str(tmp_path))
+
+
+def test_power_up_refuses_a_missing_setting(tmp_path):
+    write_table(tmp_path / "power_up_0.dat", power_up_record({}))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_power_up(str(tmp_path))
+
+
 # Code sweep and long settling run
 
 SWEEP_TIME = np.linspace(0, 100e-9, 20001)

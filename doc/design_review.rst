@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of CESRO was reviewed before any design work by readers who had no part in it and who were given only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review gave R1 to R8, a second reading gave C1 to C5, and a reading of the first circuit gave D1 to D9. D10 was found while D9 was being fixed, D11 in a later check of the phase noise estimate, D12 in a run of the crossed corners at the tune ends, and D13 in power-up runs outside the project's benches, whose figures are not kept. The table keeps each finding, how the design answers it, and the test or run that covers it. The column "Covered" says whether that test exists now or comes with a later part.
+The plan of CESRO was reviewed before any design work by readers who had no part in it and who were given only the specification and the plan. They worked concrete cases through it and reported the faults they could show. The first review gave R1 to R8, a second reading gave C1 to C5, and a reading of the first circuit gave D1 to D9. D10 was found while D9 was being fixed, D11 in a later check of the phase noise estimate, D12 in a run of the crossed corners at the tune ends, D13 in power-up runs outside the project's benches, whose figures are not kept, and D14 in enables after a range change. The table keeps each finding, how the design answers it, and the test or run that covers it. The column "Covered" says whether that test exists now or comes with a later part.
 
 First review
 ------------
@@ -197,11 +197,17 @@ One reader who had no part in the first circuit worked through its netlists, ben
      - ``swing``, ``make sweep``, ``make crossings``
      - now, case listed
    * - D13
-     - With en high while vdd and iref come up, the refill switch is open, so the bus charges only through its filter (0.5 Mohm onto 30 pF) and vbp settles through the slow replica loop. The ring fails to start for microseconds and then runs off its set frequency until the bias settles. Enabled soon after power-up with en low, it also starts off frequency, because vbtail and the replica's leg gates settle through filters of about 11 us at typical.
+     - With en high while vdd and iref come up, the refill switch is open, so the bus charges only through its filter (0.5 Mohm onto 30 pF) and vbp settles through the slow replica loop. The ring fails to start for microseconds and then runs off its set frequency until the bias settles. Enabled soon after power-up with en low, it also starts off frequency, because vbtail settles through its filter of about 11 us at typical, and vbt and vbp follow it.
      - medium
-     - Not fixed in the circuit. The datasheet and the README require en low while vdd and iref come up and for at least 150 us after, more than eight of the filters' time constants of up to about 18 us at ss_cold.
-     - None. The bound comes from the time constants, and no bench runs a power-up. It stands in ``signoff/pending``.
+     - Not fixed in the circuit. The datasheet and the README require en low while vdd and iref come up and for at least 150 us after, which ``make power-up`` needs 143.9 us of at ss_cold, the slowest corner.
+     - ``make power-up`` at the five corners, recorded in ``doc/records``. No CI bench runs a power-up, so it stands in ``signoff/pending``.
      - open, listed
+   * - D14
+     - A range change with 500 ns of en low left the replica's legs behind RB, so the ring started up to 52% off frequency.
+     - high
+     - SB shorts RB while en is low; DB cancels its charge.
+     - ``range_enable``
+     - now
 
 Loads of the delay cell
 -----------------------

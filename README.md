@@ -99,9 +99,9 @@ The whole CI, build and tests included, took 320.6 CPU minutes of user time (`ti
 
 ## Sequencing
 
-Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low the bias settles through the filters on vbtail (2 Mohm onto 5 pF) and ahead of the replica's tail legs (10 Mohm onto 1 pF), whose time constants reach about 18 us at ss_cold, and 150 us is more than eight of them (a bound from the time constants, not from a power-up run). With en high through power-up the ring fails to start for microseconds, because the bus then charges through its 0.5 Mohm filter onto 30 pF and vbp settles through the slow replica loop, and it then runs off its set frequency until the bias settles. The bias, the replica and the tune stage run whenever iref flows, so once the bias has settled after power-up, vbp, vbt and the bus are at their running levels before en rises.
+Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low the bus filter, the replica loop's filter and the filter ahead of the replica's tail legs are bypassed, so the bias settles through the filter on vbtail (2 Mohm onto 5 pF). In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value, 143.9 us after vdd at ss_cold, the slowest corner, and 44.8 to 92.4 us at the other four (`doc/records/power_up-CORNER.txt`, commit cd6fce8). With en high through power-up the ring fails to start for microseconds, because the bus then charges through its 0.5 Mohm filter onto 30 pF and vbp settles through the slow replica loop, and it then runs off its set frequency until the bias settles. The bias, the replica and the tune stage run whenever iref flows, so once the bias has settled after power-up, vbp, vbt and the bus are at their running levels before en rises.
 
-Set range and code while en is low. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt, from the start bench of the clean-clone CI run of commit cd39173). The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, with the earlier loads, gives the frequency at 50 to 90 ns after en within 0.07% of its value at 3 us at tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds (failure note "Phase spacing at ss_cold moved by the search's pauses"). Keep en low for at least 500 ns after a range change, so that the filtered bias bus follows. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
+Set range and code while en is low. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt, from the start bench of the clean-clone CI run of commit cd39173). The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, with the earlier loads, gives the frequency at 50 to 90 ns after en within 0.07% of its value at 3 us at tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds (failure note "Phase spacing at ss_cold moved by the search's pauses"). Keep en low for at least 500 ns after a range change, so that the filtered bias bus and the replica's tail legs follow. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
 
 Move vtune slowly. The replica loop, whose filter keeps vbp quiet at 1 MHz, has its unity gain at 2.8 to 45 kHz over the replica bench's settings and corners in that run, so the frequency follows a tune step fully only after some microseconds, and within the first 40 ns it moves the wrong way (see `signoff/pending`). Every bench therefore starts each setting from a disabled ring.
 
@@ -129,6 +129,7 @@ Longer runs are make targets outside CI, and each records its output under `doc/
 |---|---|---|
 | `make sweep` | every code of both bands at tune -0.4 V, 0 and +0.4 V, each from a disabled start, with the least overlap of adjacent codes | `doc/records/sweep-CORNER.txt` |
 | `make settle` | high band code 4 for 3 us, the frequency at 52 to 92 ns (50 to 90 ns after en) against the end | `doc/records/settle-CORNER.txt` |
+| `make power-up CORNER=...` | vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting, with the time until vbp, the bus and vbt stay within 0.5 mV | `doc/records/power_up-CORNER.txt` |
 | `make pushing` | high band code 4 at tune -0.2 V (433 MHz) and vdd 1.14 V and 1.26 V, each from a disabled start, at tt, with the pushing in MHz/V | `doc/records/pushing-tt.txt` |
 | `make tune-current` | the current into vtune_p and vtune_n at vtune -0.4 V, 0 and +0.4 V, from a DC run at tt and ff_hot | `doc/records/tune_current-tt.txt`, `doc/records/tune_current-ff_hot.txt` |
 | `make crossings` | the shortest bench of each block at the crossed corners | `doc/records/crossings.txt`, `doc/crossings.rst` |

@@ -74,7 +74,7 @@ The pushing was measured with the earlier loads of 11 um by 0.2 um. The phase ro
 
 ## Enable and range sequencing
 
-Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low, the refill switch bypasses the bus filter and a transmission gate shorts the replica loop's filter, so the bias settles through the two filters that stay in: 2 Mohm of rhigh onto 5 pF on vbtail, which biases the tune stage and the replica's amplifier, and 10 Mohm of rhigh onto 1 pF ahead of the replica's tail legs. Each has a time constant of about 11 us at typical and up to about 18 us at ss_cold, from the kit's wcs sheet resistance of rhigh (1700 against 1360 ohm/sq), its -2300 ppm/K and the wcs MIM (+10%), with some tenths of a pF of gate capacitance added. 150 us is more than eight of these time constants, which bring each node within 0.04% of its step. This bound comes from the time constants alone, and no power-up run has been made.
+Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low, the refill switch bypasses the bus filter, a transmission gate shorts the replica loop's filter, and a switch (SB in the replica's schematic) shorts the filter ahead of the replica's tail legs, so the bias settles through the one filter left in its path: 2 Mohm of rhigh onto 5 pF on vbtail, which biases the tune stage and the replica's amplifier. In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value: 143.9 us after vdd at ss_cold, the slowest corner, where vbp takes 97.4 us and the bus 0.3 us, and 44.8 to 92.4 us at the other four corners (`doc/records/power_up-CORNER.txt`, commit cd6fce8).
 
 With en high while vdd and iref come up, the ring fails to start for microseconds. The refill switch is then open, so the bus charges only through its 0.5 Mohm filter onto 30 pF and the tail gates, a time constant of more than 15 us, and vbp settles through the slow replica loop, whose unity gain goes down to 2.8 kHz (a time constant of about 57 us). The ring then starts off its set frequency and swing and reaches them only as the bias settles. If en was high through power-up, take it low and raise it again once the time above has passed.
 
@@ -82,8 +82,8 @@ Once the bias has settled after power-up, the bias, the replica and the tune sta
 
 | Event | Requirement |
 |---|---|
-| Power-up | en low while vdd and iref come up and for at least 150 us after both are at their final values |
-| Range change | en low for at least 500 ns, range stable throughout, so that the bias bus follows within 0.5 mV |
+| Power-up | en low while vdd and iref come up and for at least 150 us after both are at their final values (143.9 us needed at ss_cold) |
+| Range change | en low for at least 500 ns, range stable throughout, so that the bias bus and the replica's tail legs follow within 0.5 mV |
 | Code change | with en low; a code change while the ring runs settles through the bus filter |
 | en low pulse | down to 10 ns; the outputs stay low until en_d and then come up in phase order |
 | Tune | move vtune slowly; see below |

@@ -8,7 +8,7 @@ CESRO replica loop: loop gain at the lowest and highest settings, filtered and f
 xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plate vdd 0 cesro_ctrl
 xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd 0 cesro_bias
 xtune vtune_p vtune_n vbtail vdd range vbt vdd 0 cesro_tune
-xreplica vref vbp vbpr bus vbt g1 g2 g4 bypass en_d hold vbtail vdd 0 cesro_replica
+xreplica vref vbp vbpr bus vbt g1 g2 g4 bypass en_d plate vbtail vdd 0 cesro_replica
 xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt on0 on1 on2 on4 hold vdd 0 cesro_core
 cw_vbp vbp 0 30f
 
@@ -18,7 +18,7 @@ cbreak vbpr inject 1
 vinject inject 0 dc 0 ac 1
 
 * amplifier limits: a second replica whose load gate is forced
-xlimit vref vbplimit vbpforce bus vbt g1 g2 g4 bypass en_d hold vbtail vdd 0 cesro_replica
+xlimit vref vbplimit vbpforce bus vbt g1 g2 g4 bypass en_d plate vbtail vdd 0 cesro_replica
 vforce vbpforce 0 0.5
 
 .control

@@ -14,17 +14,17 @@ of its width, finger for finger, with R1 three times as long.
 M1 sits at vdd, so the whole tail flows into low.} -840 -460 0 0 0.2 0.2 {}
 T {The unit and tune switches are held on, so the replica runs whatever en does
 and vbp is ready when the ring starts.
-RB, CB: with en high the legs see the bus through 10 us, so the dip of the bus
-when the ring's tails switch on does not reach vbp, which the slow
-loop would hold off its settled value for microseconds.
-CB: 1 pF, so that RB's noise at 1 MHz stays off vbp} -1060 540 0 0 0.2 0.2 {}
-T {Leg filter bypass} -1560 120 0 0 0.3 0.3 {}
-T {SB: shorts RB while en is low, so the legs follow
-a range change as the bus does; hold falls as en rises,
-3 ns before the ring's tails switch on.
-Long for its lower threshold, so that the legs
+RB, CB: from en to en_d, while the tails' turn-on dips the bus, the legs
+see the bus only through 10 us, so the dip does not reach vbp, which the
+slow loop would hold off its settled value for microseconds.
+CB: 1 pF, holds the legs' gates over that window} -1060 540 0 0 0.2 0.2 {}
+T {Leg switch} -1560 120 0 0 0.3 0.3 {}
+T {SB: shorts RB while track is high, that is except from en to en_d,
+so the legs follow a range change as the bus does, and sit on the bus
+as the ring's tails do. track falls as en rises, before the tails
+switch on. Long for its lower threshold, so that the legs
 follow within 500 ns at ss_cold
-DB: half of SB on the inverted hold, takes back
+DB: half of SB on the inverted track, takes back
 the charge that SB leaves on CB as it opens
 HP, HN: minimum inverter} -1560 530 0 0 0.2 0.2 {}
 T {Half the current of the first amplifier: the filter inside
@@ -76,10 +76,10 @@ N -1300 420 -1260 420 {lab=rbus}
 N -1260 420 -1260 280 {lab=rbus}
 N -1300 220 -1280 220 {lab=vss}
 N -1300 390 -1280 390 {lab=vss}
-N -1560 220 -1480 220 {lab=hold}
-N -1480 220 -1340 220 {lab=hold}
-N -1480 220 -1480 340 {lab=hold}
-N -1480 340 -1480 440 {lab=hold}
+N -1560 220 -1480 220 {lab=track}
+N -1480 220 -1340 220 {lab=track}
+N -1480 220 -1480 340 {lab=track}
+N -1480 340 -1480 440 {lab=track}
 N -1440 370 -1440 390 {}
 N -1440 390 -1440 410 {}
 N -1440 390 -1340 390 {}
@@ -232,7 +232,7 @@ C {ipin.sym} 760 40 0 0 {name=p10 lab=fast_b}
 C {lab_pin.sym} 800 40 0 1 {name=l13 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 920 -100 0 0 {name=CF[3:0] model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {opin.sym} 1000 120 0 0 {name=p2 lab=vbp}
-C {ipin.sym} -1560 220 0 0 {name=p14 lab=hold}
+C {ipin.sym} -1560 220 0 0 {name=p14 lab=track}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1320 220 0 0 {name=SB l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1280 220 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1320 390 0 0 {name=DB l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

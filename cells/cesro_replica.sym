@@ -22,7 +22,7 @@ B 5 -102.5 7.5 -97.5 12.5 {name=g2 dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=g4 dir=in}
 B 5 -102.5 47.5 -97.5 52.5 {name=fast dir=in}
 B 5 -102.5 67.5 -97.5 72.5 {name=fast_b dir=in}
-B 5 -102.5 87.5 -97.5 92.5 {name=hold dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=track dir=in}
 B 5 -102.5 107.5 -97.5 112.5 {name=vbtail dir=in}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
@@ -47,7 +47,7 @@ T {fast} -75 44 0 0 0.15 0.15 {}
 L 4 -100 70 -80 70 {}
 T {fast_b} -75 64 0 0 0.15 0.15 {}
 L 4 -100 90 -80 90 {}
-T {hold} -75 84 0 0 0.15 0.15 {}
+T {track} -75 84 0 0 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
 T {vbtail} -75 104 0 0 0.15 0.15 {}
 L 4 0 -140 0 -120 {}

@@ -205,7 +205,7 @@ One reader who had no part in the first circuit worked through its netlists, ben
    * - D14
      - A range change with 500 ns of en low left the replica's legs behind RB, so the ring started up to 52% off frequency.
      - high
-     - SB shorts RB while en is low; DB cancels its charge.
+     - SB shorts RB except from en to en_d; DB cancels its charge.
      - ``range_enable``
      - now
 

@@ -462,7 +462,7 @@ def dc_deck(root, header, netlist, device_code):
               "xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plate vdd 0 cesro_ctrl",
               "xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd 0 cesro_bias",
               "xtune vtune_p vtune_n vbtail vdd range vbt vdd 0 cesro_tune",
-              "xreplica vref vbp vbp bus vbt g1 g2 g4 bypass en_d hold vbtail vdd 0 cesro_replica",
+              "xreplica vref vbp vbp bus vbt g1 g2 g4 bypass en_d plate vbtail vdd 0 cesro_replica",
               "* one delay cell at the crossing, its tail current measured where it leaves through vss",
               f"vcm vdd cm {COMMON_MODE_DROP}",
               "xcell cm cm cm cm vbp bus vbt on0 on1 on2 on4 0 0 vdd sink cesro_delay",

@@ -10,9 +10,9 @@ xctrl en code0 code1 code2 on0 on1 on2 on4 g1 g2 g4 hold en_d bypass refill plat
 xbias iref range bypass refill plate vbn_raw bus vref vbtail vdd vss cesro_bias
 xtune vtune_p vtune_n vbtail vdd range vbt vdd vss cesro_tune
 
-* replica bias, its load gate tied to the filtered vbp, its filter shorted until en_d, the filter
-* ahead of its tail legs shorted while en is low
-xreplica vref vbp vbp bus vbt g1 g2 g4 bypass en_d hold vbtail vdd vss cesro_replica
+* replica bias, its load gate tied to the filtered vbp, its filter shorted until en_d, its tail legs
+* on the bus through a switch that opens from en to en_d only, with the plate
+xreplica vref vbp vbp bus vbt g1 g2 g4 bypass en_d plate vbtail vdd vss cesro_replica
 
 * ring
 xcore p0 p1 p2 p3 n0 n1 n2 n3 vbp bus vbt on0 on1 on2 on4 hold vdd vss cesro_core

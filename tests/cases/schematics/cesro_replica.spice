@@ -1,5 +1,5 @@
-* cesro_replica as typed out by the draw scripts of commit ab0a6db and netlisted by make netlists, sized again to a third of the new delay cell and its legs put behind their own bus filter on top of commit 5b884ed, and the bypass of that filter added on top of commit 43fed0a, its inverter output named here
-**.subckt cesro_replica vref vbp vbpr bus vbt g1 g2 g4 fast fast_b hold vbtail vdd vss
+* cesro_replica as typed out by the draw scripts of commit ab0a6db and netlisted by make netlists, sized again to a third of the new delay cell and its legs put behind their own bus filter on top of commit 5b884ed, and the switch across that filter added on top of commit 43fed0a, its inverter output named here
+**.subckt cesro_replica vref vbp vbpr bus vbt g1 g2 g4 fast fast_b track vbtail vdd vss
 *.iopin vdd
 *.iopin vss
 *.ipin vbpr
@@ -13,7 +13,7 @@
 *.ipin fast
 *.ipin fast_b
 *.opin vbp
-*.ipin hold
+*.ipin track
 XM3 low vbpr vdd vdd sg13_lv_pmos w=9.75u l=0.48u ng=1 m=1
 XM5 low low vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 XR1 vdd low vss rppd w=1u l=47.6u m=1 b=0
@@ -64,9 +64,9 @@ XCF[3] vdd vbp cap_cmim w=57.7u l=57.7u m=1
 XCF[2] vdd vbp cap_cmim w=57.7u l=57.7u m=1
 XCF[1] vdd vbp cap_cmim w=57.7u l=57.7u m=1
 XCF[0] vdd vbp cap_cmim w=57.7u l=57.7u m=1
-XSB bus hold rbus vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-XDB rbus hold_b rbus vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XHP hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XHN hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XSB bus track rbus vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+XDB rbus track_b rbus vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
+XHP track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XHN track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 **.ends
 .end

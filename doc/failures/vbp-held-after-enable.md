@@ -4,4 +4,4 @@ Cause: when en rises, the tail units of the four cells switch on and the bus dip
 
 Fix: the replica's legs take the bus through 10 Mohm of rhigh onto 1 pF of MIM (RB and CB), so the dip does not reach them, and vbp stays at its settled value through the enable (within 1 mV at ss_cold in the same runs).
 
-Since then SB shorts RB while en is low, so the legs follow a range change, and opens as en rises, before the tails switch on (failure note "Replica legs behind their filter after a range change").
+Since then SB shorts RB except from en to en_d, so the legs follow a range change and sit on the bus while the ring runs; it opens as en rises, before the tails switch on, and CB holds the legs through the dip (failure note "Replica legs behind their filter after a range change").

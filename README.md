@@ -99,7 +99,7 @@ The whole CI, build and tests included, took 320.6 CPU minutes of user time (`ti
 
 ## Sequencing
 
-Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low the bus filter, the replica loop's filter and the filter ahead of the replica's tail legs are bypassed, so the bias settles through the filter on vbtail (2 Mohm onto 5 pF). In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value, 143.9 us after vdd at ss_cold, the slowest corner, and 44.8 to 92.4 us at the other four (`doc/records/power_up-CORNER.txt`, commit cd6fce8). With en high through power-up the ring fails to start for microseconds, because the bus then charges through its 0.5 Mohm filter onto 30 pF and vbp settles through the slow replica loop, and it then runs off its set frequency until the bias settles. The bias, the replica and the tune stage run whenever iref flows, so once the bias has settled after power-up, vbp, vbt and the bus are at their running levels before en rises.
+Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low the bus filter, the replica loop's filter and the filter ahead of the replica's tail legs are bypassed, so the bias settles through the filter on vbtail (2 Mohm onto 5 pF). In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value, 143.9 us after vdd at ss_cold, the slowest corner, and 44.8 to 92.4 us at the other four (`doc/records/power_up-CORNER.txt`, commit 49c280a). With en high through power-up the ring fails to start for microseconds, because the bus then charges through its 0.5 Mohm filter onto 30 pF and vbp settles through the slow replica loop, and it then runs off its set frequency until the bias settles. The bias, the replica and the tune stage run whenever iref flows, so once the bias has settled after power-up, vbp, vbt and the bus are at their running levels before en rises.
 
 Set range and code while en is low. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt, from the start bench of the clean-clone CI run of commit cd39173). The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, with the earlier loads, gives the frequency at 50 to 90 ns after en within 0.07% of its value at 3 us at tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds (failure note "Phase spacing at ss_cold moved by the search's pauses"). Keep en low for at least 500 ns after a range change, so that the filtered bias bus and the replica's tail legs follow. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
 

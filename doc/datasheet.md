@@ -74,7 +74,7 @@ The pushing was measured with the earlier loads of 11 um by 0.2 um. The phase ro
 
 ## Enable and range sequencing
 
-Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low, the refill switch bypasses the bus filter, a transmission gate shorts the replica loop's filter, and a switch (SB in the replica's schematic) shorts the filter ahead of the replica's tail legs, so the bias settles through the one filter left in its path: 2 Mohm of rhigh onto 5 pF on vbtail, which biases the tune stage and the replica's amplifier. In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value: 143.9 us after vdd at ss_cold, the slowest corner, where vbp takes 97.4 us and the bus 0.3 us, and 44.8 to 92.4 us at the other four corners (`doc/records/power_up-CORNER.txt`, commit cd6fce8).
+Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low, the refill switch bypasses the bus filter, a transmission gate shorts the replica loop's filter, and a switch (SB in the replica's schematic) shorts the filter ahead of the replica's tail legs, so the bias settles through the one filter left in its path: 2 Mohm of rhigh onto 5 pF on vbtail, which biases the tune stage and the replica's amplifier. In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value: 143.9 us after vdd at ss_cold, the slowest corner, where vbp takes 97.4 us and the bus 0.3 us, and 44.8 to 92.4 us at the other four corners (`doc/records/power_up-CORNER.txt`, commit 49c280a).
 
 With en high while vdd and iref come up, the ring fails to start for microseconds. The refill switch is then open, so the bus charges only through its 0.5 Mohm filter onto 30 pF and the tail gates, a time constant of more than 15 us, and vbp settles through the slow replica loop, whose unity gain goes down to 2.8 kHz (a time constant of about 57 us). The ring then starts off its set frequency and swing and reaches them only as the bias settles. If en was high through power-up, take it low and raise it again once the time above has passed.
 

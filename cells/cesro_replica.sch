@@ -36,7 +36,7 @@ A7, A8: wide, vbp reaches 0.14 V
 A9: 13 copies of the vbtail device} -280 520 0 0 0.2 0.2 {}
 T {The filter sits inside the loop, so gate leakage
 drops across RF alike for every load.
-RF: 10 Mohm, loop unity gain 2.8 to 45 kHz,
+RF: 10 Mohm, loop unity gain 2.8 to 48 kHz,
 0.01 to 0.02 of the gain left at 1 MHz at typical
 BN, BP: short RF until en_d, a fast loop for the start
 CF: 20 pF from four, no gate leakage on vbp} 400 200 0 0 0.2 0.2 {}

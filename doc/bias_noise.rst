@@ -10,7 +10,7 @@ The tail gates and the leg gates of the four cells and the replica sit on the bu
 
 The tails' turn-on charge must not come from the filter capacitor. From en to en_d the capacitor's bottom plate floats (its switch opens slowly, so its own channel charge drains to vss), the tail switches close about 3 ns later, and a bypass from vbn_raw refills the gates. When en_d rises the plate closes first, so the bus returns to the level that the capacitor held before enable, and then the bypass opens. While en is low a larger refill switch helps the bypass, so the bus follows a range change within the minimum en-low time.
 
-The replica, the tune stage and the bias run whatever en does, so once the bias has settled after power-up (the datasheet's section Enable and range sequencing), vbp, vbt and the bus are at their running values when the ring starts. vbp is filtered inside the replica loop: a 10 Mohm rhigh between the amplifier and the one vbp node that the replica and the cells share, and 20 pF of MIM from that node to vdd. The gate leakage of all loads then drops across the resistor alike and the loop removes it. The filter sets the loop's dominant pole, so the loop's unity gain lies at 2.8 to 45 kHz over the replica bench's settings and corners, and the replica's own noise reaches vbp only through the loop gain left at 1 MHz, about 0.01 to 0.02 at typical for a gain that falls as 1/f above its unity gain (11 and 24 kHz at tt). From en low until en_d a transmission gate shorts the resistor and the loop's unity gain lies at 1.1 to 28 MHz. These figures come from the replica bench in the clean-clone CI run of commit cd39173. vbtail, which biases the tune tails and the amplifier's tail, passes a 2 Mohm rhigh onto 5 pF of MIM.
+The replica, the tune stage and the bias run whatever en does, so once the bias has settled after power-up (the datasheet's section Enable and range sequencing), vbp, vbt and the bus are at their running values when the ring starts. vbp is filtered inside the replica loop: a 10 Mohm rhigh between the amplifier and the one vbp node that the replica and the cells share, and 20 pF of MIM from that node to vdd. The gate leakage of all loads then drops across the resistor alike and the loop removes it. The filter sets the loop's dominant pole, so the loop's unity gain lies at 2.8 to 48 kHz over the replica bench's settings and corners, and the replica's own noise reaches vbp only through the loop gain left at 1 MHz, about 0.01 to 0.02 at typical for a gain that falls as 1/f above its unity gain (11 and 24 kHz at tt). From en low until en_d a transmission gate shorts the resistor and the loop's unity gain lies at 1.1 to 28 MHz. These figures come from the replica bench in the clean-clone CI run of commit cd39173. vbtail, which biases the tune tails and the amplifier's tail, passes a 2 Mohm rhigh onto 5 pF of MIM.
 
 vref, the level to which the loop holds the low level of the swing, is vdd less the drop of iref across 12.3 kohm of rppd, as wide as the load resistors, so these carry the same current at the low level at every resistor corner. The branch's current sink is a copy of the input diode and its cascode, twelve fingers each, so its mismatch is that of two 12 um2 devices. vref reaches the amplifier through 136 kohm of rppd onto about 20 pF, most of it a PMOS capacitor, a pole at 55 kHz, which keeps the sink's current noise off vref at 1 MHz. The capacitor's gate leakage (9 nA at tt, up to 69 nA at ff_hot with wcs resistors) flows through both resistors and lifts vref by 1.3 to 11 mV, which the band and swing figures include. The record "vref spread by the mismatch of its mirror" gives the sizes' reasons and figures.
 

@@ -175,7 +175,7 @@ One reader who had no part in the first circuit worked through its netlists, ben
    * - D9
      - vbp carried 43 nV/rtHz at 1 MHz, mostly the flicker noise of the replica's load device, which the loop passes to all four cells. The bias terms gave about -82 dBc/Hz.
      - high
-     - vbp is filtered inside the replica loop (10 Mohm rhigh and 20 pF to vdd), which puts the loop's unity gain at 2.8 to 45 kHz, with a fast loop from en low until en_d. The loads are 29.25 um by 0.48 um, larger in area to cut their flicker noise (see the loads of the delay cell below).
+     - vbp is filtered inside the replica loop (10 Mohm rhigh and 20 pF to vdd), which puts the loop's unity gain at 2.8 to 48 kHz, with a fast loop from en low until en_d. The loads are 29.25 um by 0.48 um, larger in area to cut their flicker noise (see the loads of the delay cell below).
      - ``bias_noise`` at tt (row ``bias_noise``, at most -104 dBc/Hz; -106.8 dBc/Hz in the clean-clone CI run of commit cd39173), and ``make bias-noise-corners`` at every corner, recorded in ``doc/bias_noise_corners.txt``.
      - now
    * - D10

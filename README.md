@@ -18,30 +18,32 @@ The ring core (cesro_core, the four delay cells and their ring wiring) is drawn 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 55a2bda, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 49.6 minutes of wall time and 320.6 CPU minutes of user time. A later clean-clone run on commit b6c7272, which changes only documents, pending rows and the code that prints the swing extremes, gave the same value in every row and passed in 50.2 minutes of wall time and 327.8 CPU minutes of user time, 309.6 of them in its benches (swing 59.6), and so did the clean-clone runs on commits 8b5be9e and 9cc6bea, which change only documents and pending rows, in 29.6 and 27.2 minutes and 191.8 and 175.9 CPU minutes on a faster host (see the simulation time below). Every row but the two swing rows had the same value in the clean-clone run of commit cd39173, the same circuit, whose swing bench ran tune 0 alone. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on commit 89afb2d, on 8 cores. That run passed (exit 0, cesro_core SIGNOFF PASS, cesro SIGNOFF OPEN) in 73.2 minutes of wall time and 479.6 CPU minutes of user time, on a host slower than that of every earlier run (see the simulation time below). The circuit differs from that of the earlier runs (commits 55a2bda to 9cc6bea) by the switch that puts the replica's tail legs on the bus except from en to en_d: the legs now see the bus itself when the benches read the ring, where before they sat 0.08 to 0.31 mV below it, so the band edges read up to 0.3% higher and kvco_high 100.54 MHz/V at ff_cold against 100.66. The benches of the whole VCO simulate the extracted ring core and the schematics of every other block; `tune_dc` simulates the schematics only, `bias_noise` takes its sensitivities from the extracted core and its `.noise` from a static copy of the schematics, and the model bench simulates its blocks and checkpoints with the extracted core. signoff's own table marks every row of `signoff/cesro.toml` "on the schematic", although each run's netlist holds the extracted core (see `signoff/pending`). The worst corner is named beside the worst figure, and a row missed at any corner stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | Worst over the five corners | Status | Netlist |
 |---|---|---|---|---|---|
-| function_typical, function | 8 outputs | 8 outputs, 444.1 MHz at high band code 4, tune 0 | 8 at every corner | met | extracted core |
-| low_band_bottom | at most 200 MHz | 150.8 MHz | 183.2 MHz at ff_hot, 8.4% inside the limit | met | extracted core |
-| low_band_top | at least 300 MHz | 418.0 MHz | 314.9 MHz at ss_hot, 4.97% beyond the limit | met, margin under 5% | extracted core |
-| high_band_bottom | at most 300 MHz | 223.3 MHz | 282.3 MHz at ff_cold, 5.9% inside the limit | met | extracted core |
-| high_band_top | at least 450 MHz | 586.7 MHz | 459.2 MHz at ss_hot, 2.1% beyond the limit | met, margin under 5% | extracted core |
+| function_typical, function | 8 outputs | 8 outputs, 445.1 MHz at high band code 4, tune 0 | 8 at every corner | met | extracted core |
+| low_band_bottom | at most 200 MHz | 150.9 MHz | 183.2 MHz at ff_hot, 8.4% inside the limit | met | extracted core |
+| low_band_top | at least 300 MHz | 418.8 MHz | 315.1 MHz at ss_hot, 5.03% beyond the limit | met | extracted core |
+| high_band_bottom | at most 300 MHz | 223.6 MHz | 283.0 MHz at ff_cold, 5.7% inside the limit | met | extracted core |
+| high_band_top | at least 450 MHz | 587.9 MHz | 459.6 MHz at ss_hot, 2.1% beyond the limit | met, margin under 5% | extracted core |
 | code_overlap | at least 0 MHz | 13.0 MHz | 5.2 MHz at ss_hot | met | model |
-| kvco_low | 40 to 100 MHz/V | 65.1 to 67.3 MHz/V | 41.2 at ss_hot, 97.4 at ff_cold | met | extracted core |
-| kvco_high | 40 to 100 MHz/V | 74.9 to 80.1 MHz/V | 100.66 at ff_cold, 56.2 at ss_hot | missed at ff_cold, listed | extracted core |
-| swing_min | at least 300 mV | 371.6 mV | 311.5 mV at ff_cold, high band code 4, +0.4 V | met | extracted core |
-| swing_max | at most 700 mV | 509.4 mV | 587.3 mV at ss_cold, low band code 1, tune 0 | met | extracted core |
-| phase_systematic | at most 1 degree | 0.05 degrees (code 4, vtune -0.137 V, 433.6 MHz, rising edges at vdd/2) | 0.23 degrees at ff_hot | met | extracted core |
-| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.56 to 0.74 degrees over the 20 samples, rising edges at vdd/2 | the samples run at tt | met | extracted core |
-| replica_pm | at least 55 degrees | 85.1 to 91.4 degrees | 80.4 degrees at ff_cold | met | extracted core |
-| start_time | at most 100 ns | 11.3 to 18.1 ns | 38.4 ns at ss_hot | met | extracted core |
-| power | at most 6 mW | 5.76 mW at 449.6 MHz (code 4, vtune +0.070 V) | run at tt only | met | extracted core |
-| phase_noise | at most -98 dBc/Hz | -99.3 dBc/Hz | -98.6 dBc/Hz at ss_cold | met | model, .noise estimate |
-| phase_noise_stretch | at most -104 dBc/Hz, stretch | -99.3 dBc/Hz | -98.6 dBc/Hz at ss_cold | missed, gates nothing | model, .noise estimate |
-| model_agreement | at most 5% | 3.9% | 11.1% at ss_cold, 10.0% at ss_hot | missed, listed | model against extracted core |
-| vbn_hold (own row) | at most 0.5 mV | 0.119 mV | 0.383 mV at ff_hot | met | extracted core |
-| range_settle (own row) | at most 0.5 mV | 0.013 mV | 0.024 mV at ss_hot | met | extracted core |
+| kvco_low | 40 to 100 MHz/V | 65.1 to 67.3 MHz/V | 41.2 at ss_hot, 97.5 at ff_cold | met | extracted core |
+| kvco_high | 40 to 100 MHz/V | 75.0 to 80.1 MHz/V | 100.54 at ff_cold, 56.2 at ss_hot | missed at ff_cold, listed | extracted core |
+| swing_min | at least 300 mV | 370.4 mV | 310.2 mV at ff_cold, high band code 4, +0.4 V | met | extracted core |
+| swing_max | at most 700 mV | 509.0 mV | 587.3 mV at ss_cold, low band code 1, tune 0 | met | extracted core |
+| phase_systematic | at most 1 degree | 0.07 degrees (code 4, vtune -0.148 V, 433.7 MHz, rising edges at vdd/2) | 0.24 degrees at ff_hot | met | extracted core |
+| phase_sigma_0 to 7 | at most 1.5 degrees sigma | 0.53 to 0.81 degrees over the 20 samples, rising edges at vdd/2 | the samples run at tt | met | extracted core |
+| replica_pm | at least 55 degrees | 83.2 to 92.3 degrees | 78.1 degrees at ff_cold | met | extracted core |
+| start_time | at most 100 ns | 11.3 to 17.2 ns | 38.4 ns at ss_hot | met | extracted core |
+| power | at most 6 mW | 5.75 mW at 449.6 MHz (code 4, vtune +0.058 V) | run at tt only | met | extracted core |
+| phase_noise | at most -98 dBc/Hz | -99.6 dBc/Hz | -98.5 dBc/Hz at ss_cold | met | model, .noise estimate |
+| phase_noise_stretch | at most -104 dBc/Hz, stretch | -99.6 dBc/Hz | -98.5 dBc/Hz at ss_cold | missed, gates nothing | model, .noise estimate |
+| model_agreement | at most 5% | 4.0% | 11.1% at ss_cold, 10.0% at ss_hot | missed, listed | model against extracted core |
+| vbn_hold (own row) | at most 0.5 mV | 0.114 mV | 0.275 mV at ff_hot | met | extracted core |
+| range_settle (own row) | at most 0.5 mV | 0.016 mV | 0.028 mV at ss_hot | met | extracted core |
+| range_enable_swing (own row) | 300 to 700 mV | 388.9 to 478.7 mV | 312.9 mV at ff_cold, 574.7 mV at ss_cold | met | extracted core |
+| range_enable_start (own row) | at most 100 ns | 21.4 to 30.3 ns | 32.7 ns at ff_hot | met | extracted core |
 | en_pulse (own row) | 8 outputs | 8 | 8 at every corner | met | extracted core |
 | bias_noise (own row) | at most -104 dBc/Hz | -106.8 dBc/Hz | run at tt only, see `doc/bias_noise.rst` | met | both |
 | tune_span (own row) | at least 1.15 high-band steps | 1.307 | 1.165 at ss_hot | met | schematic |
@@ -49,7 +51,7 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 
 The power run keeps the first run of its frequency search that lands within 0.7% of 450 MHz, here its second, so the figure is taken at 449.6 MHz.
 
-The planted faults are caught: small_filter_cap by replica_pm (44.4 degrees at ff_cold), swapped_code_bits (the control block's on1 and on2 outputs swapped) by code_overlap (-37.5 MHz at ss_cold), and uncrossed_ring by LVS. The model, its equations and its three forms are described in `doc/model.rst`, and the phase noise estimate with its breakdown by source and the measured ISF in `doc/phase_noise.rst`.
+The planted faults are caught: small_filter_cap by replica_pm (42.2 degrees at ff_cold), swapped_code_bits (the control block's on1 and on2 outputs swapped) by code_overlap (-37.7 MHz at ss_cold), and uncrossed_ring by LVS. The model, its equations and its three forms are described in `doc/model.rst`, and the phase noise estimate with its breakdown by source and the measured ISF in `doc/phase_noise.rst`.
 
 Outside CI, `make sweep` at seven corners, on commit ba35968 with the sweep deck of commit fcfae77, gives a least overlap of adjacent codes on the transistors of 5.72 MHz at ss_hot to 16.89 MHz at ff_cold (12.05 MHz at tt) and the swing over the whole tune range. `doc/crossings.rst` gives both and the crossed corners, where the tune span and the high band top miss at ff_hot_wcs, the swing misses by 0.1 mV at ss_cold_bcs, and the function bench gives no figure at ff_hot_wcs and ff_cold_wcs. All four stand in `signoff/pending`.
 
@@ -59,31 +61,32 @@ The phase bench measures its spacing at the end of the run that its frequency se
 
 ### Simulation time
 
-CPU minutes of each bench in the clean-clone runs of commits 55a2bda and 9cc6bea, on the same circuit (`HOME=$(mktemp -d) bash .ci/run` under `time`, on 8 cores), from the start of each run's log to its last file, one ngspice thread a run. The planted faults' runs and the forced-code case are not counted.
+CPU minutes of each bench in the clean-clone runs of commits 55a2bda and 9cc6bea, on the same circuit, and of commit 89afb2d, with the replica's leg switch and the range_enable bench (`HOME=$(mktemp -d) bash .ci/run` under `time`, on 8 cores), from the start of each run's log to its last file, one ngspice thread a run. The planted faults' runs and the forced-code case are not counted.
 
-| Bench | Runs | CPU minutes, 55a2bda | CPU minutes, 9cc6bea |
-|---|---|---|---|
-| core (`signoff/cesro_core.toml`) | 5 | 7.5 | 4.0 |
-| band_high | 5 | 9.0 | 5.2 |
-| band_low | 5 | 9.8 | 5.8 |
-| bias_dc | 5 | 5.3 | 2.7 |
-| bias_noise | 1 | 3.9 | 1.9 |
-| en_pulse | 5 | 13.0 | 6.9 |
-| function | 5 | 7.3 | 4.2 |
-| kvco | 5 | 35.3 | 20.6 |
-| model | 5 | 42.3 | 26.3 |
-| phase | 25 | 69.9 | 35.9 |
-| power | 1 | 2.9 | 1.3 |
-| range_change | 5 | 11.6 | 6.0 |
-| replica | 5 | 4.7 | 2.7 |
-| start | 5 | 12.5 | 6.5 |
-| swing | 5 | 66.0 | 34.4 |
-| tune_dc | 5 | 2.2 | 1.3 |
-| all | 92 | 303.0 | 165.8 |
+| Bench | Runs | CPU minutes, 55a2bda | CPU minutes, 9cc6bea | CPU minutes, 89afb2d |
+|---|---|---|---|---|
+| core (`signoff/cesro_core.toml`) | 5 | 7.5 | 4.0 | 9.9 |
+| band_high | 5 | 9.0 | 5.2 | 13.9 |
+| band_low | 5 | 9.8 | 5.8 | 12.2 |
+| bias_dc | 5 | 5.3 | 2.7 | 7.5 |
+| bias_noise | 1 | 3.9 | 1.9 | 5.4 |
+| en_pulse | 5 | 13.0 | 6.9 | 18.6 |
+| function | 5 | 7.3 | 4.2 | 8.2 |
+| kvco | 5 | 35.3 | 20.6 | 46.5 |
+| model | 5 | 42.3 | 26.3 | 60.0 |
+| phase | 25 | 69.9 | 35.9 | 103.5 |
+| power | 1 | 2.9 | 1.3 | 3.9 |
+| range_change | 5 | 11.6 | 6.0 | 14.3 |
+| replica | 5 | 4.7 | 2.7 | 7.4 |
+| start | 5 | 12.5 | 6.5 | 18.0 |
+| swing | 5 | 66.0 | 34.4 | 89.4 |
+| tune_dc | 5 | 2.2 | 1.3 | 3.1 |
+| range_enable | 5 | | | 30.6 |
+| all | 92, 97 with range_enable | 303.0 | 165.8 | 452.6 |
 
 The swing bench runs 22 settings a corner, every code at tune 0 and six tune ends, and took 38.3 CPU minutes with its 16 runs at tune 0 in the clean-clone run of commit f0360a4.
 
-The whole CI, build and tests included, took 320.6 CPU minutes of user time (`time`) and 49.6 minutes of wall time in the run of commit 55a2bda, and 340.8 and 51.7 in the run of commit cd39173 on the same circuit with the shorter swing bench, against the budget of 200 CPU minutes. The runs of commits 8b5be9e and 9cc6bea, which change only documents and pending rows, took 191.8 and 175.9 CPU minutes and 29.6 and 27.2 minutes of wall time on the same host, 181.3 and 165.8 of them in their benches, with every bench 1.4 to 2.2 times faster than in the run of 55a2bda. CI now fits its budget, but only while the host runs at that speed. Two causes add up in the slower runs. The host ran slower than in the run of commit 058a442, which took 188.3 CPU minutes: the swing bench of commit 5b884ed, the circuit before the wider delay cell, took 9.8 CPU minutes at tt on this host (`signoff sim signoff/cesro.toml swing --corner tt`, side by side with the same run of commit cd39173, which took 10.9), against 5.8 a corner in the run of 058a442. And the wider delay cell is drawn in more fingers: each finger of the extracted core is a transistor of its own, 448 devices in the core against 336 before, and ngspice spends 86% of a run of the whole VCO in evaluating its devices (117.7 of 137.0 s in the function deck at tt of commit d69ed7b, the same circuit, run by hand with `rusage`). The same deck with the schematic's core, one instance per device, took 62.6 CPU seconds against 105.2 with the extracted core, side by side. The tail legs keep three fingers of the bias diodes' 2 um, which sets the ratio of every mirror, so their fingers cannot be merged. KLU factoring cut that deck by 7%, with the same crossings, and the swing deck at tt by 4%, and is used only in the model's transients. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
+The whole CI, build and tests included, took 320.6 CPU minutes of user time (`time`) and 49.6 minutes of wall time in the run of commit 55a2bda, and 340.8 and 51.7 in the run of commit cd39173 on the same circuit with the shorter swing bench, against the budget of 200 CPU minutes. The runs of commits 8b5be9e and 9cc6bea, which change only documents and pending rows, took 191.8 and 175.9 CPU minutes and 29.6 and 27.2 minutes of wall time on the same host, 181.3 and 165.8 of them in their benches, with every bench 1.4 to 2.2 times faster than in the run of 55a2bda. CI fitted its budget there, but only while the host ran at that speed. The run of commit 89afb2d took 479.6 CPU minutes of user time and 73.2 minutes of wall time, 452.6 of them in its benches, 30.6 of those in the range_enable bench that it adds, on a host where every other bench ran 1.1 to 1.5 times as long as in the run of 55a2bda. CI therefore misses its budget on such a host, and the row ci_budget stands in `signoff/pending`. Two causes add up in the slower runs. The host ran slower than in the run of commit 058a442, which took 188.3 CPU minutes: the swing bench of commit 5b884ed, the circuit before the wider delay cell, took 9.8 CPU minutes at tt on this host (`signoff sim signoff/cesro.toml swing --corner tt`, side by side with the same run of commit cd39173, which took 10.9), against 5.8 a corner in the run of 058a442. And the wider delay cell is drawn in more fingers: each finger of the extracted core is a transistor of its own, 448 devices in the core against 336 before, and ngspice spends 86% of a run of the whole VCO in evaluating its devices (117.7 of 137.0 s in the function deck at tt of commit d69ed7b, the same circuit, run by hand with `rusage`). The same deck with the schematic's core, one instance per device, took 62.6 CPU seconds against 105.2 with the extracted core, side by side. The tail legs keep three fingers of the bias diodes' 2 um, which sets the ratio of every mirror, so their fingers cannot be merged. KLU factoring cut that deck by 7%, with the same crossings, and the swing deck at tt by 4%, and is used only in the model's transients. CI prints the table at its end (`python3 benches/cpu_minutes.py build/signoff/cesro_core/spec build/signoff/cesro/spec`).
 
 ## Ports
 
@@ -101,9 +104,9 @@ The whole CI, build and tests included, took 320.6 CPU minutes of user time (`ti
 
 Hold en low while vdd and iref come up and for at least 150 us after both have reached their final values. While en is low the bus filter, the replica loop's filter and the filter ahead of the replica's tail legs are bypassed, so the bias settles through the filter on vbtail (2 Mohm onto 5 pF). In `make power-up` (vdd, iref and the logic inputs ramped up in 100 ns with en low, at the lowest and the highest setting), vbt is the last bias line to come within 0.5 mV of its final value, 143.9 us after vdd at ss_cold, the slowest corner, and 44.8 to 92.4 us at the other four (`doc/records/power_up-CORNER.txt`, commit 49c280a). With en high through power-up the ring fails to start for microseconds, because the bus then charges through its 0.5 Mohm filter onto 30 pF and vbp settles through the slow replica loop, and it then runs off its set frequency until the bias settles. The bias, the replica and the tune stage run whenever iref flows, so once the bias has settled after power-up, vbp, vbt and the bus are at their running levels before en rises.
 
-Set range and code while en is low. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt, from the start bench of the clean-clone CI run of commit cd39173). The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, with the earlier loads, gives the frequency at 50 to 90 ns after en within 0.07% of its value at 3 us at tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds (failure note "Phase spacing at ss_cold moved by the search's pauses"). Keep en low for at least 500 ns after a range change, so that the filtered bias bus and the replica's tail legs follow. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
+Set range and code while en is low. The outputs stay low while en is low and for 32 to 38 ns after it rises, until en_d (33.8 ns at tt, from the start bench of the clean-clone CI run of commit cd39173). The frequency settles within tens of nanoseconds after en_d (`make settle` on commit d0aab19, with the earlier loads, gives the frequency at 50 to 90 ns after en within 0.07% of its value at 3 us at tt), and the phase spacing settles with the converters' bias over the next tens of nanoseconds (failure note "Phase spacing at ss_cold moved by the search's pauses"). Keep en low for at least 500 ns after a range change, so that the filtered bias bus and the replica's tail legs follow: the range_enable bench then finds vbp within 0.05 mV of its value from a settled bias at en, at every corner of the CI run. A shorter en-low pulse, down to 10 ns, still holds the outputs low until en_d and then brings them up in phase order, but the bus then settles through its filter, as it does after a code change while the ring runs.
 
-Move vtune slowly. The replica loop, whose filter keeps vbp quiet at 1 MHz, has its unity gain at 2.8 to 45 kHz over the replica bench's settings and corners in that run, so the frequency follows a tune step fully only after some microseconds, and within the first 40 ns it moves the wrong way (see `signoff/pending`). Every bench therefore starts each setting from a disabled ring.
+Move vtune slowly. The replica loop, whose filter keeps vbp quiet at 1 MHz, has its unity gain at 2.8 to 48 kHz over the replica bench's settings and corners in the CI run, so the frequency follows a tune step fully only after some microseconds, and within the first 40 ns it moves the wrong way (see `signoff/pending`). Every bench therefore starts each setting from a disabled ring.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # CESRO ring VCO
 
-CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. A four-stage differential ring gives eight CMOS outputs 45 degrees apart, so that the quadrature mixers can take their I and Q clocks straight from it. Two bands, an 8-step tail-current code and a differential fine-tune input cover 151 to 587 MHz at typical (the CI run of the electrical characteristics), and a replica-bias loop holds the swing of each delay cell while the current changes.
+CESRO is an eight-phase local oscillator for a 433 MHz ISM transceiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. A four-stage differential ring gives eight CMOS outputs 45 degrees apart, so that the quadrature mixers can take their I and Q clocks straight from it. Two bands, an 8-step tail-current code and a differential fine-tune input cover 151 to 588 MHz at typical (the CI run of the electrical characteristics), and a replica-bias loop holds the swing of each delay cell while the current changes.
 
 ## Block diagram
 
@@ -47,25 +47,27 @@ Every figure of this datasheet is taken with iref from a source of 50 uA exactly
 
 ## Electrical characteristics
 
-Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit cd39173. The swing comes from the clean-clone CI run of commit 55a2bda, on the same circuit, whose swing bench also runs +0.4 V at low band code 7 and high band codes 4 to 7 and -0.4 V at low band code 0.
+Minimum and maximum are over the five corners of the sign-off: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot (ff, 1.32 V, 125 C, bcs). Typical is tt. The source column says whether a figure comes from the transistors with the ring core extracted (extracted), from the schematics alone (schematic) or from the model, and the run "CI" is the clean-clone CI run of commit 89afb2d, whose replica legs sit on the bus while the ring runs, so its band edges read up to 0.3% above those of earlier runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Low band, bottom | code 0, vtune -0.4 V | 134.5 | 150.8 | 183.2 | MHz | extracted | CI |
-| Low band, top | code 7, vtune +0.4 V | 314.9 | 418.0 | 527.7 | MHz | extracted | CI |
-| High band, bottom | code 0, vtune -0.4 V | 180.2 | 223.3 | 282.3 | MHz | extracted | CI |
-| High band, top | code 7, vtune +0.4 V | 459.2 | 586.7 | 702.2 | MHz | extracted | CI |
-| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 41.2 | 65.1 to 67.3 | 97.4 | MHz/V | extracted | CI |
-| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 56.2 | 74.9 to 80.1 | 100.66 | MHz/V | extracted | CI |
-| Cell swing, single-ended | every code of both bands at tune 0, and the tune ends at the codes of least and greatest swing | 311.5 | 371.6 to 509.4 | 587.3 | mV | extracted | CI, 55a2bda |
-| Phase spacing error, systematic | 433 MHz, rising edges at vdd/2 | 0.05 | 0.05 | 0.23 | degree | extracted | CI |
-| Phase spacing error, sigma | 433 MHz, rising edges at vdd/2, mismatch samples at tt | | 0.56 to 0.74 | | degree | extracted | CI, 20 samples |
-| Start time | en to 90% of the final swing | 9.9 | 11.3 to 18.1 | 38.4 | ns | extracted | CI |
-| Replica loop phase margin | lowest and highest settings | 80.4 | 85.1 to 91.4 | | degree | extracted | CI |
-| Supply power | 450 MHz (449.6 MHz in the run), 50 fF on each output | | 5.76 | | mW | extracted | CI |
-| Overlap of adjacent codes | least over both bands, full tune range | 5.2 | 13.0 | 20.1 | MHz | model | CI |
-| Phase noise | 1 MHz offset, 433 MHz | -100.8 | -99.3 | -98.6 | dBc/Hz | model (.noise estimate) | CI |
-| Model against transistors | largest error at the band edges and 433 MHz | 2.8 | 3.9 | 11.1 | % | model | CI |
+| Low band, bottom | code 0, vtune -0.4 V | 134.5 | 150.9 | 183.2 | MHz | extracted | CI |
+| Low band, top | code 7, vtune +0.4 V | 315.1 | 418.8 | 529.3 | MHz | extracted | CI |
+| High band, bottom | code 0, vtune -0.4 V | 180.3 | 223.6 | 283.0 | MHz | extracted | CI |
+| High band, top | code 7, vtune +0.4 V | 459.6 | 587.9 | 704.5 | MHz | extracted | CI |
+| Fine-tune gain, low band | codes 3 and 4, vtune +/-50 mV | 41.2 | 65.1 to 67.3 | 97.5 | MHz/V | extracted | CI |
+| Fine-tune gain, high band | codes 3 and 4, vtune +/-50 mV | 56.2 | 75.0 to 80.1 | 100.54 | MHz/V | extracted | CI |
+| Cell swing, single-ended | every code of both bands at tune 0, and the tune ends at the codes of least and greatest swing | 310.2 | 370.4 to 509.0 | 587.3 | mV | extracted | CI |
+| Phase spacing error, systematic | 433 MHz, rising edges at vdd/2 | 0.05 | 0.07 | 0.24 | degree | extracted | CI |
+| Phase spacing error, sigma | 433 MHz, rising edges at vdd/2, mismatch samples at tt | | 0.53 to 0.81 | | degree | extracted | CI, 20 samples |
+| Start time | en to 90% of the final swing | 9.9 | 11.3 to 17.2 | 38.4 | ns | extracted | CI |
+| Cell swing after a band change | en raised 500 ns after the range changes: high band code 0 at -0.4 V from the low band, low band code 7 at +0.4 V from the high band | 312.9 | 388.9 to 478.7 | 574.7 | mV | extracted | CI |
+| Start time after a band change | the same, en to 90% of the amplitude from a settled bias | 18.8 | 21.4 to 30.3 | 32.7 | ns | extracted | CI |
+| Replica loop phase margin | lowest and highest settings | 78.1 | 83.2 to 92.3 | | degree | extracted | CI |
+| Supply power | 450 MHz (449.6 MHz in the run), 50 fF on each output | | 5.75 | | mW | extracted | CI |
+| Overlap of adjacent codes | least over both bands, full tune range | 5.2 | 13.0 | 20.2 | MHz | model | CI |
+| Phase noise | 1 MHz offset, 433 MHz | -100.8 | -99.6 | -98.5 | dBc/Hz | model (.noise estimate) | CI |
+| Model against transistors | largest error at the band edges and 433 MHz | 2.8 | 4.0 | 11.1 | % | model | CI |
 | Supply pushing | 433 MHz (high band code 4, vtune -0.2 V), vdd 1.14 to 1.26 V | | 227 | | MHz/V | extracted | `make pushing`, 4f91f43, earlier loads |
 | Tune port current | vtune -0.4 to +0.4 V, into either pin | | 0.12 | 0.69 (ff_hot) | nA | schematic | `make tune-current`, 01d851b |
 | Tune span | vtune -0.4 to +0.4 V, in high-band code steps | 1.165 | 1.307 | 1.410 | step | schematic | CI |
@@ -83,16 +85,16 @@ Once the bias has settled after power-up, the bias, the replica and the tune sta
 | Event | Requirement |
 |---|---|
 | Power-up | en low while vdd and iref come up and for at least 150 us after both are at their final values (143.9 us needed at ss_cold) |
-| Range change | en low for at least 500 ns, range stable throughout, so that the bias bus and the replica's tail legs follow within 0.5 mV |
+| Range change | en low for at least 500 ns, range stable throughout, so that the bias bus and the replica's tail legs follow; at en, vbp lies within 0.05 mV of its value from a settled bias (range_enable, CI) |
 | Code change | with en low; a code change while the ring runs settles through the bus filter |
 | en low pulse | down to 10 ns; the outputs stay low until en_d and then come up in phase order |
 | Tune | move vtune slowly; see below |
 
-The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 2.8 to 45 kHz over the replica bench's settings and corners (2.8 kHz at ss_hot, low band code 0, vtune -0.4 V), in the replica bench of the CI run. A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt, from the kvco deck of commit 2720a67, which stepped the tune inside each run, with an earlier tune stage). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V (`make pushing` on commit 4f91f43, earlier loads), so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
+The replica loop filters vbp to keep it quiet at 1 MHz, so its unity gain lies at 2.8 to 48 kHz over the replica bench's settings and corners (2.8 kHz at ss_hot, low band code 0, vtune -0.4 V), in the replica bench of the CI run. A step of vtune therefore moves the frequency fully only after some microseconds, and within the first 40 ns it moves the wrong way (-24 to -54 MHz/V against +79 to +83 MHz/V settled, at tt, from the kvco deck of commit 2720a67, which stepped the tune inside each run, with an earlier tune stage). A PLL around CESRO must keep its bandwidth well below the replica loop's unity gain. The frequency follows the supply at 227 MHz/V (`make pushing` on commit 4f91f43, earlier loads), so filter or regulate the supply: 20 nV/rtHz of supply noise at 1 MHz alone gives -110 dBc/Hz.
 
 ## Typical curves
 
-The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit cd39173.
+The plots are drawn by `make plots` (`doc/plots.py`). Each caption names its run, the clean-clone CI run of commit cd39173, before the replica's leg switch, whose band edges lie up to 0.3% below those of the table.
 
 ![Frequency against code and tune](plots/frequency.png)
 
@@ -116,8 +118,8 @@ The VCO's sign-off (`signoff/cesro.toml`) ended in SIGNOFF OPEN in the CI run, a
 
 | Row | Limit | Figure | Why it is open |
 |---|---|---|---|
-| kvco_high | 40 to 100 MHz/V | 100.66 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
+| kvco_high | 40 to 100 MHz/V | 100.54 MHz/V at ff_cold | three tune stages tried; the slope rises with supply and the fast passives, and the span at ss_hot leaves no room to lower it |
 | model_agreement | at most 5% | 11.1% at ss_cold, 10.0% at ss_hot | the ring's amplitude does not follow the tail current by one law per band; three model forms tried |
-| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -100.8 to -98.6 dBc/Hz | printed, gates nothing |
+| phase_noise_stretch | at most -104 dBc/Hz (stretch) | -100.8 to -98.5 dBc/Hz | printed, gates nothing |
 
-The high band top keeps 2.1% and the low band top 4.97% beyond their limits at ss_hot, both short of the 5% that the layout was to absorb, and the high band bottom keeps 5.9% at ff_cold. CI stays within its budget of 200 CPU minutes only on a fast host (see the README). The tune response is slow (see the sequencing above).
+The high band top keeps 2.1% beyond its limit at ss_hot, short of the 5% that the layout was to absorb, the low band top 5.03% at ss_hot and the high band bottom 5.7% at ff_cold. CI stays within its budget of 200 CPU minutes only on a fast host, and the CI run missed it (see the README). The tune response is slow (see the sequencing above).

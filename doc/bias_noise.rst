@@ -19,9 +19,9 @@ The delay cell is 1.5 times the width of the cell that the record "Attempts at t
 Estimate
 --------
 
-The bias_noise bench runs at high band, code 4, tune 0. A transient of cesro_osc with the extracted core steps the core's own vbp, bus and vbt inputs in turn by +3 mV and -3 mV (vbt by 10 mV) through bench sources, 15 ns each, and takes each node's df/dV from the frequency in those windows. One ``.noise`` then gives the noise of the sum of the three nodes, each weighted by its df/dV, on a static copy of the oscillator with the schematic core: bias, control, replica, tune stage and four cells whose inputs are held at vdd - 0.3 V, with the control lines at their enabled levels and without the converters. The phase noise at offset f_m follows from the frequency noise S_f as S_f / (2 f_m^2). The bench prints the figure, the sensitivities, the share of each block and its three largest devices. It took 3.9 CPU minutes at typical in the clean-clone CI run of commit cd39173.
+The bias_noise bench runs at high band, code 4, tune 0. A transient of cesro_osc with the extracted core steps the core's own vbp, bus and vbt inputs in turn by +3 mV and -3 mV (vbt by 10 mV) through bench sources, 15 ns each, and takes each node's df/dV from the frequency in those windows. One ``.noise`` then gives the noise of the sum of the three nodes, each weighted by its df/dV, on a static copy of the oscillator with the schematic core: bias, control, replica, tune stage and four cells whose inputs are held at vdd - 0.3 V, with the control lines at their enabled levels and without the converters. The phase noise at offset f_m follows from the frequency noise S_f as S_f / (2 f_m^2). The bench prints the figure, the sensitivities, the share of each block and its three largest devices. It took 5.4 CPU minutes at typical in the clean-clone CI run of commit 89afb2d, on a slow host.
 
-The table comes from the bias_noise bench at tt in the clean-clone CI run of commit cd39173 (extracted core in the transient, high band, code 4, tune 0, 444.5 MHz). Shares add as root-sum-square. The three largest devices are the tune stage's PMOS load xm5 (drain current noise, 2.68 Hz/rtHz), the bus filter resistor (body, 2.55) and the bias block's plate switch (drain current noise, 2.45).
+The table comes from the bias_noise bench at tt in the clean-clone CI run of commit 89afb2d (extracted core in the transient, high band, code 4, tune 0, 445.5 MHz). Shares add as root-sum-square. The three largest devices are the tune stage's PMOS load xm5 (drain current noise, 2.68 Hz/rtHz), the bus filter resistor (body, 2.45) and the tune stage's xm3 (flicker, 2.40). The replica's share includes its leg switch SB, whose channel noise reaches the legs while the ring runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,22 +30,22 @@ The table comes from the bias_noise bench at tt in the clean-clone CI run of com
      - Hz/rtHz at 1 MHz
      - dBc/Hz alone
    * - all bias terms
-     - 6.46
+     - 6.47
      - -106.8
    * - tune stage (vbt)
      - 4.93
-     - -109.1
+     - -109.2
    * - bias block
-     - 3.60
-     - -111.9
+     - 3.45
+     - -112.2
    * - replica
-     - 2.04
-     - -116.8
+     - 2.33
+     - -115.7
    * - the four static cells' devices through the bias nodes
-     - 0.518
-     - -128.7
+     - 0.515
+     - -128.8
 
-The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners``, recorded in ``doc/bias_noise_corners.txt`` on commit cd39173, at the same setting, so their frequencies differ. Every corner meets the limit, ff_cold by 1.3 dB at 548.1 MHz and ss_cold by 1.4 dB at 374.5 MHz, where the sensitivities are highest. On commit d0aab19 ff_cold missed it at -103.7 dBc/Hz, when the bench still drove the core from copies of its bias nodes, which took the ring's load off vbp and raised the vbp sensitivity there from -3.1 to -4.0 GHz/V (failure note "Phase noise run faster than the oscillator at ss_cold").
+The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners come from ``make bias-noise-corners``, recorded in ``doc/bias_noise_corners.txt`` on commit 037a21a, at the same setting, so their frequencies differ. Every corner meets the limit, ss_cold by 0.8 dB at 375.2 MHz and ff_cold by 1.5 dB at 549.9 MHz, where the sensitivities are highest; at ss_cold the replica's leg switch SB is the second largest device. On commit d0aab19 ff_cold missed it at -103.7 dBc/Hz, when the bench still drove the core from copies of its bias nodes, which took the ring's load off vbp and raised the vbp sensitivity there from -3.1 to -4.0 GHz/V (failure note "Phase noise run faster than the oscillator at ss_cold").
 
 .. list-table::
    :header-rows: 1
@@ -55,24 +55,24 @@ The limit of the row bias_noise is -104 dBc/Hz at typical. The other corners com
      - Bias terms
      - Largest device
    * - tt
-     - 444.5 MHz
+     - 445.5 MHz
      - -106.8 dBc/Hz
      - tune stage PMOS load, drain thermal
    * - ss_hot
-     - 342.3 MHz
-     - -112.9 dBc/Hz
+     - 342.6 MHz
+     - -112.7 dBc/Hz
      - tune stage PMOS load, drain thermal
    * - ss_cold
-     - 374.5 MHz
-     - -105.4 dBc/Hz
+     - 375.2 MHz
+     - -104.8 dBc/Hz
      - bus plate switch, drain thermal
    * - ff_cold
-     - 548.1 MHz
-     - -105.3 dBc/Hz
+     - 549.9 MHz
+     - -105.5 dBc/Hz
      - bus filter resistor, body
    * - ff_hot
-     - 470.9 MHz
-     - -111.0 dBc/Hz
+     - 471.9 MHz
+     - -111.1 dBc/Hz
      - tune stage PMOS load, drain thermal
 
 What it leaves out

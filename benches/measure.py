@@ -171,23 +171,6 @@ def outputs_ok(table, vdd, start, period, path="data"):
     return count
 
 
-def start_time(time, diff, t_enable, least=SWING_MIN):
-    """Time from enable to the first peak of |diff| that reaches 90% of its final amplitude.
-
-    A ring that has not started gives None: its final amplitude is below the least single-ended swing,
-    or the last windows show no settled period."""
-    late = time >= time[-1] - 0.2 * (time[-1] - t_enable)
-    final = np.abs(diff[late]).max()
-    if final < least:
-        return None
-    period, _ = settled_period(crossings(time[time >= t_enable], diff[time >= t_enable], 0.0, "rise"))
-    if period is None:
-        return None
-    after = time >= t_enable
-    reached = np.nonzero(after & (np.abs(diff) >= 0.9 * final))[0]
-    return time[reached[0]] - t_enable
-
-
 def final_amplitude(time, diff, t_enable):
     """Greatest |diff| over the last fifth of the record after enable."""
     late = time >= time[-1] - 0.2 * (time[-1] - t_enable)
@@ -200,6 +183,20 @@ def reach_time(time, diff, t_enable, target):
     if not len(reached):
         return None
     return float(time[reached[0]] - t_enable)
+
+
+def start_time(time, diff, t_enable, least=SWING_MIN):
+    """Time from enable to the first peak of |diff| that reaches 90% of its final amplitude.
+
+    A ring that has not started gives None: its final amplitude is below the least single-ended swing,
+    or the last windows show no settled period."""
+    final = final_amplitude(time, diff, t_enable)
+    if final < least:
+        return None
+    period, _ = settled_period(crossings(time[time >= t_enable], diff[time >= t_enable], 0.0, "rise"))
+    if period is None:
+        return None
+    return reach_time(time, diff, t_enable, START_SHARE * final)
 
 
 def level_shift(time, value, t_before, t_after, span):
